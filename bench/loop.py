@@ -19,7 +19,6 @@ FREF = 50e6
 RATIO_CODE = 4
 N = 2 * (8 + RATIO_CODE)
 STEP = 1e-9
-EN_TIME = 1e-9
 STEPS_PER_CYCLE = 50
 
 
@@ -33,7 +32,7 @@ class Bench:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.tstop = float(os.environ.get("LOOP_TSTOP", "3e-6"))
+        self.tstop = float(os.environ.get("LOOP_TSTOP", "1.4e-6"))
         behavioural = os.environ.get("LOOP_BEHAVIOURAL", "")
         self.behavioural = [b for b in behavioural.replace(",", " ").split() if b]
         for block in self.behavioural:
@@ -82,6 +81,10 @@ class Bench:
             raise SystemExit(f"loop: ngspice failed on {name}, see {self.folder / (name + '.log')}")
         return text
 
+    # Hold one ring node low for the operating point, so that the ring starts at once
+    def ring_start(self, instance):
+        return "" if "vco" in self.behavioural else f".ic v({instance}.r0)=0"
+
     def supplies(self):
         return "\n".join([
             f"vdd vdd 0 {self.vdd}",
@@ -91,7 +94,7 @@ class Bench:
     # Measure the ring's frequency in each band with its real loads and bias
     def oscillator(self, band_bits, voltages):
         lines = [self.supplies(),
-                 f"ven en 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 100e-12} {self.vdd})",
+                 "ven en vdd 0",
                  "vctrl vctrl 0 0.9",
                  "vb0 b0 0 0", "vb1 b1 0 0", "vb2 b2 0 0", "vb3 b3 0 0",
                  "xbias en iref ifloor vmid vdd vss cgmbias",
@@ -100,7 +103,8 @@ class Bench:
                  "xdiv2 ck en ck2 vdd vss div2",
                  "xbuf ck vdd outp outn vdd vss outbuf",
                  "cload_p outp 0 100f", "cload_n outn 0 100f",
-                 "cw_ck ck 0 10f"]
+                 "cw_ck ck 0 10f",
+                 self.ring_start("xvco")]
         control = []
         runs = []
         for bits in band_bits:
@@ -119,16 +123,28 @@ class Bench:
             result[(bits, volts)] = phase.frequency(time, ck, self.vdd / 2, skip=12e-9)
         return result
 
-    # Pick the band whose mid-range is nearest the target, then interpolate
+    # Search the bands as the controller does, from the top bit down, then interpolate
     def find_band(self, target):
-        at_mid = self.oscillator(range(16), [0.9])
-        band = min(range(16), key=lambda b: abs(at_mid[(b, 0.9)] - target))
-        log(f"band {band} runs at {at_mid[(band, 0.9)] / 1e9:.4f} GHz with 0.9 V")
+        measured = {}
+        band = 0
+        for bit in (8, 4, 2, 1):
+            trial = band | bit
+            measured[trial] = self.oscillator([trial], [0.9])[(trial, 0.9)]
+            if measured[trial] >= target:
+                band = trial
+        for neighbour in (band, band + 1):
+            if neighbour <= 15 and neighbour not in measured:
+                measured[neighbour] = self.oscillator([neighbour], [0.9])[(neighbour, 0.9)]
+        candidates = [b for b in (band, band + 1) if b in measured]
+        band = min(candidates, key=lambda b: abs(measured[b] - target))
+        log(f"band {band} runs at {measured[band] / 1e9:.4f} GHz with 0.9 V")
         swing = self.oscillator([band], [0.8, 1.0])
         gain = (swing[(band, 1.0)] - swing[(band, 0.8)]) / 0.2
         if gain <= 0:
             raise SystemExit("loop: the ring's gain is not positive")
-        volts = 0.9 + (target - at_mid[(band, 0.9)]) / gain
+        volts = 0.9 + (target - measured[band]) / gain
+        if not 0.4 <= volts <= 1.4:
+            raise SystemExit(f"loop: {target / 1e9:g} GHz needs {volts:.3f} V, outside the control range")
         log(f"gain {gain / 1e9:.3f} GHz/V, start at {volts:.4f} V")
         return band, volts, gain
 
@@ -137,7 +153,7 @@ class Bench:
         tie = {1: "vdd", 0: "vss"}
         period = 1 / FREF
         lines = [self.supplies(),
-                 f"ven en 0 pwl(0 0 {EN_TIME} 0 {EN_TIME + 100e-12} {self.vdd})",
+                 "ven en vdd 0",
                  "* reference through a source resistance and a driver",
                  (f"vref refsrc 0 pulse(0 {self.vdd} {ref_delay} 200p 200p "
                   f"{period / 2 - 200e-12} {period})" if ref_delay is not None
@@ -161,18 +177,20 @@ class Bench:
                  "cl_outp outp 0 100f", "cl_outn outn 0 100f",
                  "xdut refclk en oe b0 b1 b2 b3 r0 r1 r2 pump_en preset presetb limit",
                  "+ upreq dnreq fb early late outp outn vdd vss txpll",
-                 f".ic v(xdut.vctrl)={volts:.5f} v(xdut.xlpf.nz)={volts:.5f}",
+                 "* start from the settled bias with the detector idle",
+                 f".ic v(xdut.vctrl)={volts:.5f} v(xdut.xlpf.nz)={volts:.5f} v(upreq)=0 v(dnreq)=0",
+                 self.ring_start("xdut.xvco"),
                  ".save v(refclk) v(fb) v(xdut.vctrl) v(xdut.ck)"]
         return "\n".join(lines)
 
-    # Find the first feedback edges of the open loop, correcting the start voltage once
+    # Correct the start voltage from the open loop, then find the first feedback
+    # edge with the pump enabled and no reference, exactly as the closed run starts
     def align(self, band, volts, gain):
         probe = 2e-9
         for attempt in range(2):
             body = self.top(band, volts, probe, 0)
-            tstop = EN_TIME + 6 / FREF
-            control = "\n".join([f"tran 10p {tstop}", "wrdata pre.dat v(fb) v(refclk)"])
-            self.run(f"pre{attempt}", body, control)
+            control = "\n".join([f"tran 10p {6 / FREF}", "wrdata pre.dat v(fb) v(refclk)"])
+            self.run(f"open{attempt}", body, control)
             time, (fb, ref) = phase.read_wrdata(self.folder / "pre.dat", 2)
             edges = phase.crossings(time, fb, self.vdd / 2)
             ref_edges = phase.crossings(time, ref, self.vdd / 2)
@@ -181,18 +199,26 @@ class Bench:
             driver = float(ref_edges[0]) - probe
             if len(edges) < 4:
                 raise SystemExit(f"loop: only {len(edges)} feedback edges in the open loop")
-            period = float(np.mean(np.diff(edges[1:4])))
+            period = float(np.mean(np.diff(edges[1:])))
             error = N / period - N * FREF
-            log(f"open loop: first fb edge at {edges[0] * 1e9:.3f} ns, "
-                f"ring {N / period / 1e9:.5f} GHz")
+            log(f"open loop: ring {N / period / 1e9:.5f} GHz at {volts:.4f} V")
             if abs(error) < 2e-4 * N * FREF:
                 break
             volts -= error / gain
         log(f"reference driver delay {driver * 1e12:.1f} ps")
+        self.run("start", self.top(band, volts, None, 1),
+                 "\n".join([f"tran 10p {2 / FREF}", "wrdata start.dat v(fb)"]))
+        time, (fb,) = phase.read_wrdata(self.folder / "start.dat", 1)
+        edges = phase.crossings(time, fb, self.vdd / 2)
+        if len(edges) < 1:
+            raise SystemExit("loop: no feedback edge before the reference starts")
+        log(f"first feedback edge at {edges[0] * 1e9:.3f} ns")
         return volts, float(edges[0]) - driver
 
+    # Let the first reference edge lag the first feedback edge by the step, so the
+    # detector meets the step at its first comparison whatever the divider's state
     def closed(self, band, volts, first_edge):
-        ref_delay = first_edge - STEP
+        ref_delay = first_edge + STEP
         body = self.top(band, volts, ref_delay, 1)
         step = 1 / (N * FREF * STEPS_PER_CYCLE)
         control = "\n".join([f"tran {step:.4g} {self.tstop} 0 {step:.4g}",
@@ -220,6 +246,7 @@ def main():
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
     print(f"first_error_ps = {figures['first_error'] * 1e12:.1f}")
     print(f"settle_us = {figures['settle_time'] * 1e6:.3f}")
+    print(f"slipped_cycles = {figures['slips']}")
     print(f"lock_phase_ps = {figures['lock_phase'] * 1e12:.2f}")
     print(f"static_phase_ps = {abs(figures['static_phase']) * 1e12:.2f}")
     print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")

@@ -54,8 +54,8 @@ def phase_errors(ref_edges, fb_edges):
     """Pair each reference edge with the nearest feedback edge.
 
     The error is t_fb - t_ref, so a positive error is a feedback edge that lags.
-    A reference edge with no feedback edge within half a reference period is an
-    error, because the loop has then slipped a cycle or stopped.
+    A reference edge with no feedback edge within half a reference period gets
+    NaN, because the loop has then slipped a cycle or stopped there.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -65,9 +65,7 @@ def phase_errors(ref_edges, fb_edges):
     errors = []
     for t_ref in ref_edges:
         nearest = fb_edges[np.argmin(np.abs(fb_edges - t_ref))]
-        if abs(nearest - t_ref) > period / 2:
-            raise MeasureError(f"no feedback edge within half a period of {t_ref:.4e} s")
-        errors.append(nearest - t_ref)
+        errors.append(nearest - t_ref if abs(nearest - t_ref) <= period / 2 else math.nan)
     return np.array(errors)
 
 
@@ -75,7 +73,9 @@ def lock_figures(ref_edges, fb_edges, cycles=20, settle_band=None):
     """Largest |error| and mean error over the last `cycles` reference edges, in s.
 
     Reference edges more than half a period after the last feedback edge could
-    not be paired fairly, so they are left out before the window is taken.
+    not be paired fairly, so they are left out before the window is taken. A
+    slipped cycle inside the window is an error, while one before it only
+    counts against the settling time.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -88,18 +88,20 @@ def lock_figures(ref_edges, fb_edges, cycles=20, settle_band=None):
         raise MeasureError(f"only {len(ref_edges)} reference edges, {cycles + 1} needed")
     errors = phase_errors(ref_edges, fb_edges)
     window = errors[-cycles:]
+    if np.any(np.isnan(window)):
+        raise MeasureError(f"a cycle slipped in the last {cycles} reference cycles")
     result = {
         "lock_phase": float(np.max(np.abs(window))),
         "static_phase": float(np.mean(window)),
         "first_error": float(errors[0]),
+        "slips": int(np.count_nonzero(np.isnan(errors))),
         "errors": errors,
         "ref_edges": ref_edges,
     }
     if settle_band is not None:
-        outside = np.nonzero(np.abs(errors) > settle_band)[0]
+        outside = np.nonzero(~(np.abs(errors) <= settle_band))[0]
         result["settle_time"] = (float(ref_edges[outside[-1] + 1] - ref_edges[0])
-                                 if len(outside) and outside[-1] + 1 < len(ref_edges)
-                                 else (math.inf if len(outside) else 0.0))
+                                 if len(outside) else 0.0)
     return result
 
 

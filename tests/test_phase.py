@@ -60,12 +60,15 @@ class PhaseErrors(unittest.TestCase):
         np.testing.assert_allclose(lag, 250e-12, atol=1e-15)
         np.testing.assert_allclose(lead, -250e-12, atol=1e-15)
 
-    def test_slipped_cycle_fails(self):
-        print("phase: a feedback edge missing for a whole period must fail")
-        ref = edges([0.0] * 10)
-        fb = np.delete(ref + 100e-12, 5)
+    def test_slipped_cycle(self):
+        print("phase: a slip inside the window fails, one before it delays settling")
+        ref = edges([0.0] * 40)
         with self.assertRaises(phase.MeasureError):
-            phase.phase_errors(ref, fb)
+            phase.lock_figures(ref, np.delete(ref + 100e-12, 30), cycles=20)
+        result = phase.lock_figures(ref, np.delete(ref + 10e-12, 5), cycles=20, settle_band=100e-12)
+        self.assertEqual(result["slips"], 1)
+        self.assertAlmostEqual(result["settle_time"], 6 * PERIOD, places=15)
+        self.assertAlmostEqual(result["lock_phase"], 10e-12, places=18)
 
     def test_window_takes_the_worst_in_either_order(self):
         print("phase: worst error found first and last in the window, either sign")

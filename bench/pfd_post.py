@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# Phase detector bench figures
+
+import os
+import sys
+
+import numpy
+
+# Schedule of bench/pfd.sp. Cycle k has its ref edge at FIRST_EDGE + k * PERIOD.
+FIRST_EDGE = 5e-9
+PERIOD = 20e-9
+RESET_CYCLE = 2
+GAIN_CYCLES = {-50: 4, -10: 6, 0: 8, 10: 10, 50: 12}
+GAIN_NAMES = {-50: "net_m50_ps", -10: "net_m10_ps", 0: "net_zero_ps", 10: "net_p10_ps", 50: "net_p50_ps"}
+LIMITED_CYCLE = 14
+UNLIMITED_CYCLE = 18
+SUPPLY_CYCLES = (7, 8)
+
+# Windows around a cycle's ref edge
+BEFORE = 5e-9
+AFTER = 8e-9
+CHARGE_BEFORE = 2e-9
+CHARGE_AFTER = 8e-9
+
+COLUMNS = ("time", "v(vdd)", "v(up)", "v(dn)", "i(vhold)", "i(vpfd)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no waveform file {os.path.basename(path)}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        missing = [name for name in COLUMNS if name not in names]
+        if missing:
+            raise BenchError(f"waveform file lacks {' '.join(missing)}")
+        try:
+            rows = numpy.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"waveform file is garbled: {error}") from None
+    if rows.shape[0] < 10 or rows.shape[1] != len(names):
+        raise BenchError(f"waveform file has {rows.shape[0]} rows of {rows.shape[1]} columns")
+    if not numpy.all(numpy.isfinite(rows)):
+        raise BenchError("waveform file holds a value that is not a number")
+    data = {name: rows[:, names.index(name)] for name in COLUMNS}
+    if numpy.any(numpy.diff(data["time"]) < 0):
+        raise BenchError("time runs backwards in the waveform file")
+    return data
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level, rising or falling, interpolated linearly."""
+    above = value > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def pulses(data, name, level, start, stop):
+    """The (rise, fall) pairs of a signal's high pulses inside start..stop."""
+    time, value = data["time"], data[name]
+    if time[0] > start or time[-1] < stop:
+        raise BenchError(f"the waveform does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (time >= start) & (time <= stop)
+    if numpy.interp(start, time, value) > level or numpy.interp(stop, time, value) > level:
+        raise BenchError(f"{name} is high at the edge of the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    window_time, window_value = time[inside], value[inside]
+    rises = crossings(window_time, window_value, level, True)
+    falls = crossings(window_time, window_value, level, False)
+    if len(rises) != len(falls) or numpy.any(falls < rises):
+        raise BenchError(f"{name} edges do not pair up between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return list(zip(rises, falls))
+
+
+def one_pulse(data, name, level, start, stop):
+    found = pulses(data, name, level, start, stop)
+    if len(found) != 1:
+        raise BenchError(f"{name} has {len(found)} pulses between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, not one")
+    return found[0]
+
+
+def overlap(first, second):
+    """Time both pulses are high; negative when they miss each other."""
+    return min(first[1], second[1]) - max(first[0], second[0])
+
+
+def net_width(data, level, cycle):
+    """Width of up minus width of dn around one ref edge."""
+    start, stop = edge_time(cycle) - BEFORE, edge_time(cycle) + AFTER
+    up = pulses(data, "v(up)", level, start, stop)
+    down = pulses(data, "v(dn)", level, start, stop)
+    if not up or not down:
+        raise BenchError(f"cycle {cycle} lacks an up or a dn pulse")
+    return sum(fall - rise for rise, fall in up) - sum(fall - rise for rise, fall in down)
+
+
+def integral(data, name, start, stop):
+    time = data["time"]
+    if time[0] > start or time[-1] < stop:
+        raise BenchError(f"the waveform does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = numpy.interp(grid, time, data[name])
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(grid)) / 2)
+
+
+def deadzone(gain):
+    """Phase error lost around zero, from the +-10 ps points, assuming unit gain outside."""
+    return max(0.0, 10.0 - (gain[10] - gain[-10]) / 2)
+
+
+def linearity(gain):
+    """Largest departure of the net width from the phase error, about the zero point."""
+    return max(abs(gain[error] - gain[0] - error) for error in gain)
+
+
+def figures(data):
+    level = float(numpy.median(data["v(vdd)"])) / 2
+    if not 0.5 < level < 1.5:
+        raise BenchError(f"supply of {2 * level:.3f} V is not plausible")
+    result = {}
+
+    print("pfd_post measuring the reset pulse")
+    start, stop = edge_time(RESET_CYCLE) - BEFORE, edge_time(RESET_CYCLE) + AFTER
+    up = one_pulse(data, "v(up)", level, start, stop)
+    down = one_pulse(data, "v(dn)", level, start, stop)
+    result["reset_ps"] = overlap(up, down) * 1e12
+
+    print("pfd_post measuring net widths against phase error")
+    gain = {error: net_width(data, level, cycle) * 1e12 for error, cycle in GAIN_CYCLES.items()}
+    for error, name in GAIN_NAMES.items():
+        result[name] = gain[error]
+    result["deadzone_ps"] = deadzone(gain)
+    result["linearity_ps"] = linearity(gain)
+
+    print("pfd_post measuring the pulses after a missing ref edge")
+    edge = edge_time(LIMITED_CYCLE)
+    rise, fall = one_pulse(data, "v(dn)", level, edge - BEFORE, edge + AFTER)
+    result["limited_pulse_ns"] = (fall - rise) * 1e9
+    result["missing_edge_charge_fc"] = integral(data, "i(vhold)", edge - CHARGE_BEFORE, edge + CHARGE_AFTER) * 1e15
+    edge = edge_time(UNLIMITED_CYCLE)
+    rise, fall = one_pulse(data, "v(dn)", level, edge - BEFORE, edge + PERIOD + AFTER)
+    result["unlimited_pulse_ns"] = (fall - rise) * 1e9
+
+    print("pfd_post measuring the supply current")
+    start = edge_time(SUPPLY_CYCLES[0]) - BEFORE
+    stop = edge_time(SUPPLY_CYCLES[-1] + 1) - BEFORE
+    result["supply_ua"] = -integral(data, "i(vpfd)", start, stop) / (stop - start) * 1e6
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise BenchError("SIGNOFF_DIR is not set")
+        data = load(os.path.join(folder, "pfd.dat"))
+        print(f"pfd_post read {len(data['time'])} time points")
+        result = figures(data)
+    except BenchError as error:
+        sys.exit(f"pfd_post: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

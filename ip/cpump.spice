@@ -1,0 +1,129 @@
+* Current-bypass charge pump
+
+.subckt cpump up upb dn dnb pump_en preset presetb biasp biasn vmid vctrl vdd vss
+
+* pump enable inverter, minimum size
+xenp penb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenn penb pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate up with pump_en
+* ug = up and pump_en, ugb = its complement, each one gate from the pins.
+* Series devices are sized up to match a minimum inverter.
+xugpa ug_m upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xugpb ug penb ug_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xugna ug upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xugnb ug penb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xugbpa ugb up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xugbpb ugb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xugbna ugb up ugb_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xugbnb ugb_m pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* up switch drive
+* The cross-coupled NOR pair never lets gp2 and gp6 be high together, so
+* MP2 turns on before MP6 turns off and MP6 turns on before MP2 turns off.
+* Each output drives one 4 um switch gate, so minimum gates are enough.
+xnp2pa np2_m ug vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnp2pb gp2 gp6 np2_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnp2na gp2 ug vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp2nb gp2 gp6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp6pa np6_m ugb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnp6pb gp6 gp2 np6_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnp6na gp6 ugb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp6nb gp6 gp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate dn with pump_en, sized as the up side
+xdgpa dg_m dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdgpb dg penb dg_m vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdgna dg dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgnb dg penb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdgbpa dgb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdgbpb dgb pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdgbna dgb dn dgb_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdgbnb dgb_m pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* dn switch drive, sized as the up side
+* The NAND pair keeps gn2 and gn6 from being low together, which makes
+* MN2 and MN6 overlap at both edges.
+xnn2pa gn2 dgb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn2pb gn2 gn6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn2na gn2 dgb nn2_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn2nb nn2_m gn6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn6pa gn6 dg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn6pb gn6 gn2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn6na gn6 dg nn6_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnn6nb nn6_m gn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* UP source MP1, six cpbias units for 60 uA
+* W/L=12 keeps Vdsat near 0.16 V, so MP1 stays saturated at vctrl 1.4 V and
+* vdd 1.71 V. L=0.5 trades output resistance against the drain capacitance on pc.
+xmp1_1 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1_2 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1_3 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1_4 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1_5 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1_6 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* DN source MN1, six cpbias units for 60 uA
+* Vdsat near 0.15 V leaves margin at vctrl 0.4 V, L=1 for output resistance
+xmn1_1 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1_2 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1_3 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1_4 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1_5 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1_6 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* main and bypass switches
+* Pairs are equal so that a source sees the same path in both states. Widths
+* are six times the cpbias copies and are kept small because their junctions
+* add to the switch-node charge. The pfets use L=0.2, whose threshold is
+* 0.2 V above that of L=0.15 in this kit. That keeps the off MP2 dark at
+* vctrl 1.4 V, ff, 125 C and 1.71 V, where its gate is only 0.16 V above
+* its source, and still lets MP1 saturate at vctrl 0.4 V, ss and -40 C.
+xmp2 vctrl gp2 pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp6 vdump gp6 pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 vctrl gn2 nc vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xmn6 vdump gn6 nc vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* dump follower
+* Native device with its gate on vctrl and no loop. W=30 centres the offset
+* vctrl - vdump near -60 mV at typical, which cancels most of the switch
+* charge injection in a locked cycle.
+xmf vdd vctrl vdump vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* follower sink, 12 cpbias units for 2 Icp
+* The sink must absorb the whole UP bypass current during a DN-only pulse.
+xms_1 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_2 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_3 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_4 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_5 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_6 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_7 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_8 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_9 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_10 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_11 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_12 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* preset switch
+* The pfet uses L=0.2 for the same reason as MP2. Off at vctrl 1.4 V it sees
+* only 0.31 V of reverse gate drive. The nfet is lvt because at ss, -40 C and
+* 1.71 V a regular pair left 26 kohm at vmid. Off, its gate sits at least
+* 0.4 V below its source.
+xtn vctrl preset vmid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtp vctrl presetb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bias and dump decoupling
+* About 1 pF on each bias line with the 19 kohm filters in cpbias, and
+* 0.45 pF on vdump to hold it through the switch edges.
+xcbp biasp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcbn biasn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* wire loads
+cw_pc pc vss 2f
+cw_nc nc vss 2f
+cw_vdump vdump vss 5f
+cw_vctrl vctrl vss 5f
+
+.ends cpump

@@ -1,0 +1,195 @@
+"""Tests of the div bench's measurement script."""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "bench", "div_post.py")
+CASES = os.path.join(ROOT, "tests", "cases", "div")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def load(name):
+    with open(case(name)) as handle:
+        header = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    return header, rows
+
+
+def save(folder, name, header, rows):
+    path = os.path.join(folder, name)
+    np.savetxt(path, rows, header=" ".join(header), comments="", fmt="%.7g")
+    return path
+
+
+def run(base, top, base_codes="4", top_codes="4", environment=None):
+    """Exit code and printed figures of one run of the script."""
+    command = [sys.executable, SCRIPT]
+    if base:
+        command += ["--base", base]
+    if top:
+        command += ["--top", top]
+    command += ["--base-codes", base_codes, "--top-codes", top_codes]
+    print("running div_post on %s and %s" % (os.path.basename(base or "-"), os.path.basename(top or "-")),
+          file=sys.stderr)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return result.returncode, figures
+
+
+class KnownAnswer(unittest.TestCase):
+
+    def test_even_ratio(self):
+        code, figures = run(case("good_r4.txt"), case("good_r4.txt"))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["ratio_errors"], 0)
+        self.assertEqual(figures["checked_periods"], 6)
+        self.assertEqual(figures["hold_errors"], 0)
+        self.assertAlmostEqual(figures["top_freq_ghz"], 1.25, places=3)
+        # 150 ps in div2 and 350 ps in divn
+        self.assertAlmostEqual(figures["div_delay_ps"], 500.0, delta=0.5)
+        # early 12 ps and late 4 ps from one ck2 cycle
+        self.assertAlmostEqual(figures["strobe_skew_ps"], 12.0, delta=0.5)
+        # 75 and 70 uA with en high, 5 uA each with en low
+        self.assertAlmostEqual(figures["div2_current_ua"], 75.0, delta=0.1)
+        self.assertAlmostEqual(figures["divn_current_ua"], 70.0, delta=0.1)
+        self.assertAlmostEqual(figures["div_current_ua"], 145.0, delta=0.1)
+
+    def test_odd_ratio(self):
+        code, figures = run(case("good_r4.txt"), case("good_r3.txt"), top_codes="3")
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["ratio_errors"], 0)
+        self.assertEqual(figures["checked_periods"], 6)
+
+    def test_every_code_is_required(self):
+        code, figures = run(case("good_r4.txt"), case("good_r4.txt"), top_codes="0,1,2,3,4")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+
+class WrongDivider(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def errors(self, name, header, rows, top_codes):
+        path = save(self.folder.name, name, header, rows)
+        code, figures = run(case("good_r4.txt"), path, top_codes=top_codes)
+        self.assertEqual(code, 0)
+        return figures
+
+    def test_counts_ten_where_eleven_is_asked(self):
+        header, rows = load("good_r2.txt")
+        rows[:, header.index("v(r0)")] = 1.8
+        figures = self.errors("ten.txt", header, rows, "3")
+        self.assertGreaterEqual(figures["ratio_errors"], 3)
+
+    def test_counts_eleven_where_ten_is_asked(self):
+        header, rows = load("good_r3.txt")
+        rows[:, header.index("v(r0)")] = 0.0
+        figures = self.errors("eleven.txt", header, rows, "2")
+        self.assertGreaterEqual(figures["ratio_errors"], 3)
+
+    def test_early_and_late_swapped(self):
+        header, rows = load("good_r3.txt")
+        early, late = header.index("v(early)"), header.index("v(late)")
+        header[early], header[late] = header[late], header[early]
+        figures = self.errors("swapped.txt", header, rows, "3")
+        self.assertGreaterEqual(figures["ratio_errors"], 3)
+
+    def test_high_time_one_cycle_long(self):
+        header, rows = load("good_r3.txt")
+        fb, late = header.index("v(fb)"), header.index("v(late)")
+        rows[:, fb] = np.maximum(rows[:, fb], rows[:, late])
+        figures = self.errors("duty.txt", header, rows, "3")
+        self.assertGreaterEqual(figures["ratio_errors"], 3)
+
+    def test_fb_stops(self):
+        header, rows = load("good_r3.txt")
+        time = rows[:, 0]
+        fb = header.index("v(fb)")
+        rows[time > 30e-9, fb] = 0.0
+        figures = self.errors("stopped.txt", header, rows, "3")
+        self.assertGreaterEqual(figures["ratio_errors"], 2)
+        self.assertLess(figures["checked_periods"], 6)
+
+    def test_ck2_toggles_while_disabled(self):
+        header, rows = load("good_r3.txt")
+        en, ck, ck2 = header.index("v(en)"), header.index("v(ck)"), header.index("v(ck2)")
+        low = rows[:, en] < 0.9
+        rows[low, ck2] = rows[low, ck]
+        figures = self.errors("hold.txt", header, rows, "3")
+        self.assertGreater(figures["hold_errors"], 0)
+
+
+class WorstSkew(unittest.TestCase):
+    """The good table is 12 ps off, the skewed ones 20 ps short on one strobe and 4 ps over on the other."""
+
+    def skew(self, base, top):
+        code, figures = run(case(base), case(top))
+        self.assertEqual(code, 0)
+        return figures["strobe_skew_ps"]
+
+    def test_early_worse_in_top_run(self):
+        self.assertAlmostEqual(self.skew("good_r4.txt", "skew_early_r4.txt"), 20.0, delta=0.5)
+
+    def test_late_worse_in_top_run(self):
+        self.assertAlmostEqual(self.skew("good_r4.txt", "skew_late_r4.txt"), 20.0, delta=0.5)
+
+    def test_early_worse_in_base_run(self):
+        self.assertAlmostEqual(self.skew("skew_early_r4.txt", "good_r4.txt"), 20.0, delta=0.5)
+
+    def test_late_worse_in_base_run(self):
+        self.assertAlmostEqual(self.skew("skew_late_r4.txt", "good_r4.txt"), 20.0, delta=0.5)
+
+
+class BadInput(unittest.TestCase):
+
+    def assertFails(self, base, top):
+        code, figures = run(base, top)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_missing_file(self):
+        self.assertFails(case("good_r4.txt"), case("no_such_file.txt"))
+
+    def test_missing_base(self):
+        self.assertFails(case("no_such_file.txt"), case("good_r4.txt"))
+
+    def test_garbled(self):
+        self.assertFails(case("good_r4.txt"), case("garbled.txt"))
+
+    def test_missing_column(self):
+        self.assertFails(case("missing_column.txt"), case("good_r4.txt"))
+
+    def test_empty_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "empty.txt")
+            open(path, "w").close()
+            self.assertFails(case("good_r4.txt"), path)
+
+    def test_default_folder_without_tables(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            code, figures = run(None, None, environment=environment)
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+
+
+if __name__ == "__main__":
+    unittest.main()

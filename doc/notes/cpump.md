@@ -1,0 +1,115 @@
+# Charge pump (cpump)
+
+The pump is the current-bypass pump of Moon, "A Low-Jitter Phase-Locked Loop Based on a Charge Pump Using a Current-Bypass Technique" (Section III, sizing of Eq. 4), with one change: the bypass currents return into a dump node (vdump) and not into vctrl. The sources MP1 (biasp) and MN1 (biasn) stay on. While a request is active its main switch (MP2 or MN2) steers the source current into vctrl, and otherwise the equal bypass switch (MP6 or MN6) steers it into vdump. A native nfet_03v3_nvt with its gate on vctrl holds vdump near vctrl as a plain source follower with no loop, and a mirror of biasn sinks 2 Icp from it. The follower takes no current from vctrl, so it cannot pull the filter to a rail at power-up.
+
+Icp is 60 uA, set by cpbias from the 10 uA iref of cgmbias (see bias.md).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| up, upb | in | UP request from pfd and its complement |
+| dn, dnb | in | DN request from pfd and its complement |
+| pump_en | in | high lets requests reach the main switches |
+| preset, presetb | in | preset high connects vctrl to vmid |
+| biasp, biasn | in | source gate voltages from cpbias |
+| vmid | in | preset voltage, vdd/2 from cgmbias |
+| vctrl | out | filter node |
+| vdd, vss | supply | |
+
+## Switch control
+
+The main UP switch is on only while up and pump_en are both high, and the main DN switch only while dn and pump_en are both high. Each bypass switch is driven from the complement of its own gated main switch. A bypass is therefore on whenever its main switch is off, which includes holdover, where the detector holds dnreq high and the controller has dropped pump_en. A cross-coupled NOR pair drives MP2 and MP6, and a cross-coupled NAND pair drives MN2 and MN6, so the two switches of a pair overlap at every edge and a source is never left floating.
+
+| up | dn | pump_en | MP2 | MP6 | MN2 | MN6 | Net current into vctrl |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | off | on | off | on | leakage only |
+| 1 | 0 | 1 | on | off | off | on | +Iup |
+| 0 | 1 | 1 | off | on | on | off | -Idn |
+| 1 | 1 | 1 | on | off | on | off | Iup - Idn |
+| x | x | 0 | off | on | off | on | leakage only |
+
+preset drives a transmission gate from vmid to vctrl. Its off devices see a negative gate-source voltage, and their leakage is part of the measured idle current.
+
+## Sizing
+
+| Device | Type | Size | Reason |
+|---|---|---|---|
+| MP1 | pfet_01v8 | 6 x 6/0.5 | Vdsat near 0.16 V, saturated at vctrl 1.4 V and vdd 1.71 V |
+| MN1 | nfet_01v8 | 6 x 3/1 | Vdsat near 0.15 V, saturated at vctrl 0.4 V |
+| MP2, MP6 | pfet_01v8 | 4/0.2 | L=0.2 keeps the off switch dark at ff and 125 C |
+| MN2, MN6 | nfet_01v8 | 2.52/0.15 | six times the replica copy |
+| follower | nfet_03v3_nvt | 30/0.5 | centres vctrl - vdump near -60 mV at typical |
+| sink | nfet_01v8 | 12 x 3/1 | 2 Icp, absorbs the UP bypass current during a DN-only pulse |
+| preset gate | nfet_01v8_lvt and pfet_01v8 | 8/0.15 and 8/0.2 | 0.4 kohm at vmid at typical, 3.1 kohm at ss, -40 C, 1.71 V |
+| decoupling | cap_mim_m3_1 | 2 x 1 pF, 0.45 pF | biasp, biasn and vdump |
+
+Note that in this kit the threshold of pfet_01v8 rises steeply with length. At ff and 125 C, 60 uA in 4 um needs a source-gate voltage of about 0.48 V at L=0.15 and 0.68 V at L=0.2. The length of MP2, MP6 and the preset pfet trades the off leakage at vctrl 1.4 V against the on drop at vctrl 0.4 V.
+
+## Testbench
+
+bench/pump.sp holds vctrl with a voltage source in place of the filter and drives every logic pin through 1 kohm and two bench inverters. cgmbias and cpbias are the real cells. The ifloor output is loaded with a diode-connected nfet like the oscillator's floor input, so that the ring does not run during the sweeps. Current into the filter node is positive. bench/pump_post.py reads the sweeps and transients that the deck writes and prints the figures below. It exits non-zero when a file is missing or unreadable, when a sweep does not cover 0.4 to 1.4 V, or when the pump carries under 5 uA, because a dead bias would otherwise report zero leakage.
+
+| Figure | Meaning |
+|---|---|
+| idle_leak_na | largest net current into vctrl over 0.4 to 1.4 V in both sweeps, magnitude |
+| idle_leak_idle_na, idle_leak_holdover_na | the same for the idle sweep (up = dn = 0, pump_en = 1) and the holdover sweep (dn = 1, up = 0, pump_en = 0) |
+| idle_leak_idle_signed_na, idle_leak_holdover_signed_na | the worst point of each sweep with its sign |
+| vdump_offset_mv, vdump_offset_mv_04/09/14 | largest vctrl - vdump over the range, and its signed value at 0.4, 0.9 and 1.4 V |
+| iup_ua_04/09/14, idn_ua_04/09/14 | pump currents with one request held, both reported positive |
+| qlock_fc_04/09/14 | net charge into vctrl in one 20 ns cycle with up and dn pulsed together for 250 ps, after four settling cycles |
+| static_phase_est_ps | largest abs(qlock) / Icp over the three control voltages |
+| supply_pump_ua, supply_cpbias_ua, supply_cgmbias_ua | supply current of each cell, idle at vctrl 0.9 V |
+
+Run one corner with `signoff sim signoff/txpll.toml pump --corner tt -j 2 --out build/signoff/pump`, and the script's tests with `python3 -m unittest tests/test_pump_post.py`.
+
+## Results
+
+Idle leakage, pump bench, schematic, worst of the idle and holdover sweeps. Both sweeps give the same figure at every point, because the switch states in holdover equal those at idle. The values at -40 C are at the level of the simulator's minimum conductance (gmin) and only bound the true leakage from above.
+
+| Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
+|---|---|---|---|---|
+| tt | 0.0022 | 0.0022 | 0.0221 | 0.0221 |
+| ss_hot | 0.0022 | 0.0022 | 0.0225 | 0.0221 |
+| ff_cold | 0.0022 | 0.0023 | 0.0215 | 0.0220 |
+
+All values are in nA against the specification's 2 nA.
+
+Pump bench at tt, 27 C and 1.8 V, schematic:
+
+| vctrl | 0.4 V | 0.9 V | 1.4 V |
+|---|---|---|---|
+| Iup (uA) | 59.8 | 59.6 | 57.5 |
+| Idn (uA) | 57.9 | 60.9 | 61.2 |
+| vctrl - vdump (mV) | -120 | -60 | 12 |
+| locked-cycle charge (fC) | 3.02 | -0.69 | -2.42 |
+
+The static phase estimate at this point is 51 ps. The pump draws 185 uA at vctrl 0.9 V.
+
+Icp follows the bias current over the corners, from 42 uA (ss_hot, -40 C, 1.71 V) to 89 uA (ff_cold, 125 C, 1.89 V) at vctrl 0.9 V, and the pump supply current follows it to 274 uA at the latter point.
+
+## Static phase from the dump offset
+
+Each switch-on moves its switch node from vdump to vctrl, and both moves take charge from the filter. The loop cancels that charge with a static phase error. The design target is (C_pc + C_nc) |vctrl - vdump| / Icp under 40 ps. A fit of the locked-cycle charge against the offset gives about 33 fF for C_pc + C_nc and about -1 fC of switch injection a cycle. The native follower's offset moves from -266 mV (ff_cold, 125 C, 1.89 V, vctrl 0.4 V) to +110 mV (ss_hot, -40 C, 1.71 V, vctrl 1.4 V), through its body effect (about 0.14 V over the control range) and its threshold's temperature shift (about 0.17 V). With about 33 fF the 40 ps target holds only while the offset stays within about 70 mV, which is true near the middle of the range at typical and 27 C but not at the ends of the range or at the corners. The target is not met. The worst estimate is 130 ps (pump bench, ss_hot, -40 C, 1.71 V, at vctrl 1.4 V, schematic). The loop runs at a single locked vctrl, so the static phase of a locked loop follows the locked-cycle charge at its own control voltage, not the worst of the three.
+
+## Design notes
+
+### lvt switches leaked at the fast corner
+The first cut used pfet_01v8_lvt (L=0.35) for MP2 and MP6. A scratch DC deck at ff, 125 C, 1.71 V (schematic) measured 36 nA into vctrl at vctrl 1.4 V. Idle, pc sits at vdump plus the MP6 drop, about 1.56 V, so the off MP2 has its gate only 0.15 V above its source. The switches were changed to pfet_01v8 (L=0.15), which brought the same point to 52 pA.
+
+### Raising vdump brought the leakage back
+Widening the follower to 30 um (to centre the charge error, below) raised vdump by about 60 mV. The pump bench at ff_cold, 125 C, 1.71 V then read 0.66 nA (schematic), again through MP2 at vctrl 1.4 V. MP2 and MP6 moved to L=0.2, whose threshold is 0.2 V higher, and the same point read 0.135 nA. The rest came from the preset pfet (8/0.15, 0.31 V of reverse gate drive and 0.55 V across it), which also moved to L=0.2. The final figure there is 0.0215 nA.
+
+### Preset gate nearly off at ss and -40 C
+With a regular nfet_01v8 in the preset gate, a scratch DC deck at ss, -40 C, 1.71 V (schematic) measured 26 kohm through the gate with vctrl at vmid. Both devices then have little more than their threshold of gate drive. The nfet is now nfet_01v8_lvt, which gives 3.1 kohm at that point and 0.4 kohm at tt, 27 C, 1.8 V. Off, its gate sits at least 0.4 V below its source, and the idle leakage at ff, 125 C stayed near 20 pA.
+
+### Static phase over the corners
+Three sizings were run on a scratch copy of the pump bench (locked cycle at 0.4, 0.9 and 1.4 V, schematic) at tt 27 C 1.8 V, ss -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V, ff 125 C 1.71 V and tt 125 C 1.89 V.
+
+| Attempt | Change | Worst estimate | Where |
+|---|---|---|---|
+| 1 | 15 um follower, 6 um switches | 213 ps | ss, -40 C, 1.71 V, vctrl 1.4 V |
+| 2 | sources and switches shrunk (C_pc + C_nc down about 25%) | 157 ps | same point |
+| 3 | 30 um follower, 4 um switches, sources kept | 141 ps | same point |
+
+Attempt 2 was dropped because its shorter sources raised the UP and DN mismatch at the ends of the range by about half and would raise the pump's flicker noise. Attempt 3 is the design. With its pfet switches later moved to L=0.2 (above), the pump bench gives 130 ps at ss_hot, -40 C, 1.71 V (schematic). The remaining error is set by the follower's temperature shift, which no sizing of the switch nodes removes, and is left open.

@@ -1,0 +1,95 @@
+# Phase-frequency detector
+
+The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip-flops hold the requests, one NAND clears them both, and a pulse limiter sits between each request and its pump output. It contains 112 transistors, two poly resistors, two MIM capacitors and estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | reference clock, rising edge sets the up request |
+| fb | in | feedback clock, rising edge sets the dn request |
+| limit | in | high cuts every pump pulse to the timer length |
+| upreq | out | raw up request for the controller, never limited |
+| dnreq | out | raw dn request for the controller, never limited |
+| up, upb | out | up pulse and its complement for the pump |
+| dn, dnb | out | dn pulse and its complement for the pump |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+## Operation
+
+Each flip-flop is the six-NAND edge-triggered form with its data input tied high. A rising clock edge pulls the set NAND low, which sets the request latch. The request then holds until clrb falls, whatever the clock does afterwards. This matters because the controller samples dnreq at the falling edge of fb. While the clock stays high after a clear, the block latch keeps the set NAND high, so one clock edge can set the flip-flop only once.
+
+The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 217 to 347 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
+
+The internal request of each side drives its own request port through two small inverters. The 10 fF of controller wire on upreq and dnreq therefore never moves the reset pulse.
+
+### Pulse limit
+
+The kawbypass-txpll architecture (section Charge pump) asks that, while limit is high, no pump pulse lasts longer than 1 ns at any corner, and that no pulse is cut short in normal lock. A gate-delay line cannot do both, so each side has an RC timer. When the request rises, a small inverter discharges 21 fF of MIM through 25 kohm of res_high_po. A threshold inverter detects the slow edge, and its output clears the keep NAND while limit is high. The gate NAND then ends the pump pulse, and the request itself stays high for the controller. When the request falls, the same resistor recharges the timer within a few nanoseconds.
+
+The RC alone varies by 0.72 to 1.38 times over the three corners and both temperatures, as the poly resistor, its temperature coefficient and the MIM capacitor move together. The threshold pfet is low-Vt, because the trip point of a standard-Vt inverter falls from 0.90 V to 0.71 V at ss and -40 C (see failure 3 below).
+
+While limit is low, up follows the internal up request through the gate NAND and the same stages as dn. The true output passes a transmission gate in place of the first inverter of the complement path, so up and upb cross within a few picoseconds of each other.
+
+## Testbench
+
+The pfd testbench (bench/pfd.sp with bench/pfd_post.py) drives ref, fb and limit from PWL sources with 50 ps edges, each through 1 kohm and a bench inverter. The outputs drive the real pump (cpump with cpbias, cgmbias and lpf), with pump_en high and preset low. vctrl is held at 0.9 V by a source, so that the pump's charge can be read from that source. upreq and dnreq each carry 10 fF. The detector has its own supply source.
+
+One transient of 21 reference cycles covers every figure. The first cycles settle the power-up state. Then fb lags ref by -50, -10, 0, +10 and +50 ps for two cycles each, and the second cycle of each pair is read. A ref edge is left out once with limit high and once with limit low. The post script finds every pulse by its crossings of vdd/2, with linear interpolation between time points, and fails if a pulse is missing, cut by its window or doubled.
+
+| Figure | Meaning |
+|---|---|
+| reset_ps | time that up and dn are both high at zero phase error |
+| net_m50_ps to net_p50_ps | width of up minus width of dn at each phase error (fb late is positive) |
+| deadzone_ps | 10 ps minus half the change of the net width from -10 to +10 ps, floored at zero (a dead zone of d below 10 ps reads as d) |
+| linearity_ps | largest difference between the net width and the phase error, after removing the net width at zero error |
+| limited_pulse_ns | width of dn after a missing ref edge, limit high |
+| unlimited_pulse_ns | the same with limit low, which runs until the next ref edge (about 20 ns) |
+| missing_edge_charge_fc | charge into the held vctrl from 2 ns before to 8 ns after the fb edge of the limited pulse (negative when charge leaves the filter) |
+| supply_ua | mean detector supply current over two locked cycles at 50 MHz |
+
+Run it at one corner with
+
+```
+signoff sim signoff/txpll.toml pfd --corner tt -j 1 --out build/signoff/pfd-tt --at temp=-40,125
+```
+
+Each run takes about 4.5 minutes. The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
+
+## Results
+
+All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C.
+
+| Corner, temperature | reset_ps | limited_pulse_ns | unlimited_pulse_ns | missing_edge_charge_fc | supply_ua |
+|---|---|---|---|---|---|
+| tt, -40 C | 266.5 | 0.605 | 20.27 | -30.9 | 27.1 |
+| tt, 125 C | 278.6 | 0.627 | 20.28 | -48.2 | 32.4 |
+| ss_hot, -40 C | 347.3 | 0.800 | 20.35 | -34.4 | 25.5 |
+| ss_hot, 125 C | 343.7 | 0.790 | 20.34 | -53.8 | 28.3 |
+| ff_cold, -40 C | 217.1 | 0.468 | 20.22 | -28.6 | 29.1 |
+| ff_cold, 125 C | 235.1 | 0.498 | 20.24 | -44.2 | 43.1 |
+
+The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and it exceeds the reset pulse plus 0.1 ns by 0.15 ns or more, so the limit never acts on a locked phase error. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 75 uA at tt and 125 C in this testbench.
+
+| Corner, temperature | net_m50_ps | net_m10_ps | net_zero_ps | net_p10_ps | net_p50_ps | deadzone_ps | linearity_ps |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | -52.2 | -10.27 | 0.47 | 11.35 | 54.5 | 0 | 4.1 |
+| tt, 125 C | -53.8 | -10.77 | 0.32 | 11.49 | 55.6 | 0 | 5.3 |
+| ss_hot, -40 C | -52.1 | -10.04 | 0.74 | 11.64 | 54.9 | 0 | 4.1 |
+| ss_hot, 125 C | -53.8 | -10.61 | 0.43 | 11.58 | 55.7 | 0 | 5.3 |
+| ff_cold, -40 C | -52.2 | -10.42 | 0.32 | 11.26 | 54.1 | 0 | 3.8 |
+| ff_cold, 125 C | -53.5 | -10.88 | 0.30 | 11.57 | 55.3 | 0 | 5.0 |
+
+The transfer has no dead zone. Its slope is 1.06 to 1.12 ps of net width per ps of phase error, and its offset at zero error is under 1 ps (see failure 5).
+
+### Crossing run
+
+The fast corner at 125 C and the low supply of 1.71 V gives reset_ps 268.1, limited_pulse_ns 0.501, unlimited_pulse_ns 20.27, missing_edge_charge_fc -43.5 and supply_ua 37.9 (pfd testbench, ff_cold with vdd 1.71 V, 125 C, schematic). Slow and cold is the ss_hot row at -40 C above.
+
+## Design failures
+
+1. The first flip-flop was the four-NAND form without an output latch. Its request was the set NAND's output, which follows the clock once the clock falls. After a missing ref edge, dn ended when fb fell, after 10.0 ns instead of running to the next ref edge (pfd testbench, tt, -40 C, schematic). The controller samples dnreq at exactly that edge, so it could not have seen the missing reference. The fix is the six-NAND flip-flop with a request latch. dnreq now holds until the next ref edge, and unlimited_pulse_ns reads 20.27 ns at the same point.
+2. With the two-inverter delay in the reset path, the reset pulse reached 400 ps at ss, -40 C and 1.71 V (scratch testbench with inverter loads, schematic). The delay was removed and the reset NAND drives clrb itself.
+3. The timer's threshold inverter used a standard pfet at first. At ss and -40 C its trip point fell to 0.71 V against 0.90 V at typical, so the limited pulse stretched to 1.28 ns against 0.89 ns at tt and -40 C (scratch testbench with inverter loads, schematic). A low-Vt pfet of 3 um holds the trip point within 0.91 to 1.09 V over the corners, and the resistor was shortened from 30 to 25 kohm.
+4. The request ports first came from the complement latch node, which falls late and only on the early side. At zero phase error neither upreq nor dnreq crossed vdd/2 (pfd testbench, tt, -40 C, schematic). The ports are now buffered from the internal request and carry the whole request pulse.
+5. A request that arrives late has not settled at the rail when the clear arrives, so it clears a few picoseconds early. The gain near zero phase error was 1.11 (pfd testbench, tt, -40 C, schematic). Wider pfets in the request latch and a strong clrb pfet in its complement NAND brought it to 1.08. The rest is left in, because it steepens the transfer and adds no dead zone. The loop model takes the measured net widths.

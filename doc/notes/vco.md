@@ -1,0 +1,112 @@
+# Ring oscillator (vco)
+
+The oscillator is a three-stage current-starved inverter ring. Each stage has a pfet and an nfet starving device, and its output node carries a binary bank of MIM capacitors that the band code switches to ground. The control voltage drives the gates of the nfet starving devices directly, and a quarter-size copy of the nfet side sets the pfet starving devices through a diode-connected pfet. A mirrored floor current runs in parallel with the nfet starving devices, so the ring runs at every band with vctrl at 0 V. A minimum inverter senses one ring node, and two tapered inverters restore it to the full-swing clock ck.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vctrl | in | control voltage, 0.4 to 1.4 V in lock; gates only, no DC current |
+| ifloor | in | 10 uA sourced into the pin by cgmbias, taken by a diode-connected nfet |
+| b0, b1, b2, b3 | in | band code; a high bit adds 1, 2, 4 or 8 capacitor units to each stage, so code 0 is the fastest band |
+| ck | out | full-swing clock to div2 and outbuf |
+| vdd, vss | supply | |
+
+## Circuit
+
+| Device | Type | W/L (um) | Purpose |
+|---|---|---|---|
+| mps0..2 | pfet_01v8 | 48/0.3, 16 fingers | pfet starving device |
+| mpi0..2 | pfet_01v8 | 24/0.15, 6 fingers | inverter |
+| mni0..2 | nfet_01v8 | 12/0.15, 4 fingers | inverter |
+| mns0..2 | nfet_03v3_nvt | 16/0.8, 4 fingers | nfet starving device, gate on vctrl |
+| mnf0..2 | nfet_01v8 | 16/0.3, 2 fingers | floor mirror, 16 times the diode (160 uA) |
+| mfd | nfet_01v8 | 1/0.3 | floor diode |
+| mbv, mbf, mbp | nvt, nfet, pfet | 4/0.8, 4/0.3, 12/0.3 | pfet bias branch, a quarter of one stage |
+| msw*_0..3 | nfet_01v8 | 0.6, 1.2, 2.4, 4.8 /0.15 | band switches |
+| xc* | cap_mim_m3_1 | 2.3 x 2.3 (about 12 fF) | 15 units a stage, 45 in all |
+| mrp/mrn0..2 | pfet/nfet_01v8 | 1/0.15, 0.5/0.15 | restorer input on r1, dummies on r2 and r0 |
+| mr2, mr3 | pfet/nfet_01v8 | 2/1, 6/3 | restorer |
+
+The cell holds 41 transistors and 45 MIM units. The wire loads are named capacitors (cw_*): 4 fF on each ring node, 1 fF on each starved rail, 0.3 fF per unit on the switched plates, 5 fF on vbp and on ck. Junction areas follow a 0.29 um end diffusion and a 0.28 um shared diffusion.
+
+The starving devices are the only devices that set the current, so they take the longer lengths for flicker noise: 0.3 um (twice the minimum) for the pfets and the floor mirror, and 0.8 um for the native devices, whose models are binned only up to 0.9 um. The inverters stay at the minimum length for speed. No lvt device is used.
+
+### Why a native starving device
+
+The gain that the loop filter expects is about 0.6 f per volt near 1 GHz. With nfet_01v8 starving devices (threshold about 0.65 V at L = 0.3 um) the ring does not respond to vctrl below 0.7 V, and the whole gain is packed into 0.7 to 1.1 V. An lvt device moves the dead region down to 0.6 V only, and its gain at 0.9 V spread from 0.28 to 1.23 per volt over the corners. The native nfet_03v3_nvt has its threshold near 0 V, so it conducts over the whole control range, and the ring saturates gently towards 1.4 V as the inverters, not the starving devices, start to set the delay. Its relative gain at 0.9 V stays between 0.35 and 0.72 per volt over every band, corner and temperature (0.40 to 0.62 at tt).
+
+### Floor current
+
+The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage keep every band running at 0.14 GHz or more at every corner. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 to 11 uA over the corners (bias.md), so the low band edge in the full IP moves with it, while the bench uses an ideal 10 uA source.
+
+## Bench
+
+bench/osc.sp runs the ring with the real div2 and outbuf on ck (both enabled, 7 fF of divn clock input on ck2, 100 fF on outp and outn, 10 fF of top-level ck route). ifloor is fed by a 10 uA bench current source from the ring's supply, and the ring has its own supply source so that its current can be read. Each of the 16 bands is timed at vctrl = 0, 0.4, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.4 V, one short transient a point with trap. A run skips two rising edges of ck after start-up and times the next five at vdd/2. Its step is 1/60 of a period that bounds its own (the same control in the next slower band, or a rough pass for band 15), which gives at least 50 steps a cycle. The deck writes osc_table.txt (band, vctrl, frequency, ring supply current, duty cycle), and bench/osc_post.py computes the figures.
+
+| Figure | Definition |
+|---|---|
+| band_low_ghz | lowest frequency of any band at 0.4 V |
+| band_high_ghz | highest frequency of any band at 1.4 V |
+| overlap_min_pct | least overlap of the adjacent pairs whose seam touches 0.8 to 1.2 GHz (below) |
+| kvco_1p2_ghz_per_v | gain at 1.2 GHz in band_1p2, the slope at vctrl_1p2 of the parabola through the three nearest control points |
+| band_1p2, vctrl_1p2 | the band that reaches 1.2 GHz nearest 0.9 V, and the control voltage there |
+| supply_1p2_ma | ring supply current at that point, restorer and floor included |
+| floor_min_ghz | lowest frequency of any band at 0 V |
+| duty_min_pct, duty_max_pct | range of the ck duty cycle from 0.4 to 1.4 V |
+
+For the pair of bands k (faster) and k+1, the seam runs from the lower edge of band k, f_k(0.4 V), to the upper edge of band k+1, f_k+1(1.4 V). The overlap is (f_k+1(1.4 V) - f_k(0.4 V)) / f_k(0.4 V), negative for a gap. A pair counts when its seam touches 0.8 to 1.2 GHz. The figure is then the margin by which a frequency near a seam can still be reached with the control inside 0.4 to 1.4 V in either band.
+
+Each point takes 10 transients of about 580 steps a band, 171 transients with the rough pass. That is 4.7 to 5.3 minutes of one core a point on a loaded 8-core machine (about 1.7 s a transient, half of it in the outbuf and div2 devices).
+
+## Results
+
+Schematic with junction areas and wire loads, on the osc bench.
+
+| Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) | Kvco at 1.2 GHz (GHz/V) | band_1p2 | vctrl_1p2 (V) | supply at 1.2 GHz (mA) | least f at 0 V (GHz) | ck duty (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 0.383 | 3.048 | 100.9 | 0.628 | 8 | 0.958 | 1.47 | 0.159 | 48.5 to 52.7 |
+| tt, 1.8 V | 125 C | 0.419 | 2.706 | 72.3 | 0.627 | 7 | 0.925 | 1.40 | 0.174 | 48.6 to 51.9 |
+| ss_hot, 1.71 V | -40 C | 0.288 | 2.390 | 76.2 | 0.662 | 4 | 0.869 | 1.12 | 0.143 | 50.0 to 54.4 |
+| ss_hot, 1.71 V | 125 C | 0.335 | 2.237 | 57.7 | 0.640 | 4 | 0.836 | 1.11 | 0.161 | 50.4 to 53.7 |
+| ff_cold, 1.89 V | -40 C | 0.510 | 3.821 | 124.5 | 0.797 | 13 | 0.926 | 1.79 | 0.169 | 46.5 to 50.8 |
+| ff_cold, 1.89 V | 125 C | 0.515 | 3.231 | 97.0 | 0.806 | 10 | 0.879 | 1.65 | 0.185 | 46.4 to 50.3 |
+| tt, 1.8 V | 27 C | 0.399 | 2.866 | 83.0 | 0.719 | 7 | 0.887 | 1.37 | 0.164 | 48.6 to 52.3 |
+
+Frequency in GHz at tt, 1.8 V, 27 C:
+
+| Band | 0 V | 0.4 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1 V | 1.1 V | 1.2 V | 1.4 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.723 | 1.556 | 2.017 | 2.201 | 2.352 | 2.477 | 2.580 | 2.668 | 2.743 | 2.866 |
+| 1 | 0.583 | 1.335 | 1.776 | 1.954 | 2.100 | 2.221 | 2.322 | 2.408 | 2.481 | 2.601 |
+| 2 | 0.488 | 1.146 | 1.547 | 1.711 | 1.848 | 1.960 | 2.053 | 2.133 | 2.201 | 2.312 |
+| 3 | 0.422 | 1.009 | 1.379 | 1.532 | 1.659 | 1.764 | 1.852 | 1.927 | 1.991 | 2.096 |
+| 4 | 0.370 | 0.889 | 1.223 | 1.363 | 1.479 | 1.574 | 1.654 | 1.722 | 1.781 | 1.876 |
+| 5 | 0.331 | 0.803 | 1.110 | 1.239 | 1.347 | 1.436 | 1.511 | 1.574 | 1.628 | 1.717 |
+| 6 | 0.300 | 0.728 | 1.010 | 1.129 | 1.228 | 1.310 | 1.379 | 1.437 | 1.487 | 1.568 |
+| 7 | 0.275 | 0.668 | 0.930 | 1.041 | 1.133 | 1.210 | 1.274 | 1.328 | 1.375 | 1.451 |
+| 8 | 0.252 | 0.614 | 0.855 | 0.958 | 1.044 | 1.114 | 1.173 | 1.224 | 1.267 | 1.337 |
+| 9 | 0.234 | 0.571 | 0.796 | 0.893 | 0.973 | 1.040 | 1.095 | 1.142 | 1.183 | 1.249 |
+| 10 | 0.218 | 0.533 | 0.743 | 0.833 | 0.909 | 0.971 | 1.023 | 1.067 | 1.105 | 1.167 |
+| 11 | 0.205 | 0.500 | 0.698 | 0.783 | 0.854 | 0.913 | 0.963 | 1.004 | 1.040 | 1.098 |
+| 12 | 0.192 | 0.469 | 0.655 | 0.736 | 0.803 | 0.858 | 0.904 | 0.943 | 0.977 | 1.032 |
+| 13 | 0.182 | 0.443 | 0.620 | 0.696 | 0.760 | 0.812 | 0.856 | 0.893 | 0.925 | 0.977 |
+| 14 | 0.172 | 0.420 | 0.587 | 0.659 | 0.720 | 0.770 | 0.812 | 0.847 | 0.877 | 0.926 |
+| 15 | 0.164 | 0.399 | 0.559 | 0.628 | 0.685 | 0.733 | 0.773 | 0.806 | 0.835 | 0.882 |
+
+At tt and 27 C band 0 reaches 2.87 GHz at 1.4 V and band 15 falls to 0.40 GHz at 0.4 V, against 2.4 and 0.5 GHz. In band 7 at 0.9 V the ck edges take 45 to 57 ps (10 to 90%) at tt and 27 C, and 53 to 60 ps at ss_hot and 125 C.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| No gain below 0.7 V, band 0 spanning 0.91 to 2.2 GHz | nfet_01v8 starving devices, threshold about 0.65 V | native starving devices |
+| Gain at 0.9 V from 0.28 to 1.23 per volt over corners | nfet_01v8_lvt starving devices still off below 0.6 V, so the corner shifts the knee across the middle of the range | native starving devices, 0.36 to 0.58 per volt |
+| Ring stopped at vctrl = 0 in band 0 at ff and 125 C, settling at 1.05 V on every node | 100 uA of floor a stage against the large source-node capacitance of the starving devices: at that current each stage passes the edge and not the level, and the loop gain falls below one | inverters 1.5 times wider and the floor at 160 uA a stage; every band is timed at 0 V on the bench |
+| Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it | runs sized from a bounding period, at most 9.5 periods |
+
+## Open items
+
+- An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.24 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn.
+- The gain at 1.2 GHz reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
+- The ring's phase noise (charge kicks and .noise) has not been measured.
