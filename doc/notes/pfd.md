@@ -19,7 +19,7 @@ The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip
 
 Each flip-flop is the six-NAND edge-triggered form with its data input tied high. A rising clock edge pulls the set NAND low, which sets the request latch. The request then holds until clrb falls, whatever the clock does afterwards. This matters because the controller samples dnreq at the falling edge of fb. While the clock stays high after a clear, the block latch keeps the set NAND high, so one clock edge can set the flip-flop only once.
 
-The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 217 to 347 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
+The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 218 to 349 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
 
 The internal request of each side drives its own request port through two small inverters. The 10 fF of controller wire on upreq and dnreq therefore never moves the reset pulse.
 
@@ -29,7 +29,7 @@ The kawbypass-txpll architecture (section Charge pump) asks that, while limit is
 
 The RC alone varies by 0.72 to 1.38 times over the three corners and both temperatures, as the poly resistor, its temperature coefficient and the MIM capacitor move together. The threshold pfet is low-Vt, because the trip point of a standard-Vt inverter falls from 0.90 V to 0.71 V at ss and -40 C (see failure 3 below).
 
-While limit is low, up follows the internal up request through the gate NAND and the same stages as dn. The true output passes a transmission gate in place of the first inverter of the complement path, so up and upb cross within a few picoseconds of each other.
+While limit is low, up follows the internal up request through the gate NAND and the same stages as dn. The true output passes a transmission gate in place of the first inverter of the complement path, and a 1.7 um pfet in that inverter keeps the crossings of up and upb, and of dn and dnb, within 10 ps of each other at both edges.
 
 ## Testbench
 
@@ -62,29 +62,29 @@ All figures below come from the pfd testbench on the schematic, with the pump lo
 
 | Corner, temperature | reset_ps | limited_pulse_ns | unlimited_pulse_ns | missing_edge_charge_fc | supply_ua |
 |---|---|---|---|---|---|
-| tt, -40 C | 266.5 | 0.605 | 20.27 | -30.9 | 27.1 |
-| tt, 125 C | 278.6 | 0.627 | 20.28 | -48.2 | 32.4 |
-| ss_hot, -40 C | 347.3 | 0.800 | 20.35 | -34.4 | 25.5 |
-| ss_hot, 125 C | 343.7 | 0.790 | 20.34 | -53.8 | 28.3 |
-| ff_cold, -40 C | 217.1 | 0.468 | 20.22 | -28.6 | 29.1 |
-| ff_cold, 125 C | 235.1 | 0.498 | 20.24 | -44.2 | 43.1 |
+| tt, -40 C | 267.5 | 0.606 | 20.27 | -31.1 | 27.2 |
+| tt, 125 C | 278.9 | 0.627 | 20.28 | -48.5 | 32.6 |
+| ss_hot, -40 C | 348.8 | 0.801 | 20.35 | -34.7 | 25.7 |
+| ss_hot, 125 C | 343.9 | 0.790 | 20.34 | -54.2 | 28.4 |
+| ff_cold, -40 C | 218.0 | 0.469 | 20.22 | -28.8 | 29.2 |
+| ff_cold, 125 C | 235.6 | 0.499 | 20.24 | -44.5 | 43.4 |
 
 The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and it exceeds the reset pulse plus 0.1 ns by 0.15 ns or more, so the limit never acts on a locked phase error. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 75 uA at tt and 125 C in this testbench.
 
 | Corner, temperature | net_m50_ps | net_m10_ps | net_zero_ps | net_p10_ps | net_p50_ps | deadzone_ps | linearity_ps |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | -52.2 | -10.27 | 0.47 | 11.35 | 54.5 | 0 | 4.1 |
-| tt, 125 C | -53.8 | -10.77 | 0.32 | 11.49 | 55.6 | 0 | 5.3 |
-| ss_hot, -40 C | -52.1 | -10.04 | 0.74 | 11.64 | 54.9 | 0 | 4.1 |
-| ss_hot, 125 C | -53.8 | -10.61 | 0.43 | 11.58 | 55.7 | 0 | 5.3 |
-| ff_cold, -40 C | -52.2 | -10.42 | 0.32 | 11.26 | 54.1 | 0 | 3.8 |
-| ff_cold, 125 C | -53.5 | -10.88 | 0.30 | 11.57 | 55.3 | 0 | 5.0 |
+| tt, -40 C | -52.2 | -10.24 | 0.49 | 11.39 | 54.6 | 0 | 4.1 |
+| tt, 125 C | -53.9 | -10.80 | 0.32 | 11.54 | 55.7 | 0 | 5.4 |
+| ss_hot, -40 C | -52.1 | -10.03 | 0.76 | 11.67 | 54.9 | 0 | 4.1 |
+| ss_hot, 125 C | -53.9 | -10.66 | 0.44 | 11.60 | 55.8 | 0 | 5.4 |
+| ff_cold, -40 C | -52.1 | -10.45 | 0.32 | 11.23 | 54.1 | 0 | 3.8 |
+| ff_cold, 125 C | -53.6 | -10.86 | 0.30 | 11.60 | 55.4 | 0 | 5.1 |
 
 The transfer has no dead zone. Its slope is 1.06 to 1.12 ps of net width per ps of phase error, and its offset at zero error is under 1 ps (see failure 5).
 
 ### Crossing run
 
-The fast corner at 125 C and the low supply of 1.71 V gives reset_ps 268.1, limited_pulse_ns 0.501, unlimited_pulse_ns 20.27, missing_edge_charge_fc -43.5 and supply_ua 37.9 (pfd testbench, ff_cold with vdd 1.71 V, 125 C, schematic). Slow and cold is the ss_hot row at -40 C above.
+The fast corner at 125 C and the low supply of 1.71 V gives reset_ps 268.6, limited_pulse_ns 0.501, unlimited_pulse_ns 20.27, missing_edge_charge_fc -43.9 and supply_ua 38.1 (pfd testbench, ff_cold with vdd 1.71 V, 125 C, schematic). Slow and cold is the ss_hot row at -40 C above.
 
 ## Design failures
 
@@ -93,3 +93,4 @@ The fast corner at 125 C and the low supply of 1.71 V gives reset_ps 268.1, limi
 3. The timer's threshold inverter used a standard pfet at first. At ss and -40 C its trip point fell to 0.71 V against 0.90 V at typical, so the limited pulse stretched to 1.28 ns against 0.89 ns at tt and -40 C (scratch testbench with inverter loads, schematic). A low-Vt pfet of 3 um holds the trip point within 0.91 to 1.09 V over the corners, and the resistor was shortened from 30 to 25 kohm.
 4. The request ports first came from the complement latch node, which falls late and only on the early side. At zero phase error neither upreq nor dnreq crossed vdd/2 (pfd testbench, tt, -40 C, schematic). The ports are now buffered from the internal request and carry the whole request pulse.
 5. A request that arrives late has not settled at the rail when the clear arrives, so it clears a few picoseconds early. The gain near zero phase error was 1.11 (pfd testbench, tt, -40 C, schematic). Wider pfets in the request latch and a strong clrb pfet in its complement NAND brought it to 1.08. The rest is left in, because it steepens the transfer and adds no dead zone. The loop model takes the measured net widths.
+6. With a 1.3 um pfet in the first complement inverter, up rose 13 to 15 ps before upb fell (pfd testbench, tt and ss_hot at -40 C, ff_cold at 125 C, schematic). A 1.7 um pfet brings both edges within 10 ps.

@@ -1,0 +1,109 @@
+# Feedback dividers
+
+The feedback divider is two blocks in series. div2 (ip/div2.spice) halves the ring clock ck with a true single-phase clock (TSPC) flip-flop, and divn (ip/divn.spice) counts M = 8 + r cycles of the halved clock ck2. The ring therefore runs at N = 2 M times fb, which is 16 to 24 times the 50 MHz reference. div2 contains 18 transistors and divn 184, both with junction areas and estimated wire loads.
+
+## Pins
+
+| Block | Pin | Direction | Function |
+|---|---|---|---|
+| div2 | ck | in | ring clock from the ring's level restorer, about 3 fF of gate |
+| div2 | en | in | low holds ck2 low, high releases it |
+| div2 | ck2 | out | ck divided by 2, rising on a rising edge of ck |
+| divn | ck2 | in | clock from div2, about 7 fF of gate |
+| divn | en | in | low clears the counter asynchronously, high releases it |
+| divn | r0, r1, r2 | in | ratio code r, M = 8 + r |
+| divn | fb | out | feedback clock, high for the first half of the count |
+| divn | early | out | fb one ck2 cycle earlier |
+| divn | late | out | fb one ck2 cycle later |
+| both | vdd, vss | supply | 1.71 to 1.89 V |
+
+## Ratios
+
+| r2 r1 r0 | M | N = 2 M | fb high (ck2 cycles) | fb low (ck2 cycles) |
+|---|---|---|---|---|
+| 000 | 8 | 16 | 4 | 4 |
+| 001 | 9 | 18 | 4 | 5 |
+| 010 | 10 | 20 | 5 | 5 |
+| 011 | 11 | 22 | 5 | 6 |
+| 100 | 12 | 24 | 6 | 6 |
+| 101, 110, 111 | 12 | 24 | 6 | 6 |
+
+The unused codes divide by 12. The controller refuses them, so they only matter if a register is corrupted, and then the loop still runs.
+
+## div2
+
+A NAND of ck and en, followed by an inverter, gives the gated clock ckg. The NAND's 1 um devices are the only load that div2 puts on the ring. The flip-flop is the usual three-stage TSPC cell with its output fed back as data, so each rising edge of ckg inverts the output. An inverter buffers the output into ck2.
+
+While en is low, ckg is low, the second stage sits precharged and the output stage has no path to ground. A minimum pfet on en then holds the output node high, so ck2 stays low with no dynamic node left floating. The first rising edge of ck after en rises drives ck2 high.
+
+## divn
+
+The counter is a twisted ring (Johnson counter) of six static flip-flops q1 to q6. Each flip-flop is a master-slave pair of transmission-gate latches. The master has a NAND with en and the slave a NOR with its complement, so en low clears every stage to zero however long it stays low. The feedback gate returns the complement of a tap chosen by the ratio code:
+
+| M | taps into d1 = not (taps) | counter length |
+|---|---|---|
+| 8 | q4 | 4 |
+| 9 | q4 or q5 | 5 |
+| 10 | q5 | 5 |
+| 11 | q5 or q6 | 6 |
+| 12 | q6 | 6 |
+
+One and-or-invert gate with three legs does this. Each leg is a tap and a decoded select, and the decoder uses minimum gates because r is static during a count.
+
+fb is q2, early is q1 and late is q3. All three are flip-flop outputs driven by two inverter stages, so each is exactly one ck2 cycle from the next, whatever the loads. The fb driver is twice the size of the others because it carries the detector's clock input and 20 fF of wire and gates, against 10 fF on early and late.
+
+### Self-correction
+
+A plain twisted ring has illegal state cycles, and a change of ratio can leave it in one. Two stages are therefore given a small AND-OR in place of a plain shift: d4 = q3 (q4 + not q6) and d5 = q4 (q3 + q5). Every one of the 64 states reaches the legal cycle within 11 ck2 cycles, at every code including the unused ones, and the legal cycles are unchanged. This was checked by enumerating all states of a logic model of the counter for all eight codes.
+
+A new code that arrives within two ck2 cycles after a rising edge of fb already sets the count in progress. One that arrives later can give one fb period of a mixed length, after which the new ratio holds. The controller changes the ratio right after a rising edge of fb, so the change takes effect at the next count.
+
+### Release
+
+From the cleared state, the first rising edge of ck2 after en rises sets q1, so early rises first, then fb one ck2 cycle later and late one cycle after that. The first fb period is already of the full length. en is asynchronous to ck, so the first ck2 edge follows en rather than ck when en rises while ck is high. early can then lead fb by up to 100 ps less than one ck2 cycle on the first count only.
+
+## Testbench
+
+The div testbench (bench/div.sp with bench/div_post.py) stands in for the ring with a pulse source of T/8 edges through 500 ohm and two inverters, the second one the size of the ring's restorer, plus 10 fF of wire and outbuf gates on ck. en and r0 to r2 come from PWL sources with 50 ps edges, each through 1 kohm and two minimum inverters. div2 drives divn through 5 fF of wire. fb drives the real detector (pfd, its ref and limit held low) and 20 fF, while early and late carry 10 fF each. div2 and divn have their own supply sources.
+
+Each of the two runs applies the five codes in turn. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The first run is at 1.2 GHz. The second is at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's band 0 reaches about 1.3 GHz at the slow corner, so 1.6 GHz is the top there.
+
+The post script finds edges at vdd/2 after a swing from below 30% to above 70% of vdd, so a runt is never an edge. It counts edges between edges rather than dividing times, so that a delay that grows with the corner cannot move a count.
+
+| Figure | Meaning |
+|---|---|
+| ratio_errors | wrong counts over both runs and every code: ck2 cycles that are not two ck cycles, fb periods that are not 2 M ck cycles (counted between the ck2 edges that launched fb), fb high times that are not the table's, early not one ck2 cycle before fb, late not one after, more or less than one early or late a period, and each whole fb period short of three in a window |
+| checked_periods | whole fb periods checked over both runs |
+| hold_errors | ck2, fb, early or late above 30% of vdd while en is low, from two ring cycles after en falls |
+| top_freq_ghz | ring frequency of the second run |
+| div_delay_ps | rising edge of ck to rising edge of fb, 1.2 GHz and r = 4, mean over the whole periods |
+| strobe_skew_ps | largest difference between one ck2 cycle and the time from early to fb or from fb to late, leaving out the first count after en rises |
+| div2_current_ua, divn_current_ua, div_current_ua | mean supply currents over whole fb periods at 1.2 GHz and r = 4, and their sum |
+
+Run it at one corner with
+
+```
+signoff sim signoff/txpll.toml div --corner tt -j 1 --out build/signoff/div-tt --at temp=-40,125
+```
+
+A temperature point takes 6 to 7 minutes of one core. The detector in the load costs about a third of that. The tests of the post script run with `python3 -m unittest tests/test_div_post.py`, and their tables are written by tests/cases/div/make_cases.py.
+
+## Results
+
+Schematic, bench div, each corner at -40 and 125 C.
+
+| Corner | Temp (C) | ratio_errors | checked_periods | hold_errors | div_delay_ps | strobe_skew_ps | div2 (uA) | divn (uA) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0 | 30 | 0 | 487.7 | 10.0 | 78.9 | 71.8 | 420 |
+| tt | 125 | 0 | 30 | 0 | 516.7 | 13.1 | 85.3 | 78.1 | 420 |
+| ss_hot | -40 | 0 | 30 | 0 | 643.9 | 6.6 | 74.5 | 67.3 | 395 |
+| ss_hot | 125 | 0 | 30 | 0 | 653.8 | 6.7 | 79.7 | 71.7 | 395 |
+| ff_cold | -40 | 0 | 30 | 0 | 390.6 | 9.0 | 83.2 | 76.5 | 355 |
+| ff_cold | 125 | 0 | 30 | 0 | 423.6 | 14.2 | 93.2 | 89.2 | 355 |
+
+The currents are far inside the budgets of 0.5 mA for div2 and 1 mA for divn. Run times are the wall time of both temperature points divided by two, on a loaded machine.
+
+## Design failures
+
+1. fb lagged the strobes. In the first div run (tt, 27 C, schematic) fb rose 25 ps later than one ck2 cycle after early and late rose 32 ps early. The flip-flop's output NOR was 0.84 um, so the fb driver on q2 slowed q2 by about 11 ps, and the detector's fb input with 20 fF was more than twice the load on early and late. The NOR was made 1.68 um and the fb driver 1.68 and 3.36 um nfets in its two stages, and strobe_skew_ps fell to 10 to 14 ps.
+2. A single correcting gate was not enough. The first counter corrected only q2, with d2 = q1 (q2 + d1), which cleared every illegal state for M = 8 to 11 but left a four-cycle loop (110011) at M = 12 and at the unused codes. It was found by enumerating the states of the logic model before any transistor run, and was replaced by the two gates on d4 and d5 above, which also keep the early, fb and late flip-flops plain shifts.
