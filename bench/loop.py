@@ -1,5 +1,6 @@
 """Closed-loop phase-step bench of the whole PLL"""
 
+import math
 import os
 import re
 import resource
@@ -163,10 +164,11 @@ class Bench:
                  "xdrv2 refmid refin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                  "xdrv3 refclk refmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
                  "xdrv4 refclk refmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                 "* controller stand-in, warm start held by supply-referred ties",
+                 "* controller stand-in, warm start held by supply-referred ties, pump_en set at the first comparison",
                  *[f"vb{k} b{k} {tie[band >> k & 1]} 0" for k in range(4)],
                  *[f"vr{k} r{k} {tie[ratio[k]]} 0" for k in range(3)],
-                 f"vpump pump_en {tie[pump_en]} 0",
+                 (f"vpump pump_en 0 pwl(0 0 {pump_en} 0 {pump_en + 50e-12} {self.vdd})"
+                  if pump_en not in (0, 1) else f"vpump pump_en {tie[pump_en]} 0"),
                  "vpreset preset vss 0",
                  "vpresetb presetb vdd 0",
                  "vlimit limit vss 0",
@@ -183,13 +185,15 @@ class Bench:
                  ".save v(refclk) v(fb) v(xdut.vctrl) v(xdut.ck)"]
         return "\n".join(lines)
 
-    # Correct the start voltage from the open loop, then find the first feedback
-    # edge with the pump enabled and no reference, exactly as the closed run starts
+    # Correct the start voltage from the open loop, and find the first feedback
+    # edge that ends a whole count. The dividers leave the operating point in an
+    # arbitrary state, so the edges before it can be short.
     def align(self, band, volts, gain):
         probe = 2e-9
+        period = 1 / FREF
         for attempt in range(2):
             body = self.top(band, volts, probe, 0)
-            control = "\n".join([f"tran 10p {6 / FREF}", "wrdata pre.dat v(fb) v(refclk)"])
+            control = "\n".join([f"tran 10p {7 * period}", "wrdata pre.dat v(fb) v(refclk)"])
             self.run(f"open{attempt}", body, control)
             time, (fb, ref) = phase.read_wrdata(self.folder / "pre.dat", 2)
             edges = phase.crossings(time, fb, self.vdd / 2)
@@ -197,29 +201,26 @@ class Bench:
             if len(ref_edges) < 1:
                 raise SystemExit("loop: the reference driver gave no edge")
             driver = float(ref_edges[0]) - probe
-            if len(edges) < 4:
-                raise SystemExit(f"loop: only {len(edges)} feedback edges in the open loop")
-            period = float(np.mean(np.diff(edges[1:])))
-            error = N / period - N * FREF
-            log(f"open loop: ring {N / period / 1e9:.5f} GHz at {volts:.4f} V")
+            whole = [k for k in range(1, len(edges))
+                     if abs(edges[k] - edges[k - 1] - period) < 0.05 * period]
+            if len(whole) < 3:
+                raise SystemExit(f"loop: only {len(whole)} whole counts in the open loop")
+            first = whole[0]
+            measured = float(np.mean(np.diff(edges[first:])))
+            error = N / measured - N * FREF
+            log(f"open loop: ring {N / measured / 1e9:.5f} GHz at {volts:.4f} V, "
+                f"first whole count ends at {edges[first] * 1e9:.3f} ns")
             if abs(error) < 2e-4 * N * FREF:
                 break
             volts -= error / gain
         log(f"reference driver delay {driver * 1e12:.1f} ps")
-        self.run("start", self.top(band, volts, None, 1),
-                 "\n".join([f"tran 10p {2 / FREF}", "wrdata start.dat v(fb)"]))
-        time, (fb,) = phase.read_wrdata(self.folder / "start.dat", 1)
-        edges = phase.crossings(time, fb, self.vdd / 2)
-        if len(edges) < 1:
-            raise SystemExit("loop: no feedback edge before the reference starts")
-        log(f"first feedback edge at {edges[0] * 1e9:.3f} ns")
-        return volts, float(edges[0]) - driver
+        return volts, float(edges[first]), driver
 
-    # Let the first reference edge lag the first feedback edge by the step, so the
-    # detector meets the step at its first comparison whatever the divider's state
-    def closed(self, band, volts, first_edge):
-        ref_delay = first_edge + STEP
-        body = self.top(band, volts, ref_delay, 1)
+    # Enable the pump at the first whole count and let the reference edge lag it
+    # by the step, so the detector meets the step at its first comparison
+    def closed(self, band, volts, first_edge, driver):
+        ref_delay = first_edge + STEP - driver
+        body = self.top(band, volts, ref_delay, first_edge - 50e-12)
         step = 1 / (N * FREF * STEPS_PER_CYCLE)
         control = "\n".join([f"tran {step:.4g} {self.tstop} 0 {step:.4g}",
                              "wrdata loop.dat v(refclk) v(fb) v(xdut.vctrl)"])
@@ -234,18 +235,31 @@ class Bench:
         return figures
 
 
+# The whole transistor loop takes over 30 minutes of CPU at the slow and fast
+# corners, where the specification asks for its two-run form instead
+TRANSISTOR_CORNERS = ("tt",)
+
+
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner and corner not in TRANSISTOR_CORNERS:
+        print(f"loop: the two-run form needed at {corner} is not built yet, so nothing is measured here",
+              file=sys.stderr)
+        return 1
     bench = Bench()
     log(f"blocks as behavioural stand-ins: {', '.join(bench.behavioural) or 'none'}")
     band, volts, gain = bench.find_band(N * FREF)
-    volts, first_edge = bench.align(band, volts, gain)
-    figures = bench.closed(band, volts, first_edge)
+    volts, first_edge, driver = bench.align(band, volts, gain)
+    figures = bench.closed(band, volts, first_edge, driver)
     print(f"band_code = {band}")
     print(f"vctrl_start_v = {volts:.4f}")
     print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
     print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
     print(f"first_error_ps = {figures['first_error'] * 1e12:.1f}")
-    print(f"settle_us = {figures['settle_time'] * 1e6:.3f}")
+    if math.isfinite(figures["settle_time"]):
+        print(f"settle_us = {figures['settle_time'] * 1e6:.3f}")
+    else:
+        log("the error never stayed within 100 ps")
     print(f"slipped_cycles = {figures['slips']}")
     print(f"lock_phase_ps = {figures['lock_phase'] * 1e12:.2f}")
     print(f"static_phase_ps = {abs(figures['static_phase']) * 1e12:.2f}")

@@ -100,8 +100,12 @@ def lock_figures(ref_edges, fb_edges, cycles=20, settle_band=None):
     }
     if settle_band is not None:
         outside = np.nonzero(~(np.abs(errors) <= settle_band))[0]
-        result["settle_time"] = (float(ref_edges[outside[-1] + 1] - ref_edges[0])
-                                 if len(outside) else 0.0)
+        if len(outside) == 0:
+            result["settle_time"] = 0.0
+        elif outside[-1] + 1 < len(ref_edges):
+            result["settle_time"] = float(ref_edges[outside[-1] + 1] - ref_edges[0])
+        else:
+            result["settle_time"] = math.inf
     return result
 
 

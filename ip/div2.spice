@@ -12,7 +12,7 @@ xg4 ckgb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xg5 ckg ckgb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xg6 ckg ckgb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input stage, precharges a to q' while ckg is low; stacked pfets at 1.5 um to charge a within half a 3.5 GHz cycle
+* input stage, a follows q' while ckg is low; stacked pfets at 1.5 um charge a within half a 3.5 GHz cycle
 xs1 a1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs2 a ckg a1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * weak pull-down, it only has to discharge a after q rises
@@ -31,7 +31,7 @@ xs9 q1 ckg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 * hold q high while en is low, when ckg is low and xs9 is off, so minimum size suffices
 xs10 q en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverter, ck2 is low while en is low and drives divn's clock buffer (about 7 fF)
+* output inverter, ck2 is low while en is low and drives divn's clock buffer (about 6 fF)
 xo1 ck2 q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2 ck2 q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -91,6 +91,13 @@ class PhaseErrors(unittest.TestCase):
         result = phase.lock_figures(ref, ref + np.array(delays), cycles=20, settle_band=100e-12)
         self.assertAlmostEqual(result["settle_time"], 4 * PERIOD, places=15)
 
+    def test_never_settled(self):
+        print("phase: an error still outside the band at the end never settles")
+        delays = [1e-9 * 0.9 ** k for k in range(30)]
+        ref = edges([0.0] * len(delays))
+        result = phase.lock_figures(ref, ref + np.array(delays), cycles=20, settle_band=10e-12)
+        self.assertEqual(result["settle_time"], float("inf"))
+
     def test_short_record_fails(self):
         print("phase: fewer than 21 reference edges must fail")
         ref = edges([0.0] * 15)

@@ -37,7 +37,24 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout exists yet), with junction areas and estimated wire loads, made by `signoff sim signoff/txpll.toml BENCH --corner C` runs of this version on the benches named. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise.
+
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| lock_typical | at most 150 ps | LOCKTT | loop bench, tt, whole loop on transistors |
+| lock_corners | at most 150 ps | 123 ps at ss_hot, not met as a CI row | loop bench, ss_hot, recorded run (see signoff/pending) |
+| static_phase_error (stretch) | at most 60 ps | STATICTT at tt, 89 ps at ss_hot | loop bench, tt and ss_hot |
+| band_low | at most 0.8 GHz | 0.515 GHz (ff_cold, 125 C) | osc bench |
+| band_high | at least 1.2 GHz | 2.237 GHz (ss_hot, 125 C) | osc bench |
+| band_overlap | at least 5% | 57.7% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0225 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points |
+| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
+| divider_ratios (project row) | 0 errors | 0 errors over 30 fb periods a point | div bench |
+| pulse_limit (project row) | at most 1.0 ns | 0.801 ns (ss_hot, -40 C) | pfd bench |
+
+The rows reference_spur, cold_start, holdover, random_jitter, power, model_agreement, phase_margin, logic_bench, logic_reset and the three flow rows are not met yet, because the model, the controller, its flow and the spur, power and jitter benches are not built. signoff/pending lists each of them with its reason, and CI prints that list.
+
+The closed loop at tt takes LOOPCPU s of CPU for a 1.4 us run and BENCHCPU s for the whole bench (loop bench, tt). At ss_hot a 1.6 us run took 2102 s and the whole bench 2562 s, and at ff_cold FFCPU, on a machine shared with other simulations.
 
 ## Tools
 

@@ -6,10 +6,10 @@ The feedback divider is two blocks in series. div2 (ip/div2.spice) halves the ri
 
 | Block | Pin | Direction | Function |
 |---|---|---|---|
-| div2 | ck | in | ring clock from the ring's level restorer, about 3 fF of gate |
+| div2 | ck | in | ring clock from the ring's level restorer, 2.7 fF of gate at tt |
 | div2 | en | in | low holds ck2 low, high releases it |
 | div2 | ck2 | out | ck divided by 2, rising on a rising edge of ck |
-| divn | ck2 | in | clock from div2, about 7 fF of gate |
+| divn | ck2 | in | clock from div2, about 6 fF of gate |
 | divn | en | in | low clears the counter asynchronously, high releases it |
 | divn | r0, r1, r2 | in | ratio code r, M = 8 + r |
 | divn | fb | out | feedback clock, high for the first half of the count |
@@ -102,6 +102,26 @@ Schematic, bench div, each corner at -40 and 125 C.
 | ff_cold | 125 | 0 | 30 | 0 | 423.6 | 14.2 | 93.2 | 89.2 | 355 |
 
 The currents are far inside the budgets of 0.5 mA for div2 and 1 mA for divn. Run times are the wall time of both temperature points divided by two, on a loaded machine.
+
+### Top frequency
+
+The highest ring frequency was found once outside the testbench, with the testbench's ring stand-in, divn at r = 4 with 30 fF on fb, and 100 ring cycles a point, bisected to about 0.15 GHz (schematic). div2 passes when every ck2 cycle holds two ck cycles, and divn when every fb period holds 24.
+
+| Process | Supply (V) | Temp (C) | div2 passes (GHz) | div2 fails (GHz) | divn passes (GHz of ck) | divn fails (GHz of ck) |
+|---|---|---|---|---|---|---|
+| tt | 1.80 | -40 | 4.75 | 4.88 | 4.66 | 4.81 |
+| tt | 1.80 | 27 | 5.00 | 5.13 | 4.81 | 4.97 |
+| tt | 1.80 | 125 | 5.50 | 5.63 | 5.13 | 5.28 |
+| ss | 1.71 | -40 | 3.63 | 3.75 | 3.41 | 3.56 |
+| ss | 1.71 | 125 | 4.38 | 4.50 | 3.72 | 3.88 |
+| ff | 1.89 | -40 | 5.38 | 5.50 | 5.28 | 5.44 |
+| ff | 1.89 | 125 | 6.38 | 6.50 | 6.22 | 6.38 |
+
+Both blocks are slowest cold, because at these supplies the threshold rises faster than the mobility improves. divn sets the limit everywhere. It runs at 1.5 times the ring's top at ff and -40 C (3.5 GHz) and at more than twice the 1.6 GHz top of the slow corner.
+
+### Checks outside the testbench
+
+Two transient runs at tt and 27 C (schematic) confirm the counter's recovery on transistors. With en held high from the start and the flip-flops forced to the illegal states 010100 and 110011 at r = 4, and 101101 at r = 0, the first whole fb period is already of the right length. With r changed while counting, from 4 to 0 right after a rising edge of fb, from 0 to 3 three ck2 cycles into a count, and from 3 to 1 late in a count, the fb periods were 24, 24, 16, 16, 16, 20, 22, 22, 18, 18 and so on. Only the count that was under way at the mid-count change had a mixed length.
 
 ## Design failures
 

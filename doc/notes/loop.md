@@ -10,7 +10,7 @@ Over the corners the pump current runs from 42 to 89 uA and the ring gain from 0
 
 ## Testbench
 
-bench/loop.py runs as the command bench `loop`. At each corner it first finds the band as the controller will, by a binary search of the ring at 0.9 V with its real loads and bias, and it interpolates the control voltage for 1.2 GHz from two more points. An open-loop run of the whole top then corrects that voltage once, from the measured fb period. A second short run, with the pump enabled and no reference, finds the first feedback edge. The closed run then starts with the reference delayed so that its first edge arrives 1 ns after that feedback edge. The reference enters through 1 kohm and two transistor inverters, and the outputs drive 100 fF each.
+bench/loop.py runs as the command bench `loop`. At each corner it first finds the band as the controller will, by a binary search of the ring at 0.9 V with its real loads and bias, and it interpolates the control voltage for 1.2 GHz from two more points. An open-loop run of the whole top then corrects that voltage once, from the measured fb period, and finds the first feedback edge that ends a whole count. The closed run enables the pump at that edge, as the warm start closes the loop, and delays the reference so that its first edge arrives 1 ns after it. The reference enters through 1 kohm and two transistor inverters, and the outputs drive 100 fF each.
 
 bench/phase.py pairs each reference edge with the nearest feedback edge at the detector's inputs. The loop bench prints the largest |error| over the last 20 reference cycles (lock_phase_ps), the magnitude of their mean (static_phase_ps), the first error, the time to stay within 100 ps (settle_us), the number of slipped cycles, and the CPU seconds of the closed run (loop_cpu_s) and of the whole bench (bench_cpu_s).
 
@@ -20,10 +20,10 @@ bench/phase.py pairs each reference edge with the nearest feedback edge at the d
 
 The first whole-transistor run released en 1 ns after the start, as a power-up would. The bias was still settling while the open-loop run measured the ring, so the measured frequency was 3% high, and the correction moved the start voltage the wrong way (0.817 V to 0.749 V, against a locked 0.881 V). The loop then slipped cycles during acquisition, and the phase measurement stopped at the first slipped cycle although the loop locked later (loop bench, tt, schematic, 2 us run). The testbench now starts with en high and the bias settled at the operating point, with the detector's requests held idle there, and the measurement only fails on a slip inside the last 20 cycles. A slip before that counts in settle_us and slipped_cycles.
 
-### Open-loop start differed from the closed start
+### A short first count became a cycle slip
 
-The first-error figure read -678 ps instead of -1000 ps, because the run that found the first feedback edge had the pump disabled and the closed run did not (loop bench, tt, schematic). The edge is now found in a run with the pump enabled and no reference, which is identical to the closed run up to its first reference edge.
+With en high at the operating point, the dividers start from an arbitrary state, and the first feedback edge can come early. In one run it came at 1 ns and the next at 8 ns, so the reference, aligned to the first edge, met a short count, and the loop slipped a cycle before it settled (loop bench, tt, schematic: lock_phase_ps 120.04, settle_us 1.06, one slipped cycle). The bench now aligns the reference to the first edge that ends a whole count, and enables the pump there. With the ring stand-in and the transistor detector, pump and dividers, the first error then reads -1000 ps and the error settles with no slip (development run, tt, schematic).
 
 ### Run time
 
-A 1.6 us closed run took 24 minutes of CPU at tt for the whole transistor loop, and 30 minutes with the band search and the open-loop runs, against a settling time of 0.34 us (loop bench, tt, schematic, on a machine shared with other runs). The closed run was shortened to 1.4 us, which still leaves about 0.6 us of settled loop before the 20-cycle window.
+A 1.6 us closed run took 24 minutes of CPU at tt for the whole transistor loop, and 30 minutes with the band search and the open-loop runs, against a settling time of 0.34 us (loop bench, tt, schematic, on a machine shared with other runs). The closed run was shortened to 1.4 us. The same bench took 43 minutes of CPU at ss_hot (1.6 us run, lock_phase_ps 123.14, one slipped cycle) and did not finish within 45 minutes at ff_cold, so at those corners the specification's two-run form is needed. It is not built yet, and the bench measures nothing there.
