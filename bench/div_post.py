@@ -44,9 +44,13 @@ def read_table(path):
     if rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
         raise BenchError("%s is too short or holds non-numbers" % path)
     table = {name: rows[:, header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(table["time"]) <= 0):
+    step = np.diff(table["time"])
+    if np.any(step < 0):
         raise BenchError("%s has time out of order" % path)
-    return table
+
+    # keep the last of repeated time points, which wrdata prints at breakpoints
+    keep = np.append(step > 0, True)
+    return {name: values[keep] for name, values in table.items()}
 
 
 def edges(time, value, vdd, rising):
@@ -138,7 +142,7 @@ def check_window(signals, start, stop, code):
     high_cycles = ratio // 2
     errors = 0
 
-    # div2 gives exactly two ring cycles per ck2 cycle
+    # check that div2 gives two ring cycles per ck2 cycle
     ck2_in = ck2[(ck2 > start) & (ck2 <= stop)]
     for a, b in zip(ck2_in[:-1], ck2_in[1:]):
         if count_between(ck, a, b) != 2:
@@ -156,16 +160,16 @@ def check_window(signals, start, stop, code):
             errors += 1
             continue
 
-        # period in ring cycles, counted between the ck2 edges that launched fb
+        # count the period in ring cycles between the ck2 edges that launched fb
         if count_between(ck, cause, cause_next) != 2 * ratio:
             errors += 1
 
-        # high time in ck2 cycles
+        # check the high time in ck2 cycles
         fall = first_after(fb_fall, this)
         if fall is None or fall > following or count_between(ck2, this, fall) != high_cycles:
             errors += 1
 
-        # early one ck2 cycle ahead, late one behind, one of each a period
+        # check early one ck2 cycle ahead, late one behind, one of each a period
         before = last_before(early, this)
         if before is None or count_between(ck2, before, this) != 1:
             errors += 1
@@ -183,7 +187,7 @@ def check_window(signals, start, stop, code):
         if launch is not None:
             delays.append(this - launch)
 
-    # a window without enough whole periods fails for each one missing
+    # charge an error for each whole period missing
     if periods < MIN_PERIODS:
         errors += MIN_PERIODS - periods
     period2 = float(np.median(np.diff(ck2_in))) if ck2_in.size > 2 else float("nan")
@@ -258,10 +262,17 @@ def supply_current(table, window):
     grid = np.linspace(rises[0], rises[-1], 20001)
     currents = []
     for name in ("i(vdiv2)", "i(vdivn)"):
-        # the source current flows into the supply's positive node
+        # negate the source current, which flows into the supply's positive node
         drawn = -np.interp(grid, time, table[name])
         currents.append(float(np.mean(0.5 * (drawn[1:] + drawn[:-1]))))
     return currents
+
+
+def parse_codes(text):
+    try:
+        return [int(code) for code in text.split(",")]
+    except ValueError:
+        raise BenchError("codes %r are not a comma-separated list" % text)
 
 
 def main(argv=None):
@@ -278,8 +289,8 @@ def main(argv=None):
     base_path = args.base or os.path.join(folder, "div_base.txt")
     top_path = args.top or os.path.join(folder, "div_top.txt")
     try:
-        base_codes = [int(code) for code in args.base_codes.split(",")]
-        top_codes = [int(code) for code in args.top_codes.split(",")]
+        base_codes = parse_codes(args.base_codes)
+        top_codes = parse_codes(args.top_codes)
         base_table = read_table(base_path)
         base = measure(base_table, base_codes, "1.2 GHz")
         top = measure(read_table(top_path), top_codes, "top")

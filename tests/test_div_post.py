@@ -177,6 +177,20 @@ class BadInput(unittest.TestCase):
     def test_missing_column(self):
         self.assertFails(case("missing_column.txt"), case("good_r4.txt"))
 
+    def test_time_backwards(self):
+        header, rows = load("good_r4.txt")
+        rows[[100, 101]] = rows[[101, 100]]
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertFails(case("good_r4.txt"), save(folder, "backwards.txt", header, rows))
+
+    def test_repeated_time_is_kept_once(self):
+        header, rows = load("good_r4.txt")
+        rows = np.insert(rows, 100, rows[100], axis=0)
+        with tempfile.TemporaryDirectory() as folder:
+            code, figures = run(case("good_r4.txt"), save(folder, "repeated.txt", header, rows))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["ratio_errors"], 0)
+
     def test_empty_file(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "empty.txt")

@@ -41,9 +41,9 @@ All figures are from the schematic (no layout exists yet), with junction areas a
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| lock_typical | at most 150 ps | 120.04 ps | loop bench, tt, whole loop on transistors, recorded run with the earlier start that slipped one cycle (doc/notes/loop.md) |
+| lock_typical | at most 150 ps | 39.16 ps (first error -977.5 ps, settled within 100 ps after 0.56 us, no slipped cycle) | loop bench, tt, whole loop on transistors, `signoff run` in CI on a clean clone |
 | lock_corners | at most 150 ps | 123 ps at ss_hot, not met as a CI row | loop bench, ss_hot, recorded run (see signoff/pending) |
-| static_phase_error (stretch) | at most 60 ps | 68.09 ps at tt, 89.04 ps at ss_hot | loop bench, tt and ss_hot |
+| static_phase_error (stretch) | at most 60 ps | 36.04 ps at tt (CI run), 89.04 ps at ss_hot (recorded run) | loop bench |
 | band_low | at most 0.8 GHz | 0.515 GHz (ff_cold, 125 C) | osc bench |
 | band_high | at least 1.2 GHz | 2.237 GHz (ss_hot, 125 C) | osc bench |
 | band_overlap | at least 5% | 57.7% (ss_hot, 125 C) | osc bench |
@@ -54,7 +54,7 @@ All figures are from the schematic (no layout exists yet), with junction areas a
 
 The rows reference_spur, cold_start, holdover, random_jitter, power, model_agreement, phase_margin, logic_bench, logic_reset and the three flow rows are not met yet, because the model, the controller, its flow and the spur, power and jitter benches are not built. signoff/pending lists each of them with its reason, and CI prints that list.
 
-The closed loop at tt took 2045 s of CPU for a 1.4 us run and 2620 s for the whole bench (loop bench, tt, recorded run). At ss_hot a 1.6 us run took 2102 s and the whole bench 2562 s, and at ff_cold the bench did not finish within 45 minutes, on a machine shared with other simulations.
+In CI the closed loop at tt took 1627 s of CPU for a 1.4 us run and 2296 s for the whole bench, so the tt corner is over the 30 minutes after which the specification asks for its two-run form. The transistor run is kept at tt because lock_typical must be met on transistors, and the two-run form is not built yet. At ss_hot a 1.6 us run took 2102 s and the whole bench 2562 s, and at ff_cold the bench did not finish within 45 minutes (recorded runs on a machine shared with other simulations). CI took 2925 s of wall time on 8 cores.
 
 ## Tools
 
@@ -69,6 +69,6 @@ make lock    # the closed loop at the typical corner, printing the lock figures
 make test    # the measurement tests, then signoff run on signoff/txpll.toml
 ```
 
-`make lock` takes about 45 minutes of CPU time. `make test` runs every bench at every corner that its rows ask for, and its longest part is the same closed loop. `bash .ci/run` installs the packages that the checks use and then runs `make test`.
+`make lock` takes about 40 minutes of CPU time. `make test` runs every bench at every corner that its rows ask for, and its longest part is the same closed loop. `bash .ci/run` installs the packages that the checks use and then runs `make test`.
 
 The design notes for each block are in doc/notes/, the review of the plan is in doc/design_review.rst, and the rules for the controller that is not built yet are in doc/controller.md.

@@ -40,33 +40,33 @@ While en is low, ckg is low, the second stage sits precharged and the output sta
 
 The counter is a twisted ring (Johnson counter) of six static flip-flops q1 to q6. Each flip-flop is a master-slave pair of transmission-gate latches. The master has a NAND with en and the slave a NOR with its complement, so en low clears every stage to zero however long it stays low. The feedback gate returns the complement of a tap chosen by the ratio code:
 
-| M | taps into d1 = not (taps) | counter length |
+| M | d1 | stages in the loop |
 |---|---|---|
-| 8 | q4 | 4 |
-| 9 | q4 or q5 | 5 |
-| 10 | q5 | 5 |
-| 11 | q5 or q6 | 6 |
-| 12 | q6 | 6 |
+| 8 | not q4 | 4 |
+| 9 | not (q4 or q5) | 5 |
+| 10 | not q5 | 5 |
+| 11 | not (q5 or q6) | 6 |
+| 12 | not q6 | 6 |
 
 One and-or-invert gate with three legs does this. Each leg is a tap and a decoded select, and the decoder uses minimum gates because r is static during a count.
 
-fb is q2, early is q1 and late is q3. All three are flip-flop outputs driven by two inverter stages, so each is exactly one ck2 cycle from the next, whatever the loads. The fb driver is twice the size of the others because it carries the detector's clock input and 20 fF of wire and gates, against 10 fF on early and late.
+fb is q2, early is q1 and late is q3. All three are flip-flop outputs driven by two inverter stages, so each follows the one before by one ck2 cycle, within the strobe skew in the results. The fb driver is four times the size of the others because it carries the detector's clock input and 20 fF of wire and gates, against 10 fF on early and late.
 
 ### Self-correction
 
 A plain twisted ring has illegal state cycles, and a change of ratio can leave it in one. Two stages are therefore given a small AND-OR in place of a plain shift: d4 = q3 (q4 + not q6) and d5 = q4 (q3 + q5). Every one of the 64 states reaches the legal cycle within 11 ck2 cycles, at every code including the unused ones, and the legal cycles are unchanged. This was checked by enumerating all states of a logic model of the counter for all eight codes.
 
-A new code that arrives within two ck2 cycles after a rising edge of fb already sets the count in progress. One that arrives later can give one fb period of a mixed length, after which the new ratio holds. The controller changes the ratio right after a rising edge of fb, so the change takes effect at the next count.
+A new code that arrives within two ck2 cycles after a rising edge of fb already sets the count in progress. One that arrives later can give one fb period of a mixed length, after which the new ratio holds. A code loaded on either edge of fb therefore takes effect at the next count at the latest and never locks the counter up.
 
 ### Release
 
-From the cleared state, the first rising edge of ck2 after en rises sets q1, so early rises first, then fb one ck2 cycle later and late one cycle after that. The first fb period is already of the full length. en is asynchronous to ck, so the first ck2 edge follows en rather than ck when en rises while ck is high. early can then lead fb by up to 100 ps less than one ck2 cycle on the first count only.
+From the cleared state, the first rising edge of ck2 after en rises sets q1, so early rises first, then fb one ck2 cycle later and late one cycle after that. The first fb period is already of the full length. en is asynchronous to ck, so the first ck2 edge follows en rather than ck when en rises while ck is high. early can then lead fb by about 100 ps less than one ck2 cycle, on the first count only.
 
 ## Testbench
 
 The div testbench (bench/div.sp with bench/div_post.py) stands in for the ring with a pulse source of T/8 edges through 500 ohm and two inverters, the second one the size of the ring's restorer, plus 10 fF of wire and outbuf gates on ck. en and r0 to r2 come from PWL sources with 50 ps edges, each through 1 kohm and two minimum inverters. div2 drives divn through 5 fF of wire. fb drives the real detector (pfd, its ref and limit held low) and 20 fF, while early and late carry 10 fF each. div2 and divn have their own supply sources.
 
-Each of the two runs applies the five codes in turn. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The first run is at 1.2 GHz. The second is at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's band 0 reaches about 1.3 GHz at the slow corner, so 1.6 GHz is the top there.
+Each of the two runs applies the five codes in turn. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The first run is at 1.2 GHz. The second is at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's top band needs to reach only 1.26 GHz at the slow corner, so 1.6 GHz covers it with margin.
 
 The post script finds edges at vdd/2 after a swing from below 30% to above 70% of vdd, so a runt is never an edge. It counts edges between edges rather than dividing times, so that a delay that grows with the corner cannot move a count.
 
@@ -117,13 +117,18 @@ The highest ring frequency was found once outside the testbench, with the testbe
 | ff | 1.89 | -40 | 5.38 | 5.50 | 5.28 | 5.44 |
 | ff | 1.89 | 125 | 6.38 | 6.50 | 6.22 | 6.38 |
 
-Both blocks are slowest cold, because at these supplies the threshold rises faster than the mobility improves. divn sets the limit everywhere. It runs at 1.5 times the ring's top at ff and -40 C (3.5 GHz) and at more than twice the 1.6 GHz top of the slow corner.
+Both blocks are slowest cold, because at these supplies the threshold rises faster than the mobility improves. divn sets the limit everywhere. It runs at 1.5 times the ring's top at ff and -40 C (3.5 GHz) and at more than twice the 1.6 GHz top of the slow corner. The same check at 0.5 and 0.3 GHz passes at 125 C at tt, ss and ff, so the dynamic nodes of div2 hold long enough at the low end.
 
 ### Checks outside the testbench
 
 Two transient runs at tt and 27 C (schematic) confirm the counter's recovery on transistors. With en held high from the start and the flip-flops forced to the illegal states 010100 and 110011 at r = 4, and 101101 at r = 0, the first whole fb period is already of the right length. With r changed while counting, from 4 to 0 right after a rising edge of fb, from 0 to 3 three ck2 cycles into a count, and from 3 to 1 late in a count, the fb periods were 24, 24, 16, 16, 16, 20, 22, 22, 18, 18 and so on. Only the count that was under way at the mid-count change had a mixed length.
 
+### Crossing run
+
+The testbench was run once outside CI at ff, 1.71 V and 125 C (schematic), the fast and hot crossing at low supply, with the top run forced to 3.5 GHz because the deck would otherwise pick 1.6 GHz from the supply. It gave ratio_errors 0 over 30 checked periods, hold_errors 0, div_delay_ps 484.9, strobe_skew_ps 17.4, and 82.4 uA in div2 and 78.1 uA in divn. It took 6 minutes 52 seconds. The slow and cold crossing is the ss_hot corner at -40 C in the table above.
+
 ## Design failures
 
-1. fb lagged the strobes. In the first div run (tt, 27 C, schematic) fb rose 25 ps later than one ck2 cycle after early and late rose 32 ps early. The flip-flop's output NOR was 0.84 um, so the fb driver on q2 slowed q2 by about 11 ps, and the detector's fb input with 20 fF was more than twice the load on early and late. The NOR was made 1.68 um and the fb driver 1.68 and 3.36 um nfets in its two stages, and strobe_skew_ps fell to 10 to 14 ps.
+1. fb lagged the strobes. In the first div run (tt, 27 C, schematic) fb rose 25 ps more than one ck2 cycle after early, and late rose 32 ps less than one ck2 cycle after fb. The flip-flop's output NOR was 0.84 um, so the fb driver on q2 slowed q2 by about 11 ps, and the detector's fb input with 20 fF was more than twice the load on early and late. The NOR was made 1.68 um and the fb driver 1.68 and 3.36 um nfets in its two stages, and strobe_skew_ps fell to 6.6 to 14.2 ps over the six points.
 2. A single correcting gate was not enough. The first counter corrected only q2, with d2 = q1 (q2 + d1), which cleared every illegal state for M = 8 to 11 but left a four-cycle loop (110011) at M = 12 and at the unused codes. It was found by enumerating the states of the logic model before any transistor run, and was replaced by the two gates on d4 and d5 above, which also keep the early, fb and late flip-flops plain shifts.
+3. The post script refused a table. In the crossing run above (ff, 1.71 V, 125 C, schematic) the 3.5 GHz table held repeated time points, because the simulator steps less than a femtosecond apart at PWL corners and wrdata prints eight digits there. The script took them for time running backwards and failed. It now keeps the last of repeated points and still fails on time that decreases, and both cases have a test.

@@ -27,3 +27,7 @@ With en high at the operating point, the dividers start from an arbitrary state,
 ### Run time
 
 A 1.6 us closed run took 24 minutes of CPU at tt for the whole transistor loop, and 30 minutes with the band search and the open-loop runs, against a settling time of 0.34 us (loop bench, tt, schematic, on a machine shared with other runs). The closed run was shortened to 1.4 us. The same bench took 43 minutes of CPU at ss_hot (1.6 us run, lock_phase_ps 123.14, one slipped cycle) and did not finish within 45 minutes at ff_cold, so at those corners the specification's two-run form is needed. It is not built yet, and the bench measures nothing there.
+
+## Results
+
+In CI (`signoff run` on a clean clone, loop bench, tt, schematic) the whole transistor loop started at band 7 and 0.8866 V with a first error of -977.5 ps, settled within 100 ps after 0.56 us with no slipped cycle, and ended at 0.8873 V. Over the last 20 reference cycles the largest error was 39.16 ps and the mean 36.04 ps. The closed run took 1627 s of CPU and the whole bench 2296 s, which is over the 30 minutes after which the specification asks for the two-run form at a corner. That form is not built yet.
