@@ -13,14 +13,20 @@ xmbf vbp ifloor vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.5
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 
 * stage 0, r0 to r1
+* pfet starving device, 48/0.3: twice the minimum length for flicker noise, set from the bias branch
 xmps0 sp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 pd=52.48 ps=59.08
+* inverter pfet, 24/0.15: twice the nfet for a symmetric swing, minimum length for band 0 speed
 xmpi0 r1 r0 sp0 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
+* inverter nfet, 12/0.15: wide enough that the ring still starts at vctrl 0 V at ff and 125 C
 xmni0 r1 r0 sn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
+* native starving device on vctrl, 16/0.8: conducts over 0.4 to 1.4 V, and its models are binned only to 0.9 um
 xmns0 sn0 vctrl vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
+* floor mirror, 16/0.3: 160 uA from the 10 uA diode keeps every band running at vctrl 0 V
 xmnf0 sn0 ifloor vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16
 
 * band capacitors on r1, 1, 2, 4 and 8 units
 xc0_0_0 r1 c0_0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* band switches scale with their units (0.6, 1.2, 2.4, 4.8 um) so each branch has the same time constant
 xmsw0_0 c0_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xc0_1_0 r1 c0_1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xc0_1_1 r1 c0_1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -44,7 +50,7 @@ xmsw0_3 c0_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=4 ad=0.672 as=1.
 xmrp0 q0 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrn0 q0 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* stage 1, r1 to r2
+* stage 1, r1 to r2, sized as stage 0
 xmps1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 pd=52.48 ps=59.08
 xmpi1 r2 r1 sp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 xmni1 r2 r1 sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
@@ -76,7 +82,7 @@ xmsw1_3 c1_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=4 ad=0.672 as=1.
 xmrp1 q1 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrn1 q1 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* stage 2, r2 to r0
+* stage 2, r2 to r0, sized as stage 0
 xmps2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 pd=52.48 ps=59.08
 xmpi2 r0 r2 sp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 xmni2 r0 r2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
