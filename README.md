@@ -37,7 +37,7 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-All figures are from the schematic (no layout exists yet), with junction areas and estimated wire loads, made by `signoff sim signoff/txpll.toml BENCH --corner C` runs of this version on the benches named. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise.
+All figures are from the schematic (no layout exists yet), with junction areas and estimated wire loads. Unless a row names a recorded run, they come from the `signoff run signoff/txpll.toml` of .ci/run on a clean clone, on the benches named; the block benches gave the same figures in earlier `signoff sim` runs. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
