@@ -1,10 +1,8 @@
-div2 and divn count, duty and strobes
+div2 and divn count, duty and strobes at the top frequency
 
-* The ring period of the first run. The control section then reruns at the
-* top frequency of the corner: 2.4 GHz at 1.80 V, 1.6 GHz at 1.71 V and
-* 3.5 GHz at 1.89 V.
-.param per=833.333p
-.csparam per_run={per}
+* The ring period, set in the control section to the top frequency of the
+* corner: 2.4 GHz at 1.80 V, 1.6 GHz at 1.71 V and 3.5 GHz at 1.89 V.
+.param per=416.667p
 .csparam vdd_run={vdd}
 
 * Schedule in ring cycles. Each code gets 8 cycles with en low, r changing
@@ -18,10 +16,8 @@ div2 and divn count, duty and strobes
 .param e4={304.375*per} f4={385*per}
 .param edge=50p
 
-* supplies, each block on its own source for the current figures
+* supplies
 vsup vdd 0 {vdd}
-vdiv2 vdd_div2 0 {vdd}
-vdivn vdd_divn 0 {vdd}
 vss vss 0 0
 
 * ring clock, a pulse through 500 ohm and two inverters the size of the ring's restorer
@@ -71,8 +67,8 @@ xr22n r2 r2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr22p r2 r2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * devices under test
-xdiv2 ck en ck2 vdd_div2 vss div2
-xdivn ck2 en r0 r1 r2 fb early late vdd_divn vss divn
+xdiv2 ck en ck2 vdd vss div2
+xdivn ck2 en r0 r1 r2 fb early late vdd vss divn
 cck2_wire ck2 0 5f
 
 * fb drives the detector and the controller, early and late the controller
@@ -101,19 +97,13 @@ else
   end
 end
 
-echo div bench run at 1.2 GHz
-let step = per_run/50
-let stop = 391*per_run
-tran $&step $&stop 0 $&step
-wrdata div_base.txt v(ck) v(ck2) v(en) v(r0) v(r1) v(r2) v(fb) v(early) v(late) i(vdiv2) i(vdivn) v(vdd)
-
 echo div bench run at the top frequency
 alterparam per = $&per_top
 reset
 let step = per_top/50
 let stop = 391*per_top
 tran $&step $&stop 0 $&step
-wrdata div_top.txt v(ck) v(ck2) v(en) v(r0) v(r1) v(r2) v(fb) v(early) v(late) i(vdiv2) i(vdivn) v(vdd)
+wrdata div_top.txt v(ck) v(ck2) v(en) v(r0) v(r1) v(r2) v(fb) v(early) v(late) v(vdd)
 .endc
 
 .end

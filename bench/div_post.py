@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider ratio, duty, strobes, delay and current from the div bench."""
+"""Divider ratio, duty, strobes and delay from the div bench."""
 
 import argparse
 import os
@@ -7,8 +7,10 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 COLUMNS = ["time", "v(ck)", "v(ck2)", "v(en)", "v(r0)", "v(r1)", "v(r2)",
-           "v(fb)", "v(early)", "v(late)", "i(vdiv2)", "i(vdivn)", "v(vdd)"]
+           "v(fb)", "v(early)", "v(late)", "v(vdd)"]
 
 # Whole fb periods that every code must show after en rises
 MIN_PERIODS = 3
@@ -31,26 +33,9 @@ def progress(text):
 
 def read_table(path):
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError("cannot read %s: %s" % (path, error))
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise BenchError("%s lacks columns %s" % (path, " ".join(missing)))
-    if rows.shape[1] != len(header):
-        raise BenchError("%s has %d columns under %d names" % (path, rows.shape[1], len(header)))
-    if rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
-        raise BenchError("%s is too short or holds non-numbers" % path)
-    table = {name: rows[:, header.index(name)] for name in COLUMNS}
-    step = np.diff(table["time"])
-    if np.any(step < 0):
-        raise BenchError("%s has time out of order" % path)
-
-    # keep the last of repeated time points, which wrdata prints at breakpoints
-    keep = np.append(step > 0, True)
-    return {name: values[keep] for name, values in table.items()}
+        return wrdata.read(path, COLUMNS[1:], min_rows=10)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from None
 
 
 def edges(time, value, vdd, rising):
@@ -252,22 +237,6 @@ def measure(table, codes, label):
     return result
 
 
-def supply_current(table, window):
-    """Average currents of div2 and divn over whole fb periods of one window."""
-    start, stop, _, fb_rise = window
-    rises = fb_rise[(fb_rise > start) & (fb_rise <= stop)]
-    if rises.size < 2:
-        raise BenchError("no whole fb period for the current")
-    time = table["time"]
-    grid = np.linspace(rises[0], rises[-1], 20001)
-    currents = []
-    for name in ("i(vdiv2)", "i(vdivn)"):
-        # negate the source current, which flows into the supply's positive node
-        drawn = -np.interp(grid, time, table[name])
-        currents.append(float(np.mean(0.5 * (drawn[1:] + drawn[:-1]))))
-    return currents
-
-
 def parse_codes(text):
     try:
         return [int(code) for code in text.split(",")]
@@ -277,48 +246,36 @@ def parse_codes(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--base", help="table of the 1.2 GHz run")
-    parser.add_argument("--top", help="table of the top-frequency run")
-    parser.add_argument("--base-codes", default="0,1,2,3,4",
-                        help="codes that the 1.2 GHz run must apply, comma separated")
-    parser.add_argument("--top-codes", default="0,1,2,3,4",
-                        help="codes that the top-frequency run must apply")
+    parser.add_argument("--table", help="table of the top-frequency run")
+    parser.add_argument("--codes", default="0,1,2,3,4",
+                        help="codes that the run must apply, comma separated")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    base_path = args.base or os.path.join(folder, "div_base.txt")
-    top_path = args.top or os.path.join(folder, "div_top.txt")
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "div_top.txt")
     try:
-        base_codes = parse_codes(args.base_codes)
-        top_codes = parse_codes(args.top_codes)
-        base_table = read_table(base_path)
-        base = measure(base_table, base_codes, "1.2 GHz")
-        top = measure(read_table(top_path), top_codes, "top")
-
-        if 4 in base["windows"]:
-            delays = base["windows"][4][2]
-            if not delays:
-                raise BenchError("no fb edge to time at r 4")
-            delay = float(np.mean(delays))
-            div2_current, divn_current = supply_current(base_table, base["windows"][4])
-        else:
-            raise BenchError("the 1.2 GHz run has no r 4 window for delay and current")
-        offsets = base["offsets"] + top["offsets"]
-        if not offsets:
-            raise BenchError("no strobe was placed")
+        codes = parse_codes(args.codes)
+        top = measure(read_table(path), codes, "top")
     except BenchError as error:
         print("div_post: failed, %s" % error, file=sys.stderr)
         return 1
 
-    print("ratio_errors = %d" % (base["errors"] + top["errors"]))
-    print("checked_periods = %d" % (base["periods"] + top["periods"]))
-    print("hold_errors = %d" % (base["hold"] + top["hold"]))
+    print("ratio_errors = %d" % top["errors"])
+    print("checked_periods = %d" % top["periods"])
+    print("hold_errors = %d" % top["hold"])
     print("top_freq_ghz = %.3f" % (1e-9 / top["period"]))
-    print("div_delay_ps = %.1f" % (delay * 1e12))
-    print("strobe_skew_ps = %.1f" % (max(offsets) * 1e12))
-    print("div2_current_ua = %.1f" % (div2_current * 1e6))
-    print("divn_current_ua = %.1f" % (divn_current * 1e6))
-    print("div_current_ua = %.1f" % ((div2_current + divn_current) * 1e6))
+
+    # Time the delay at the highest code applied. A divider that places no fb
+    # edge or strobe has already been charged in ratio_errors.
+    last = max(top["windows"])
+    delays = top["windows"][last][2]
+    if delays:
+        print("div_delay_ps = %.1f" % (float(np.mean(delays)) * 1e12))
+    else:
+        progress("no fb edge to time at r %d" % last)
+    if top["offsets"]:
+        print("strobe_skew_ps = %.1f" % (max(top["offsets"]) * 1e12))
+    else:
+        progress("no strobe was placed")
     return 0
 
 

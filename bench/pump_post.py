@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 # Current into the filter node (vctrl) is positive throughout. The deck holds
 # vctrl with vhold, whose positive terminal takes exactly that current.
 
@@ -21,29 +23,11 @@ class BenchError(Exception):
     pass
 
 
-def read_table(path, columns, min_rows=5):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BenchError(f"missing file {path}")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise BenchError(f"empty file {path}")
-    header = [name.lower() for name in lines[0]]
+def read_table(path, columns, scale, min_rows=5):
     try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"unreadable number in {path}: {error}") from None
-    if data.ndim != 2 or data.shape[0] < min_rows or data.shape[1] != len(header):
-        raise BenchError(f"{path} has {len(lines) - 1} rows that do not match its header")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not finite")
-    table = {}
-    for column in columns:
-        if column.lower() not in header:
-            raise BenchError(f"{path} has no column {column}")
-        table[column] = data[:, header.index(column.lower())]
-    return table
+        return wrdata.read(path, columns, scale=scale, min_rows=min_rows)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_sweep(path, vctrl):
@@ -56,7 +40,7 @@ def check_sweep(path, vctrl):
 
 def read_sweep(folder, name, columns):
     path = os.path.join(folder, name)
-    table = read_table(path, ["v-sweep"] + columns)
+    table = read_table(path, columns, "v-sweep")
     check_sweep(path, table["v-sweep"])
     return table
 
@@ -131,7 +115,7 @@ def figures(folder):
     phase = []
     for where, tag in SPOTS:
         path = os.path.join(folder, f"pump_lock_{tag}.txt")
-        lock = read_table(path, ["time", "i(vhold)"], min_rows=50)
+        lock = read_table(path, ["i(vhold)"], "time", min_rows=50)
         charge = cycle_charge(lock["time"], lock["i(vhold)"])
         result.append((f"qlock_fc_{tag}", charge * 1e15))
         icp = (iup[tag] + idn[tag]) / 2

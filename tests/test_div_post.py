@@ -30,16 +30,13 @@ def save(folder, name, header, rows):
     return path
 
 
-def run(base, top, base_codes="4", top_codes="4", environment=None):
+def run(table, codes="4", environment=None):
     """Exit code and printed figures of one run of the script."""
     command = [sys.executable, SCRIPT]
-    if base:
-        command += ["--base", base]
-    if top:
-        command += ["--top", top]
-    command += ["--base-codes", base_codes, "--top-codes", top_codes]
-    print("running div_post on %s and %s" % (os.path.basename(base or "-"), os.path.basename(top or "-")),
-          file=sys.stderr)
+    if table:
+        command += ["--table", table]
+    command += ["--codes", codes]
+    print("running div_post on %s" % os.path.basename(table or "-"), file=sys.stderr)
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
     figures = {}
     for line in result.stdout.splitlines():
@@ -52,29 +49,27 @@ def run(base, top, base_codes="4", top_codes="4", environment=None):
 class KnownAnswer(unittest.TestCase):
 
     def test_even_ratio(self):
-        code, figures = run(case("good_r4.txt"), case("good_r4.txt"))
+        code, figures = run(case("good_r4.txt"))
         self.assertEqual(code, 0)
+        self.assertEqual(set(figures), {"ratio_errors", "checked_periods", "hold_errors", "top_freq_ghz",
+                                        "div_delay_ps", "strobe_skew_ps"})
         self.assertEqual(figures["ratio_errors"], 0)
-        self.assertEqual(figures["checked_periods"], 6)
+        self.assertEqual(figures["checked_periods"], 3)
         self.assertEqual(figures["hold_errors"], 0)
         self.assertAlmostEqual(figures["top_freq_ghz"], 1.25, places=3)
         # 150 ps in div2 and 350 ps in divn
         self.assertAlmostEqual(figures["div_delay_ps"], 500.0, delta=0.5)
         # early 12 ps and late 4 ps from one ck2 cycle
         self.assertAlmostEqual(figures["strobe_skew_ps"], 12.0, delta=0.5)
-        # 75 and 70 uA with en high, 5 uA each with en low
-        self.assertAlmostEqual(figures["div2_current_ua"], 75.0, delta=0.1)
-        self.assertAlmostEqual(figures["divn_current_ua"], 70.0, delta=0.1)
-        self.assertAlmostEqual(figures["div_current_ua"], 145.0, delta=0.1)
 
     def test_odd_ratio(self):
-        code, figures = run(case("good_r4.txt"), case("good_r3.txt"), top_codes="3")
+        code, figures = run(case("good_r3.txt"), codes="3")
         self.assertEqual(code, 0)
         self.assertEqual(figures["ratio_errors"], 0)
-        self.assertEqual(figures["checked_periods"], 6)
+        self.assertEqual(figures["checked_periods"], 3)
 
     def test_every_code_is_required(self):
-        code, figures = run(case("good_r4.txt"), case("good_r4.txt"), top_codes="0,1,2,3,4")
+        code, figures = run(case("good_r4.txt"), codes="0,1,2,3,4")
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
 
@@ -87,9 +82,9 @@ class WrongDivider(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def errors(self, name, header, rows, top_codes):
+    def errors(self, name, header, rows, codes):
         path = save(self.folder.name, name, header, rows)
-        code, figures = run(case("good_r4.txt"), path, top_codes=top_codes)
+        code, figures = run(path, codes=codes)
         self.assertEqual(code, 0)
         return figures
 
@@ -126,7 +121,7 @@ class WrongDivider(unittest.TestCase):
         rows[time > 30e-9, fb] = 0.0
         figures = self.errors("stopped.txt", header, rows, "3")
         self.assertGreaterEqual(figures["ratio_errors"], 2)
-        self.assertLess(figures["checked_periods"], 6)
+        self.assertLess(figures["checked_periods"], 3)
 
     def test_ck2_toggles_while_disabled(self):
         header, rows = load("good_r3.txt")
@@ -140,54 +135,45 @@ class WrongDivider(unittest.TestCase):
 class WorstSkew(unittest.TestCase):
     """The good table is 12 ps off, the skewed ones 20 ps short on one strobe and 4 ps over on the other."""
 
-    def skew(self, base, top):
-        code, figures = run(case(base), case(top))
+    def skew(self, name):
+        code, figures = run(case(name))
         self.assertEqual(code, 0)
         return figures["strobe_skew_ps"]
 
-    def test_early_worse_in_top_run(self):
-        self.assertAlmostEqual(self.skew("good_r4.txt", "skew_early_r4.txt"), 20.0, delta=0.5)
+    def test_early_worse(self):
+        self.assertAlmostEqual(self.skew("skew_early_r4.txt"), 20.0, delta=0.5)
 
-    def test_late_worse_in_top_run(self):
-        self.assertAlmostEqual(self.skew("good_r4.txt", "skew_late_r4.txt"), 20.0, delta=0.5)
-
-    def test_early_worse_in_base_run(self):
-        self.assertAlmostEqual(self.skew("skew_early_r4.txt", "good_r4.txt"), 20.0, delta=0.5)
-
-    def test_late_worse_in_base_run(self):
-        self.assertAlmostEqual(self.skew("skew_late_r4.txt", "good_r4.txt"), 20.0, delta=0.5)
+    def test_late_worse(self):
+        self.assertAlmostEqual(self.skew("skew_late_r4.txt"), 20.0, delta=0.5)
 
 
 class BadInput(unittest.TestCase):
 
-    def assertFails(self, base, top):
-        code, figures = run(base, top)
+    def assertFails(self, table):
+        code, figures = run(table)
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
 
     def test_missing_file(self):
-        self.assertFails(case("good_r4.txt"), case("no_such_file.txt"))
-
-    def test_missing_base(self):
-        self.assertFails(case("no_such_file.txt"), case("good_r4.txt"))
+        self.assertFails(case("no_such_file.txt"))
 
     def test_garbled(self):
-        self.assertFails(case("good_r4.txt"), case("garbled.txt"))
+        self.assertFails(case("garbled.txt"))
 
     def test_missing_column(self):
-        self.assertFails(case("missing_column.txt"), case("good_r4.txt"))
+        self.assertFails(case("missing_column.txt"))
 
     def test_time_backwards(self):
         header, rows = load("good_r4.txt")
         rows[[100, 101]] = rows[[101, 100]]
         with tempfile.TemporaryDirectory() as folder:
-            self.assertFails(case("good_r4.txt"), save(folder, "backwards.txt", header, rows))
+            self.assertFails(save(folder, "backwards.txt", header, rows))
 
     def test_repeated_time_is_kept_once(self):
         header, rows = load("good_r4.txt")
         rows = np.insert(rows, 100, rows[100], axis=0)
         with tempfile.TemporaryDirectory() as folder:
-            code, figures = run(case("good_r4.txt"), save(folder, "repeated.txt", header, rows))
+            code, figures = run(save(folder, "repeated.txt", header, rows))
         self.assertEqual(code, 0)
         self.assertEqual(figures["ratio_errors"], 0)
 
@@ -195,12 +181,12 @@ class BadInput(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "empty.txt")
             open(path, "w").close()
-            self.assertFails(case("good_r4.txt"), path)
+            self.assertFails(path)
 
     def test_default_folder_without_tables(self):
         with tempfile.TemporaryDirectory() as folder:
             environment = dict(os.environ, SIGNOFF_DIR=folder)
-            code, figures = run(None, None, environment=environment)
+            code, figures = run(None, environment=environment)
             self.assertNotEqual(code, 0)
             self.assertEqual(figures, {})
 

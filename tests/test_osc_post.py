@@ -13,18 +13,16 @@ sys.path.insert(0, os.path.join(ROOT, "bench"))
 
 import osc_post  # noqa: E402
 
+
+def slope(band):
+    return 2 / (1 + 0.1 * band)
+
+
 # Figures of the known case, worked out by hand in make_cases.py
 KNOWN = {
     "band_low_ghz": 0.72,
     "band_high_ghz": 3.8,
     "overlap_min_pct": 100 * ((1.9 / 0.9) * (1.5 / 1.6) - 1),
-    "floor_min_ghz": 0.4,
-    "duty_min_pct": 47.0,
-    "duty_max_pct": 50.0,
-    "kvco_1p2_ghz_per_v": 2 / 2.3,
-    "band_1p2": 13,
-    "vctrl_1p2": 0.88,
-    "supply_1p2_ma": 1.44,
 }
 
 
@@ -55,39 +53,65 @@ class KnownTable(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertAlmostEqual(values["overlap_min_pct"], -20.0, delta=1e-3)
 
-    def test_no_band_reaches_target(self):
+    def test_slow_bands(self):
         print("osc_post on a table whose bands all stay below 1.2 GHz")
         code, values = run("slow")
         self.assertEqual(code, 0)
-        self.assertLess(values["band_high_ghz"], 1.2)
-        self.assertTrue(math.isnan(values["kvco_1p2_ghz_per_v"]))
-        self.assertTrue(math.isnan(values["band_1p2"]))
+        self.assertAlmostEqual(values["band_high_ghz"], 0.95, delta=1e-4)
+        self.assertAlmostEqual(values["band_low_ghz"], 0.18, delta=1e-4)
+
+
+class WorstPick(unittest.TestCase):
+    def test_low_edge_in_inner_band(self):
+        print("osc_post finds the low edge in band 14")
+        code, values = run("low_inner")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["band_low_ghz"], 0.7 * 0.9 * slope(14), delta=1e-4)
+
+    def test_high_edge_in_inner_band(self):
+        print("osc_post finds the high edge in band 1")
+        code, values = run("high_inner")
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(values["band_high_ghz"], 1.2 * 1.9 * slope(1), delta=1e-4)
+
+    def test_worst_seam_after_the_first(self):
+        print("osc_post finds the worst seam at 7/8")
+        code, values = run("seam_inner")
+        self.assertEqual(code, 0)
+        expected = 100 * (0.5 * 1.9 * slope(8) / (0.9 * slope(7)) - 1)
+        self.assertAlmostEqual(values["overlap_min_pct"], expected, delta=1e-3)
 
 
 class BrokenTable(unittest.TestCase):
-    def test_missing_band(self):
-        print("osc_post on a table without band 15")
-        code, values = run("short")
+    def refused(self, case):
+        print(f"osc_post refuses the {case} case")
+        code, values = run(case)
         self.assertNotEqual(code, 0)
-        self.assertNotIn("band_low_ghz", values)
+        self.assertEqual(values, {})
+
+    def test_missing_band(self):
+        self.refused("short")
 
     def test_missing_end_point(self):
-        print("osc_post on a table without the 1.4 V point")
-        code, values = run("nohigh")
-        self.assertNotEqual(code, 0)
-        self.assertNotIn("band_high_ghz", values)
+        self.refused("nohigh")
+
+    def test_failed_measure(self):
+        self.refused("failed")
+
+    def test_point_twice(self):
+        self.refused("twice")
+
+    def test_garbled(self):
+        self.refused("garbled")
 
     def test_missing_file(self):
-        print("osc_post on a folder without a table")
-        code, _ = run("no_such_case")
-        self.assertNotEqual(code, 0)
+        self.refused("no_such_case")
 
 
 class Seams(unittest.TestCase):
     def bands(self, edges):
         """Bands from (f at 0.4 V, f at 1.4 V) pairs, fastest first."""
-        return {band: {0.4: (low, 1.0, 0.5), 0.9: ((low + high) / 2, 1.0, 0.5), 1.4: (high, 1.0, 0.5)}
-                for band, (low, high) in enumerate(edges)}
+        return {band: {0.4: low, 1.4: high} for band, (low, high) in enumerate(edges)}
 
     def test_only_seams_in_range_count(self):
         print("seams outside 0.8 to 1.2 GHz are left out")
@@ -98,13 +122,12 @@ class Seams(unittest.TestCase):
         self.assertAlmostEqual(pairs[2], 100 * (1.2 - 1.1) / 1.1)
         self.assertAlmostEqual(pairs[3], 100 * (0.9 - 0.85) / 0.85)
 
-    def test_crossing_interpolates(self):
-        print("the 1.2 GHz crossing is interpolated within its control step")
-        curve = {0.8: (1.0, 1.0, 0.5), 0.9: (1.1, 1.2, 0.5), 1.0: (1.3, 1.4, 0.5)}
-        vctrl, gain, supply = osc_post.crossing(curve)
-        self.assertAlmostEqual(vctrl, 0.95)
-        self.assertAlmostEqual(gain, 2.0)
-        self.assertAlmostEqual(supply, 1.3)
+    def test_no_seam_in_range(self):
+        print("no seam in range gives no overlap figure")
+        edges = [(3.0, 4.0)] * osc_post.BANDS
+        values, pairs = osc_post.figures(self.bands(edges))
+        self.assertEqual(pairs, [])
+        self.assertTrue(math.isnan(values["overlap_min_pct"]))
 
 
 if __name__ == "__main__":

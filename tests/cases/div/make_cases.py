@@ -6,14 +6,12 @@ import os
 import numpy as np
 
 COLUMNS = ["time", "v(ck)", "v(ck2)", "v(en)", "v(r0)", "v(r1)", "v(r2)",
-           "v(fb)", "v(early)", "v(late)", "i(vdiv2)", "i(vdivn)", "v(vdd)"]
+           "v(fb)", "v(early)", "v(late)", "v(vdd)"]
 
 VDD = 1.8
 PERIOD = 800e-12
 DIV2_DELAY = 150e-12
 FB_DELAY = 350e-12
-CURRENT_ON = (75e-6, 70e-6)
-CURRENT_OFF = (5e-6, 5e-6)
 
 
 class Wave:
@@ -88,10 +86,7 @@ def build(code, early_delay=338e-12, late_delay=354e-12, hold=8):
     waves = [ck, ck2, en] + bits + [fb, early, late]
     grid = sorted(set(round(t, 15) for wave in waves for t in wave.times()) | {stop})
     grid = np.array([t for t in grid if 0.0 <= t <= stop])
-    enabled = en.sample(grid) > 0.5 * VDD
     columns = [grid] + [wave.sample(grid) for wave in waves]
-    for on, off in zip(CURRENT_ON, CURRENT_OFF):
-        columns.append(np.where(enabled, -on, -off))
     columns.append(np.full(grid.size, VDD))
     return np.column_stack(columns)
 
@@ -122,7 +117,7 @@ def main():
     print("writing garbled.txt")
     with open(os.path.join(folder, "garbled.txt"), "w") as handle:
         handle.write(" ".join(COLUMNS) + "\n")
-        handle.write("0 0 0 0 0 0 0 0 0 0 0 0 1.8\n")
+        handle.write("0 0 0 0 0 0 0 0 0 0 1.8\n")
         handle.write("1e-12 1.8 0 0 0 0 ngspice stopped: timestep too small\n")
 
 

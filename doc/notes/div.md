@@ -64,44 +64,60 @@ From the cleared state, the first rising edge of ck2 after en rises sets q1, so 
 
 ## Testbench
 
-The div testbench (bench/div.sp with bench/div_post.py) stands in for the ring with a pulse source of T/8 edges through 500 ohm and two inverters, the second one the size of the ring's restorer, plus 10 fF of wire and outbuf gates on ck. en and r0 to r2 come from PWL sources with 50 ps edges, each through 1 kohm and two minimum inverters. div2 drives divn through 5 fF of wire. fb drives the real detector (pfd, its ref and limit held low) and 20 fF, while early and late carry 10 fF each. div2 and divn have their own supply sources.
+The div testbench (bench/div.sp with bench/div_post.py) stands in for the ring with a pulse source of T/8 edges through 500 ohm and two inverters, the second one the size of the ring's restorer, plus 10 fF of wire and outbuf gates on ck. en and r0 to r2 come from PWL sources with 50 ps edges, each through 1 kohm and two minimum inverters. div2 drives divn through 5 fF of wire. fb drives the real detector (pfd, its ref and limit held low) and 20 fF, while early and late carry 10 fF each.
 
-Each of the two runs applies the five codes in turn. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The first run is at 1.2 GHz. The second is at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's top band needs to reach only 1.26 GHz at the slow corner, so 1.6 GHz covers it with margin.
+One run applies the five codes in turn at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's top band needs to reach only 1.26 GHz at the slow corner, so 1.6 GHz covers it with margin. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The run is 391 ring cycles at 50 steps a cycle.
 
 The post script finds edges at vdd/2 after a swing from below 30% to above 70% of vdd, so a runt is never an edge. It counts edges between edges rather than dividing times, so that a delay that grows with the corner cannot move a count.
 
 | Figure | Meaning |
 |---|---|
-| ratio_errors | wrong counts over both runs and every code: ck2 cycles that are not two ck cycles, fb periods that are not 2 M ck cycles (counted between the ck2 edges that launched fb), fb high times that are not the table's, early not one ck2 cycle before fb, late not one after, more or less than one early or late a period, and each whole fb period short of three in a window |
-| checked_periods | whole fb periods checked over both runs |
+| ratio_errors | wrong counts over every code: ck2 cycles that are not two ck cycles, fb periods that are not 2 M ck cycles (counted between the ck2 edges that launched fb), fb high times that are not the table's, early not one ck2 cycle before fb, late not one after, more or less than one early or late a period, and each whole fb period short of three in a window |
+| checked_periods | whole fb periods checked |
 | hold_errors | ck2, fb, early or late above 30% of vdd while en is low, from two ring cycles after en falls |
-| top_freq_ghz | ring frequency of the second run |
-| div_delay_ps | rising edge of ck to rising edge of fb, 1.2 GHz and r = 4, mean over the whole periods |
+| top_freq_ghz | ring frequency of the run |
+| div_delay_ps | rising edge of ck to rising edge of fb at the top frequency and r = 4, mean over the whole periods |
 | strobe_skew_ps | largest difference between one ck2 cycle and the time from early to fb or from fb to late, leaving out the first count after en rises |
-| div2_current_ua, divn_current_ua, div_current_ua | mean supply currents over whole fb periods at 1.2 GHz and r = 4, and their sum |
+
+div_delay_ps and strobe_skew_ps are left out, with a note on stderr, when no fb edge or strobe can be placed. Such a divider has already been charged in ratio_errors.
 
 Run it at one corner with
 
 ```
-signoff sim signoff/txpll.toml div --corner tt -j 1 --out build/signoff/div-tt --at temp=-40,125
+signoff sim signoff/txpll.toml div --corner tt -j 1 --at temp=-40,125
 ```
 
-A temperature point takes 6 to 7 minutes of one core. The detector in the load costs about a third of that. The tests of the post script run with `python3 -m unittest tests/test_div_post.py`, and their tables are written by tests/cases/div/make_cases.py.
+A temperature point takes about 3 minutes of one core. The detector in the load costs about a third of that. The tests of the post script run with `python3 -m unittest tests/test_div_post.py`, and their tables are written by tests/cases/div/make_cases.py.
 
 ## Results
 
-Schematic, bench div, each corner at -40 and 125 C.
+Schematic, bench div, each corner at -40 and 125 C, made with the command above at its corner. The CPU time a point is half that of the command, which ran both temperature points, children included.
 
-| Corner | Temp (C) | ratio_errors | checked_periods | hold_errors | div_delay_ps | strobe_skew_ps | div2 (uA) | divn (uA) | run time (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0 | 30 | 0 | 487.7 | 10.0 | 78.9 | 71.8 | 420 |
-| tt | 125 | 0 | 30 | 0 | 516.7 | 13.1 | 85.3 | 78.1 | 420 |
-| ss_hot | -40 | 0 | 30 | 0 | 643.9 | 6.6 | 74.5 | 67.3 | 395 |
-| ss_hot | 125 | 0 | 30 | 0 | 653.8 | 6.7 | 79.7 | 71.7 | 395 |
-| ff_cold | -40 | 0 | 30 | 0 | 390.6 | 9.0 | 83.2 | 76.5 | 355 |
-| ff_cold | 125 | 0 | 30 | 0 | 423.6 | 14.2 | 93.2 | 89.2 | 355 |
+| Corner | Temp (C) | top_freq (GHz) | ratio_errors | checked_periods | hold_errors | div_delay_ps | strobe_skew_ps | CPU a point (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 2.4 | 0 | 15 | 0 | 486.0 | 10.0 | 193 |
+| tt | 125 | 2.4 | 0 | 15 | 0 | 513.6 | 13.1 | 193 |
+| ss_hot | -40 | 1.6 | 0 | 15 | 0 | 642.7 | 6.6 | 193 |
+| ss_hot | 125 | 1.6 | 0 | 15 | 0 | 652.0 | 6.7 | 193 |
+| ff_cold | -40 | 3.5 | 0 | 15 | 0 | 383.6 | 9.0 | 196 |
+| ff_cold | 125 | 3.5 | 0 | 15 | 0 | 418.2 | 14.2 | 196 |
 
-The currents are far inside the budgets of 0.5 mA for div2 and 1 mA for divn. Run times are the wall time of both temperature points divided by two, on a loaded machine.
+The divider_ratios row (no ratio error) is met at every point.
+
+### Earlier form of the testbench
+
+The testbench first made two runs a point, one at 1.2 GHz and one at the top frequency, and printed the supply currents of div2 and divn and the delay at 1.2 GHz. It took 6 to 7 minutes of one core a point. The 1.2 GHz run was dropped because the divider_ratios row is decided by the top-frequency run, where the counter has the least time. Its figures, from the same schematic, were:
+
+| Corner | Temp (C) | ratio_errors | checked_periods | hold_errors | div_delay_ps (1.2 GHz) | strobe_skew_ps | div2 (uA) | divn (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0 | 30 | 0 | 487.7 | 10.0 | 78.9 | 71.8 |
+| tt | 125 | 0 | 30 | 0 | 516.7 | 13.1 | 85.3 | 78.1 |
+| ss_hot | -40 | 0 | 30 | 0 | 643.9 | 6.6 | 74.5 | 67.3 |
+| ss_hot | 125 | 0 | 30 | 0 | 653.8 | 6.7 | 79.7 | 71.7 |
+| ff_cold | -40 | 0 | 30 | 0 | 390.6 | 9.0 | 83.2 | 76.5 |
+| ff_cold | 125 | 0 | 30 | 0 | 423.6 | 14.2 | 93.2 | 89.2 |
+
+The currents are far inside the budgets of 0.5 mA for div2 and 1 mA for divn.
 
 ### Top frequency
 
@@ -125,10 +141,10 @@ Two transient runs at tt and 27 C (schematic) confirm the counter's recovery on 
 
 ### Crossing run
 
-The testbench was run once outside CI at ff, 1.71 V and 125 C (schematic), the fast and hot crossing at low supply, with the top run forced to 3.5 GHz because the deck would otherwise pick 1.6 GHz from the supply. It gave ratio_errors 0 over 30 checked periods, hold_errors 0, div_delay_ps 484.9, strobe_skew_ps 17.4, and 82.4 uA in div2 and 78.1 uA in divn. It took 6 minutes 52 seconds. The slow and cold crossing is the ss_hot corner at -40 C in the table above.
+The earlier form of the testbench was run once outside CI at ff, 1.71 V and 125 C (schematic), the fast and hot crossing at low supply, with the top run forced to 3.5 GHz because the deck would otherwise pick 1.6 GHz from the supply. It gave ratio_errors 0 over 30 checked periods, hold_errors 0, div_delay_ps 484.9, strobe_skew_ps 17.4, and 82.4 uA in div2 and 78.1 uA in divn. It took 6 minutes 52 seconds. The slow and cold crossing is the ss_hot corner at -40 C in the table above.
 
 ## Design failures
 
 1. fb lagged the strobes. In the first div run (tt, 27 C, schematic) fb rose 25 ps more than one ck2 cycle after early, and late rose 32 ps less than one ck2 cycle after fb. The flip-flop's output NOR was 0.84 um, so the fb driver on q2 slowed q2 by about 11 ps, and the detector's fb input with 20 fF was more than twice the load on early and late. The NOR was made 1.68 um and the fb driver 1.68 and 3.36 um nfets in its two stages, and strobe_skew_ps fell to 6.6 to 14.2 ps over the six points.
 2. A single correcting gate was not enough. The first counter corrected only q2, with d2 = q1 (q2 + d1), which cleared every illegal state for M = 8 to 11 but left a four-cycle loop (110011) at M = 12 and at the unused codes. It was found by enumerating the states of the logic model before any transistor run, and was replaced by the two gates on d4 and d5 above, which also keep the early, fb and late flip-flops plain shifts.
-3. The post script refused a table. In the crossing run above (ff, 1.71 V, 125 C, schematic) the 3.5 GHz table held repeated time points, because the simulator steps less than a femtosecond apart at PWL corners and wrdata prints eight digits there. The script took them for time running backwards and failed. It now keeps the last of repeated points and still fails on time that decreases, and both cases have a test.
+3. The post script refused a table. In the crossing run above (ff, 1.71 V, 125 C, schematic) the 3.5 GHz table held repeated time points, because the simulator steps less than a femtosecond apart at PWL corners and wrdata prints eight digits there. The script took them for time running backwards and failed. It now keeps the last of repeated points and still fails on time that decreases, and both cases have a test. The shared reader of wrdata tables, bench/wrdata.py, does the same for every post script.

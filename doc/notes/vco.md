@@ -7,7 +7,7 @@ The oscillator is a three-stage current-starved inverter ring. Each stage has a 
 | Pin | Direction | Function |
 |---|---|---|
 | vctrl | in | control voltage, 0.4 to 1.4 V in lock; gates only, no DC current |
-| ifloor | in | 10 uA sourced into the pin by cgmbias, taken by a diode-connected nfet |
+| ifloor | in | floor current sourced into the pin by cgmbias (7.2 to 14.8 uA over the corners), taken by a diode-connected nfet |
 | b0, b1, b2, b3 | in | band code; a high bit adds 1, 2, 4 or 8 capacitor units to each stage, so code 0 is the fastest band |
 | ck | out | full-swing clock to div2 and outbuf |
 | vdd, vss | supply | |
@@ -38,42 +38,73 @@ The gain that the loop filter expects is about 0.6 f per volt near 1 GHz. With n
 
 ### Floor current
 
-The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage keep every band running at 0.14 GHz or more at every corner. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 to 11 uA over the corners (bias.md), so the low band edge in the full IP moves with it, while the bench uses an ideal 10 uA source.
+The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage kept every band running at 0.14 GHz or more at every corner on the earlier bench, which had an ideal 10 uA floor. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 uA at ss and -40 C and up to 14.8 uA at ff, 125 C and 1.89 V (bias.md), so the low band edge moves with it. The osc bench therefore feeds ifloor from the real cgmbias.
 
 ## Bench
 
-bench/osc.sp runs the ring with the real div2 and outbuf on ck (both enabled, 7 fF of divn clock input on ck2, 100 fF on outp and outn, 10 fF of top-level ck route). ifloor is fed by a 10 uA bench current source from the ring's supply, and the ring has its own supply source so that its current can be read. Each of the 16 bands is timed at vctrl = 0, 0.4, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.4 V, one short transient a point with trap. A run skips two rising edges of ck after start-up and times the next five at vdd/2. Its step is 1/60 of a period that bounds its own (the same control in the next slower band, or a rough pass for band 15), which gives at least 50 steps a cycle. The deck writes osc_table.txt (band, vctrl, frequency, ring supply current, duty cycle), and bench/osc_post.py computes the figures.
+bench/osc.sp runs the ring as it sits in txpll. ifloor comes from the real cgmbias, enabled, whose iref feeds the real cpbias, with the top level's wire loads on iref, ifloor, vmid, biasp and biasn. ck drives the real div2 and outbuf (both enabled, 7 fF of divn clock input on ck2, 100 fF on outp and outn) and 10 fF of top-level ck route. Each of the 16 bands is timed at vctrl = 0.4 and 1.4 V, the two points that the band rows use, one short transient a point with trap. A run skips two rising edges of ck after start-up and times the next five at vdd/2. Its step is 1/60 of a period that bounds its own (the same control voltage in the next slower band), which gives at least 50 steps a cycle. A rough run of band 15 at 0.4 V with 25 ps steps gives the first bound. The deck writes osc_table.txt with wrdata (band, vctrl and frequency, one row a point), and bench/osc_post.py computes the figures.
 
 | Figure | Definition |
 |---|---|
 | band_low_ghz | lowest frequency of any band at 0.4 V |
 | band_high_ghz | highest frequency of any band at 1.4 V |
 | overlap_min_pct | least overlap of the adjacent pairs whose seam touches 0.8 to 1.2 GHz (below) |
-| kvco_1p2_ghz_per_v | gain at 1.2 GHz in band_1p2, the slope at vctrl_1p2 of the parabola through the three nearest control points |
-| band_1p2, vctrl_1p2 | the band that reaches 1.2 GHz nearest 0.9 V, and the control voltage there |
-| supply_1p2_ma | ring supply current at that point, restorer and floor included |
-| floor_min_ghz | lowest frequency of any band at 0 V |
-| duty_min_pct, duty_max_pct | range of the ck duty cycle from 0.4 to 1.4 V |
 
-For the pair of bands k (faster) and k+1, the seam runs from the lower edge of band k, f_k(0.4 V), to the upper edge of band k+1, f_k+1(1.4 V). The overlap is (f_k+1(1.4 V) - f_k(0.4 V)) / f_k(0.4 V), negative for a gap. A pair counts when its seam touches 0.8 to 1.2 GHz. The figure is then the margin by which a frequency near a seam can still be reached with the control inside 0.4 to 1.4 V in either band.
+For the pair of bands k (faster) and k+1, the seam runs from the lower edge of band k, f_k(0.4 V), to the upper edge of band k+1, f_k+1(1.4 V). The overlap is (f_k+1(1.4 V) - f_k(0.4 V)) / f_k(0.4 V), negative for a gap. A pair counts when its seam touches 0.8 to 1.2 GHz. The figure is then the margin by which a frequency near a seam can still be reached with the control inside 0.4 to 1.4 V in either band. A measure that fails leaves its row at -1 Hz, and the script refuses any table with a missing band, a missing or repeated point, or a frequency that is not positive.
 
-Each point takes 10 transients of about 580 steps a band, 171 transients with the rough pass. That is 4.7 to 5.3 minutes of one core a point on a loaded 8-core machine (about 1.7 s a transient, half of it in the outbuf and div2 devices).
+Run it at one corner with
+
+```
+signoff sim signoff/txpll.toml osc --corner tt -j 1 --at temp=-40,125
+```
+
+Each point takes 33 transients of about 570 steps and one of 2,000. That is 101 to 132 s of CPU a point (below), against about 6 minutes for the earlier form of the bench, which timed ten control voltages a band. The tests of the post script run with `python3 -m unittest tests/test_osc_post.py`, and their tables are written by tests/cases/osc/make_cases.py.
 
 ## Results
 
-Schematic with junction areas and wire loads, on the osc bench.
+Schematic with junction areas and wire loads, osc bench with the real cgmbias, each run made with the command above at its corner. The CPU time a point is half that of the command, which ran both temperature points, children included, on a loaded machine.
 
-| Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) | Kvco at 1.2 GHz (GHz/V) | band_1p2 | vctrl_1p2 (V) | supply at 1.2 GHz (mA) | least f at 0 V (GHz) | ck duty (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | -40 C | 0.383 | 3.048 | 100.9 | 0.628 | 8 | 0.958 | 1.47 | 0.159 | 48.5 to 52.7 |
-| tt, 1.8 V | 125 C | 0.419 | 2.706 | 72.3 | 0.627 | 7 | 0.925 | 1.40 | 0.174 | 48.6 to 51.9 |
-| ss_hot, 1.71 V | -40 C | 0.288 | 2.390 | 76.2 | 0.662 | 4 | 0.869 | 1.12 | 0.143 | 50.0 to 54.4 |
-| ss_hot, 1.71 V | 125 C | 0.335 | 2.237 | 57.7 | 0.640 | 4 | 0.836 | 1.11 | 0.161 | 50.4 to 53.7 |
-| ff_cold, 1.89 V | -40 C | 0.510 | 3.821 | 124.5 | 0.797 | 13 | 0.926 | 1.79 | 0.169 | 46.5 to 50.8 |
-| ff_cold, 1.89 V | 125 C | 0.515 | 3.231 | 97.0 | 0.806 | 10 | 0.879 | 1.65 | 0.185 | 46.4 to 50.3 |
-| tt, 1.8 V | 27 C | 0.399 | 2.866 | 83.0 | 0.719 | 7 | 0.887 | 1.37 | 0.164 | 48.6 to 52.3 |
+| Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) | CPU a point (s) |
+|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 0.363 | 3.025 | 109.0 | 102 |
+| tt, 1.8 V | 125 C | 0.451 | 2.749 | 63.4 | 102 |
+| ss_hot, 1.71 V | -40 C | 0.259 | 2.353 | 85.2 | 107 |
+| ss_hot, 1.71 V | 125 C | 0.346 | 2.253 | 54.2 | 107 |
+| ff_cold, 1.89 V | -40 C | 0.509 | 3.821 | 124.6 | 132 |
+| ff_cold, 1.89 V | 125 C | 0.583 | 3.315 | 81.9 | 132 |
 
-Frequency in GHz at tt, 1.8 V, 27 C:
+Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%.
+
+### Change from the ideal floor
+
+The earlier bench fed ifloor from an ideal 10 uA source. The real floor moves the figures as follows (new against old, same corners and temperatures).
+
+| Corner | Temp | ifloor (uA, bias.md) | band_low | band_high | overlap_min |
+|---|---|---|---|---|---|
+| tt | -40 C | not tabled | -5.2% (0.383 to 0.363) | -0.8% | +8.1 points |
+| tt | 125 C | not tabled | +7.6% (0.419 to 0.451) | +1.6% | -8.9 points |
+| ss_hot | -40 C | 7.2 | -9.9% (0.288 to 0.259) | -1.6% | +9.0 points |
+| ss_hot | 125 C | 11.0 | +3.1% (0.335 to 0.346) | +0.7% | -3.5 points |
+| ff_cold | -40 C | 10.0 | -0.2% (0.510 to 0.509) | 0.0% | 0.0 points |
+| ff_cold | 125 C | 14.8 | +13.1% (0.515 to 0.583) | +2.6% | -15.1 points |
+
+The floor sets most of the stage current at 0.4 V, so the low band edge follows ifloor, and the band top at 1.4 V moves by under 3%. The least overlap moves in both directions because a faster low edge of band k shrinks its seam. The smallest margin is now the overlap at ss_hot and 125 C (54.2% against 5%).
+
+### Gain, from the earlier bench
+
+The figures below were measured by the earlier form of the bench, with the ideal 10 uA floor and ten control voltages from 0 to 1.4 V. The current bench does not measure them, and the loop takes its ring gain from its own runs with the real bias.
+
+| Corner | Temp | Kvco at 1.2 GHz (GHz/V) | band_1p2 | vctrl_1p2 (V) | supply at 1.2 GHz (mA) | least f at 0 V (GHz) | ck duty (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 0.628 | 8 | 0.958 | 1.47 | 0.159 | 48.5 to 52.7 |
+| tt, 1.8 V | 125 C | 0.627 | 7 | 0.925 | 1.40 | 0.174 | 48.6 to 51.9 |
+| ss_hot, 1.71 V | -40 C | 0.662 | 4 | 0.869 | 1.12 | 0.143 | 50.0 to 54.4 |
+| ss_hot, 1.71 V | 125 C | 0.640 | 4 | 0.836 | 1.11 | 0.161 | 50.4 to 53.7 |
+| ff_cold, 1.89 V | -40 C | 0.797 | 13 | 0.926 | 1.79 | 0.169 | 46.5 to 50.8 |
+| ff_cold, 1.89 V | 125 C | 0.806 | 10 | 0.879 | 1.65 | 0.185 | 46.4 to 50.3 |
+| tt, 1.8 V | 27 C | 0.719 | 7 | 0.887 | 1.37 | 0.164 | 48.6 to 52.3 |
+
+Frequency in GHz at tt, 1.8 V, 27 C, from the same earlier bench:
 
 | Band | 0 V | 0.4 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1 V | 1.1 V | 1.2 V | 1.4 V |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -96,17 +127,49 @@ Frequency in GHz at tt, 1.8 V, 27 C:
 
 At tt and 27 C band 0 reaches 2.87 GHz at 1.4 V and band 15 falls to 0.40 GHz at 0.4 V, against 2.4 and 0.5 GHz. In band 7 at 0.9 V the ck edges take 45 to 57 ps (10 to 90%) at tt and 27 C, and 53 to 60 ps at ss_hot and 125 C.
 
+### Crossing run with doubled wire loads
+
+The ring's wire loads are a floorplan estimate, so band 0 was run once outside CI at the slow corner with every wire load of the ring doubled (each cw_ capacitor of the cell given a twin on the same net, and the 10 fF ck route made 20 fF). The run is at ss, 1.71 V and 125 C, with vctrl at 1.4 V and the real cgmbias, and is made with
+
+```
+make osc-crossing
+```
+
+It gave 2.024 GHz (schematic) against the 1.26 GHz that the band plan needs at the slow corner, so the case is met. The same point with the estimated loads gives 2.253 GHz on the osc bench, so doubling the wire loads costs about 10%. The run took 10 s of CPU.
+
+### Start at zero control
+
+The osc bench times only 0.4 and 1.4 V, so the start of every band on the floor current alone is checked by a separate run outside CI. It runs all 16 bands at vctrl = 0 V with the real cgmbias, at each corner at -40 and 125 C, and is made with
+
+```
+make osc-floor
+```
+
+Every band ran at every point (schematic). The slowest band (15) gave the following frequencies, and band 0 ran at 0.53 GHz or more.
+
+| Corner | Temp | least f at 0 V (GHz) |
+|---|---|---|
+| tt, 1.8 V | -40 C | 0.136 |
+| tt, 1.8 V | 125 C | 0.211 |
+| ss_hot, 1.71 V | -40 C | 0.109 |
+| ss_hot, 1.71 V | 125 C | 0.173 |
+| ff_cold, 1.89 V | -40 C | 0.168 |
+| ff_cold, 1.89 V | 125 C | 0.258 |
+
+The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss and -40 C, where cgmbias gives 7.2 uA. The six points took 485 s of CPU.
+
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
 | No gain below 0.7 V, band 0 spanning 0.91 to 2.2 GHz | nfet_01v8 starving devices, threshold about 0.65 V | native starving devices |
 | Gain at 0.9 V from 0.28 to 1.23 per volt over corners | nfet_01v8_lvt starving devices still off below 0.6 V, so the corner shifts the knee across the middle of the range | native starving devices, 0.36 to 0.58 per volt |
-| Ring stopped at vctrl = 0 in band 0 at ff and 125 C, settling at 1.05 V on every node | 100 uA of floor a stage against the large source-node capacitance of the starving devices: at that current each stage passes the edge and not the level, and the loop gain falls below one | inverters 1.5 times wider and the floor at 160 uA a stage; every band is timed at 0 V on the bench |
-| Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it | runs sized from a bounding period, at most 9.5 periods |
+| Ring stopped at vctrl = 0 in band 0 at ff and 125 C, settling at 1.05 V on every node | 100 uA of floor a stage against the large source-node capacitance of the starving devices: at that current each stage passes the edge and not the level, and the loop gain falls below one | inverters 1.5 times wider and the floor at 160 uA a stage, after which every band ran at 0 V at every point, on the earlier bench and on `make osc-floor` with the real floor |
+| Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it, and ten control voltages a band | runs sized from a bounding period, at most 9.5 periods, and only the two control voltages that the band rows use (about 2 minutes a point) |
 
 ## Open items
 
-- An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.24 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn.
-- The gain at 1.2 GHz reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
+- An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.25 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn. Doubled wire loads alone cost about 10% (crossing run above).
+- The osc bench no longer times the ring at vctrl = 0 V, so the start of every band on the floor current alone is shown only by the recorded run of `make osc-floor` above, not in CI.
+- The gain at 1.2 GHz (earlier bench) reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
 - The ring's phase noise (charge kicks and .noise) has not been measured.
