@@ -7,7 +7,9 @@ import sys
 
 import numpy as np
 
-COLUMNS = ["time", "v(ck)", "v(oe)", "v(outp)", "v(outn)", "v(xdut.en)", "i(vdut)", "v(vdd)"]
+import wrdata
+
+VECTORS = ["v(ck)", "v(oe)", "v(outp)", "v(outn)", "v(xdut.hold)", "i(vdut)", "v(vdd)", "v(en)", "v(vdd_dut)"]
 
 # Cycles allowed for oe to pass two flops, the latch and the driver at 1.2 GHz
 SETTLE_CYCLES = 4
@@ -15,6 +17,9 @@ SETTLE_CYCLES = 4
 # Band edges that a runt must leave and re-enter, as shares of vdd
 RUNT_LOW = 0.25
 RUNT_HIGH = 0.75
+
+# Share of vdd at which the outbuf supply counts as up
+SUPPLY_UP = 0.95
 
 
 class BenchError(Exception):
@@ -27,22 +32,9 @@ def progress(text):
 
 def read_table(path):
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError("cannot read %s: %s" % (path, error))
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise BenchError("%s lacks columns %s" % (path, " ".join(missing)))
-    if rows.shape[1] != len(header):
-        raise BenchError("%s has %d columns under %d names" % (path, rows.shape[1], len(header)))
-    if rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
-        raise BenchError("%s is too short or holds non-numbers" % path)
-    table = {name: rows[:, header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BenchError("%s has time out of order" % path)
-    return table
+        return wrdata.read(path, VECTORS, min_rows=10)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error))
 
 
 def integrate(value, time):
@@ -116,6 +108,43 @@ def edge_times(time, value, vdd):
     return result
 
 
+def powerup_edges(table, vdd, period, settle_cycles):
+    """Output edges from a settled supply to the first oe rise, en released in between."""
+    time = table["time"]
+    supply = table["v(vdd_dut)"]
+    mid = 0.5 * vdd
+
+    # Start once the outbuf supply is within 5% of its final value
+    powered = np.nonzero(supply >= SUPPLY_UP * vdd)[0]
+    if powered.size == 0:
+        raise BenchError("the outbuf supply never reaches %.3f V" % (SUPPLY_UP * vdd))
+    start = time[powered[0]]
+    if np.interp(start, time, table["v(en)"]) > mid or np.interp(start, time, table["v(oe)"]) > mid:
+        raise BenchError("en or oe is already high when the outbuf supply comes up")
+
+    # Stop at the first oe rise, with en released well before it
+    oe_rise = crossings(time, table["v(oe)"], mid, True)
+    if oe_rise.size == 0:
+        raise BenchError("oe never rises")
+    stop = oe_rise[0]
+    en_rise = crossings(time, table["v(en)"], mid, True)
+    released = en_rise[(en_rise > start) & (en_rise < stop)]
+    if released.size == 0:
+        raise BenchError("en does not rise between power-up and the first oe pulse")
+    lead = (stop - released[0]) / period
+    if lead < settle_cycles:
+        raise BenchError("en rises %.1f periods before the first oe pulse, %g needed" % (lead, settle_cycles))
+    progress("en released %.1f periods before oe" % lead)
+
+    # Count crossings of half the outbuf's own supply on both outputs
+    window = (time >= start) & (time < stop)
+    count = 0
+    for name in ("v(outp)", "v(outn)"):
+        above = table[name][window] >= 0.5 * supply[window]
+        count += int(np.count_nonzero(above[1:] != above[:-1]))
+    return count
+
+
 def measure(table, phases, settle_cycles=SETTLE_CYCLES):
     time = table["time"]
     vdd = float(np.median(table["v(vdd)"]))
@@ -173,12 +202,12 @@ def measure(table, phases, settle_cycles=SETTLE_CYCLES):
         raise BenchError("no complete output pulse")
 
     # Find where the hold latch opens in each pulse
-    en_rise = crossings(time, table["v(xdut.en)"], mid, True)
+    hold_rise = crossings(time, table["v(xdut.hold)"], mid, True)
     opened = []
     for rise, fall in pairs:
-        inside = en_rise[(en_rise > rise) & (en_rise < fall)]
+        inside = hold_rise[(hold_rise > rise) & (hold_rise < fall)]
         if inside.size == 0:
-            raise BenchError("the enable latch did not open in an oe pulse")
+            raise BenchError("the hold latch did not open in an oe pulse")
         opened.append(inside[0])
 
     # Average the supply current over whole cycles, one cycle after the latch opens
@@ -234,12 +263,16 @@ def measure(table, phases, settle_cycles=SETTLE_CYCLES):
         on = time >= start
         slopes += edge_times(time[on], table[name][on], vdd)
 
+    # Count edges after power-up with oe low
+    edges_at_powerup = powerup_edges(table, vdd, period, settle_cycles)
+
     return {
         "min_pulse_pct": 100.0 * shortest / period,
         "outbuf_ma": 1e3 * charge / span,
         "ck_to_out_ps": 1e12 * max(delays),
         "out_skew_ps": 1e12 * worst_skew,
         "edge_ps": 1e12 * max(slopes),
+        "powerup_edges": edges_at_powerup,
     }
 
 

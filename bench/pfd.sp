@@ -5,14 +5,14 @@ vpfd vdd_pfd 0 {vdd}
 vsup vdd 0 {vdd}
 vss vss 0 0
 
-* ref source, falling edges become ref rising edges after the driver
-* bench/pfd_post.py reads the pulses back by this schedule, so change both
-* together. A cycle starts every 20 ns from 5 ns, and fb lags by the cycle's
-* phase error.
-*   cycles 0 to 2    no error, reset pulse read in cycle 2
-*   cycles 3 to 12   -50, -10, 0, +10 and +50 ps, two cycles each, read in the second
-*   cycle 14         no ref edge, limit high
-*   cycle 18         no ref edge, limit low (limit falls at 335 ns)
+* Reference and feedback sources. A source's falling edge is a rising edge
+* after its driver. bench/pfd_post.py reads the pulses back by this schedule,
+* so change both together. A cycle starts every 20 ns from 5 ns, and fb lags
+* ref by the cycle's phase error.
+*   cycles 0 to 2    no error, net width read in cycle 1, reset pulse in cycle 2
+*   cycles 3 to 6    -50, -10, +10 and +50 ps
+*   cycle 7          no ref edge, limit high
+*   cycle 9          no ref edge, limit low (limit falls at 175 ns)
 vref ref_src 0 pwl(0 {vdd}
 + 4.975n {vdd} 5.025n 0 14.975n 0 15.025n {vdd}
 + 24.975n {vdd} 25.025n 0 34.975n 0 35.025n {vdd}
@@ -21,45 +21,23 @@ vref ref_src 0 pwl(0 {vdd}
 + 84.975n {vdd} 85.025n 0 94.975n 0 95.025n {vdd}
 + 104.975n {vdd} 105.025n 0 114.975n 0 115.025n {vdd}
 + 124.975n {vdd} 125.025n 0 134.975n 0 135.025n {vdd}
-+ 144.975n {vdd} 145.025n 0 154.975n 0 155.025n {vdd}
 + 164.975n {vdd} 165.025n 0 174.975n 0 175.025n {vdd}
-+ 184.975n {vdd} 185.025n 0 194.975n 0 195.025n {vdd}
-+ 204.975n {vdd} 205.025n 0 214.975n 0 215.025n {vdd}
-+ 224.975n {vdd} 225.025n 0 234.975n 0 235.025n {vdd}
-+ 244.975n {vdd} 245.025n 0 254.975n 0 255.025n {vdd}
-+ 264.975n {vdd} 265.025n 0 274.975n 0 275.025n {vdd}
-+ 304.975n {vdd} 305.025n 0 314.975n 0 315.025n {vdd}
-+ 324.975n {vdd} 325.025n 0 334.975n 0 335.025n {vdd}
-+ 344.975n {vdd} 345.025n 0 354.975n 0 355.025n {vdd}
-+ 384.975n {vdd} 385.025n 0 394.975n 0 395.025n {vdd}
-+ 404.975n {vdd} 405.025n 0 414.975n 0 415.025n {vdd})
-
-* fb source
++ 204.975n {vdd} 205.025n 0 214.975n 0 215.025n {vdd})
 vfb fb_src 0 pwl(0 {vdd}
 + 4.975n {vdd} 5.025n 0 14.975n 0 15.025n {vdd}
 + 24.975n {vdd} 25.025n 0 34.975n 0 35.025n {vdd}
 + 44.975n {vdd} 45.025n 0 54.975n 0 55.025n {vdd}
 + 64.925n {vdd} 64.975n 0 74.925n 0 74.975n {vdd}
-+ 84.925n {vdd} 84.975n 0 94.925n 0 94.975n {vdd}
-+ 104.965n {vdd} 105.015n 0 114.965n 0 115.015n {vdd}
-+ 124.965n {vdd} 125.015n 0 134.965n 0 135.015n {vdd}
++ 84.965n {vdd} 85.015n 0 94.965n 0 95.015n {vdd}
++ 104.985n {vdd} 105.035n 0 114.985n 0 115.035n {vdd}
++ 125.025n {vdd} 125.075n 0 135.025n 0 135.075n {vdd}
 + 144.975n {vdd} 145.025n 0 154.975n 0 155.025n {vdd}
 + 164.975n {vdd} 165.025n 0 174.975n 0 175.025n {vdd}
-+ 184.985n {vdd} 185.035n 0 194.985n 0 195.035n {vdd}
-+ 204.985n {vdd} 205.035n 0 214.985n 0 215.035n {vdd}
-+ 225.025n {vdd} 225.075n 0 235.025n 0 235.075n {vdd}
-+ 245.025n {vdd} 245.075n 0 255.025n 0 255.075n {vdd}
-+ 264.975n {vdd} 265.025n 0 274.975n 0 275.025n {vdd}
-+ 284.975n {vdd} 285.025n 0 294.975n 0 295.025n {vdd}
-+ 304.975n {vdd} 305.025n 0 314.975n 0 315.025n {vdd}
-+ 324.975n {vdd} 325.025n 0 334.975n 0 335.025n {vdd}
-+ 344.975n {vdd} 345.025n 0 354.975n 0 355.025n {vdd}
-+ 364.975n {vdd} 365.025n 0 374.975n 0 375.025n {vdd}
-+ 384.975n {vdd} 385.025n 0 394.975n 0 395.025n {vdd}
-+ 404.975n {vdd} 405.025n 0 414.975n 0 415.025n {vdd})
++ 184.975n {vdd} 185.025n 0 194.975n 0 195.025n {vdd}
++ 204.975n {vdd} 205.025n 0 214.975n 0 215.025n {vdd})
 
 * limit source, inverted by its driver
-vlim limit_src 0 pwl(0 0 334.975n 0 335.025n {vdd})
+vlim limit_src 0 pwl(0 0 174.975n 0 175.025n {vdd})
 
 * drive ref, fb and limit through 1 kohm and a bench inverter each
 rref ref_src ref_in 1k
@@ -101,8 +79,8 @@ vhold vctrl 0 0.9
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-echo pfd bench transient of 21 reference cycles
-tran 2p 420n 0 5p
+echo pfd bench transient of 11 reference cycles
+tran 2p 214n 0 5p
 wrdata pfd.dat v(vdd) v(ref) v(fb) v(limit) v(up) v(upb) v(dn) v(dnb) v(upreq) v(dnreq) i(vhold) i(vpfd)
 echo pfd bench waveforms written
 .endc

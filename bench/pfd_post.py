@@ -6,15 +6,17 @@ import sys
 
 import numpy
 
+import wrdata
+
 # Schedule of bench/pfd.sp. Cycle k has its ref edge at FIRST_EDGE + k * PERIOD.
 FIRST_EDGE = 5e-9
 PERIOD = 20e-9
 RESET_CYCLE = 2
-GAIN_CYCLES = {-50: 4, -10: 6, 0: 8, 10: 10, 50: 12}
+GAIN_CYCLES = {-50: 3, -10: 4, 0: 1, 10: 5, 50: 6}
 GAIN_NAMES = {-50: "net_m50_ps", -10: "net_m10_ps", 0: "net_zero_ps", 10: "net_p10_ps", 50: "net_p50_ps"}
-LIMITED_CYCLE = 14
-UNLIMITED_CYCLE = 18
-SUPPLY_CYCLES = (7, 8)
+LIMITED_CYCLE = 7
+UNLIMITED_CYCLE = 9
+SUPPLY_CYCLES = (1, 2)
 
 # Windows around a cycle's ref edge
 BEFORE = 5e-9
@@ -22,7 +24,7 @@ AFTER = 8e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_AFTER = 8e-9
 
-COLUMNS = ("time", "v(vdd)", "v(up)", "v(dn)", "i(vhold)", "i(vpfd)")
+VECTORS = ("v(vdd)", "v(up)", "v(dn)", "i(vhold)", "i(vpfd)")
 
 
 class BenchError(Exception):
@@ -34,26 +36,10 @@ def edge_time(cycle):
 
 
 def load(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no waveform file {os.path.basename(path)}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        missing = [name for name in COLUMNS if name not in names]
-        if missing:
-            raise BenchError(f"waveform file lacks {' '.join(missing)}")
-        try:
-            rows = numpy.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"waveform file is garbled: {error}") from None
-    if rows.shape[0] < 10 or rows.shape[1] != len(names):
-        raise BenchError(f"waveform file has {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if not numpy.all(numpy.isfinite(rows)):
-        raise BenchError("waveform file holds a value that is not a number")
-    data = {name: rows[:, names.index(name)] for name in COLUMNS}
-    if numpy.any(numpy.diff(data["time"]) < 0):
-        raise BenchError("time runs backwards in the waveform file")
-    return data
+    try:
+        return wrdata.read(path, VECTORS, min_rows=10)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from None
 
 
 def crossings(time, value, level, rising):

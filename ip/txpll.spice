@@ -18,7 +18,7 @@ xdivn ck2 en r0 r1 r2 fb early late vdd vss divn
 xbias en iref ifloor vmid vdd vss cgmbias
 
 * output
-xbuf ck oe outp outn vdd vss outbuf
+xbuf ck en oe outp outn vdd vss outbuf
 
 * wire loads, estimated from a 150 um by 120 um floorplan
 cw_up up vss 3f

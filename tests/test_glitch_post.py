@@ -59,6 +59,24 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(figures("runt_partial")["min_pulse_pct"], 0)
 
 
+class PowerUp(unittest.TestCase):
+
+    def test_clean_power_up(self):
+        print("checking a clean power-up", file=sys.stderr)
+        self.assertEqual(figures("clean")["powerup_edges"], 0)
+
+    def test_edges_on_one_and_both_outputs(self):
+        expected = {"powerup_outp": 2, "powerup_both": 6, "powerup_en_low": 2}
+        for case, answer in expected.items():
+            with self.subTest(case=case):
+                print("checking " + case, file=sys.stderr)
+                self.assertEqual(figures(case)["powerup_edges"], answer)
+
+    def test_rising_supply_is_not_counted(self):
+        print("checking a pulse while the supply is still low", file=sys.stderr)
+        self.assertEqual(figures("powerup_supply_low")["powerup_edges"], 0)
+
+
 class WorstOfSeveral(unittest.TestCase):
 
     def test_shortest_runt_in_either_order(self):
@@ -98,7 +116,7 @@ class BadInput(unittest.TestCase):
                 self.assert_fails(case, "--phases", "2")
 
     def test_broken_circuits(self):
-        for case in ("one_pulse", "no_toggle", "not_gated", "same_polarity"):
+        for case in ("one_pulse", "no_toggle", "not_gated", "same_polarity", "enable_late", "enable_never"):
             with self.subTest(case=case):
                 print("checking that %s fails" % case, file=sys.stderr)
                 self.assert_fails(case, "--phases", "2")

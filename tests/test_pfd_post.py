@@ -28,7 +28,7 @@ KNOWN = {
     "limited_pulse_ns": 0.7,
     "unlimited_pulse_ns": 20.25,
     "missing_edge_charge_fc": -42.0,
-    "supply_ua": 37.5,
+    "supply_ua": 31.5,
 }
 
 

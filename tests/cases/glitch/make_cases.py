@@ -10,7 +10,10 @@ PERIOD = 800e-12
 CYCLES = 30
 CK_RAMP = 40e-12
 HERE = os.path.dirname(os.path.abspath(__file__))
-HEADER = ["time", "v(ck)", "v(oe)", "v(outp)", "v(outn)", "v(xdut.en)", "i(vdut)", "v(vdd)"]
+HEADER = ["time", "v(ck)", "v(oe)", "v(outp)", "v(outn)", "v(xdut.hold)", "i(vdut)", "v(vdd)",
+          "v(en)", "v(vdd_dut)"]
+SUPPLY_RAMP = (100e-12, 600e-12)
+EN_RISE = 800e-12
 
 
 def ramp_points(start_level, edges, default_ramp):
@@ -28,7 +31,8 @@ def ramp_points(start_level, edges, default_ramp):
 
 def build(delays=(300e-12, 300e-12), skew_rise=4e-12, skew_fall=2e-12,
           outp_ramps=(40e-12, 30e-12), outn_ramps=(50e-12, 30e-12),
-          runts=(), pulses=2, gated=True, complement=True, toggling=True, partial=None):
+          runts=(), pulses=2, gated=True, complement=True, toggling=True, partial=None,
+          en_rise=EN_RISE):
     ck_rise = [200e-12 + number * PERIOD for number in range(CYCLES)]
     ck_fall = [rise + PERIOD / 2 for rise in ck_rise]
     ck_edges = [(t, VDD, CK_RAMP) for t in ck_rise] + [(t, 0.0, CK_RAMP) for t in ck_fall]
@@ -75,7 +79,7 @@ def build(delays=(300e-12, 300e-12), skew_rise=4e-12, skew_fall=2e-12,
         "v(oe)": ramp_points(0.0, oe_edges, 50e-12),
         "v(outp)": ramp_points(0.0, outp_edges, 40e-12),
         "v(outn)": ramp_points(VDD if complement else 0.0, outn_edges, 40e-12),
-        "v(xdut.en)": ramp_points(0.0, en_edges, 30e-12),
+        "v(xdut.hold)": ramp_points(0.0, en_edges, 30e-12),
     }
     current = [(open_at, -1.5e-3, 10e-12) for open_at, _, _ in windows]
     current += [(close_at, -0.2e-3, 10e-12) for _, close_at, _ in windows]
@@ -87,14 +91,23 @@ def build(delays=(300e-12, 300e-12), skew_rise=4e-12, skew_fall=2e-12,
         outp += [(partial, 0.0), (partial + 30e-12, 0.7), (partial + 60e-12, 0.0)]
         outp.sort()
 
+    # Top-level enable and the outbuf's own supply ramp
+    signals["v(en)"] = [(0.0, 0.0), (CYCLES * PERIOD, 0.0)]
+    if en_rise is not None:
+        signals["v(en)"] = ramp_points(0.0, [(en_rise, VDD, 50e-12)], 50e-12)
+    signals["v(vdd_dut)"] = [(0.0, 0.0), (SUPPLY_RAMP[0], 0.0), (SUPPLY_RAMP[1], VDD), (CYCLES * PERIOD, VDD)]
+
     times = sorted({round(t, 16) for points in signals.values() for t, _ in points})
     times = np.array(times)
-    columns = [times]
-    for name in HEADER[1:-1]:
-        points = signals[name]
-        columns.append(np.interp(times, [p[0] for p in points], [p[1] for p in points]))
-    columns.append(np.full(times.size, VDD))
-    return np.column_stack(columns)
+    values = {}
+    for name, points in signals.items():
+        values[name] = np.interp(times, [p[0] for p in points], [p[1] for p in points])
+    values["v(vdd)"] = np.full(times.size, VDD)
+
+    # Outputs never rise above the outbuf's supply
+    for name in ("v(outp)", "v(outn)"):
+        values[name] = np.minimum(values[name], values["v(vdd_dut)"])
+    return np.column_stack([times] + [values[name] for name in HEADER[1:]])
 
 
 def write(name, table, header=HEADER):
@@ -131,7 +144,17 @@ def main():
     write("skew_fall_worse", build(skew_rise=4e-12, skew_fall=-6e-12))
     write("edge_outp_slower", build(outp_ramps=(60e-12, 30e-12), outn_ramps=(40e-12, 30e-12)))
 
+    # Edges before the first oe pulse, after en and before it, on one or both outputs
+    write("powerup_outp", build(runts=[("outp", 2 * PERIOD + 100e-12, 150e-12, True)]))
+    write("powerup_both", build(runts=[("outp", 2 * PERIOD + 100e-12, 150e-12, True),
+                                       ("outn", 3 * PERIOD + 100e-12, 200e-12, False),
+                                       ("outn", 4 * PERIOD + 100e-12, 200e-12, False)]))
+    write("powerup_en_low", build(runts=[("outp", 700e-12, 60e-12, True)], en_rise=1.05 * PERIOD))
+    write("powerup_supply_low", build(runts=[("outp", 200e-12, 100e-12, True)]))
+
     # Faults that must stop the script
+    write("enable_late", build(en_rise=4 * PERIOD))
+    write("enable_never", build(en_rise=None))
     write("one_pulse", build(pulses=1))
     write("no_toggle", build(toggling=False))
     write("not_gated", build(gated=False))

@@ -10,10 +10,10 @@ VDD = 1.8
 EDGE = 20e-12
 FIRST_EDGE = 5e-9
 PERIOD = 20e-9
-CYCLES = 21
+CYCLES = 11
 
 # Net widths (up minus dn) written into the gain cycles, in ps
-NET = {4: -45.0, 6: -7.0, 8: 2.0, 10: 9.0, 12: 56.0}
+NET = {3: -45.0, 4: -7.0, 1: 2.0, 5: 9.0, 6: 56.0}
 BASE_WIDTH = 250e-12
 START = 300e-12
 
@@ -41,12 +41,12 @@ def schedule(reset_up, reset_down):
             net = NET[cycle] * 1e-12
             up.append((edge, edge + BASE_WIDTH + max(net, 0.0)))
             down.append((edge, edge + BASE_WIDTH + max(-net, 0.0)))
-        elif cycle == 14:
+        elif cycle == 7:
             down.append((edge, edge + 700e-12))
-        elif cycle == 15 or cycle == 19:
+        elif cycle == 8 or cycle == 10:
             up.append((edge, edge + BASE_WIDTH))
-        elif cycle == 18:
-            down.append((edge, edge_time(19) + START + BASE_WIDTH))
+        elif cycle == 9:
+            down.append((edge, edge_time(10) + START + BASE_WIDTH))
         else:
             up.append((edge, edge + BASE_WIDTH))
             down.append((edge, edge + BASE_WIDTH))
@@ -56,8 +56,8 @@ def schedule(reset_up, reset_down):
 def currents():
     # Pump pulses of -60 uA for 0.7 ns at the missing edge and +60 uA for
     # 0.25 ns in the cycle before, which lies outside the charge window.
-    hold = trapezoid([(edge_time(14) + START, edge_time(14) + START + 700e-12)], -60e-6)
-    hold += trapezoid([(edge_time(13) - 3e-9, edge_time(13) - 3e-9 + 250e-12)], 60e-6)[1:]
+    hold = trapezoid([(edge_time(7) + START, edge_time(7) + START + 700e-12)], -60e-6)
+    hold += trapezoid([(edge_time(6) - 3e-9, edge_time(6) - 3e-9 + 250e-12)], 60e-6)[1:]
     hold.sort()
     # Detector supply: -30 uA plus a spike of 0.02 pC times the cycle number.
     supply = [(0.0, -30e-6)]
@@ -68,7 +68,7 @@ def currents():
     return hold, supply
 
 
-def write(name, reset_up, reset_down, stop=430e-9, flat_down=False, drop=None, garble=False):
+def write(name, reset_up, reset_down, stop=220e-9, flat_down=False, drop=None, garble=False):
     up, down = schedule(reset_up, reset_down)
     signals = {"v(up)": trapezoid(up, VDD), "v(dn)": trapezoid([] if flat_down else down, VDD)}
     signals["i(vhold)"], signals["i(vpfd)"] = currents()
@@ -96,7 +96,7 @@ def main():
     print("writing swapped")
     write("swapped", (30e-12, 280e-12), (0.0, 240e-12))
     print("writing short")
-    write("short", (0.0, 240e-12), (30e-12, 280e-12), stop=300e-9)
+    write("short", (0.0, 240e-12), (30e-12, 280e-12), stop=180e-9)
     print("writing flat")
     write("flat", (0.0, 240e-12), (30e-12, 280e-12), flat_down=True)
     print("writing nocolumn")

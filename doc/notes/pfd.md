@@ -35,7 +35,7 @@ While limit is low, up follows the internal up request through the gate NAND and
 
 The pfd testbench (bench/pfd.sp with bench/pfd_post.py) drives ref, fb and limit from PWL sources with 50 ps edges, each through 1 kohm and a bench inverter. The outputs drive the real pump (cpump with cpbias, cgmbias and lpf), with pump_en high and preset low. vctrl is held at 0.9 V by a source, so that the pump's charge can be read from that source. upreq and dnreq each carry 10 fF. The detector has its own supply source.
 
-One transient of 21 reference cycles covers every figure. The first cycles settle the power-up state. Then fb lags ref by -50, -10, 0, +10 and +50 ps for two cycles each, and the second cycle of each pair is read. A ref edge is left out once with limit high and once with limit low. The post script finds every pulse by its crossings of vdd/2, with linear interpolation between time points, and fails if a pulse is missing, cut by its window or doubled.
+One transient of 11 reference cycles (214 ns) covers every figure. Cycle 0 settles the power-up state. Cycles 1 and 2 have no phase error. The net width at zero error is read in cycle 1, the reset pulse in cycle 2, and the supply current over both. In cycles 3 to 6 fb lags ref by -50, -10, +10 and +50 ps, one cycle each. A ref edge is left out in cycle 7 with limit high and in cycle 9 with limit low, and limit falls at 175 ns between the two. The post script finds every pulse by its crossings of vdd/2, with linear interpolation between time points, and fails if a pulse is missing, cut by its window or doubled.
 
 | Figure | Meaning |
 |---|---|
@@ -54,11 +54,11 @@ Run it at one corner with
 signoff sim signoff/txpll.toml pfd --corner tt -j 1 --out build/signoff/pfd-tt --at temp=-40,125
 ```
 
-Each run takes about 4.5 minutes. The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
+Each point takes about 3 minutes of CPU (183 to 201 s over the six points). The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
 
 ## Results
 
-All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C.
+All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C with `signoff sim signoff/txpll.toml pfd --corner CORNER -j 1`. The 11-cycle schedule gives the same figures as the earlier 21-cycle one to the digits shown.
 
 | Corner, temperature | reset_ps | limited_pulse_ns | unlimited_pulse_ns | missing_edge_charge_fc | supply_ua |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ All figures below come from the pfd testbench on the schematic, with the pump lo
 | ff_cold, -40 C | 218.0 | 0.469 | 20.22 | -28.8 | 29.2 |
 | ff_cold, 125 C | 235.6 | 0.499 | 20.24 | -44.5 | 43.4 |
 
-The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and it exceeds the reset pulse plus 0.1 ns by 0.15 ns or more, so the limit never acts on a locked phase error. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 75 uA at tt and 125 C in this testbench.
+The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and its margin over the longest pulse of a locked cycle is given under Pulse limit margin below. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 75 uA at tt and 125 C in this testbench.
 
 | Corner, temperature | net_m50_ps | net_m10_ps | net_zero_ps | net_p10_ps | net_p50_ps | deadzone_ps | linearity_ps |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,48 @@ The transfer has no dead zone. Its slope is 1.06 to 1.12 ps of net width per ps 
 
 ### Crossing run
 
-The fast corner at 125 C and the low supply of 1.71 V gives reset_ps 268.6, limited_pulse_ns 0.501, unlimited_pulse_ns 20.27, missing_edge_charge_fc -43.9 and supply_ua 38.1 (pfd testbench, ff_cold with vdd 1.71 V, 125 C, schematic). Slow and cold is the ss_hot row at -40 C above.
+With the earlier 21-cycle schedule, the fast corner at 125 C and the low supply of 1.71 V gave reset_ps 268.6, limited_pulse_ns 0.501, unlimited_pulse_ns 20.27, missing_edge_charge_fc -43.9 and supply_ua 38.1 (pfd testbench, ff_cold with vdd 1.71 V, 125 C, schematic). Slow and cold is the ss_hot row at -40 C above.
+
+## Pulse limit margin
+
+The limit must never cut a pulse of a locked cycle, or the loop gain would change with no figure to show it. The specification's lock rows allow a phase error of up to 150 ps in lock, so the longest locked pulse is the reset pulse plus 150 ps. The limit testbench (bench/limit.sp with bench/limit_post.py) measures both pulses directly. It has the drivers, pump load, held vctrl and request loads of the pfd testbench, leaves out the filter (which the vctrl source shorts), and holds limit high throughout. Edges come every 10 ns, which still leaves the timers over 9 ns to recover after each pulse. fb is 150 ps late in cycle 1 and 150 ps early in cycle 2, which gives the longest locked up and dn pulses. A ref edge is left out in cycle 3 and an fb edge in cycle 5, which gives the limited dn and up pulses. The run is 62 ns long with a 20 ps step limit and takes about 18 s of CPU.
+
+| Figure | Meaning |
+|---|---|
+| up_locked_ps | width of up with fb 150 ps late |
+| dn_locked_ps | width of dn with fb 150 ps early |
+| up_limited_ps | width of up after a missing fb edge |
+| dn_limited_ps | width of dn after a missing ref edge |
+| margin_ps | the smaller of up_limited_ps minus up_locked_ps and dn_limited_ps minus dn_locked_ps |
+
+A limit that cut a locked pulse would make that pulse as long as the limited one, and margin_ps would read 0. The post script fails when a pulse is missing, doubled or cut by its window, when the waveform is short or garbled, and when the longer pulse of cycle 1 or 2 is on the wrong side. Its tests run with `python3 -m unittest tests/test_limit_post.py`, and their waveforms are written by tests/cases/limit/make_cases.py.
+
+Nominal figures, schematic, `signoff sim signoff/txpll.toml limit --corner CORNER --at temp=-40,125 --samples 0 -j 1`:
+
+| Corner, temperature | up_locked_ps | dn_locked_ps | up_limited_ps | dn_limited_ps | margin_ps |
+|---|---|---|---|---|---|
+| tt, -40 C | 417.4 | 415.0 | 604.2 | 603.9 | 186.8 |
+| tt, 125 C | 429.1 | 427.6 | 628.4 | 627.1 | 199.3 |
+| ss_hot, -40 C | 497.4 | 495.4 | 801.8 | 800.6 | 304.4 |
+| ss_hot, 125 C | 492.6 | 490.9 | 791.1 | 790.0 | 298.6 |
+| ff_cold, -40 C | 367.2 | 365.2 | 470.3 | 469.7 | 103.1 |
+| ff_cold, 125 C | 385.6 | 384.6 | 499.5 | 498.3 | 113.7 |
+
+The worst nominal margin is 103 ps at ff_cold and -40 C. With a 10 ps step limit the same point reads 101.0 ps, so the step limit costs about 2 ps there.
+
+The project row limit_margin runs the testbench at tt (27 C) with 10 fixed-seed mismatch samples and holds margin_ps to at least 100 ps in every sample. The bound is set from the worst corner. The nominal margin at tt and 27 C is 189.9 ps, so a sample that keeps 100 ps has lost at most 90 ps to mismatch, and that loss still fits inside the 101 to 103 ps that ff_cold at -40 C has nominally. The same mismatch should move the fast corner's pulses by less, because its limited pulse is only 0.77 times as long as at tt. The row therefore fails before the mismatch seen at tt could cut a locked pulse at the worst corner. No mismatch run was made at ff_cold.
+
+Mismatch results, schematic, `signoff sim signoff/txpll.toml limit --corner tt -j 1` (10 samples, 194 s of CPU in all):
+
+| Figure | Lowest | Highest | Standard deviation |
+|---|---|---|---|
+| up_locked_ps | 416.6 | 428.0 | 3.7 |
+| dn_locked_ps | 414.8 | 425.9 | 3.8 |
+| up_limited_ps | 592.3 | 636.7 | 14.6 |
+| dn_limited_ps | 580.4 | 638.8 | 19.3 |
+| margin_ps | 161.1 | 204.4 | 12.9 |
+
+The lowest sample keeps 161 ps, 61 ps above the bound, and its loss of 29 ps against the nominal 189.9 ps is well inside the worst corner's 103 ps. The spread comes from the timer path of each side (the RC, the threshold inverter and the keep NAND), because the locked pulses, which share every other stage, move by only a few picoseconds. An earlier scratch run with a 10 ps step limit at tt and -40 and 125 C (10 samples each) gave margins of 162.4 to 212.6 ps with standard deviations of 12.3 and 13.8 ps.
 
 ## Design failures
 
