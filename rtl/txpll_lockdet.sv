@@ -1,0 +1,78 @@
+// Lock detector
+
+module txpll_lockdet (
+    input  logic fb,
+    input  logic reset_n,
+    input  logic early,
+    input  logic late,
+    input  logic upreq,
+    input  logic dnreq,
+    input  logic counting,
+    input  logic in_lock,
+    output logic window_up,
+    output logic window_dn,
+    output logic lock_reached,
+    output logic lock_lost
+);
+
+    localparam int LockSamples = 128;
+    localparam int LossWindow  = 16;
+    localparam int LossFails   = 4;
+
+    logic                  early_up, late_dn;
+    logic                  fail;
+    logic [6:0]            passes;
+    logic [LossWindow-2:0] history;
+    logic [LossWindow-1:0] recent;
+    logic [4:0]            recent_fails;
+
+    // Sample the requests one ck2 cycle either side of fb
+    always_ff @(posedge early or negedge reset_n) begin
+        if (!reset_n) early_up <= 1'b0;
+        else          early_up <= upreq;
+    end
+
+    always_ff @(posedge late or negedge reset_n) begin
+        if (!reset_n) late_dn <= 1'b0;
+        else          late_dn <= dnreq;
+    end
+
+    // Pair both strobes of one fb edge at mid-count
+    always_ff @(negedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            window_up <= 1'b0;
+            window_dn <= 1'b0;
+        end else begin
+            window_up <= early_up;
+            window_dn <= late_dn;
+        end
+    end
+
+    assign fail = window_up | window_dn;
+
+    // Count consecutive passes
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n)                  passes <= 7'd0;
+        else if (!counting || fail)    passes <= 7'd0;
+        else if (passes != 7'd127)     passes <= passes + 7'd1;
+    end
+
+    assign lock_reached = counting && !fail && (passes == 7'(LockSamples - 1));
+
+    // Keep the last sixteen results while locked
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n)      history <= '0;
+        else if (!in_lock) history <= '0;
+        else               history <= recent[LossWindow-2:0];
+    end
+
+    assign recent = {history, fail};
+
+    always_comb begin
+        recent_fails = 5'd0;
+        for (int i = 0; i < LossWindow; i++) recent_fails = recent_fails + 5'(recent[i]);
+    end
+
+    assign lock_lost = in_lock && (recent_fails >= 5'(LossFails));
+
+endmodule

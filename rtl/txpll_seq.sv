@@ -1,0 +1,281 @@
+// Loop sequencer
+
+module txpll_seq (
+    input  logic       fb,
+    input  logic       reset_n,
+
+    // Register snapshot
+    input  logic       config_valid,
+    input  logic       config_enable,
+    input  logic [2:0] config_ratio,
+    input  logic       config_warm,
+    input  logic       config_override,
+    input  logic [3:0] config_band,
+    input  logic       ratio_changed,
+
+    input  logic       ref_present,
+    input  logic       upreq,
+    input  logic       dnreq,
+    input  logic       window_up,
+    input  logic       window_dn,
+    input  logic       lock_reached,
+    input  logic       lock_lost,
+
+    output logic [3:0] state,
+    output logic [3:0] band,
+    output logic [2:0] ratio,
+    output logic       preset,
+    output logic       pump_en,
+    output logic       limit,
+    output logic       lock,
+    output logic       lor,
+    output logic       cal_fail,
+    output logic       counting,
+    output logic       ref_clear
+);
+
+    localparam logic [3:0] Idle      = 4'd0;
+    localparam logic [3:0] PowerUp   = 4'd1;
+    localparam logic [3:0] WaitRef   = 4'd2;
+    localparam logic [3:0] Search    = 4'd3;
+    localparam logic [3:0] Acquire   = 4'd4;
+    localparam logic [3:0] Locked    = 4'd5;
+    localparam logic [3:0] Holdover  = 4'd6;
+    localparam logic [3:0] Align     = 4'd7;
+    localparam logic [3:0] Reacquire = 4'd8;
+    localparam logic [3:0] Failed    = 4'd9;
+
+    localparam int PowerUpCycles = 32;
+    localparam int SettleCycles  = 8;
+    localparam int CountCycles   = 64;
+    localparam int TimeoutCycles = 512;
+
+    logic [3:0] next_state;
+    logic       warm_allowed, retried;
+    logic       warm_start, power_done, search_done, timed_out, aligned;
+    logic       pump_on, armed, gate;
+    logic       mid_up, mid_dn;
+
+    logic [4:0] power_count;
+    logic [1:0] search_bit;
+    logic [6:0] search_count;
+    logic [6:0] up_count, dn_count;
+    logic [6:0] up_total, dn_total;
+    logic [8:0] timer;
+    logic [1:0] align_skip;
+    logic       align_pass;
+    logic       step_up, step_down;
+
+    // Sample the requests at mid-count
+    // The gate is this single flop, so pump_en falls half a cycle after a missing edge.
+    always_ff @(negedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            mid_up <= 1'b0;
+            mid_dn <= 1'b0;
+            gate   <= 1'b0;
+        end else begin
+            mid_up <= upreq;
+            mid_dn <= dnreq;
+            gate   <= armed & dnreq;
+        end
+    end
+
+    assign warm_start  = config_warm && warm_allowed;
+    assign power_done  = (power_count == 5'(PowerUpCycles - 1));
+    assign search_done = (search_count == 7'(SettleCycles + CountCycles - 1));
+    assign timed_out   = (timer == 9'(TimeoutCycles - 1));
+    assign up_total    = up_count + 7'(mid_up);
+    assign dn_total    = dn_count + 7'(mid_dn);
+
+    // Step the count for one period towards the reference
+    // At the end codes the only step goes the long way round, which the detector
+    // wraps, so alignment still ends within one count of steps.
+    always_comb begin
+        step_up   = 1'b0;
+        step_down = 1'b0;
+        if (state == Align && align_skip == 2'd0) begin
+            if (window_up) begin
+                if (config_ratio != 3'd0) step_down = 1'b1;
+                else                      step_up   = 1'b1;
+            end else if (window_dn) begin
+                if (config_ratio != 3'd4) step_up   = 1'b1;
+                else                      step_down = 1'b1;
+            end
+        end
+    end
+
+    assign aligned = (state == Align) && align_skip == 2'd0 && !window_up && !window_dn && align_pass;
+
+    // Choose the next state
+    always_comb begin
+        next_state = state;
+        if (config_valid && !config_enable) begin
+            next_state = Idle;
+        end else if (ratio_changed && state != Idle && state != Failed) begin
+            next_state = PowerUp;
+        end else begin
+            case (state)
+                Idle:
+                    if (config_valid && config_enable) next_state = PowerUp;
+                PowerUp:
+                    if (config_valid && (power_done || warm_start)) next_state = WaitRef;
+                WaitRef:
+                    if (ref_present) next_state = (warm_start || config_override) ? Acquire : Search;
+                Search:
+                    if (!ref_present)                        next_state = WaitRef;
+                    else if (search_done && search_bit == 0) next_state = Acquire;
+                Acquire:
+                    if (!ref_present)      next_state = Holdover;
+                    else if (lock_reached) next_state = Locked;
+                    else if (timed_out)    next_state = retried ? Failed : PowerUp;
+                Locked:
+                    if (gate || !ref_present) next_state = Holdover;
+                    else if (lock_lost)       next_state = Acquire;
+                Holdover:
+                    if (ref_present) next_state = Align;
+                Align:
+                    if (!ref_present)   next_state = Holdover;
+                    else if (aligned)   next_state = Reacquire;
+                    else if (timed_out) next_state = retried ? Failed : PowerUp;
+                Reacquire:
+                    if (gate || !ref_present) next_state = Holdover;
+                    else if (lock_reached)    next_state = Locked;
+                    else if (timed_out)       next_state = retried ? Failed : PowerUp;
+                Failed: ;
+                default: next_state = PowerUp;
+            endcase
+        end
+    end
+
+    assign ref_clear = (next_state == Holdover) && (state != Holdover);
+
+    // Update the state and restart flags
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= PowerUp;
+            warm_allowed <= 1'b1;
+            retried      <= 1'b0;
+        end else begin
+            state <= next_state;
+            if (next_state == Idle) begin
+                warm_allowed <= 1'b1;
+                retried      <= 1'b0;
+            end else if (next_state == PowerUp && state != PowerUp && state != Idle) begin
+                // Every restart after the first start searches from preset
+                warm_allowed <= 1'b0;
+                if (timed_out && !ratio_changed) retried <= 1'b1;
+                else                             retried <= 1'b0;
+            end else if (next_state == Acquire && state == WaitRef) begin
+                warm_allowed <= 1'b0;
+            end else if (next_state == Locked) begin
+                retried <= 1'b0;
+            end
+        end
+    end
+
+    // Count the power-up cycles
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n)                            power_count <= 5'd0;
+        else if (state != PowerUp || power_done) power_count <= 5'd0;
+        else                                     power_count <= power_count + 5'd1;
+    end
+
+    // Search the band one bit at a time from b3 down
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            band         <= 4'b1000;
+            search_bit   <= 2'd3;
+            search_count <= 7'd0;
+            up_count     <= 7'd0;
+            dn_count     <= 7'd0;
+        end else if (state == WaitRef && next_state == Search) begin
+            band         <= 4'b1000;
+            search_bit   <= 2'd3;
+            search_count <= 7'd0;
+            up_count     <= 7'd0;
+            dn_count     <= 7'd0;
+        end else if (state == WaitRef && next_state == Acquire) begin
+            band <= config_band;
+        end else if (state == Search) begin
+            if (search_done) begin
+                // A slow ring asks up more often than down, so it needs the faster half
+                if (up_total > dn_total) band[search_bit] <= 1'b0;
+                if (search_bit != 2'd0) band[search_bit - 2'd1] <= 1'b1;
+                search_bit   <= search_bit - 2'd1;
+                search_count <= 7'd0;
+                up_count     <= 7'd0;
+                dn_count     <= 7'd0;
+            end else begin
+                search_count <= search_count + 7'd1;
+                if (search_count >= 7'(SettleCycles)) begin
+                    up_count <= up_total;
+                    dn_count <= dn_total;
+                end
+            end
+        end
+    end
+
+    // Time the lock
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n)                                       timer <= 9'd0;
+        else if ((next_state == Acquire && state != Acquire)
+              || (next_state == Align && state != Align))   timer <= 9'd0;
+        else if (state == Acquire || state == Align
+              || state == Reacquire)                        timer <= timer + 9'd1;
+    end
+
+    // Drive the ratio, stepped for single periods while aligning
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            ratio      <= 3'd4;
+            align_skip <= 2'd0;
+            align_pass <= 1'b0;
+        end else begin
+            if (step_up)        ratio <= config_ratio + 3'd1;
+            else if (step_down) ratio <= config_ratio - 3'd1;
+            else                ratio <= config_ratio;
+
+            // Skip two samples after a step, which predate it whether the divider
+            // takes a new code for the count in progress or for the next one
+            if (state != Align) begin
+                align_skip <= 2'd0;
+                align_pass <= 1'b0;
+            end else if (align_skip != 2'd0) begin
+                align_skip <= align_skip - 2'd1;
+            end else begin
+                align_skip <= (step_up | step_down) ? 2'd2 : 2'd0;
+                align_pass <= !(window_up | window_dn);
+            end
+        end
+    end
+
+    // Register the outputs from the next state
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            preset   <= 1'b1;
+            pump_on  <= 1'b0;
+            limit    <= 1'b0;
+            lock     <= 1'b0;
+            lor      <= 1'b0;
+            cal_fail <= 1'b0;
+            counting <= 1'b0;
+            armed    <= 1'b0;
+        end else begin
+            preset   <= next_state == Idle || next_state == PowerUp || next_state == WaitRef
+                     || next_state == Search || next_state == Failed;
+            pump_on  <= next_state == Acquire || next_state == Locked || next_state == Reacquire;
+            limit    <= next_state == Locked || next_state == Holdover || next_state == Align
+                     || next_state == Reacquire;
+            lock     <= next_state == Locked;
+            lor      <= next_state == Holdover
+                     || (!ref_present && (next_state == PowerUp || next_state == WaitRef
+                                          || next_state == Search));
+            cal_fail <= next_state == Failed;
+            counting <= next_state == Acquire || next_state == Locked || next_state == Reacquire;
+            armed    <= next_state == Locked || next_state == Reacquire;
+        end
+    end
+
+    assign pump_en = pump_on & ~gate;
+
+endmodule

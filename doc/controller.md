@@ -1,21 +1,210 @@
 # Controller
 
-The controller (txpll_ctrl) is not built yet. This page holds the rules it must follow, so that the logic bench can test them when it is written. Each rule that comes from a failing case found on the plan is marked with its row in the design review table.
+The controller (txpll_ctrl, rtl/) starts the loop, picks the oscillator band, watches lock and holds the loop when the reference disappears. It is synthesisable SystemVerilog for sky130hd. The loop logic runs on the feedback clock fb and on the divider's early and late strobes, and the register port runs on the reference clock refclk. The controller never drives en, because en starts the dividers that clock it.
 
-## Clocks and reset
+| File | Module | Contents |
+|---|---|---|
+| rtl/txpll_ctrl.sv | txpll_ctrl | top, fb reset, register snapshot handshake, ratio output |
+| rtl/txpll_regs.sv | txpll_regs | host registers and STATUS on refclk |
+| rtl/txpll_refdet.sv | txpll_refdet | reference divided by 8 and ref_present |
+| rtl/txpll_lockdet.sv | txpll_lockdet | early and late samplers, lock and loss of lock |
+| rtl/txpll_seq.sv | txpll_seq | states, band search, alignment, timeouts, loss-of-reference gate |
+| rtl/txpll_sync.sv | txpll_sync | two-flop synchroniser |
+| rtl/txpll_reset_sync.sv | txpll_reset_sync | reset asserted at once and released on the second fb edge |
 
-The controller runs on fb, and its register port runs on the reference clock. The fb-domain logic is reset asynchronously whenever en or rst_n is low, and the reset is released synchronously to fb. The register block is reset by rst_n alone, so that its settings survive a power-down through en. Taking en low therefore clears lock, sets pump_en low and preset high, and a later rise of en runs the whole power-up sequence again (review case R2-4).
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| refclk | in | 1 | 50 MHz reference, clocks the registers and the reference divider |
+| rst_n | in | 1 | low resets everything, asynchronously |
+| en | in | 1 | top-level enable, low resets the fb domain asynchronously |
+| fb | in | 1 | feedback clock from divn, both edges used |
+| early, late | in | 1 | divn strobes one ck2 cycle before and after the rising edge of fb |
+| upreq, dnreq | in | 1 | raw detector requests |
+| host_write | in | 1 | register write at a rising refclk edge |
+| host_addr | in | 2 | register address |
+| host_wdata | in | 16 | write data |
+| host_rdata | out | 16 | the register at host_addr |
+| band | out | 4 | oscillator band code, 0 is the fastest band |
+| ratio | out | 3 | divn ratio code, M = 8 + code |
+| preset | out | 1 | ties vctrl to vmid |
+| pump_en | out | 1 | enables the charge pump |
+| limit | out | 1 | cuts every pump pulse to the detector's limit |
+| lock | out | 1 | lock declared |
+| lor | out | 1 | loss of reference |
+| cal_fail | out | 1 | calibration failed, held until reset |
+
+In reset the outputs are in the safe analog state: preset high, pump_en, limit, lock, lor and cal_fail low, band 1000, and ratio equal to the CTRL register's ratio field.
+
+## Registers
+
+The registers are on refclk and are reset by rst_n alone, so they keep their values while en is low. Reads are combinational. Bits outside the fields read as 0 and are ignored on write.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable | 1 | read, write |
+| 0 | CTRL | [3:1] ratio code 0 to 4, N = 2 (8 + code) | 4 | read, write |
+| 0 | CTRL | [4] warm | 0 | read, write |
+| 0 | CTRL | [5] band override | 0 | read, write |
+| 1 | BAND | [3:0] band code | 8 | read, write |
+| 2 | STATUS | [0] lock, [1] lor, [2] cal_fail, [3] ref_present, [7:4] state, [11:8] band | 0, 0, 0, 0, 0, 8 | read only |
+| 3 | none | reads 0 | | |
+
+A CTRL write whose ratio field is above 4 is refused whole and changes nothing. Writes to STATUS and to address 3 change nothing.
+
+The fb domain fetches a snapshot of CTRL and BAND with a four-phase request and acknowledge handshake, which takes a few fb and refclk cycles and delivers all fields at once. A new ratio restarts the sequence from power-up and runs a search. Clearing enable idles the loop with preset high and the pump off, and setting it again starts from power-up. WARM and the band override act at the next start, never on a running loop. The same handshake returns state and band to STATUS, while lock, lor, cal_fail and ref_present each pass a two-flop synchroniser. STATUS therefore lags the outputs by a few cycles. While en is low its flags read their reset values, and state and band keep the last values fetched.
+
+## States
+
+STATUS[7:4] reads the state code.
+
+| Code | State | preset | pump_en | limit | lock | lor |
+|---|---|---|---|---|---|---|
+| 0 | idle (enable low) | 1 | 0 | 0 | 0 | 0 |
+| 1 | power-up | 1 | 0 | 0 | 0 | while no reference |
+| 2 | wait for reference | 1 | 0 | 0 | 0 | while no reference |
+| 3 | band search | 1 | 0 | 0 | 0 | while no reference |
+| 4 | acquire | 0 | 1 | 0 | 0 | 0 |
+| 5 | locked | 0 | 1 | 1 | 1 | 0 |
+| 6 | holdover | 0 | 0 | 1 | 0 | 1 |
+| 7 | align | 0 | 0 | 1 | 0 | 0 |
+| 8 | reacquire | 0 | 1 | 1 | 0 | 0 |
+| 9 | failed (cal_fail high) | 1 | 0 | 0 | 0 | 0 |
+
+The outputs are registered from the next state, so they change together on a rising edge of fb. The one exception is the loss-of-reference gate, which clears pump_en on a falling edge.
+
+## Start-up
+
+After reset the controller counts 32 fb cycles with preset high, so that the bias and the filter settle. It also waits for the first register snapshot, which needs the reference. It then waits for ref_present and runs the band search.
+
+The search sets the band bits from b3 down, starting at 1000. For each bit it waits 8 fb cycles and then samples upreq and dnreq at every falling edge of fb for 64 cycles. With the pump idle the detector still runs, so a slow ring raises upreq more often and a fast ring raises dnreq. When upreq was high more often than dnreq the bit is cleared, and the next bit is set for its trial. The search takes 4 x 72 fb cycles, about 5.8 us. The loop is then closed at the chosen band: preset falls, pump_en rises and lock counting starts.
+
+A reference that stops during the search sends the controller back to wait for it, and the search starts again from 1000 when it returns. Until the loop first closes, preset stays high and lor is high while ref_present is low, so a late reference cannot drive the search to a rail.
+
+## Lock
+
+Lock is judged in a window of one ck2 cycle either side of the reference. upreq is sampled on the rising edge of early and dnreq on the rising edge of late, and both samples of one fb edge are paired at the next falling edge of fb. A sample passes when neither request was high. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock, and it also stays high through holdover and the return described below. After a loss of lock the loop keeps running in the acquire state with limit low, and the lock timeout starts again.
+
+## WARM start and band override
+
+With warm set, the start after a reset, or after enable is set, skips the power-up count and the search. The controller holds preset until ref_present rises, then closes the loop at the BAND code with preset low, pump_en high and lock counting at once. A restart after a timeout or a ratio change always searches. You can use WARM to relock at a stored band, and the transistor loop bench starts the loop this way.
+
+With the band override set, the power-up count runs as usual but the search is skipped, and the loop closes at the BAND code. A retry after a timeout also closes at the BAND code, so a band that cannot lock ends in cal_fail.
 
 ## Reference detection and holdover
 
-ref_present is a toggle of the reference divided by 8, synchronised into the fb domain. The loss-of-reference gate is armed only in lock. It samples dnreq on the falling edge of fb, and when dnreq is still high there it drops pump_en and freezes the band. On entry to holdover the reference detector is cleared, and holdover ends after two new toggles of the divided reference. A single missing reference edge then leads back to re-acquisition within a few reference cycles, instead of waiting for a fall of ref_present that never comes (review case R2-3).
+The reference is divided by 8 on refclk and the divided clock is synchronised into the fb domain. ref_present rises after two of its toggles and falls when no toggle has come for 64 fb cycles, which is well over the 80 ns between toggles at any fb frequency the ring can reach.
 
-The model takes the limited pump pulse width and the charge of the missing-edge pulse from the pfd bench at the same corner, and it must fail when either figure is absent (review case R2-2).
+The loss-of-reference gate is armed in the locked and reacquire states, where fb is known to be close to the reference. It is a single flop that samples dnreq at the falling edge of fb, the divider's mid-count. When dnreq is still high there, the reference edge is missing, and the gate clears pump_en half a feedback cycle after the missing edge. On the next rising edge the controller enters holdover, clears the reference detector and freezes the band. A loss of ref_present in any closed state also enters holdover. Note that a reference lost while the loop acquires, before the gate is armed, is only seen when ref_present falls, so the pump runs for up to 64 fb cycles first. After the return such a loop usually needs the timeout and a second search.
 
-## Acquisition and failure
+In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with only the pump's idle current and the ring keeps its frequency. Holdover ends after two new toggles of the divided reference, which is about 8 reference cycles after the reference returns.
 
-The 512-cycle lock timeout applies at every band, not only at the terminal bands, and again after every loss of lock while the reference is present. After the first timeout the search runs once more from preset. After the second, cal_fail is set and stays set until reset (review case R2-5). The logic bench must include a warm start at a band that cannot reach the target, such as band 14 at N = 24.
+The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next two samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a closed pump within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
 
-## Ratio coverage
+## Timeouts and calibration failure
 
-The model must check on every divide ratio that each fb period is exactly N ring cycles and that early and late are one ck2 cycle either side of fb, using the transistor dividers' own bench figures at that corner, and fail otherwise (review case R2-1).
+A lock timeout of 512 fb cycles starts whenever the loop closes (entry to acquire, including after a loss of lock) and whenever the reference returns (entry to align, running on through reacquire). It applies at every band. The first timeout restarts the sequence from power-up with preset high and a fresh search. A second timeout with no lock in between enters the failed state: cal_fail is set, preset is held and the pump stays idle until rst_n or en is taken low, or enable is cleared. Declaring lock clears the count of timeouts.
+
+## Clocks and reset
+
+The fb domain is reset asynchronously while rst_n or en is low and released on the second rising edge of fb. Taking en low therefore clears lock at once, sets pump_en low and preset high, and a later rise of en runs the whole power-up sequence again, while the registers keep their values. While the fb domain is held in reset, and for the few cycles until its first register snapshot arrives, the ratio output is taken directly from the CTRL register. That register is static there, because rst_n holds it at its reset value or en holds the dividers.
+
+| Clock | Logic |
+|---|---|
+| refclk, rising | registers, STATUS capture, reference divider |
+| fb, rising | states, search, timeouts, lock count, outputs |
+| fb, falling | mid-count samples, loss-of-reference gate, lock sample pairing |
+| early, rising | upreq sample |
+| late, rising | dnreq sample |
+
+| Crossing | From, to | Scheme |
+|---|---|---|
+| CTRL and BAND snapshot | refclk to fb | four-phase handshake, data held while the request is high |
+| state and band for STATUS | fb to refclk | the same handshake |
+| lock, lor, cal_fail, ref_present | fb to refclk | two-flop synchronisers |
+| divided reference | refclk to fb | two-flop synchroniser and toggle detection |
+| upreq, dnreq | detector to fb | sampled by single flops at strobes and at mid-count |
+| ratio in reset | refclk register to output | static while it is selected |
+
+The handshake is four-phase rather than a toggle, because the fb side is reset by en alone and a toggle would lose its parity across that reset.
+
+## Rules
+
+These rules come from failing cases found on the plan (the design review table lists each row) and are checked by the logic bench.
+
+- A single missing reference edge must lead back to a closed loop within a few reference cycles, never to a holdover that waits for a fall of ref_present (R2-3).
+- Taking en low must clear lock at once and give the reset state, a rise of en must run the power-up sequence again, and the registers must keep their values (R2-4).
+- The 512-cycle lock timeout must act at every band and after every loss of lock while the reference is present, including a WARM start at a band that cannot reach the target, such as band 14 at N = 24 (R2-5).
+- Preset must stay low through holdover (DR-12), the returning reference must never reach an unaligned, unlimited pump (DR-13), and WARM must wait for ref_present before it closes (DR-16).
+
+Two rules bind the loop model that wraps this controller. The model must check at every divide ratio that each fb period is exactly N ring cycles and that early and late are one ck2 cycle either side of fb, from the divider bench's figures at that corner, and fail otherwise (R2-1). It must take the limited pump pulse width and the charge of the missing-edge pulse from the pfd bench at the same corner, and fail when either figure is absent (R2-2).
+
+## Logic bench
+
+The logic bench (bench/logic/logic_bench.cpp) runs the Verilated controller inside the event-driven loop model of model/, with the typical corner's parameters from model/params/tt.txt. Each case starts a fresh controller and loop, prints its name with pass or FAIL and a short reason, and the bench then prints `cases` and `failures`. The same command runs the reset test and prints `reset_unknowns` and `bench_cpu_s`. Run it with
+
+```
+signoff sim signoff/txpll.toml logic --corner tt
+```
+
+or directly with `make -s logic-bench`. `LOGIC_PARAMS=FILE` runs the cases on another parameter file, and `LOGIC_TRACE=CASE` prints the outputs, phase error and vctrl of that case at every rising edge of fb.
+
+The model's filter has no rails, so the bench stands in for the pump's headroom. Once a pump pulse has pushed vctrl above 1.5 V, or below 0.3 V, the bench cuts pump_en towards the model for the rest of that pulse and its reset, because the model delivers a pulse's remaining charge during the reset. Without this a stopped reference would drive vctrl below zero, where the model's ring stops and fb with it. Every case counts and checks the controller's own outputs, before that cut. A case that needs a band that cannot reach the target, or one that can, first checks this in the ring's figures between the rails, and fails when the parameters do not give it. Durations that the controller sets are checked in fb cycles, since fb runs at the ring's frequency over N until the loop locks.
+
+| Case | Checks |
+|---|---|
+| cold_start_r0 to r4 | from vctrl = 0 at each ratio, lock within 40 us, one closing, lor never after the reference is seen, no cal_fail, lock held 5 us, fb within 100 ppm over 100 cycles, vctrl within 0.4 to 1.4 V |
+| warm_start | WARM at the band and voltage that cold_start_r4 locked at, closed within 2 us at that band with no search, lock within 10 us |
+| warm_late_reference | as warm_start with the reference starting 10 us after en, with preset, lor and an idle pump held meanwhile |
+| late_reference | reference 10 us after en (DR-7), preset, lor and band 1000 held meanwhile, then lock and no cal_fail |
+| outage_20us_n24_phase0.10 to 0.85, outage_20us_n16_phase0.25 and 0.75 | reference stopped for 20 us in lock and restarted at a phase of the fb period, pump idle and lor high after 1 us, preset low throughout (DR-12), ring within 2% of its locked frequency through the outage and the return (DR-13), band unchanged, relock within 10 us |
+| missing_edge, dropout_3_edges, dropout_25_edges, outage_1us_n22 | one, 3 and 25 reference edges left out, and a 1 us stop (R2-3), with the gate acting and the same checks |
+| second_loss_after_return | a second stop 1 us after a return, while the loop reacquires with limit high |
+| loss_during_acquire | reference stopped 0.3 us after the first closing, before the gate is armed, holdover once ref_present falls, then lock after the return with no cal_fail |
+| en_low_in_lock | en low in lock gives the reset state at once, registers unchanged, ratio output from the register, then power-up, search and relock (R2-4) |
+| warm_band14_n24 | WARM at band 14 at N = 24, which cannot lock, then the timeout, a search and lock at another band with no cal_fail (R2-5) |
+| cal_fail_slow_ring, cal_fail_fast_ring | ring scaled to 0.3 and 3.0 times, so no band reaches the target, cal_fail after two closings and two searches, with preset held and the pump idle for 10 us more |
+| offset_minus_0.5pct, offset_plus_0.5pct | ring held at a rail exactly 0.5% below or above the target, lock never declared (DR-8), cal_fail at the end |
+| ratio_during_search_b3 to b0 | ratio 4 written in the middle of each search step of an N = 16 start, a full restart from preset, lock at N = 24 (DR-9) |
+| ratio_while_locked | ratio 3 written in lock at N = 16, lock drops, preset rises, relock at N = 22 |
+| refused_ratio_5 to 7 | CTRL writes with ratio 5 to 7 and every other field changed are refused whole, lock and ratio unchanged |
+| register_limits | BAND at 0 and 15 and with its upper bits set, CTRL with its upper bits set, writes to STATUS and address 3, the STATUS word in lock, WARM and override set in lock, enable cleared and set again |
+| override_band15_n16, override_band0_n24 | band override at a band that locks and at one that cannot, with no search and cal_fail after two closings |
+
+The cold start and ratio cases look for a search by its band steps under preset, so they do not depend on STATUS. The ring's frequency in the outage cases is the model's span, sampled at every event and at least once a nanosecond, so it includes the proportional step of each pump pulse.
+
+### Results
+
+Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic --corner tt`: 37 cases, 0 failures, reset_unknowns 0.
+
+| Case group | Result |
+|---|---|
+| cold starts | lock 8.7 to 9.4 us after en, bands 13, 11, 9, 7 and 7 for N = 16 to 24, vctrl 0.77 to 0.89 V |
+| WARM starts | closed 0.2 us after the reference, lock 3.3 us after en (12.8 us with the reference 10 us late) |
+| late reference | lock 9.2 us after the reference at band 9 |
+| 20 us outages | relock 2.9 to 3.5 us after the return, ring within -0.79% and +0.42% |
+| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.3 us after the return, ring within -1.31% and +0.57% |
+| second loss after a return | ring within -1.09% and +0.21% |
+| loss during acquisition | lock 21.1 us after the return, after a timeout and a second search |
+| band 14 WARM start at N = 24 | lock at band 7 after 22.1 us |
+| calibration failures | cal_fail at 61.1 us (slow ring) and 21.3 us (fast ring) |
+| ratio written during the search | lock at band 7, 8.9 to 9.5 us after the write |
+
+The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it.
+
+## Reset test
+
+The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two controllers from an all-unknown state. Their inputs are unknown until 10 ns, when rst_n is driven low with every other input known. rst_n rises at 310 ns, the registers are written, en is taken low from 3.81 to 4.31 us with the divider strobes stopped, and the run ends at 20 us. One controller sees fb, early and late running whenever en is high, and the other never sees them. Every output bit, host_rdata included with host_addr stepping through all four addresses, is sampled every 0.5 ns from the reset on, and `reset_unknowns` counts the bits that were ever X or Z. A copy with two resets removed counted 10 bits, so the test does see a missing reset.
+
+## Lint and synthesis
+
+`make lint` runs `verilator --lint-only -Wall` and a Yosys read with `read_slang` and `synth`. Neither has a waiver. The upper bits of host_wdata go to a signal named unused_wdata, which Verilator's default pattern accepts as unused on purpose. Synthesis is not part of `make test`.
+
+## Fault
+
+tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 6 cases (cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24).
+
+## Design failures
+
+1. The return after an outage did not settle at N = 24. In the first logic bench run (model, parameters tests/cases/model/typical.txt) every 20 us outage at N = 24 failed to relock within 10 us, and the ratio output alternated between 3 and 4 every period. The controller skipped only one lock sample after each count step, which suits divn, where a new code within two ck2 cycles of the rising edge of fb sets the count in progress. The model of that run loaded the code at the next count, so the sample after the skipped one still predated the step and the controller stepped again. The controller now skips two samples after each step, which holds for either divider behaviour, and the outages relock within 3.5 us. The model has since been changed to read the code two ck2 cycles into the count, as divn does, and the two skipped samples still hold there.
