@@ -11,16 +11,43 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_model  # noqa: E402
+import loop_standin  # noqa: E402
 import phase  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["pfd", "cpump", "cpbias", "lpf", "vco", "div2", "divn", "cgmbias", "outbuf"]
 
 FREF = 50e6
+PERIOD = 1 / FREF
 RATIO_CODE = 4
 N = 2 * (8 + RATIO_CODE)
 STEP = 1e-9
 STEPS_PER_CYCLE = 50
+SETTLE_BAND = 0.1 * STEP
+WINDOW_CYCLES = 20
+RING_VOLTS = (0.8, 0.9, 1.0)
+
+# Phase errors at which the detector's charge is measured, from the step to a small overshoot
+PFD_GRID = (-1.2e-9, -0.8e-9, -0.5e-9, -0.3e-9, -0.15e-9, -0.05e-9, 0.0, 0.05e-9, 0.15e-9, 0.3e-9, 0.5e-9)
+
+# Run lengths in reference cycles after the first whole count. The whole run
+# covers the settling at tt (about 26 cycles) and the window of 20.
+WHOLE_CYCLES = 51
+TEN_CYCLES = 10
+SETTLING_CYCLES = 80
+
+# The settling run has no analog ring, so its step only has to follow the
+# detector and pump. 50 and 100 ps gave errors within 2 ps of each other at ss_hot.
+SETTLE_STEP = 100e-12
+
+# Largest distance of the predicted first whole count from the real one, 5% of the step
+ENABLE_TOLERANCE = 50e-12
+
+# The whole transistor loop took 32 minutes of CPU for its bench at tt and over
+# 50 at the slow and fast corners, so the specification's two-run form serves at
+# every corner. LOOP_FORM=whole runs the whole loop outside CI.
+WHOLE_CORNERS = ()
 
 
 def log(text):
@@ -33,7 +60,8 @@ class Bench:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.tstop = float(os.environ.get("LOOP_TSTOP", "1.4e-6"))
+        self.corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         behavioural = os.environ.get("LOOP_BEHAVIOURAL", "")
         self.behavioural = [b for b in behavioural.replace(",", " ").split() if b]
         for block in self.behavioural:
@@ -42,6 +70,10 @@ class Bench:
         self.cpu = {}
         self.cells = self.folder / "loop_cells.spice"
         self.write_cells()
+
+        # Copy the top now, so that a long run keeps the top that matches its cells
+        self.top_file = self.folder / "loop_top.spice"
+        self.top_file.write_text((ROOT / "ip" / "txpll.spice").read_text())
 
     # Swap blocks for their behavioural stand-ins, for development runs only
     def write_cells(self):
@@ -57,13 +89,14 @@ class Bench:
             raise SystemExit(f"loop: the netlist lacks {', '.join(missing)}")
         self.cells.write_text(text)
 
-    def run(self, name, body, control):
+    def run(self, name, body, control, extra=()):
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join([
             f"* {name}",
             f".include {self.header}",
             f".include {self.cells}",
-            f".include {ROOT / 'ip' / 'txpll.spice'}",
+            f".include {self.top_file}",
+            *[f".include {path}" for path in extra],
             body,
             ".control",
             "set num_threads=1",
@@ -80,6 +113,7 @@ class Bench:
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if done.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
             raise SystemExit(f"loop: ngspice failed on {name}, see {self.folder / (name + '.log')}")
+        log(f"{name} took {self.cpu[name]:.0f} s of CPU")
         return text
 
     # Hold one ring node low for the operating point, so that the ring starts at once
@@ -102,7 +136,7 @@ class Bench:
                  "xcpbias en iref biasp biasn vdd vss cpbias",
                  "xvco vctrl ifloor b0 b1 b2 b3 ck vdd vss vco",
                  "xdiv2 ck en ck2 vdd vss div2",
-                 "xbuf ck vdd outp outn vdd vss outbuf",
+                 "xbuf ck en vdd outp outn vdd vss outbuf",
                  "cload_p outp 0 100f", "cload_n outn 0 100f",
                  "cw_ck ck 0 10f",
                  self.ring_start("xvco")]
@@ -120,7 +154,7 @@ class Bench:
         self.run("osc", "\n".join(lines), "\n".join(control))
         result = {}
         for index, (bits, volts) in enumerate(runs, start=1):
-            time, (ck,) = phase.read_wrdata(self.folder / f"osc_{index}.dat", 1)
+            time, (ck,) = phase.read_wrdata(self.folder / f"osc_{index}.dat", ["v(ck)"])
             result[(bits, volts)] = phase.frequency(time, ck, self.vdd / 2, skip=12e-9)
         return result
 
@@ -139,25 +173,27 @@ class Bench:
         candidates = [b for b in (band, band + 1) if b in measured]
         band = min(candidates, key=lambda b: abs(measured[b] - target))
         log(f"band {band} runs at {measured[band] / 1e9:.4f} GHz with 0.9 V")
-        swing = self.oscillator([band], [0.8, 1.0])
-        gain = (swing[(band, 1.0)] - swing[(band, 0.8)]) / 0.2
+        swing = self.oscillator([band], [RING_VOLTS[0], RING_VOLTS[2]])
+        ring = {RING_VOLTS[0]: swing[(band, RING_VOLTS[0])], RING_VOLTS[1]: measured[band],
+                RING_VOLTS[2]: swing[(band, RING_VOLTS[2])]}
+        gain = (ring[RING_VOLTS[2]] - ring[RING_VOLTS[0]]) / (RING_VOLTS[2] - RING_VOLTS[0])
         if gain <= 0:
             raise SystemExit("loop: the ring's gain is not positive")
-        volts = 0.9 + (target - measured[band]) / gain
+        volts = RING_VOLTS[1] + (target - ring[RING_VOLTS[1]]) / gain
         if not 0.4 <= volts <= 1.4:
             raise SystemExit(f"loop: {target / 1e9:g} GHz needs {volts:.3f} V, outside the control range")
+        log(f"band {band}: " + ", ".join(f"{ring[v] / 1e9:.4f} GHz at {v} V" for v in RING_VOLTS))
         log(f"gain {gain / 1e9:.3f} GHz/V, start at {volts:.4f} V")
-        return band, volts, gain
+        return band, volts, gain, ring
 
-    def top(self, band, volts, ref_delay, pump_en):
+    def top(self, band, volts, ref_delay, pump_en, cell="txpll"):
         ratio = [RATIO_CODE >> k & 1 for k in range(3)]
         tie = {1: "vdd", 0: "vss"}
-        period = 1 / FREF
         lines = [self.supplies(),
                  "ven en vdd 0",
                  "* reference through a source resistance and a driver",
                  (f"vref refsrc 0 pulse(0 {self.vdd} {ref_delay} 200p 200p "
-                  f"{period / 2 - 200e-12} {period})" if ref_delay is not None
+                  f"{PERIOD / 2 - 200e-12} {PERIOD})" if ref_delay is not None
                   else "vref refsrc 0 0"),
                  "rref refsrc refin 1k",
                  "xdrv1 refmid refin vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -178,99 +214,250 @@ class Bench:
                  "cl_early early 0 5f", "cl_late late 0 5f", "cl_fb fb 0 5f",
                  "cl_outp outp 0 100f", "cl_outn outn 0 100f",
                  "xdut refclk en oe b0 b1 b2 b3 r0 r1 r2 pump_en preset presetb limit",
-                 "+ upreq dnreq fb early late outp outn vdd vss txpll",
+                 f"+ upreq dnreq fb early late outp outn vdd vss {cell}",
                  "* start from the settled bias with the detector idle",
-                 f".ic v(xdut.vctrl)={volts:.5f} v(xdut.xlpf.nz)={volts:.5f} v(upreq)=0 v(dnreq)=0",
-                 self.ring_start("xdut.xvco"),
-                 ".save v(refclk) v(fb) v(xdut.vctrl) v(xdut.ck)"]
+                 f".ic v(xdut.vctrl)={volts:.5f} v(xdut.xlpf.nz)={volts:.5f} v(upreq)=0 v(dnreq)=0"]
+        if cell == "txpll":
+            lines += [self.ring_start("xdut.xvco"), ".save v(refclk) v(fb) v(xdut.vctrl) v(xdut.ck) v(xdut.ck2)"]
+        else:
+            lines += [".save v(refclk) v(fb) v(xdut.vctrl)"]
         return "\n".join(lines)
 
-    # Correct the start voltage from the open loop, and find the first feedback
-    # edge that ends a whole count. The dividers leave the operating point in an
-    # arbitrary state, so the edges before it can be short.
-    def align(self, band, volts, gain):
+    # Correct the start voltage once from the open loop, and find the first
+    # feedback edge that ends a whole count. The dividers leave the operating point
+    # in an arbitrary state, so the edges before it can be short. The corrected
+    # ring reaches that edge sooner in proportion to its frequency, and the closed
+    # run checks where the edge really came.
+    def align(self, band, volts, gain, cell="txpll", name="open", periods=5, max_step=None):
         probe = 2e-9
-        period = 1 / FREF
-        for attempt in range(2):
-            body = self.top(band, volts, probe, 0)
-            control = "\n".join([f"tran 10p {7 * period}", "wrdata pre.dat v(fb) v(refclk)"])
-            self.run(f"open{attempt}", body, control)
-            time, (fb, ref) = phase.read_wrdata(self.folder / "pre.dat", 2)
-            edges = phase.crossings(time, fb, self.vdd / 2)
-            ref_edges = phase.crossings(time, ref, self.vdd / 2)
-            if len(ref_edges) < 1:
-                raise SystemExit("loop: the reference driver gave no edge")
-            driver = float(ref_edges[0]) - probe
-            whole = [k for k in range(1, len(edges))
-                     if abs(edges[k] - edges[k - 1] - period) < 0.05 * period]
-            if len(whole) < 3:
-                raise SystemExit(f"loop: only {len(whole)} whole counts in the open loop")
-            first = whole[0]
-            measured = float(np.mean(np.diff(edges[first:])))
-            error = N / measured - N * FREF
-            log(f"open loop: ring {N / measured / 1e9:.5f} GHz at {volts:.4f} V, "
-                f"first whole count ends at {edges[first] * 1e9:.3f} ns")
-            if abs(error) < 2e-4 * N * FREF:
-                break
-            volts -= error / gain
+        step = max_step or 1 / (N * FREF * STEPS_PER_CYCLE)
+        vectors = ["v(fb)", "v(refclk)"] + (["v(xdut.ck)", "v(xdut.ck2)"] if cell == "txpll" else [])
+        body = self.top(band, volts, probe, 0, cell)
+        control = "\n".join([f"tran {step:.4g} {periods * PERIOD} 0 {step:.4g}",
+                             f"wrdata {name}.dat " + " ".join(vectors)])
+        self.run(name, body, control, self.extra(cell))
+        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", vectors)
+        edges = phase.crossings(time, signals[0], self.vdd / 2)
+        ref_edges = phase.crossings(time, signals[1], self.vdd / 2)
+        if len(ref_edges) < 1:
+            raise SystemExit("loop: the reference driver gave no edge")
+        driver = float(ref_edges[0]) - probe
+        whole = [k for k in range(1, len(edges))
+                 if abs(edges[k] - edges[k - 1] - PERIOD) < 0.05 * PERIOD]
+        if len(whole) < 3:
+            raise SystemExit(f"loop: only {len(whole)} whole counts in the open loop")
+        first = whole[0]
+        ring_hz = N / float(np.mean(np.diff(edges[first:])))
+        log(f"open loop: ring {ring_hz / 1e9:.5f} GHz at {volts:.4f} V, "
+            f"first whole count ends at {edges[first] * 1e9:.3f} ns")
+        predicted = float(edges[first])
+        if abs(ring_hz - N * FREF) >= 2e-4 * N * FREF:
+            volts += (N * FREF - ring_hz) / gain
+            predicted *= ring_hz / (N * FREF)
+            log(f"corrected to {volts:.4f} V, where the first whole count should end at {predicted * 1e9:.3f} ns")
+        delay = None
+        if cell == "txpll":
+            ck_edges = phase.crossings(time, signals[2], self.vdd / 2)
+            ck2_edges = phase.crossings(time, signals[3], self.vdd / 2)
+            delay = phase.divider_delay(ck_edges, ck2_edges, edges[first:])
+            log(f"divider delay {delay * 1e12:.1f} ps from the ring edge that launched ck2 to fb")
         log(f"reference driver delay {driver * 1e12:.1f} ps")
-        return volts, float(edges[first]), driver
+        return volts, predicted, driver, delay
+
+    def extra(self, cell):
+        return () if cell == "txpll" else (self.folder / "loop_ring.spice", self.folder / "loop_settle.spice")
 
     # Enable the pump at the first whole count and let the reference edge lag it
     # by the step, so the detector meets the step at its first comparison
-    def closed(self, band, volts, first_edge, driver):
+    def closed(self, name, band, volts, first_edge, driver, cycles, cell="txpll", max_step=None):
         ref_delay = first_edge + STEP - driver
-        body = self.top(band, volts, ref_delay, first_edge - 50e-12)
-        step = 1 / (N * FREF * STEPS_PER_CYCLE)
-        control = "\n".join([f"tran {step:.4g} {self.tstop} 0 {step:.4g}",
-                             "wrdata loop.dat v(refclk) v(fb) v(xdut.vctrl)"])
-        log(f"closed loop for {self.tstop * 1e6:g} us, reference delayed {ref_delay * 1e9:.3f} ns")
-        self.run("loop", body, control)
-        time, (ref, fb, vctrl) = phase.read_wrdata(self.folder / "loop.dat", 3)
+        body = self.top(band, volts, ref_delay, first_edge - 50e-12, cell)
+        tstop = first_edge + STEP + cycles * PERIOD + 3e-9
+        step = max_step or 1 / (N * FREF * STEPS_PER_CYCLE)
+        vectors = ["v(refclk)", "v(fb)", "v(xdut.vctrl)"] + (["v(xdut.ck)"] if cell == "txpll" else [])
+        control = "\n".join([f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
+                             f"wrdata {name}.dat " + " ".join(vectors)])
+        log(f"{name}: {cycles} reference cycles to {tstop * 1e6:.3f} us, reference delayed {ref_delay * 1e9:.3f} ns")
+        self.run(name, body, control, self.extra(cell))
+        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", vectors)
         level = self.vdd / 2
-        figures = phase.lock_figures(phase.crossings(time, ref, level),
-                                     phase.crossings(time, fb, level),
-                                     settle_band=0.1 * STEP)
-        figures["vctrl_end"] = float(vctrl[-1])
-        return figures
+        run = {"time": time, "vctrl": signals[2],
+               "ref": phase.crossings(time, signals[0], level),
+               "fb": phase.crossings(time, signals[1], level)}
+        if cell == "txpll":
+            run["ck"] = phase.crossings(time, signals[3], level)
+        run["ref"] = run["ref"][run["ref"] < tstop - PERIOD / 4]
+        run["errors"] = phase.phase_errors(run["ref"], run["fb"])
+        with open(self.folder / f"{name}_phase.txt", "w") as out:
+            out.write("# cycle t_ref_s error_s vctrl_v\n")
+            for cycle, (edge, error) in enumerate(zip(run["ref"], run["errors"])):
+                out.write(f"{cycle} {edge:.6e} {error:.6e} {np.interp(edge, time, run['vctrl']):.6f}\n")
+        # Find the first whole count where the pump was enabled
+        actual = float(run["fb"][np.argmin(np.abs(run["fb"] - first_edge))])
+        log(f"{name}: first whole count ended at {actual * 1e9:.3f} ns, {(actual - first_edge) * 1e12:+.1f} ps "
+            f"from where the pump was enabled")
+        if abs(actual - first_edge) > ENABLE_TOLERANCE:
+            raise phase.MeasureError(f"{name}: the pump was enabled {(actual - first_edge) * 1e12:+.1f} ps away "
+                                     f"from the first whole count")
+        run["first_edge"] = actual
+        return run
+
+    # Fitted ring and dividers, written into the run folder
+    def write_standin(self, ring, delay):
+        voltages = sorted(ring)
+        text = loop_standin.ring_divider(voltages, [ring[v] for v in voltages], self.vdd, N, delay)
+        (self.folder / "loop_ring.spice").write_text(text)
+        top = loop_standin.settling_top(self.top_file.read_text())
+        (self.folder / "loop_settle.spice").write_text(top)
+        return loop_standin.lock_voltage(voltages, [ring[v] for v in voltages], N * FREF)
+
+    # Loop parameters that the model's phase step needs, measured at this corner
+    def model_fields(self, band, ring, delay, vlock):
+        try:
+            import blocks
+        except ImportError as err:
+            raise loop_model.ModelError(f"the block measurements cannot be loaded ({err})") from None
+        measure = blocks.Blocks(folder=self.folder, header=self.header, netlist=self.cells, vdd=self.vdd)
+        try:
+            resistance, c1, c2 = measure.lpf()
+            pump = measure.pump([vlock])
+            detector = measure.detector(PFD_GRID, cycle_voltages=[vlock], hold_volts=vlock, missing_edge=False)
+        except blocks.MeasureError as err:
+            raise loop_model.ModelError(f"a block measurement failed, {err}") from None
+        finally:
+            for name, spent in measure.cpu.items():
+                self.cpu[f"blocks_{name}"] = spent
+        log(f"filter {resistance / 1e3:.3f} kohm, {c1 * 1e12:.2f} pF, {c2 * 1e12:.3f} pF; "
+            f"pump {pump['up'][0] * 1e6:.2f} uA up, {pump['dn'][0] * 1e6:.2f} uA down at {vlock:.4f} V; "
+            f"reset pulse {detector['reset'] * 1e12:.1f} ps")
+        voltages = sorted(ring)
+        return {"corner": self.corner, "vdd_v": self.vdd, "temp_c": self.temp,
+                "filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2,
+                "ring_vctrl_v": voltages, f"ring_band_{band}_hz": [ring[v] for v in voltages],
+                "pump_vctrl_v": [vlock], "pump_up_a": pump["up"], "pump_dn_a": pump["dn"],
+                "pump_idle_a": pump["idle"], "pump_cycle_charge_c": detector["cycle_charge"],
+                "pfd_phase_s": detector["phase"], "pfd_charge_c": detector["charge"],
+                "pfd_reset_pulse_s": detector["reset"], "pfd_dead_zone_s": detector["dead_zone"],
+                "div_delay_s": delay}
+
+    # Run the model on the step of every transistor run, each from its own locked voltage
+    def model_comparison(self, band, ring, delay, comparisons, vlock):
+        params = self.folder / "loop_params.txt"
+        loop_model.write_params(params, self.model_fields(band, ring, delay, vlock), "make -s loop-bench")
+        voltages = sorted(ring)
+        vmodel = loop_standin.lock_voltage(voltages, [ring[v] for v in voltages], N * FREF)
+        shares, model_vlock = [], None
+        for name, run in comparisons:
+            label = name.replace(" ", "_")
+            errors, locked = loop_model.run_step(params, RATIO_CODE, band, vmodel, -run["errors"][0],
+                                                 len(run["errors"]), self.folder / f"model_{label}.log")
+            share, step, settled = loop_model.compare_runs(run["errors"], errors, SETTLE_BAND)
+            log(f"model against the {name}: {share * 100:.2f}% of the {step * 1e12:.1f} ps step "
+                f"over cycles 0 to {settled}, model locks at {locked:.4f} V")
+            shares.append((name, share))
+            if model_vlock is None:
+                model_vlock = locked
+        name, share = loop_model.worst(shares)
+        log(f"model_error_pct comes from the {name}, vlock_diff_mv from the {comparisons[0][0]}")
+        return share * 100, (model_vlock - vlock) * 1e3
 
 
-# The whole transistor loop takes over 30 minutes of CPU at the slow and fast
-# corners, where the specification asks for its two-run form instead
-TRANSISTOR_CORNERS = ("tt",)
+def counts_and_signs(run):
+    """Count and sign errors of a transistor run, from its first whole count on."""
+    counted, counts = phase.count_errors(run["ck"], run["fb"], N, start=run["first_edge"] - 0.05 * PERIOD)
+    wrong, judged, _ = phase.sign_errors(run["time"], run["vctrl"], run["ref"], run["errors"], SETTLE_BAND)
+    if judged == 0:
+        raise phase.MeasureError("no cycle had an error large enough to judge its sign")
+    log(f"{len(counts)} fb periods of {', '.join(str(c) for c in sorted(set(counts)))} ring cycles, "
+        f"{judged} cycles judged for sign")
+    return counted, wrong
+
+
+def lock_report(run, name):
+    figures = phase.lock_figures(run["ref"], run["fb"], cycles=WINDOW_CYCLES, settle_band=SETTLE_BAND)
+    log(f"{name}: first error {figures['first_error'] * 1e12:.1f} ps, {figures['slips']} slipped cycles")
+    if math.isfinite(figures["settle_time"]):
+        log(f"{name}: within {SETTLE_BAND * 1e12:.0f} ps after {figures['settle_time'] * 1e6:.3f} us")
+    else:
+        log(f"{name}: the error never stayed within {SETTLE_BAND * 1e12:.0f} ps")
+    return figures
 
 
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner and corner not in TRANSISTOR_CORNERS:
-        print(f"loop: the two-run form needed at {corner} is not built yet, so nothing is measured here",
-              file=sys.stderr)
-        return 1
+    form = os.environ.get("LOOP_FORM", "") or ("whole" if corner in WHOLE_CORNERS else "two-run")
+    if form not in ("whole", "two-run"):
+        raise SystemExit(f"loop: unknown form {form}")
     bench = Bench()
-    log(f"blocks as behavioural stand-ins: {', '.join(bench.behavioural) or 'none'}")
-    band, volts, gain = bench.find_band(N * FREF)
-    volts, first_edge, driver = bench.align(band, volts, gain)
-    figures = bench.closed(band, volts, first_edge, driver)
-    print(f"band_code = {band}")
-    print(f"vctrl_start_v = {volts:.4f}")
-    print(f"vctrl_end_v = {figures['vctrl_end']:.4f}")
-    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"first_error_ps = {figures['first_error'] * 1e12:.1f}")
-    if math.isfinite(figures["settle_time"]):
-        print(f"settle_us = {figures['settle_time'] * 1e6:.3f}")
+    log(f"{form} form at {bench.corner}, blocks as behavioural stand-ins: {', '.join(bench.behavioural) or 'none'}")
+    band, volts, gain, ring = bench.find_band(N * FREF)
+    volts, first_edge, driver, delay = bench.align(band, volts, gain)
+    comparisons = []
+
+    if form == "whole":
+        cycles = int(round(float(os.environ["LOOP_TSTOP"]) / PERIOD)) if "LOOP_TSTOP" in os.environ else WHOLE_CYCLES
+        whole = bench.closed("loop", band, volts, first_edge, driver, cycles)
+        lock = lock_report(whole, "whole run")
+        counted, wrong = counts_and_signs(whole)
+        vlock = phase.window_mean(whole["time"], whole["vctrl"], whole["time"][-1] - PERIOD, whole["time"][-1])
+        comparisons.append(("whole run", whole))
+        source = {"lock": "the whole transistor run", "count": "the whole transistor run"}
+        closed_cpu = bench.cpu["loop"]
     else:
-        log("the error never stayed within 100 ps")
-    print(f"slipped_cycles = {figures['slips']}")
-    print(f"lock_phase_ps = {figures['lock_phase'] * 1e12:.2f}")
-    print(f"static_phase_ps = {abs(figures['static_phase']) * 1e12:.2f}")
-    print(f"loop_cpu_s = {bench.cpu['loop']:.1f}")
-    print(f"bench_cpu_s = {sum(bench.cpu.values()):.1f}")
+        ten = bench.closed("ten", band, volts, first_edge, driver, TEN_CYCLES)
+        counted, wrong = counts_and_signs(ten)
+        log(f"ten cycles: first error {ten['errors'][0] * 1e12:.1f} ps, "
+            f"last {ten['errors'][-1] * 1e12:.1f} ps")
+        vfit = bench.write_standin(ring, delay)
+        log(f"fitted ring locks at {vfit:.4f} V, the transistor top at {volts:.4f} V")
+        vsettle, settle_edge, settle_driver, _ = bench.align(band, vfit, gain, cell="txpll_settle",
+                                                             name="settle_open", max_step=SETTLE_STEP)
+        if abs(vsettle - vfit) > 1e-3:
+            raise phase.MeasureError(f"the fitted ring ran off its fit, {vsettle:.4f} V against {vfit:.4f} V")
+        settle = bench.closed("settle", band, vfit, settle_edge, settle_driver, SETTLING_CYCLES,
+                              cell="txpll_settle", max_step=SETTLE_STEP)
+        lock = lock_report(settle, "settling run")
+        vlock = volts
+        comparisons += [("settling run", settle), ("ten cycles", ten)]
+        source = {"lock": "the settling run (transistor pfd, cpump, cpbias, cgmbias, lpf, fitted ring and dividers)",
+                  "count": "the ten transistor cycles"}
+        closed_cpu = bench.cpu["ten"] + bench.cpu["settle"]
+
+    print(f"band_code = {band}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"kvco_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"first_error_ps = {lock['first_error'] * 1e12:.1f}")
+    if math.isfinite(lock["settle_time"]):
+        print(f"settle_us = {lock['settle_time'] * 1e6:.3f}")
+    print(f"slipped_cycles = {lock['slips']}")
+    log(f"lock_phase_ps, static_phase_ps, settle_us and slipped_cycles come from {source['lock']}")
+    print(f"lock_phase_ps = {lock['lock_phase'] * 1e12:.2f}")
+    print(f"static_phase_ps = {abs(lock['static_phase']) * 1e12:.2f}")
+    log(f"count_errors and sign_errors come from {source['count']}")
+    print(f"count_errors = {counted}")
+    print(f"sign_errors = {wrong}")
+
+    # A failed comparison leaves its two figures unprinted, so that their row fails
+    # while the transistor figures above are still judged
+    try:
+        error_pct, vlock_diff = bench.model_comparison(band, ring, delay, comparisons, vlock)
+    except loop_model.ModelError as err:
+        print(f"loop: model_error_pct and vlock_diff_mv not measured, {err}", file=sys.stderr)
+    else:
+        print(f"model_error_pct = {error_pct:.2f}")
+        print(f"vlock_diff_mv = {vlock_diff:.2f}")
+
+    print(f"loop_cpu_s = {closed_cpu:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench_cpu_s = {total:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except phase.MeasureError as err:
+    except (phase.MeasureError, loop_standin.StandinError) as err:
         print(f"loop: {err}", file=sys.stderr)
         sys.exit(1)

@@ -2,31 +2,25 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, signals):
-    """Return time and one array per signal from a wrdata file of `signals` vectors."""
+def read_wrdata(path, names):
+    """Return time and one array per vector from a wrdata file of the vectors in names."""
     try:
-        raw = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise MeasureError(f"cannot read {path}: {err}") from err
-    if raw.shape[0] < 2 or raw.shape[1] != 2 * signals:
-        raise MeasureError(f"{path}: expected {2 * signals} columns and several rows, "
-                           f"found {raw.shape[1]} columns and {raw.shape[0]} rows")
-    if not np.all(np.isfinite(raw)):
-        raise MeasureError(f"{path}: values that are not finite")
-    if np.any(np.diff(raw[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    keep = np.concatenate(([True], np.diff(raw[:, 0]) > 0))
-    raw = raw[keep]
-    time = raw[:, 0]
-    return time, [raw[:, 2 * k + 1] for k in range(signals)]
+        table = wrdata.read(path, names)
+    except wrdata.WrdataError as err:
+        raise MeasureError(str(err)) from err
+    return table["time"], [table[name] for name in names]
 
 
 def crossings(time, value, level, rising=True):
@@ -109,13 +103,114 @@ def lock_figures(ref_edges, fb_edges, cycles=20, settle_band=None):
     return result
 
 
+def divider_delay(ck_edges, ck2_edges, fb_edges):
+    """Mean time to each feedback edge from the ring edge that launched the ck2 edge before it."""
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    ck2_edges = np.asarray(ck2_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if len(fb_edges) == 0:
+        raise MeasureError("no feedback edge")
+    launch2 = np.searchsorted(ck2_edges, fb_edges) - 1
+    if np.any(launch2 < 0):
+        raise MeasureError("a feedback edge comes before the first ck2 edge")
+    launch = np.searchsorted(ck_edges, ck2_edges[launch2]) - 1
+    if np.any(launch < 0):
+        raise MeasureError("a ck2 edge comes before the first ring edge")
+    return float(np.mean(fb_edges - ck_edges[launch]))
+
+
+def settle_index(errors, band):
+    """Index of the first error after which every error stays within band."""
+    errors = np.asarray(errors, dtype=float)
+    outside = np.nonzero(~(np.abs(errors) <= band))[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] + 1 >= len(errors):
+        raise MeasureError(f"the error never stayed within {band * 1e12:.0f} ps")
+    return int(outside[-1]) + 1
+
+
+def ring_counts(ck_edges, fb_edges, start=0.0):
+    """Ring edges in each feedback period that begins at or after start."""
+    ck_edges = np.asarray(ck_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    fb_edges = fb_edges[fb_edges >= start]
+    if len(fb_edges) < 2:
+        raise MeasureError(f"only {len(fb_edges)} feedback edges after {start * 1e9:.3f} ns")
+    if len(ck_edges) == 0 or ck_edges[0] > fb_edges[0] or ck_edges[-1] < fb_edges[-1]:
+        raise MeasureError("the ring edges do not cover the feedback periods")
+    return np.diff(np.searchsorted(ck_edges, fb_edges))
+
+
+def count_errors(ck_edges, fb_edges, ratio, start=0.0):
+    """Feedback periods from start on that are not ratio ring cycles."""
+    counts = ring_counts(ck_edges, fb_edges, start)
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def window_mean(time, value, begin, end):
+    """Time average of value over [begin, end], from the samples by the trapezoid rule."""
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(f"window {begin * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the record")
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    v = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - begin))
+
+
+def sign_errors(time, vctrl, ref_edges, errors, threshold, guard=1e-9, width=1e-9):
+    """Cycles whose change of vctrl has the wrong sign for their phase error.
+
+    A lagging feedback edge (positive error) must raise vctrl. The change is
+    taken between the mean of vctrl over width, ending guard before the
+    earlier of the two edges, and the mean over width, starting guard after
+    the later one, so that the ring's ripple on vctrl averages out. Cycles
+    with |error| below threshold are not judged, because there the pump's
+    offset charge may set the sign. Returns (wrong, judged, changes).
+    """
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    wrong, judged, changes = 0, 0, []
+    for edge, error in zip(ref_edges, errors):
+        if not math.isfinite(error):
+            raise MeasureError(f"slipped cycle at {edge * 1e9:.3f} ns")
+        first, last = min(edge, edge + error), max(edge, edge + error)
+        change = (window_mean(time, vctrl, last + guard, last + guard + width)
+                  - window_mean(time, vctrl, first - guard - width, first - guard))
+        changes.append(change)
+        if abs(error) < threshold:
+            continue
+        judged += 1
+        if change * error <= 0:
+            wrong += 1
+    return wrong, judged, np.array(changes)
+
+
+def sequence_error(measured, model, step, settled):
+    """Largest |measured - model| over cycles 0 to settled, as a share of step.
+
+    Both sequences are phase errors a reference cycle, starting at the same
+    first comparison.
+    """
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if step <= 0:
+        raise MeasureError("the step must be positive")
+    if len(measured) <= settled or len(model) <= settled:
+        raise MeasureError(f"{settled + 1} cycles needed, the sequences hold {len(measured)} and {len(model)}")
+    difference = np.abs(measured[:settled + 1] - model[:settled + 1])
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("a sequence holds a value that is not finite")
+    return float(np.max(difference) / step)
+
+
 def main(argv):
     """Print lock figures of a wrdata file holding v(ref) and v(fb)."""
     if len(argv) != 3:
         print("usage: phase.py FILE LEVEL", file=sys.stderr)
         return 2
     try:
-        time, (ref, fb) = read_wrdata(argv[1], 2)
+        time, (ref, fb) = read_wrdata(argv[1], ["v(ref)", "v(fb)"])
         level = float(argv[2])
         result = lock_figures(crossings(time, ref, level), crossings(time, fb, level))
     except (MeasureError, ValueError) as err:

@@ -105,6 +105,143 @@ class PhaseErrors(unittest.TestCase):
             phase.lock_figures(ref, ref, cycles=20)
 
 
+class Counts(unittest.TestCase):
+    RING = 1 / 1.2e9
+
+    def ring_and_fb(self, counts, start=5e-9):
+        ck = start - 0.3e-9 + self.RING * np.arange(sum(counts) + 4)
+        fb = [start]
+        for count in counts:
+            fb.append(fb[-1] + count * self.RING)
+        return ck, np.array(fb)
+
+    def test_whole_counts(self):
+        print("counts: 24 ring cycles in every fb period give no error")
+        ck, fb = self.ring_and_fb([24] * 10)
+        wrong, counts = phase.count_errors(ck, fb, 24)
+        self.assertEqual(wrong, 0)
+        self.assertEqual(list(counts), [24] * 10)
+
+    def test_short_and_long_counts(self):
+        print("counts: a count of 12 and one of 48 are two errors, in either order")
+        for pattern in ([24, 12, 24, 48, 24], [24, 48, 24, 12, 24]):
+            ck, fb = self.ring_and_fb(pattern)
+            wrong, counts = phase.count_errors(ck, fb, 24)
+            self.assertEqual(wrong, 2)
+            self.assertEqual(list(counts), pattern)
+
+    def test_start_skips_early_periods(self):
+        print("counts: periods before the first whole count are left out")
+        ck, fb = self.ring_and_fb([7, 24, 24, 24])
+        self.assertEqual(phase.count_errors(ck, fb, 24)[0], 1)
+        self.assertEqual(phase.count_errors(ck, fb, 24, start=fb[1] - 1e-12)[0], 0)
+
+    def test_uncovered_or_short_records_fail(self):
+        print("counts: ring edges that stop early, or one fb edge, must fail")
+        ck, fb = self.ring_and_fb([24] * 4)
+        with self.assertRaises(phase.MeasureError):
+            phase.count_errors(ck[:50], fb, 24)
+        with self.assertRaises(phase.MeasureError):
+            phase.count_errors(ck, fb[:1], 24)
+
+    def test_divider_delay(self):
+        print("divider delay: 650 and 1300 ps from the ring edge that launched ck2")
+        ck = 1e-9 + self.RING * np.arange(200)
+        ck2 = ck[0::2] + 100e-12
+        fb = ck[[24, 48, 72]] + 650e-12
+        self.assertAlmostEqual(phase.divider_delay(ck, ck2, fb) * 1e12, 650.0, places=6)
+        late = ck[[24, 48, 72]] + 1300e-12
+        self.assertAlmostEqual(phase.divider_delay(ck, ck2, late) * 1e12, 1300.0, places=6)
+        with self.assertRaises(phase.MeasureError):
+            phase.divider_delay(ck, ck2, [0.5e-9])
+
+
+class Signs(unittest.TestCase):
+    """vctrl that steps by gain times the error at each comparison, with a ripple."""
+
+    def record(self, errors, gain=1e7, ripple=1e-3):
+        time = np.arange(0, (len(errors) + 1) * PERIOD, 10e-12)
+        ref = PERIOD / 2 + PERIOD * np.arange(len(errors))
+        vctrl = np.full_like(time, 0.9)
+        for edge, error in zip(ref, errors):
+            vctrl += gain * error * (time > max(edge, edge + error) + 0.3e-9)
+        vctrl += ripple * np.sin(2 * np.pi * 1.2e9 * time)
+        return time, vctrl, ref, np.array(errors)
+
+    def test_right_signs(self):
+        print("signs: a lagging fb raising vctrl and a leading one lowering it are right")
+        time, vctrl, ref, errors = self.record([-1e-9, -600e-12, 400e-12, 300e-12])
+        wrong, judged, changes = phase.sign_errors(time, vctrl, ref, errors, 100e-12)
+        self.assertEqual((wrong, judged), (0, 4))
+        np.testing.assert_allclose(changes, 1e7 * errors, atol=2e-4)
+
+    def test_swapped_sign_found(self):
+        print("signs: a pump that corrects the wrong way fails every cycle")
+        time, vctrl, ref, errors = self.record([-1e-9, -600e-12, 400e-12], gain=-1e7)
+        self.assertEqual(phase.sign_errors(time, vctrl, ref, errors, 100e-12)[:2], (3, 3))
+
+    def test_one_wrong_cycle_in_either_place(self):
+        print("signs: one wrong cycle is found first or last")
+        for position in (0, 3):
+            errors = [-800e-12, -500e-12, -300e-12, -200e-12]
+            time, vctrl, ref, _ = self.record(errors)
+            flipped = list(errors)
+            flipped[position] = -flipped[position]
+            wrong, judged, _ = phase.sign_errors(time, vctrl, ref, np.array(flipped), 100e-12)
+            self.assertEqual((wrong, judged), (1, 4))
+
+    def test_small_errors_not_judged(self):
+        print("signs: errors under the threshold are left out")
+        time, vctrl, ref, errors = self.record([-1e-9, 50e-12, -20e-12])
+        self.assertEqual(phase.sign_errors(time, vctrl, ref, errors, 100e-12)[1], 1)
+
+    def test_slip_or_short_record_fails(self):
+        print("signs: a slipped cycle or a window past the record must fail")
+        time, vctrl, ref, errors = self.record([-1e-9, -500e-12])
+        with self.assertRaises(phase.MeasureError):
+            phase.sign_errors(time, vctrl, ref, np.array([-1e-9, float("nan")]), 100e-12)
+        with self.assertRaises(phase.MeasureError):
+            phase.sign_errors(time[time < ref[-1] + 1e-9], vctrl[time < ref[-1] + 1e-9], ref, errors, 100e-12)
+
+    def test_window_mean(self):
+        print("window mean: a ramp averages to its middle")
+        time = np.linspace(0, 10e-9, 101)
+        self.assertAlmostEqual(phase.window_mean(time, time * 1e8, 2.05e-9, 4.05e-9), 0.305, places=9)
+
+
+class Sequences(unittest.TestCase):
+    def test_settle_index(self):
+        print("settle index: first cycle after which the error stays inside")
+        self.assertEqual(phase.settle_index([-1e-9, -500e-12, 200e-12, 50e-12, -20e-12, 10e-12], 100e-12), 3)
+        self.assertEqual(phase.settle_index([10e-12, 0.0], 100e-12), 0)
+        with self.assertRaises(phase.MeasureError):
+            phase.settle_index([-1e-9, -500e-12, 200e-12], 100e-12)
+
+    def test_sequence_error_known(self):
+        print("sequence error: largest difference up to the settled cycle, share of the step")
+        measured = np.array([-1e-9, -600e-12, -300e-12, -100e-12, -10e-12])
+        model = np.array([-1e-9, -500e-12, -280e-12, -100e-12, -300e-12])
+        self.assertAlmostEqual(phase.sequence_error(measured, model, 1e-9, 3), 0.1, places=12)
+        self.assertAlmostEqual(phase.sequence_error(measured, model, 1e-9, 4), 0.29, places=12)
+
+    def test_sequence_error_both_orders_and_sign(self):
+        print("sequence error: either order, a halved or sign-swapped model is far off")
+        measured = np.array([-1e-9, -600e-12, -300e-12, -100e-12])
+        self.assertEqual(phase.sequence_error(measured, measured / 2, 1e-9, 3),
+                         phase.sequence_error(measured / 2, measured, 1e-9, 3))
+        self.assertAlmostEqual(phase.sequence_error(measured, measured / 2, 1e-9, 3), 0.5, places=12)
+        self.assertAlmostEqual(phase.sequence_error(measured, -measured, 1e-9, 3), 2.0, places=12)
+
+    def test_sequence_error_bad_input(self):
+        print("sequence error: short, non-finite or stepless input must fail")
+        with self.assertRaises(phase.MeasureError):
+            phase.sequence_error([-1e-9, 0.0], [-1e-9], 1e-9, 1)
+        with self.assertRaises(phase.MeasureError):
+            phase.sequence_error([-1e-9, float("nan")], [-1e-9, 0.0], 1e-9, 1)
+        with self.assertRaises(phase.MeasureError):
+            phase.sequence_error([-1e-9], [-1e-9], 0.0, 0)
+
+
 class Files(unittest.TestCase):
     def test_script_on_known_lag(self):
         print("phase.py: known lag of 250 ps through the command line")
