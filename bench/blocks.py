@@ -342,6 +342,17 @@ def read_params(path):
 
 # Simulation
 
+def run_ngspice(folder, name):
+    """Run NAME.sp in batch in folder into NAME.log, and return the exit status, the log and the CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(Path(folder) / f"{name}.log", "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=out, stderr=subprocess.STDOUT, check=False)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return done.returncode, (Path(folder) / f"{name}.log").read_text(errors="replace"), spent
+
+
 class Blocks:
     """Runs the block decks through the sign-off header and netlist, one ngspice at a time."""
 
@@ -370,16 +381,10 @@ class Blocks:
             ".endc",
             ".end",
             ""]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                  stdout=out, stderr=subprocess.STDOUT, check=False)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        status, text, spent = run_ngspice(self.folder, name)
         self.cpu[name] = self.cpu.get(name, 0.0) + spent
         log(f"{name} took {spent:.1f} s of CPU")
-        text = (self.folder / f"{name}.log").read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^\s*error|timestep too small|singular matrix", text, re.M | re.I):
+        if status != 0 or re.search(r"^\s*error|timestep too small|singular matrix", text, re.M | re.I):
             raise MeasureError(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
         return text
 

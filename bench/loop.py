@@ -4,13 +4,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import loop_model  # noqa: E402
 import loop_standin  # noqa: E402
 import phase  # noqa: E402
@@ -104,14 +104,8 @@ class Bench:
             ".endc",
             ".end",
             ""]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                  stdout=out, stderr=subprocess.STDOUT, check=False)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (self.folder / f"{name}.log").read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        status, text, self.cpu[name] = blocks.run_ngspice(self.folder, name)
+        if status != 0 or re.search(r"^\s*error", text, re.M | re.I):
             raise SystemExit(f"loop: ngspice failed on {name}, see {self.folder / (name + '.log')}")
         log(f"{name} took {self.cpu[name]:.0f} s of CPU")
         return text
@@ -313,10 +307,6 @@ class Bench:
 
     # Loop parameters that the model's phase step needs, measured at this corner
     def model_fields(self, band, ring, delay, vlock):
-        try:
-            import blocks
-        except ImportError as err:
-            raise loop_model.ModelError(f"the block measurements cannot be loaded ({err})") from None
         measure = blocks.Blocks(folder=self.folder, header=self.header, netlist=self.cells, vdd=self.vdd)
         try:
             resistance, c1, c2 = measure.lpf()

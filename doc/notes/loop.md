@@ -51,7 +51,8 @@ The bench measures what the model's phase step needs at the corner, with the fun
 
 | Command | What it runs |
 |---|---|
-| `make lock` | the bench at tt, as CI runs it |
+| `make lock` | the whole transistor loop at tt, outside CI (`make loop-whole CORNER=tt`) |
+| `signoff sim signoff/txpll.toml loop --corner tt -j 1` | the bench at tt, as CI runs it |
 | `signoff sim signoff/txpll.toml loop --corner ss_hot -j 1` | the bench at another corner |
 | `make loop-whole CORNER=ss_hot` | the whole transistor loop at a corner outside CI, 1.6 us by default (LOOP_TSTOP) |
 
