@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, and rows R3-1 to R3-6 from a reading of the first landing's benches and figures. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The first-cut loop was sized in rad/s as if it were Hz, so it crossed at 0.45 MHz with 39 degrees and suppressed the ring's noise 5 to 18 times less than a 2 MHz loop.
      - a row cannot be met
      - The crossover is Icp R (Kvco/N) / 2 pi. The filter is sized from the ring's measured gain (see the loop filter entry in the design notes).
-     - Loop bench at tt (settling of the 1 ns step). The phase_margin row and the model comparison come with the model, which is not built yet.
+     - Loop bench at every corner (settling of the 1 ns step and the model comparison, model_agreement) and the phase_margin row of the model bench (stretch, not met: 27.7 to 31.0 degrees at bands that lock near 0.4 V).
    * - DR-2
      - With the reference gone, dnreq pumps for half a feedback cycle before the gate acts, which moves the ring by about 10% in a 2 MHz loop.
      - a row cannot be met
      - While limit is high the detector cuts every pump pulse to at most 1 ns at every corner.
-     - The pfd bench prints the limited pulse width and the missing-edge charge at every corner. The holdover row needs the model, which is not built yet.
+     - The pfd bench prints the limited pulse width and the missing-edge charge at every corner, and the model bench carries both into the holdover row.
    * - DR-3
      - The dump follower's offset of 0.1 to 0.3 V turns the switch-node charge into a static phase error of 110 to 230 ps at 10 uA.
      - rows at risk
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - From reset the loop spends 320 fb cycles in preset and search, which erases the phase step the transistor run is meant to show.
      - bench gap
      - A warm start enters the closed loop at the stored band with the filter at the locked voltage.
-     - Loop bench, which holds the warm-start state with supply-referred ties. The WARM case of the logic bench comes with the controller.
+     - Loop bench, which holds the warm-start state with supply-referred ties, and the WARM cases of the logic bench.
    * - DR-6
      - A single latch on the asynchronous enable passes runt pulses at the slow corner.
      - a row at risk
@@ -46,17 +46,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A late or returning reference is invisible to a controller that only watches dnreq, and the search can end at a rail with cal_fail set wrongly.
      - controller deadlock
      - ref_present from the divided reference holds preset while the reference is absent, and cal_fail needs two failures.
-     - Logic bench cases, which come with the controller.
+     - Logic bench cases.
    * - DR-8
      - A lock window of half a reference period declares lock on a ring 0.5% off target.
      - wrong lock flag
      - upreq is sampled on divn's early strobe and dnreq on its late strobe, and lock needs 128 passing samples.
-     - The div bench checks the placement of early and late at every ratio. The 0.5% case of the logic bench comes with the controller.
+     - The div bench checks the placement of early and late at every ratio, and the logic bench has cases 0.5% fast and slow that must never declare lock.
    * - DR-9
      - A ratio written during the search corrupts it, and per-bit synchronisers can pass an illegal ratio.
      - controller fault
      - A toggle handshake loads all three bits at once, restarts the sequence, and refuses values above 4.
-     - Logic bench cases, which come with the controller.
+     - Logic bench cases.
    * - DR-10
      - A 1.7 GHz top band at typical falls to about 0.85 GHz at the slow corner.
      - a row at risk
@@ -66,29 +66,89 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The ring's jitter share fits its budget only if its figure of merit is as assumed.
      - a row at risk
      - Measure the ring's phase noise before the filter is frozen.
-     - Jitter bench, not built yet.
+     - Jitter bench, not built yet (listed in signoff/pending).
    * - R2-1
      - The transistor dividers only ever count 12, so a decode slip at another ratio passes every row.
      - a row at risk
      - Run div2 and divn on transistors at every code and corner.
-     - Div bench at all five codes, every corner, -40 and 125 C. The model's own check comes with the model.
+     - Div bench at all five codes, every corner, -40 and 125 C, and the model's check, which fails unless every fb period of the measured dividers is N ring cycles with early and late in place.
    * - R2-2
      - Holdover assumed the planned 1 ns limit instead of measuring it, so a limiter of 2 ns at the slow corner, or none, would still pass.
      - a row at risk
      - Measure the limited pulse and its pump charge on transistors at every corner and pass them to the model.
-     - Pfd bench with the real pump. The model's use of the figures comes with the model.
+     - Pfd bench with the real pump, and the model, which refuses to run holdover without the measured limited pulse and its charge (model tests), and the circuit fault that breaks the limit and fails the holdover row.
    * - R2-3
      - One missing reference edge can leave the controller in holdover for good, because ref_present never falls.
      - controller deadlock
      - Clear the reference detector on entry to holdover and leave after two new toggles.
-     - Rule in the controller page. Logic bench cases come with the controller.
+     - Logic bench cases for one missing edge and short dropouts.
    * - R2-4
      - Taking en low freezes the controller with lock asserted and the UP switch on.
      - wrong lock flag
      - Reset the fb-domain logic while en or rst_n is low, release it synchronously, and keep the registers on rst_n alone.
-     - Rule in the controller page. Logic bench case comes with the controller.
+     - Logic bench case with en low and back while locked.
    * - R2-5
      - A loop that cannot lock at a middle band never retries or reports failure.
      - controller deadlock
      - Apply the 512-cycle timeout at every band and after every loss of lock.
-     - Rule in the controller page. Logic bench case comes with the controller.
+     - Logic bench cases with a WARM start at band 14 at N = 24 and with a ring whose range misses the target (cal_fail after the second search).
+   * - DR-12
+     - Holdover set preset whenever ref_present was low, so preset pulled the ring towards vmid in every outage (+3.7% at tt and N = 20).
+     - a row fails
+     - Preset follows ref_present only until the loop first closes. In holdover pump_en and preset are both low.
+     - Logic bench outage cases, which check that preset stays low for 20 us, and the holdover row at every ratio with the band that the search picks.
+   * - DR-13
+     - The returning reference lands anywhere in the fb period, and its first unlimited dn pulse moved the ring by up to 17%.
+     - a row fails, false pass
+     - The controller aligns fb to within one ck2 cycle of the reference by single-period count changes before the pump is enabled, then lets single limited pulses through and coasts until the error changes sign before it closes the loop on every cycle, and holds limit high until lock returns.
+     - Holdover row (model: outages of 1, 5 and 19 us with the return phase swept over a period, and a second loss 1 us after a return) and the logic bench return cases. Logic bench cases reacquire_pacing_phase0.30 and 0.70 hold the pacing.
+   * - DR-14
+     - At ss_hot and ff_cold the model would have been compared with a settling run whose ring is fitted to the model's own data, and the osc bench's ideal floor moved the ring by up to 11%.
+     - false pass
+     - The ring is measured with the real cgmbias, ten transistor cycles start at the locked band and voltage with the same step, and model_error_pct is the larger of the two comparisons. Each run starts at its own locked voltage.
+     - Loop bench at every corner (model_agreement, loop.vlock_diff_mv, loop_counts, loop_signs).
+   * - DR-15
+     - The loop bench re-measured every block for the model and ran the whole transistor loop, over its time budget, and CI summed about 500 CPU minutes.
+     - CI over its time
+     - The loop bench measures only what its step needs, the model bench keeps the full measurements, and every command bench prints its CPU seconds against a budget a point.
+     - bench_cpu_s of every command bench, and the wall time and summed CPU that .ci/run prints.
+   * - DR-16
+     - WARM closed the loop at once while ref_present was still low, against the preset rule, and a model that closed later than the transistor sources read a 90% disagreement.
+     - a row fails
+     - WARM waits for ref_present before it closes, and the model's step holds the controller's outputs exactly as the transistor bench's sources do.
+     - Logic bench WARM cases (a stored band, and a reference arriving late) and the model_agreement row.
+   * - DR-17
+     - A continuous-time phase margin overstates the margin by 6 to 11 degrees, because it leaves out the reference sampling and the measured charge against phase error.
+     - false pass
+     - The margin is taken with the measured charge against phase error and a delay of half a reference period.
+     - phase_margin row (stretch, model bench), not met (27.7 to 31.0 degrees).
+   * - R3-1
+     - The osc bench fed ifloor from an ideal 10 uA, while the real cgmbias gives 7.2 to 14.8 uA and moves the ring by up to 11% at a given voltage.
+     - bench gap
+     - The osc bench takes ifloor from the real cgmbias, as the top does.
+     - Osc bench (band rows), met at all six points (band_low moved by -9.9% to +13.1%).
+   * - R3-2
+     - outbuf had no reset, so after power-up it could pass up to three ck cycles, runts among them, while oe was low.
+     - a row at risk
+     - en is added to outbuf, and while it is low every retiming flop and the latch are held at their oe-low state.
+     - Glitch bench power-up case (project row enable_powerup, 0 edges at all six points).
+   * - R3-3
+     - The limited pulse was only 0.12 ns longer than the longest reset pulse at ff_cold and -40 C, with no mismatch run, so a limit that cut a locked pulse would change the loop gain unseen.
+     - a row at risk
+     - A mismatch row on the margin between the limited pulse and the longest locked pulse (reset pulse and 150 ps of phase error), at least 100 ps in each of 10 fixed-seed samples at tt, which keeps the loss to mismatch below the nominal margin of 103 ps at ff_cold and -40 C.
+     - Limit bench (project row limit_margin, worst sample 161.2 ps).
+   * - R3-4
+     - CI took 49 minutes against the aim of 30, all of it the tt loop bench.
+     - CI over its time
+     - The two-run form serves at every corner, the block benches were trimmed, and every command bench has a CPU budget.
+     - Wall time and summed CPU printed by .ci/run.
+   * - R3-5
+     - The ring's wire loads are an estimate, and an extracted ring runs at 0.45 to 0.8 of its schematic.
+     - a row at risk
+     - A recorded crossing run of band 0 at ss, 125 C and 1.4 V with the ring's wire loads doubled, against the 1.26 GHz that the band plan needs.
+     - `make osc-crossing`: 2.024 GHz, met (recorded run, schematic).
+   * - R3-6
+     - The five post scripts each carried their own reader of ngspice's wrdata tables.
+     - maintenance
+     - One reader, bench/wrdata.py, serves every post script and the loop bench's phase measurements.
+     - tests/test_wrdata.py.

@@ -144,9 +144,17 @@ double run_holdover_case(const LoopParams& params, int ratio, const HoldoverCase
     loop.reset_frequency_span();
     double end = stop + kHoldoverWindow;
 
+    // Keep the excursion of each stretch apart, so that the note shows where the worst lies
+    std::vector<std::pair<std::string, double>> parts;
+    auto close_part = [&](const std::string& name) {
+        parts.emplace_back(name, relative_drift(loop.frequency_min(), loop.frequency_max(), locked));
+        loop.reset_frequency_span();
+    };
+
     if (setup.outage > 0) {
         double back = stop + setup.outage + setup.return_phase * period / 8;
         loop.run_until(back);
+        close_part("stop");
         loop.start_reference(back, 0.0);
         end = std::max(end, back + kAfterReturn);
 
@@ -154,17 +162,31 @@ double run_holdover_case(const LoopParams& params, int ratio, const HoldoverCase
             double again = back + 1e-6;
             loop.stop_reference(again);
             loop.run_until(again);
+            close_part("return");
             double back_again = again + 5e-6 + setup.return_phase * period / 8;
             loop.run_until(back_again);
             loop.start_reference(back_again, 0.0);
             end = std::max(end, back_again + kAfterReturn);
+            loop.run_until(end);
+            close_part("second loss");
+        } else {
+            loop.run_until(end);
+            close_part("return");
         }
+    } else {
+        loop.run_until(end);
+        close_part("stop");
     }
-    loop.run_until(end);
 
-    note = "lock " + std::to_string(loop.outputs().lock) + ", lor " + std::to_string(loop.outputs().lor)
+    double drift = 0;
+    note.clear();
+    for (const auto& part : parts) {
+        drift = std::max(drift, part.second);
+        note += part.first + " " + format(part.second * 100, 3) + " %, ";
+    }
+    note += "lock " + std::to_string(loop.outputs().lock) + ", lor " + std::to_string(loop.outputs().lor)
         + ", preset " + std::to_string(loop.outputs().preset);
-    return relative_drift(loop.frequency_min(), loop.frequency_max(), locked);
+    return drift;
 }
 
 int parse_int(const std::string& text, const std::string& what)

@@ -49,6 +49,11 @@ module txpll_seq (
     localparam int SettleCycles  = 8;
     localparam int CountCycles   = 64;
     localparam int TimeoutCycles = 512;
+    localparam int CoastCycles   = 32;
+
+    localparam logic [1:0] PaceFirst  = 2'd0;
+    localparam logic [1:0] PaceCoast  = 2'd1;
+    localparam logic [1:0] PaceClosed = 2'd2;
 
     logic [3:0] next_state;
     logic       warm_allowed, retried;
@@ -65,6 +70,9 @@ module txpll_seq (
     logic [1:0] align_skip;
     logic       align_pass;
     logic       step_up, step_down;
+    logic [1:0] pace;
+    logic [5:0] coast_count;
+    logic       lag_now, coast_lag, crossed, pace_hold;
 
     // Sample the requests at mid-count
     // The gate is this single flop, so pump_en falls half a cycle after a missing edge.
@@ -276,6 +284,56 @@ module txpll_seq (
         end
     end
 
-    assign pump_en = pump_on & ~gate;
+    // Sample the sign of the phase error at every fb edge
+    // upreq is still high at the rising edge of fb only when the reference came first.
+    // The sample is used one cycle later, which gives a metastable flop a whole cycle.
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) lag_now <= 1'b0;
+        else          lag_now <= upreq;
+    end
+
+    assign crossed = lag_now != coast_lag;
+
+    // Pace the pump after a return
+    // A limited pulse carries a fixed charge, so a run of them builds up on C1 while the
+    // alignment residue of up to one ck2 cycle closes. One pulse is let through and the
+    // pump then coasts until the error changes sign, with one more pulse after every 32
+    // cycles of coasting, before the loop is closed on every cycle. An error that grows
+    // out of the lock window while coasting closes the loop at once.
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            pace        <= PaceFirst;
+            coast_count <= 6'd0;
+            coast_lag   <= 1'b0;
+        end else if (state != Reacquire) begin
+            pace        <= PaceFirst;
+            coast_count <= 6'd0;
+            coast_lag   <= lag_now;
+        end else begin
+            case (pace)
+                PaceFirst:
+                    if (crossed) begin
+                        pace <= PaceClosed;
+                    end else begin
+                        pace        <= PaceCoast;
+                        coast_count <= 6'd0;
+                        coast_lag   <= lag_now;
+                    end
+                PaceCoast:
+                    if (crossed || window_up || window_dn)        pace <= PaceClosed;
+                    else if (coast_count == 6'(CoastCycles - 1)) pace <= PaceFirst;
+                    else                                          coast_count <= coast_count + 6'd1;
+                default: ;
+            endcase
+        end
+    end
+
+    // Open the pump from mid-count to mid-count, so that each window holds one reference edge
+    always_ff @(negedge fb or negedge reset_n) begin
+        if (!reset_n) pace_hold <= 1'b0;
+        else          pace_hold <= state == Align || (state == Reacquire && pace == PaceCoast);
+    end
+
+    assign pump_en = pump_on & ~gate & ~pace_hold;
 
 endmodule

@@ -542,14 +542,19 @@ void case_second_loss(const LoopParams& params)
 
     loop.stop_reference(c.now());
     c.run_for(5 * kUs);
+    int pump_rises = w.pump_rises;
     loop.start_reference(c.now(), 0.4 * kRefPeriod);
     c.run_for(1 * kUs);
-    c.check(!c.out().lock && c.out().limit && c.out().pump_en, "not reacquiring with limit high 1 us after the return");
-    int pump_falls = w.pump_falls;
+    c.check(!c.out().lock && c.out().limit && !c.out().lor && w.pump_rises > pump_rises,
+            "not reacquiring with limit high 1 us after the return");
+
+    // Check that the pump stays idle over the second microsecond of the second loss
     loop.stop_reference(c.now());
     c.run_for(1 * kUs);
-    c.check(w.pump_falls > pump_falls && !c.out().pump_en && c.out().lor, "the second loss did not idle the pump");
-    c.run_for(4 * kUs);
+    pump_rises = w.pump_rises;
+    c.run_for(1 * kUs);
+    c.check(w.pump_rises == pump_rises && !c.out().pump_en && c.out().lor, "the second loss did not idle the pump");
+    c.run_for(3 * kUs);
     double restart = c.now();
     loop.start_reference(restart, 0.8 * kRefPeriod);
     bool relocked = c.run_until([&c, &w, lock_before] { return c.out().lock && w.lock_rises > lock_before; },
@@ -564,6 +569,77 @@ void case_second_loss(const LoopParams& params)
     c.check(low >= -2 && high <= 2, "ring moved " + fixed(low, 2) + " to +" + fixed(high, 2) + " %");
     c.check(w.preset_rises == preset_before, "preset rose");
     c.note("ring " + fixed(low, 3) + " to +" + fixed(high, 3) + " %");
+    c.finish();
+}
+
+// Pump pacing after a return at N = 16, where the alignment leaves the widest residue
+void case_pacing(const LoopParams& params, double phase, const std::string& name)
+{
+    Case c(name, params);
+    Locked locked = cold_start(c, 0);
+    if (!locked.ok) {
+        c.finish();
+        return;
+    }
+    Loop& loop = c.loop();
+    Watch& w = c.watch();
+    double locked_hz = loop.ring_frequency();
+    int lock_before = w.lock_rises;
+    loop.reset_frequency_span();
+
+    loop.stop_reference(c.now());
+    c.run_for(5 * kUs);
+    double restart = c.now();
+    loop.start_reference(restart, phase * kRefPeriod);
+
+    // Note pump_en at every fb edge until lock
+    std::vector<bool> pump;
+    while (c.now() < restart + 10 * kUs && !(c.out().lock && w.lock_rises > lock_before)) {
+        long edges = w.fb_edges;
+        loop.run_until(w.fb_times.back() + 1.5 * kRefPeriod);
+        if (w.fb_edges > edges)
+            pump.push_back(c.out().pump_en);
+    }
+    bool relocked = c.out().lock && w.lock_rises > lock_before;
+    c.check(relocked, "no lock within 10 us of the return");
+
+    // Split the record into single-cycle windows and the closed run that ends it
+    std::vector<std::size_t> windows;
+    std::size_t closed = pump.size();
+    for (std::size_t i = 0; i < pump.size(); ++i) {
+        if (!pump[i] || (i > 0 && pump[i - 1]))
+            continue;
+        std::size_t end = i;
+        while (end < pump.size() && pump[end])
+            ++end;
+        if (end - i > 1) {
+            closed = i;
+            break;
+        }
+        windows.push_back(i);
+    }
+    c.check(!windows.empty(), "no single-cycle window before the loop closed");
+    c.check(windows.size() <= 4, std::to_string(windows.size()) + " windows before the loop closed");
+    for (std::size_t k = 1; k < windows.size(); ++k)
+        c.check(windows[k] - windows[k - 1] == 33, "windows " + std::to_string(windows[k] - windows[k - 1])
+                + " cycles apart, not 33");
+    bool held = closed < pump.size();
+    for (std::size_t i = closed; i < pump.size(); ++i)
+        held = held && pump[i];
+    c.check(held, "pump not held on from the closing to lock");
+    if (!windows.empty() && held)
+        c.check(closed > windows.back() && closed - windows.back() <= 33, "loop closed "
+                + std::to_string(closed - windows.back()) + " cycles after the last window");
+
+    if (relocked) {
+        c.run_for(2 * kUs);
+        check_locked(c, 0, "2 us after relock");
+    }
+    double low = (loop.frequency_min() / locked_hz - 1) * 100;
+    double high = (loop.frequency_max() / locked_hz - 1) * 100;
+    c.check(low >= -2 && high <= 2, "ring moved " + fixed(low, 2) + " to +" + fixed(high, 2) + " %");
+    c.note(std::to_string(windows.size()) + " windows, closed " + std::to_string(closed) + " cycles after the return"
+           + ", ring " + fixed(low, 3) + " to +" + fixed(high, 3) + " %");
     c.finish();
 }
 
@@ -951,6 +1027,8 @@ int main(int argc, char** argv)
     list.push_back([&] { case_outage(params, 2, 0, 0, "dropout_25_edges", 25); });
     list.push_back([&] { case_outage(params, 3, 1 * kUs, 0.5, "outage_1us_n22"); });
     list.push_back([&] { case_second_loss(params); });
+    for (double phase : {0.3, 0.7})
+        list.push_back([&, phase] { case_pacing(params, phase, "reacquire_pacing_phase" + fixed(phase, 2)); });
     list.push_back([&] { case_loss_in_acquire(params); });
     list.push_back([&] { case_enable_cycle(params); });
     list.push_back([&] { case_warm_unusable(params); });

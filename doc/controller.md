@@ -69,10 +69,10 @@ STATUS[7:4] reads the state code.
 | 5 | locked | 0 | 1 | 1 | 1 | 0 |
 | 6 | holdover | 0 | 0 | 1 | 0 | 1 |
 | 7 | align | 0 | 0 | 1 | 0 | 0 |
-| 8 | reacquire | 0 | 1 | 1 | 0 | 0 |
+| 8 | reacquire | 0 | paced, then 1 | 1 | 0 | 0 |
 | 9 | failed (cal_fail high) | 1 | 0 | 0 | 0 | 0 |
 
-The outputs are registered from the next state, so they change together on a rising edge of fb. The one exception is the loss-of-reference gate, which clears pump_en on a falling edge.
+The outputs are registered from the next state, so they change together on a rising edge of fb. The exceptions are the loss-of-reference gate and the pump pacing of the reacquire state, which change pump_en on a falling edge.
 
 ## Start-up
 
@@ -100,7 +100,9 @@ The loss-of-reference gate is armed in the locked and reacquire states, where fb
 
 In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with only the pump's idle current and the ring keeps its frequency. Holdover ends after two new toggles of the divided reference, which is about 8 reference cycles after the reference returns.
 
-The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next two samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a closed pump within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
+The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next two samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a first pump window within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
+
+Alignment leaves an error of up to one ck2 cycle (2.5 ns at N = 16 and 0.8 GHz), and every pulse is cut to the limited width, so each one carries the same charge whatever the error. Pumped on every cycle, about ten such pulses are needed, and their charge builds up on C1. At ff_cold the ring was 2.4% off by the time the error had closed. The reacquire state therefore paces the pump. It lets one window through, from one mid-count to the next, so that the window holds exactly one reference edge. The pump then coasts while the charge already on C1 moves the phase. The controller samples upreq at every rising edge of fb, which is high only when the reference came first, and uses each sample one cycle later to give a metastable flop a whole cycle. Near zero error the sample can go either way, which at worst closes the loop a little early. When the sign differs from the one at the last window, the error has passed zero and the pump is enabled on every cycle from the next mid-count on. After 32 cycles of coasting with no change of sign another single window is let through. An error can grow while the pump coasts, because the charge of the missing-edge pulse or leakage in a long outage leaves the ring off frequency, so the loop is also closed on every cycle as soon as a lock sample fails. The gate stays armed throughout, and a pump that coasts counts towards lock as before.
 
 ## Timeouts and calibration failure
 
@@ -113,8 +115,8 @@ The fb domain is reset asynchronously while rst_n or en is low and released on t
 | Clock | Logic |
 |---|---|
 | refclk, rising | registers, STATUS capture, reference divider |
-| fb, rising | states, search, timeouts, lock count, outputs |
-| fb, falling | mid-count samples, loss-of-reference gate, lock sample pairing |
+| fb, rising | states, search, timeouts, lock count, outputs, sign of the phase error |
+| fb, falling | mid-count samples, loss-of-reference gate, lock sample pairing, pump windows |
 | early, rising | upreq sample |
 | late, rising | dnreq sample |
 
@@ -124,7 +126,7 @@ The fb domain is reset asynchronously while rst_n or en is low and released on t
 | state and band for STATUS | fb to refclk | the same handshake |
 | lock, lor, cal_fail, ref_present | fb to refclk | two-flop synchronisers |
 | divided reference | refclk to fb | two-flop synchroniser and toggle detection |
-| upreq, dnreq | detector to fb | sampled by single flops at strobes and at mid-count |
+| upreq, dnreq | detector to fb | sampled by single flops at strobes, at mid-count and at the rising edge of fb |
 | ratio in reset | refclk register to output | static while it is selected |
 
 The handshake is four-phase rather than a toggle, because the fb side is reset by en alone and a toggle would lose its parity across that reset.
@@ -160,7 +162,8 @@ The model's filter has no rails, so the bench stands in for the pump's headroom.
 | late_reference | reference 10 us after en (DR-7), preset, lor and band 1000 held meanwhile, then lock and no cal_fail |
 | outage_20us_n24_phase0.10 to 0.85, outage_20us_n16_phase0.25 and 0.75 | reference stopped for 20 us in lock and restarted at a phase of the fb period, pump idle and lor high after 1 us, preset low throughout (DR-12), ring within 2% of its locked frequency through the outage and the return (DR-13), band unchanged, relock within 10 us |
 | missing_edge, dropout_3_edges, dropout_25_edges, outage_1us_n22 | one, 3 and 25 reference edges left out, and a 1 us stop (R2-3), with the gate acting and the same checks |
-| second_loss_after_return | a second stop 1 us after a return, while the loop reacquires with limit high |
+| second_loss_after_return | a second stop 1 us after a return, while the loop reacquires with limit high and the pump has had a window, then no window over the second microsecond of the second loss |
+| reacquire_pacing_phase0.30 and 0.70 | a 5 us outage at N = 16 and a return at two phases, one to four single-cycle windows exactly 33 fb cycles apart, then the pump held on from at most 33 cycles after the last window until lock, lock within 10 us, ring within 2% |
 | loss_during_acquire | reference stopped 0.3 us after the first closing, before the gate is armed, holdover once ref_present falls, then lock after the return with no cal_fail |
 | en_low_in_lock | en low in lock gives the reset state at once, registers unchanged, ratio output from the register, then power-up, search and relock (R2-4) |
 | warm_band14_n24 | WARM at band 14 at N = 24, which cannot lock, then the timeout, a search and lock at another band with no cal_fail (R2-5) |
@@ -176,16 +179,17 @@ The cold start and ratio cases look for a search by its band steps under preset,
 
 ### Results
 
-Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic --corner tt`: 37 cases, 0 failures, reset_unknowns 0.
+Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic --corner tt`: 39 cases, 0 failures, reset_unknowns 0.
 
 | Case group | Result |
 |---|---|
 | cold starts | lock 8.7 to 9.4 us after en, bands 13, 11, 9, 7 and 7 for N = 16 to 24, vctrl 0.77 to 0.89 V |
 | WARM starts | closed 0.2 us after the reference, lock 3.3 us after en (12.8 us with the reference 10 us late) |
 | late reference | lock 9.2 us after the reference at band 9 |
-| 20 us outages | relock 2.9 to 3.5 us after the return, ring within -0.79% and +0.42% |
-| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.3 us after the return, ring within -1.31% and +0.57% |
-| second loss after a return | ring within -1.09% and +0.21% |
+| 20 us outages | relock 2.9 to 3.5 us after the return, ring within -0.79% and +0.50% |
+| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.3 us after the return, ring within -1.03% and +0.58% |
+| second loss after a return | ring within -0.81% and +0.12% |
+| pump pacing after a return | 2 windows, closed 55 and 75 fb cycles after the return, ring within -0.85% and +0.12% |
 | loss during acquisition | lock 21.1 us after the return, after a timeout and a second search |
 | band 14 WARM start at N = 24 | lock at band 7 after 22.1 us |
 | calibration failures | cal_fail at 61.1 us (slow ring) and 21.3 us (fast ring) |
@@ -203,8 +207,9 @@ The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two contro
 
 ## Fault
 
-tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 6 cases (cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24).
+tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state).
 
 ## Design failures
 
 1. The return after an outage did not settle at N = 24. In the first logic bench run (model, parameters tests/cases/model/typical.txt) every 20 us outage at N = 24 failed to relock within 10 us, and the ratio output alternated between 3 and 4 every period. The controller skipped only one lock sample after each count step, which suits divn, where a new code within two ck2 cycles of the rising edge of fb sets the count in progress. The model of that run loaded the code at the next count, so the sample after the skipped one still predated the step and the controller stepped again. The controller now skips two samples after each step, which holds for either divider behaviour, and the outages relock within 3.5 us. The model has since been changed to read the code two ck2 cycles into the count, as divn does, and the two skipped samples still hold there.
+2. The holdover row missed at the fast corner. With the pump enabled on every cycle after alignment, a return at ff_cold moved the ring by up to 2.41% at -40 C and 2.44% at 125 C (model, holdover call on the model bench's parameter files), because about ten limited pulses of fixed charge built up on C1 while the error of up to one ck2 cycle closed. The reacquire state now paces the pump as described under Reference detection and holdover, which gives 1.76% and 1.85%. The loop model's notes record the three attempts.

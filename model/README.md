@@ -27,7 +27,7 @@ You build the program with `make model`. It verilates rtl/*.sv into build/model/
 |---|---|
 | `txpll_model check PARAMS` | fb periods and strobes at each ratio code, the limited pulse, `check_failures` |
 | `txpll_model coldstart PARAMS [RATIO]` | per ratio code the band, vctrl, lock and `cold_start_us_rK`, then `cold_start_us` |
-| `txpll_model holdover PARAMS` | one line a case, then `holdover_drift_pct` |
+| `txpll_model holdover PARAMS` | one line a case with the excursion of each stretch (stop, return, second loss), then `holdover_drift_pct` |
 | `txpll_model margin PARAMS` | per ratio code and usable band the lock voltage, ring gain, crossover and margin, then `phase_margin_min_deg` |
 | `txpll_model step PARAMS RATIO BAND VSTART STEP_S CYCLES` | one line a reference cycle (`cycle error_s vctrl_v`), then `vlock_v` |
 

@@ -10,13 +10,13 @@ The figures below come from the model alone, on tests/cases/model/typical.txt. T
 |---|---|---|---|
 | `build/model/txpll_model check tests/cases/model/typical.txt` | check_failures = 0 | | under 0.01 s |
 | `build/model/txpll_model coldstart tests/cases/model/typical.txt` | cold_start_us = 7.760 | ratio code 2, band 9 at 0.838 V | 0.5 s |
-| `build/model/txpll_model holdover tests/cases/model/typical.txt` | holdover_drift_pct = 1.3885 | ratio code 3, outage of 5 us, return phase 6 | 10.2 s |
+| `build/model/txpll_model holdover tests/cases/model/typical.txt` | holdover_drift_pct = 0.9974 | ratio code 3, outage of 1 us, return phase 7 | 10.3 s |
 | `build/model/txpll_model margin tests/cases/model/typical.txt` | phase_margin_min_deg = 32.51 | ratio code 1, band 4 at 0.407 V, ring gain 1.68 GHz/V | under 0.01 s |
 | `build/model/txpll_model step tests/cases/model/typical.txt 4 7 0.8866 1e-9 60` | vlock_v = 0.88592 | | under 0.01 s |
 
 The search picks band 13, 11, 9, 7 and 7 at ratio codes 0 to 4 in the cold start. At those bands the margin lies between 51.5 and 54.7 degrees. The least margin comes from bands that reach the target only near the bottom of the control range, where the ring gain is two to three times its value near 0.9 V. The stretch limit of 55 degrees is therefore not met with these figures, neither at the searched bands nor over every usable band.
 
-In holdover a plain stop moves the ring by 0.64% (ratio code 0) to 0.84% (ratio code 3), through the one limited DN pulse. A return costs up to 1.39%, because the loop closes with an error of up to one ck2 cycle and several pulses in a row are cut to the limited width.
+In holdover a plain stop moves the ring by 0.64% (ratio code 0) to 0.84% (ratio code 3), through the one limited DN pulse. A return costs up to 1.00%. It cost 1.39% before the reacquire state paced the pump, because the loop closed with an error of up to one ck2 cycle and several pulses in a row were cut to the limited width.
 
 In the step at band 7 and N = 24 the first error is -1000 ps, the error is within 100 ps after 24 reference cycles (0.48 us), and it then decays slowly with R C1.
 
@@ -28,7 +28,7 @@ model/params/tt.txt is written by `make model-params` from the model bench at tt
 |---|---|---|---|
 | `build/model/txpll_model check model/params/tt.txt` | check_failures = 0 | | under 0.01 s |
 | `build/model/txpll_model coldstart model/params/tt.txt` | cold_start_us = 7.780 | ratio code 2, band 9 at 0.840 V | 0.5 s |
-| `build/model/txpll_model holdover model/params/tt.txt` | holdover_drift_pct = 1.7172 | ratio code 3, outage of 1 us, return phase 0, second loss | 8.8 s |
+| `build/model/txpll_model holdover model/params/tt.txt` | holdover_drift_pct = 1.1270 | ratio code 3, outage of 1 us, return phase 3 | 9.7 s |
 | `build/model/txpll_model margin model/params/tt.txt` | phase_margin_min_deg = 30.25 | ratio code 1, band 4 at 0.407 V, ring gain 1.63 GHz/V | under 0.01 s |
 | `make model-step CYCLES=30` | vlock_v = 0.88915 | | under 0.01 s |
 
@@ -47,9 +47,59 @@ The model bench was still under development when these were run. Its parameter f
 
 Each holdover call took about 10 s of CPU, and each of the others under 1 s.
 
-At ff_cold and -40 C the holdover figure is over the specification's 2%. The search picks band 15 at ratio code 0, where the ring locks at 0.63 V with a gain of 1.16 GHz/V. A plain stop then costs 1.55%. In the worst case (outage of 5 us, return phase 5) alignment ends with fb 2.4 ns ahead of the reference, inside one ck2 cycle (2.5 ns at 0.8 GHz). The loop then closes with limit high, and ten DN pulses in a row, each cut to 0.46 ns, pull the ring down by 2.4% before the error has gone. The worst margins come from bands that reach the target only near 0.4 V, where the ring gain is two to three times its value in the middle of the range.
+The holdover figures in this table were made before the pump pacing of the reacquire state and miss the specification's 2% at ff_cold. The next section gives the figures with the pacing. The worst margins come from bands that reach the target only near 0.4 V, where the ring gain is two to three times its value in the middle of the range.
+
+## Holdover at the fast corner
+
+At ff_cold the search picks band 15 at ratio code 0, the slowest band, where the ring locks at 0.63 to 0.64 V with a gain of 1.16 GHz/V at -40 C. A limited pulse there carries 28 fC at -40 C and 44 fC at 125 C, where the pump gives 89 uA. Its step on C2 alone moves the ring by 1.55% and 1.64%. That is what a plain stop costs, because the missing-edge pulse comes before the gate can act, and no controller change reaches it. The return is the larger part. Alignment ends with an error of up to one ck2 cycle (2.5 ns at 0.8 GHz), and with limit high every pulse carries the same charge whatever the error. In the worst case (outage of 5 us, return phase 5, -40 C) fb was 2.4 ns ahead, and ten DN pulses in a row left about 0.9% on C1 before the error had gone, so the last step took the ring to -2.41%.
+
+The holdover call prints each case split into three stretches: from the stop to the return (the missing-edge pulse and the drift of the outage), from the return to the second loss or the end, and after the second loss. The worst of each stretch over the cases and ratio codes was, before any change:
+
+| Point | Stop | Return | Second loss | holdover_drift_pct |
+|---|---|---|---|---|
+| tt, -40 C | 1.018 | 1.681 | 1.693 | 1.6931 |
+| tt, 27 C | 1.025 | 1.615 | 1.717 | 1.7172 |
+| tt, 125 C | 1.201 | 1.869 | 1.882 | 1.8820 |
+| ss_hot, -40 C | 0.868 | 1.658 | 1.603 | 1.6583 |
+| ss_hot, 125 C | 1.291 | 2.227 | 1.789 | 2.2270 |
+| ff_cold, -40 C | 1.546 | 2.413 | 2.141 | 2.4128 |
+| ff_cold, 125 C | 1.639 | 2.443 | 2.333 | 2.4433 |
+
+The figures are in percent, from `build/model/txpll_model holdover PARAMS` (model, schematic parameters). The 27 C point is model/params/tt.txt, the ff_cold and ss_hot points at 125 C came from `signoff sim signoff/txpll.toml model -j 1 --corner CORNER --at temp=125`, and the others are the development runs above.
+
+Three changes to the reacquire state were tried, each on the same seven parameter files.
+
+| Attempt | Change | tt -40 | tt 27 | tt 125 | ss_hot -40 | ss_hot 125 | ff_cold -40 | ff_cold 125 |
+|---|---|---|---|---|---|---|---|---|
+| none | pump on every cycle | 1.6931 | 1.7172 | 1.8820 | 1.6583 | 2.2270 | 2.4128 | 2.4433 |
+| 1 | pump on one cycle in four for the first 64 cycles | 1.3064 | 1.3502 | 1.6522 | 1.3443 | 1.9161 | 1.9232 | 2.0942 |
+| 2 | one window, then coast until the error changes sign, one more window after 64 cycles of coasting | 1.4384 | 1.4180 | 24.1487 | 1.1765 | 1.4351 | 1.7562 | 2.1735 |
+| 3 | as 2, with one more window after 32 cycles, and the loop closed when a lock sample fails | 1.1184 | 1.1270 | 1.4447 | 1.0733 | 1.4236 | 1.7562 | 1.8501 |
+
+Attempt 1 spreads the pulses so that the charge on C1 moves the phase between them, and fewer pulses close the error. One cycle in eight gave 2.0475 at ff_cold and -40 C, because the loop then overshoots by more. It still missed at ff_cold and 125 C, where the larger charge leaves 0.36% above the plain stop.
+
+Attempt 2 is the least charge that can close the error. One window gives one pulse, and its charge on C1 then carries the phase to zero while the pump coasts. The controller sees the crossing by the sign of the error (upreq at the rising edge of fb) and closes the loop there, with an error near zero. Its first version compared two samples in a row and missed a crossing that fell on the cycle of a second window, which gave 2.1141 at ff_cold and -40 C. It now compares against the sign at the last window. At ff_cold and 125 C it still gave 2.1735 (outage of 19 us, return phase 6). There alignment had ended with the error near zero, but the outage had left the ring 0.09% slow, so the error grew while the pump coasted, and after 64 cycles it was over 1 ns.
+
+Attempt 3 shortens the coast to 32 cycles, which bounds that growth, and is in rtl/txpll_seq.sv. With a 64-cycle coast a frequency offset could also carry the error out of the lock window, and at tt and 125 C one second-loss case (ratio code 1, return phase 0) then timed out, searched again from preset and gave 24.1%. The coast therefore also ends, and the loop closes on every cycle, as soon as a lock sample fails. That guard left every figure of attempt 3 unchanged, and every case relocked. One window in 16 gave 1.8587 and 1.8125 at the two ff_cold points. With attempt 3 the stretches at ff_cold are:
+
+| Point | Stop | Return | Second loss | holdover_drift_pct |
+|---|---|---|---|---|
+| ff_cold, -40 C | 1.546 | 1.699 | 1.756 | 1.7562 |
+| ff_cold, 125 C | 1.639 | 1.799 | 1.850 | 1.8501 |
+
+The return and the second loss now cost 0.15 to 0.21% above the plain stop, which is the floor. Each holdover call took 9 to 10 s of CPU.
+
+With attempt 3 in the tree, `signoff sim signoff/txpll.toml model -j 1 --corner ff_cold` gave holdover_drift_pct = 1.7476 at -40 C and 1.8501 at 125 C (model bench, schematic), so the row is met at ff_cold. That bench took 414 s and 338 s of CPU at the two points. At ss_hot and 125 C the same bench gave 1.4236 (275 s). tt and ss_hot at -40 C were not rerun through signoff, only through the holdover call on the development files.
 
 ## Design failures
+
+### The holdover row missed at ff_cold
+
+With the pump enabled on every cycle of the reacquire state, a return at ff_cold gave 2.41% at -40 C and 2.44% at 125 C (holdover call, model bench parameter files, model). Every pulse is cut to the limited width, so the loop closed an alignment error of up to one ck2 cycle with about ten pulses of fixed charge, which built up on C1. The controller now lets one pulse through, coasts until the sign of the error changes, and only then enables the pump on every cycle, with one more pulse after 32 cycles of coasting. A lock sample that fails while the pump coasts closes the loop at once. The figures are 1.76% and 1.85% (see Holdover at the fast corner). The logic bench cases reacquire_pacing_phase0.30 and 0.70 hold the windows and their spacing.
+
+### The coast missed its crossing
+
+The first version of the coast compared two sign samples in a row. When the error crossed zero on the cycle where a second window opened, the new window took the new sign as its own, and the pump coasted on while the error grew, which gave 2.11% at ff_cold and -40 C (holdover call, model). The coast now compares every sample with the sign at its last window, and the window itself closes the loop when the sign has changed.
 
 ### The controller's alignment never ended
 
