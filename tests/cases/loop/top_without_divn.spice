@@ -3,5 +3,5 @@
 + upreq dnreq fb early late outp outn vdd vss
 xvco vctrl ifloor b0 b1 b2 b3 ck vdd vss vco
 xdiv2 ck en ck2 vdd vss div2
-xbuf ck oe outp outn vdd vss outbuf
+xbuf ck en oe outp outn vdd vss outbuf
 .ends txpll
