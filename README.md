@@ -39,14 +39,14 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Figures marked schematic come from the transistor netlists of ip/ with junction areas and estimated wire loads (no layout exists yet), and figures marked model come from the loop model on parameters that the model bench measured on those netlists at the same point. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise, and names the bench that made it. Every figure was made by `signoff sim signoff/txpll.toml BENCH --corner CORNER` on this tree, one bench at one corner, before the last commit. The `signoff run` of CI on a clean clone repeats all of them.
+Figures marked schematic come from the transistor netlists of ip/ with junction areas and estimated wire loads (no layout exists yet), and figures marked model come from the loop model on parameters that the model bench measured on those netlists at the same point. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise, and names the bench that made it. Every figure in the table comes from the `signoff run signoff/txpll.toml` of .ci/run on a clean clone of commit 6ecd491 with an empty HOME.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, schematic, real cgmbias floor |
 | band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench, schematic |
 | band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench, schematic |
-| pump_leakage | at most 2 nA | 0.0225 nA (ss_hot, 125 C, 1.71 V) | pump bench, schematic, 12 points (from the previous CI run; the pump circuit and deck are unchanged, and one point was run again with the new reader: 0.022 nA at tt, 125 C, 1.89 V) |
+| pump_leakage | at most 2 nA | 0.0225 nA (ss_hot, 125 C, 1.71 V) | pump bench, schematic, 12 points |
 | enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench, schematic |
 | cold_start | at most 25 us | 9.70 us (ss_hot, 125 C) | model bench, model |
 | holdover | at most 2% | 1.850% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
@@ -80,19 +80,21 @@ doc/notes/loop.md compares the two forms cycle by cycle.
 
 ### CPU
 
+The loop, model and logic figures come from that CI run, and the block benches' from the `signoff sim` runs named in their notes.
+
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 690 to 830 s | 3 |
-| model | 310 to 415 s | 6, and 6 more for the circuit fault |
+| loop | 705 to 837 s | 3 |
+| model | 302 to 387 s | 6, and 6 more for the circuit fault |
 | div | about 195 s | 6 |
 | pfd | 183 to 201 s | 6 |
 | osc | 102 to 132 s | 6 |
 | pump | about 81 s | 12 |
 | glitch | about 63 s | 6 |
 | limit | about 19 s | 10 mismatch samples |
-| logic | about 7 s, 44 s from a clean build | 1, and 1 more for the logic fault |
+| logic | 36.6 s with its build | 1, and 1 more for the logic fault |
 
-.ci/run prints its wall time and the summed CPU of every command.
+.ci/run prints its wall time and the summed CPU of every command. In that run they were 2170 s on 8 cores, over the 30-minute aim because the two faults run after the benches, and 11107 s (185 minutes).
 
 ## Tools
 
