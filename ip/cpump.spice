@@ -85,25 +85,50 @@ xmn2 vctrl gn2 nc vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 
 xmn6 vdump gn6 nc vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * dump follower
-* Native device with its gate on vctrl and no loop. W=30 centres the offset
-* vctrl - vdump near -60 mV at typical, which cancels most of the switch
-* charge injection in a locked cycle.
-xmf vdd vctrl vdump vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* A matched level shift with no loop. xmf follows vctrl down by one gate-source
+* voltage and the diode xmb lifts vdump back up by the same amount. Both carry
+* the same current from the same source node, so body effect, process and
+* temperature cancel. The cascode xmc, its gate about 0.12 V above vdump,
+* keeps the drain of xmf a few tenths of a volt above its source, like the
+* diode's, so that drain-induced barrier lowering cancels too.
+* W=60 puts the natives near weak inversion, which leaves the sink at least
+* 0.2 V at vctrl 0.4 V. L=0.9 is the longest length of this device in the kit.
+xmc vdd cgate fdrn vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmf fdrn vctrl fsrc vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmb vdump vdump fsrc vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* follower sink, 12 cpbias units for 2 Icp
-* The sink must absorb the whole UP bypass current during a DN-only pulse.
-xms_1 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_2 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_3 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_4 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_5 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_6 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_7 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_8 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_9 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_10 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_11 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms_12 vdump biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode gate, one source unit through 12 kohm above vdump
+xrc cgate vdump vss sky130_fd_pr__res_high_po w=0.69 l=24
+xmr_1 cgate biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* level-shift source, seven units
+* 70 uA keeps xmb on while the UP bypass is off and MN6 still draws Icp.
+xmi_1 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_2 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_3 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_4 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_5 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_6 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi_7 vdump biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* follower sink, 16 cpbias units
+* Twice the eight source units, so xmf and xmb carry equal currents.
+xms_1 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_2 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_3 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_4 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_5 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_6 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_7 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_8 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_9 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_10 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_11 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_12 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_13 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_14 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_15 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms_16 fsrc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * preset switch
 * The pfet uses L=0.2 for the same reason as MP2. Off at vctrl 1.4 V it sees

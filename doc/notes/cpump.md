@@ -1,6 +1,6 @@
 # Charge pump (cpump)
 
-The pump is the current-bypass pump of Moon, "A Low-Jitter Phase-Locked Loop Based on a Charge Pump Using a Current-Bypass Technique" (Section III, sizing of Eq. 4), with one change: the bypass currents return into a dump node (vdump) and not into vctrl. The sources MP1 (biasp) and MN1 (biasn) stay on. While a request is active its main switch (MP2 or MN2) steers the source current into vctrl, and otherwise the equal bypass switch (MP6 or MN6) steers it into vdump. A native nfet_03v3_nvt with its gate on vctrl holds vdump near vctrl as a plain source follower with no loop, and a mirror of biasn sinks 2 Icp from it. The follower takes no current from vctrl, so it cannot pull the filter to a rail at power-up.
+The pump is the current-bypass pump of Moon, "A Low-Jitter Phase-Locked Loop Based on a Charge Pump Using a Current-Bypass Technique" (Section III, sizing of Eq. 4), with one change: the bypass currents return into a dump node (vdump) and not into vctrl. The sources MP1 (biasp) and MN1 (biasn) stay on. While a request is active its main switch (MP2 or MN2) steers the source current into vctrl, and otherwise the equal bypass switch (MP6 or MN6) steers it into vdump. A matched level shift of three equal native nfet_03v3_nvt devices holds vdump at vctrl with no loop: a follower with its gate on vctrl drops one gate-source voltage to a common source node, and a diode-connected twin fed from biasp lifts vdump back by the same voltage. The follower takes no current from vctrl, so it cannot pull the filter to a rail at power-up.
 
 Icp is 60 uA, set by cpbias from the 10 uA iref of cgmbias (see bias.md).
 
@@ -39,8 +39,10 @@ preset drives a transmission gate from vmid to vctrl. Its off devices see a nega
 | MN1 | nfet_01v8 | 6 x 3/1 | Vdsat near 0.15 V, saturated at vctrl 0.4 V |
 | MP2, MP6 | pfet_01v8 | 4/0.2 | L=0.2 keeps the off switch dark at ff and 125 C |
 | MN2, MN6 | nfet_01v8 | 2.52/0.15 | six times the replica copy |
-| follower | nfet_03v3_nvt | 30/0.5 | centres vctrl - vdump near -60 mV at typical |
-| sink | nfet_01v8 | 12 x 3/1 | 2 Icp, absorbs the UP bypass current during a DN-only pulse |
+| follower xmf, diode xmb, cascode xmc | nfet_03v3_nvt | 60/0.9 each | equal devices at equal current, near weak inversion; L=0.9 is the longest the kit's model covers |
+| level-shift source xmi | pfet_01v8 | 7 x 6/0.5 | 70 uA into vdump, keeps xmb on while MN6 draws Icp during an UP-only pulse |
+| cascode gate source xmr, resistor xrc | pfet_01v8, res_high_po | 6/0.5, 0.69/24 | 10 uA through 12 kohm, gate of xmc about 0.12 V above vdump |
+| sink xms | nfet_01v8 | 16 x 3/1 | twice the eight source units, so xmf and xmb carry equal currents |
 | preset gate | nfet_01v8_lvt and pfet_01v8 | 8/0.15 and 8/0.2 | 0.4 kohm at vmid at typical, 3.1 kohm at ss, -40 C, 1.71 V |
 | decoupling | cap_mim_m3_1 | 2 x 1 pF, 0.45 pF | biasp, biasn and vdump |
 
@@ -65,32 +67,43 @@ Run one corner with `signoff sim signoff/txpll.toml pump --corner tt -j 2 --out 
 
 ## Results
 
-Idle leakage, pump bench, schematic, worst of the idle and holdover sweeps. Both sweeps give the same figure at every point, because the switch states in holdover equal those at idle. The values at -40 C are at the level of the simulator's minimum conductance (gmin) and only bound the true leakage from above.
+The figures below come from `signoff sim signoff/txpll.toml pump --corner X -j 2` at tt, ss_hot and ff_cold on the schematic with the matched level shift, before the layout. The extracted figures are in the Layout section.
+
+Idle leakage, worst of the idle and holdover sweeps. Both sweeps give the same figure at every point, because the switch states in holdover equal those at idle. The values at -40 C are at the level of the simulator's minimum conductance (gmin) and only bound the true leakage from above.
 
 | Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
 |---|---|---|---|---|
-| tt | 0.0022 | 0.0022 | 0.0221 | 0.0221 |
-| ss_hot | 0.0022 | 0.0022 | 0.0225 | 0.0221 |
-| ff_cold | 0.0022 | 0.0023 | 0.0215 | 0.0220 |
+| tt | 0.0022 | 0.0022 | 0.0226 | 0.0221 |
+| ss_hot | 0.0022 | 0.0022 | 0.0226 | 0.0221 |
+| ff_cold | 0.0022 | 0.0023 | 0.0225 | 0.0221 |
 
 All values are in nA against the specification's 2 nA.
 
-Pump bench at tt, 27 C and 1.8 V, schematic:
+Largest offset vctrl - vdump over 0.4 to 1.4 V, in mV, against the design's 60 mV:
 
-| vctrl | 0.4 V | 0.9 V | 1.4 V |
-|---|---|---|---|
-| Iup (uA) | 59.8 | 59.6 | 57.5 |
-| Idn (uA) | 57.9 | 60.9 | 61.2 |
-| vctrl - vdump (mV) | -120 | -60 | 12 |
-| locked-cycle charge (fC) | 3.02 | -0.69 | -2.42 |
+| Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
+|---|---|---|---|---|
+| tt | 36.5 | 27.8 | 47.0 | 50.8 |
+| ss_hot | 35.2 | 27.3 | 44.1 | 43.7 |
+| ff_cold | 38.7 | 29.0 | 54.0 | 58.4 |
 
-The static phase estimate at this point is 51 ps. The pump draws 185 uA at vctrl 0.9 V.
+The offset is negative (vdump high) at vctrl 0.4 V, where the sink runs with 0.2 to 0.35 V across it, and positive at 1.4 V, where the level-shift source has only 0.31 V of headroom at 1.71 V. Near 0.9 V it stays within 12 mV.
 
-Icp follows the bias current over the corners, from 42 uA (ss_hot, -40 C, 1.71 V) to 89 uA (ff_cold, 125 C, 1.89 V) at vctrl 0.9 V, and the pump supply current follows it to 274 uA at the latter point.
+Static phase estimate (largest abs(qlock) / Icp over 0.4, 0.9 and 1.4 V), in ps:
 
-## Static phase from the dump offset
+| Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
+|---|---|---|---|---|
+| tt | 65.1 | 41.7 | 78.5 | 42.2 |
+| ss_hot | 87.4 | 50.1 | 117.6 | 62.7 |
+| ff_cold | 57.5 | 38.4 | 70.6 | 36.9 |
 
-Each switch-on moves its switch node from vdump to vctrl, and both moves take charge from the filter. The loop cancels that charge with a static phase error. The design target is (C_pc + C_nc) |vctrl - vdump| / Icp under 40 ps. A fit of the locked-cycle charge against the offset gives about 33 fF for C_pc + C_nc and about -1 fC of switch injection a cycle. The native follower's offset moves from -266 mV (ff_cold, 125 C, 1.89 V, vctrl 0.4 V) to +110 mV (ss_hot, -40 C, 1.71 V, vctrl 1.4 V), through its body effect (about 0.14 V over the control range) and its threshold's temperature shift (about 0.17 V). With about 33 fF the 40 ps target holds only while the offset stays within about 70 mV, which is true near the middle of the range at typical and 27 C but not at the ends of the range or at the corners. The target is not met. The worst estimate is 130 ps (pump bench, ss_hot, -40 C, 1.71 V, at vctrl 1.4 V, schematic). The loop runs at a single locked vctrl, so the static phase of a locked loop follows the locked-cycle charge at its own control voltage, not the worst of the three.
+Icp follows the bias current over the corners, from 42 uA (ss_hot, -40 C, 1.71 V) to 89 uA (ff_cold, 125 C, 1.89 V) at vctrl 0.9 V. The pump draws 157 to 328 uA over the twelve points (178 uA at tt, -40 C, 1.71 V and 273 uA at tt, 125 C, 1.71 V).
+
+## Static phase
+
+Each switch-on moves its switch node from its idle voltage to its on voltage, and the charge comes from the filter. The loop cancels that charge with a static phase error. The design target is (C_pc + C_nc) |vctrl - vdump| / Icp under 40 ps. With about 33 fF on the two switch nodes and the offsets above, that term is at most 28 ps (ss_hot, -40 C, 1.71 V), so the offset part of the target is met.
+
+The measured estimate is not, because the offset is no longer its main part. Two locked cycles at ss_hot, 125 C and 1.71 V with 250 ps and 500 ps of overlap (scratch copies of the pump bench, schematic) gave -3.83 and -2.41 fC at vctrl 0.9 V, where the offset is only 1.6 mV. The overlap adds about +1.4 fC for each 250 ps, and about -5.3 fC a cycle comes from the switch edges alone, independent of the overlap. At vctrl 1.4 V and 1.71 V, MP1 has little headroom, so Iup falls 6 uA below Idn and adds to that. The worst estimate is 117.6 ps (ss_hot, 125 C, 1.71 V, vctrl 1.4 V), against 130 ps with the single native follower. It is listed as missed. The loop runs at a single locked vctrl, so its static phase follows the locked-cycle charge at its own control voltage, not the worst of the three.
 
 ## Design notes
 
@@ -112,4 +125,16 @@ Three sizings were run on a scratch copy of the pump bench (locked cycle at 0.4,
 | 2 | sources and switches shrunk (C_pc + C_nc down about 25%) | 157 ps | same point |
 | 3 | 30 um follower, 4 um switches, sources kept | 141 ps | same point |
 
-Attempt 2 was dropped because its shorter sources raised the UP and DN mismatch at the ends of the range by about half and would raise the pump's flicker noise. Attempt 3 is the design. With its pfet switches later moved to L=0.2 (above), the pump bench gives 130 ps at ss_hot, -40 C, 1.71 V (schematic). The remaining error is set by the follower's temperature shift, which no sizing of the switch nodes removes, and is left open.
+Attempt 2 was dropped because its shorter sources raised the UP and DN mismatch at the ends of the range by about half and would raise the pump's flicker noise. Attempt 3 is the design. With its pfet switches later moved to L=0.2 (above), the pump bench gives 130 ps at ss_hot, -40 C, 1.71 V (schematic). The remaining error is set by the follower's temperature shift, which no sizing of the switch nodes removes. The follower was then redesigned (below).
+
+### Single follower offset over the corners
+The single native follower (30/0.5 with a 12-unit biasn sink) gave vctrl - vdump from -266 mV (ff_cold, 125 C, 1.89 V, vctrl 0.4 V) to +110 mV (ss_hot, -40 C, 1.71 V, vctrl 1.4 V) in CI's pump bench. Its body effect moves it by about 0.14 V over the control range and its threshold's temperature shift by about 0.17 V, because its sink follows the PTAT pump current. Four follower designs were run on scratch copies of the pump bench at all twelve points (schematic), and the fourth is the design.
+
+| Attempt | Follower | Largest offset | Where |
+|---|---|---|---|
+| 1 | matched level shift, follower and diode 15/0.9 (nfet_03v3_nvt), 6 source and 12 sink units | 138 mV | ff, 125 C, 1.89 V, vctrl 0.4 V |
+| 2 | as 1 with 20/2 nfet_05v0_nvt natives | 187 mV | same point |
+| 3 | as 1 with a cascode on the follower's drain (gate one unit through 15 kohm above vdump), 40/0.9, 7 + 1 source and 16 sink units | 63.6 mV | same point |
+| 4 | as 3 with 60/0.9 natives and 12 kohm | 58.4 mV | same point |
+
+Attempt 1 cancels body effect and temperature, because the follower and the diode share a source node and a current, but the follower's drain sits near vdd while the diode's sits one gate-source voltage above the source. A 0.9 um native loses 70 to 100 mV of gate-source voltage over 1.35 V of drain voltage, so vdump rose above vctrl at low vctrl. Attempt 2 cut that drain effect at -40 C, but the 5 V native needs 0.3 to 0.55 V of gate-source voltage, so the sink ran out of headroom at vctrl 0.4 V. The cascode of attempt 3 holds the follower's drain near its source, which removed most of the drain effect, and the wider natives of attempt 4 leave the sink more headroom at vctrl 0.4 V.
