@@ -523,7 +523,7 @@ class Blocks:
         return pump_figures(curves, voltages)
 
     # Detector driving the real pump, ref and fb through 1 kohm and a bench inverter
-    def detector_deck(self, ref_edges, fb_edges, limit_rise, hold, fine_edges):
+    def detector_deck(self, ref_edges, fb_edges, limit_rise, hold, fine_edges, load=None):
         def wave(edges):
             # an inverter follows each source, so a falling source edge is a rising input edge
             points = [(0.0, self.vdd)]
@@ -569,8 +569,8 @@ class Blocks:
                  "xfloor ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
                  "cw_up up vss 3f", "cw_upb upb vss 3f", "cw_dn dn vss 3f", "cw_dnb dnb vss 3f",
                  "cw_biasp biasp vss 5f", "cw_biasn biasn vss 5f", "cw_iref iref vss 8f", "cw_vmid vmid vss 8f",
-                 "* vhold stands for the filter node, i(vhold) is the current into vctrl",
-                 f"vhold vctrl 0 pwl({hold_points})",
+                 *(load or ["* vhold stands for the filter node, i(vhold) is the current into vctrl",
+                            f"vhold vctrl 0 pwl({hold_points})"]),
                  "* time grid, no load on the circuit",
                  "vgrid grid 0 pwl(0 0", *grid_lines, "+ )",
                  "rgrid grid 0 1meg"]

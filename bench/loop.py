@@ -55,6 +55,10 @@ def log(text):
 
 
 class Bench:
+    # length of each band-search ring run, and the start-up left out of its frequency
+    OSC_STOP = "30n"
+    OSC_SKIP = 12e-9
+
     def __init__(self):
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -142,14 +146,14 @@ class Bench:
                 control += ["reset"]
                 control += [f"alter vb{k} dc = {self.vdd if bits >> k & 1 else 0}" for k in range(4)]
                 control += [f"alter vctrl dc = {volts}",
-                            "tran 10p 30n",
+                            f"tran 10p {self.OSC_STOP}",
                             f"wrdata osc_{len(runs)}.dat v(ck)",
                             "destroy all"]
         self.run("osc", "\n".join(lines), "\n".join(control))
         result = {}
         for index, (bits, volts) in enumerate(runs, start=1):
             time, (ck,) = phase.read_wrdata(self.folder / f"osc_{index}.dat", ["v(ck)"])
-            result[(bits, volts)] = phase.frequency(time, ck, self.vdd / 2, skip=12e-9)
+            result[(bits, volts)] = phase.frequency(time, ck, self.vdd / 2, skip=self.OSC_SKIP)
         return result
 
     # Search the bands as the controller does, from the top bit down, then interpolate
@@ -263,7 +267,7 @@ class Bench:
 
     # Enable the pump at the first whole count and let the reference edge lag it
     # by the step, so the detector meets the step at its first comparison
-    def closed(self, name, band, volts, first_edge, driver, cycles, cell="txpll", max_step=None):
+    def closed(self, name, band, volts, first_edge, driver, cycles, cell="txpll", max_step=None, retry=True):
         ref_delay = first_edge + STEP - driver
         body = self.top(band, volts, ref_delay, first_edge - 50e-12, cell)
         tstop = first_edge + STEP + cycles * PERIOD + 3e-9
@@ -291,8 +295,15 @@ class Bench:
         log(f"{name}: first whole count ended at {actual * 1e9:.3f} ns, {(actual - first_edge) * 1e12:+.1f} ps "
             f"from where the pump was enabled")
         if abs(actual - first_edge) > ENABLE_TOLERANCE:
-            raise phase.MeasureError(f"{name}: the pump was enabled {(actual - first_edge) * 1e12:+.1f} ps away "
-                                     f"from the first whole count")
+            # The dividers' state at the operating point moves with the start voltage, so
+            # the open run's count can miss. Edges before the first reference edge do not
+            # depend on it, so rerun once aligned to a whole count of this run.
+            edge = realigned_edge(run["fb"], first_edge + STEP) if retry else None
+            if edge is None:
+                raise phase.MeasureError(f"{name}: the pump was enabled {(actual - first_edge) * 1e12:+.1f} ps away "
+                                         f"from the first whole count")
+            log(f"{name}: rerun aligned to the whole count that ends at {edge * 1e9:.3f} ns")
+            return self.closed(name, band, volts, edge, driver, cycles, cell, max_step, retry=False)
         run["first_edge"] = actual
         return run
 
@@ -350,6 +361,14 @@ class Bench:
         name, share = loop_model.worst(shares)
         log(f"model_error_pct comes from the {name}, vlock_diff_mv from the {comparisons[0][0]}")
         return share * 100, (model_vlock - vlock) * 1e3
+
+
+def realigned_edge(fb_edges, before):
+    """Last feedback edge ending a whole count before the first reference edge, or None."""
+    edges = np.asarray(fb_edges, dtype=float)
+    whole = [edges[k] for k in range(1, len(edges))
+             if abs(edges[k] - edges[k - 1] - PERIOD) < 0.05 * PERIOD and edges[k] < before - 50e-12]
+    return float(whole[-1]) if whole else None
 
 
 def counts_and_signs(run):

@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "loop"
 sys.path.insert(0, str(ROOT / "bench"))
 import loop_model  # noqa: E402
 import loop_standin  # noqa: E402
+import loop  # noqa: E402
 
 
 class RingFit(unittest.TestCase):
@@ -190,6 +191,24 @@ class ParameterFile(unittest.TestCase):
             for value in ([], [float("nan")]):
                 with self.assertRaises(loop_model.ModelError):
                     loop_model.write_params(Path(folder) / "params.txt", {"div_delay_s": value}, "test")
+
+
+class Realign(unittest.TestCase):
+    def test_last_whole_count_before_reference(self):
+        print("realign: the last whole count before the reference edge is taken")
+        edges = [2.61e-9, 22.604e-9, 42.76e-9, 62.7e-9]
+        self.assertAlmostEqual(loop.realigned_edge(edges, 28.55e-9), 22.604e-9, delta=1e-15)
+        self.assertAlmostEqual(loop.realigned_edge(edges, 50e-9), 42.76e-9, delta=1e-15)
+
+    def test_short_counts_are_not_whole(self):
+        print("realign: a short count after the operating point is never taken")
+        self.assertIsNone(loop.realigned_edge([0.97e-9, 7.61e-9, 27.61e-9], 20e-9))
+        self.assertAlmostEqual(loop.realigned_edge([0.97e-9, 7.61e-9, 27.61e-9], 30e-9), 27.61e-9, delta=1e-15)
+
+    def test_no_edges(self):
+        print("realign: no edges gives no alignment")
+        self.assertIsNone(loop.realigned_edge([], 30e-9))
+        self.assertIsNone(loop.realigned_edge([5e-9], 30e-9))
 
 
 if __name__ == "__main__":
