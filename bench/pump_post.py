@@ -69,8 +69,8 @@ def cycle_charge(time, current, period=PERIOD):
     return float(np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2))
 
 
-def figures(folder):
-    """Every figure of the bench as (name, value), in print order."""
+def sweep_figures(folder):
+    """Figures of the four DC sweeps, with the pump currents at the spots."""
     idle = read_sweep(folder, "pump_idle.txt", ["i(vhold)", "v(xdut.vdump)", "i(vpump)", "i(vrep)", "i(vbias)"])
     holdover = read_sweep(folder, "pump_holdover.txt", ["i(vhold)"])
     up = read_sweep(folder, "pump_up.txt", ["i(vhold)"])
@@ -111,6 +111,15 @@ def figures(folder):
     for column, name in (("i(vpump)", "supply_pump_ua"), ("i(vrep)", "supply_cpbias_ua"), ("i(vbias)", "supply_cgmbias_ua")):
         result.append((name, -value_at(idle["v-sweep"], idle[column], 0.9) * 1e6))
 
+    return result, iup, idn
+
+
+def figures(folder, sweeps_only=False):
+    """Every figure of the bench as (name, value), in print order."""
+    result, iup, idn = sweep_figures(folder)
+    if sweeps_only:
+        return result
+
     # charge of one locked cycle
     phase = []
     for where, tag in SPOTS:
@@ -124,14 +133,18 @@ def figures(folder):
     return result
 
 
-def main():
+def main(arguments):
+    sweeps_only = arguments == ["--sweeps"]
+    if arguments and not sweeps_only:
+        print(f"pump_post: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("pump_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    print(f"pump_post: reading {folder}")
+    print(f"pump_post: reading {folder}" + (", sweeps only" if sweeps_only else ""))
     try:
-        found = figures(folder)
+        found = figures(folder, sweeps_only)
     except BenchError as error:
         print(f"pump_post: {error}", file=sys.stderr)
         return 1
@@ -141,4 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

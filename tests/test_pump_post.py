@@ -12,7 +12,7 @@ SCRIPT = os.path.join(ROOT, "bench", "pump_post.py")
 CASES = os.path.join(ROOT, "tests", "cases", "pump")
 
 
-def run_case(*overlays, remove=()):
+def run_case(*overlays, remove=(), arguments=()):
     """Run the script on the base case with some files replaced or removed."""
     with tempfile.TemporaryDirectory() as folder:
         for name in ("base",) + overlays:
@@ -21,7 +21,7 @@ def run_case(*overlays, remove=()):
                 shutil.copy(os.path.join(source, entry), folder)
         for entry in remove:
             os.remove(os.path.join(folder, entry))
-        done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+        done = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
                               env=dict(os.environ, SIGNOFF_DIR=folder), cwd=ROOT)
     found = {}
     for line in done.stdout.splitlines():
@@ -148,6 +148,55 @@ class BadInput(unittest.TestCase):
         env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
         done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env, cwd=ROOT)
         self.assertNotEqual(done.returncode, 0)
+
+
+class SweepsOnly(unittest.TestCase):
+    LOCKS = ("pump_lock_04.txt", "pump_lock_09.txt", "pump_lock_14.txt")
+
+    def test_known_answer(self):
+        print("pump_post: sweeps only, no transients present")
+        code, found, errors = run_case(remove=self.LOCKS, arguments=("--sweeps",))
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(found["idle_leak_na"], 1.5, places=6)
+        self.assertAlmostEqual(found["idle_leak_holdover_signed_na"], -0.7, places=6)
+        self.assertAlmostEqual(found["vdump_offset_mv_14"], 150, places=3)
+        self.assertAlmostEqual(found["idn_ua_04"], 59, places=4)
+        self.assertNotIn("qlock_fc_09", found)
+        self.assertNotIn("static_phase_est_ps", found)
+
+    def test_worst_in_holdover(self):
+        print("pump_post: sweeps only, largest leakage in holdover")
+        code, found, errors = run_case("leak_last", remove=self.LOCKS, arguments=("--sweeps",))
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(found["idle_leak_na"], 3.2, places=6)
+
+    def test_worst_in_idle(self):
+        print("pump_post: sweeps only, largest leakage in idle, negative")
+        code, found, errors = run_case("leak_first", remove=self.LOCKS, arguments=("--sweeps",))
+        self.assertEqual(code, 0, errors)
+        self.assertAlmostEqual(found["idle_leak_na"], 2.5, places=6)
+
+    def expect_failure(self, *overlays, remove=(), arguments=("--sweeps",)):
+        code, found, errors = run_case(*overlays, remove=remove + self.LOCKS, arguments=arguments)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("idle_leak_na", found)
+        self.assertTrue(errors.strip())
+
+    def test_missing_holdover(self):
+        print("pump_post: sweeps only, missing holdover sweep")
+        self.expect_failure(remove=("pump_holdover.txt",))
+
+    def test_dead_bias(self):
+        print("pump_post: sweeps only, pump with no bias current")
+        self.expect_failure("dead_bias")
+
+    def test_short_sweep(self):
+        print("pump_post: sweeps only, sweep that stops at 0.95 V")
+        self.expect_failure("short_sweep")
+
+    def test_unknown_argument(self):
+        print("pump_post: unknown argument")
+        self.expect_failure(arguments=("--sweep",))
 
 
 if __name__ == "__main__":

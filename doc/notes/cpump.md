@@ -45,6 +45,7 @@ preset drives a transmission gate from vmid to vctrl. Its off devices see a nega
 | sink xms | nfet_01v8 | 16 x 3/1 | twice the eight source units, so xmf and xmb carry equal currents |
 | preset gate | nfet_01v8_lvt and pfet_01v8 | 8/0.15 and 8/0.2 | 0.4 kohm at vmid at typical, 3.1 kohm at ss, -40 C, 1.71 V |
 | decoupling | cap_mim_m3_1 | 2 x 1 pF, 0.45 pF | biasp, biasn and vdump |
+| switch logic | nfet_01v8 and pfet_01v8 | 1.26 to 3.78 um, L=0.15 | three times a minimum gate, to switch 250 ps requests through 16 to 22 fF of drawn wiring a net |
 
 Note that in this kit the threshold of pfet_01v8 rises steeply with length. At ff and 125 C, 60 uA in 4 um needs a source-gate voltage of about 0.48 V at L=0.15 and 0.68 V at L=0.2. The length of MP2, MP6 and the preset pfet trades the off leakage at vctrl 1.4 V against the on drop at vctrl 0.4 V.
 
@@ -138,3 +139,75 @@ The single native follower (30/0.5 with a 12-unit biasn sink) gave vctrl - vdump
 | 4 | as 3 with 60/0.9 natives and 12 kohm | 58.4 mV | same point |
 
 Attempt 1 cancels body effect and temperature, because the follower and the diode share a source node and a current, but the follower's drain sits near vdd while the diode's sits one gate-source voltage above the source. A 0.9 um native loses 70 to 100 mV of gate-source voltage over 1.35 V of drain voltage, so vdump rose above vctrl at low vctrl. Attempt 2 cut that drain effect at -40 C, but the 5 V native needs 0.3 to 0.55 V of gate-source voltage, so the sink ran out of headroom at vctrl 0.4 V. The cascode of attempt 3 holds the follower's drain near its source, which removed most of the drain effect, and the wider natives of attempt 4 leave the sink more headroom at vctrl 0.4 V.
+
+## Layout
+
+The pump is drawn by layout/cpump.py, a klayout.db script that writes build/gds/cpump.gds when you run `make layout`. `make layout-png` draws doc/cpump_layout.png from that file. The unit counts and device sizes sit in a table at the top of the script and in the device lists below it. They must follow ip/cpump.spice, because LVS compares them.
+
+![Charge pump layout](../cpump_layout.png)
+
+### Floorplan
+
+The devices stand in seven rows, each on its own tap strip, with every gate vertical. From the bottom they are the 16 sink units, the three natives in one thick-oxide row, the eight level-shift and cascode source units, the analog n row (preset nfet, MN2, MN6, six MN1 units and the cascode resistor), the analog p row (preset pfet, MP2, MP6, six MP1 units), and the n and p rows of the switch logic. Each device terminal is taken on a short met2 stub to a met3 track of its net in the channel beside its row, and met4 risers join the tracks of one net in different channels. The three MIM capacitors lie along the top, each on the risers of its two nets. The cell measures 72 by 138.8 um, which `signoff run signoff/cpump.toml` reports as cpump.area_um2 = 9993.6.
+
+### Matched devices
+
+| Devices | Placement |
+|---|---|
+| MP2, MP6 | side by side in the analog p row, one finger each |
+| MN2, MN6 | side by side in the analog n row, below MP2 and MP6 |
+| MP1, level-shift and cascode source units | 6/0.5 fingers like the cpbias copy, in pairs that share a drain |
+| MN1 and sink units | 3/1 fingers like the cpbias copy, in pairs that share a drain |
+| xmc, xmf, xmb | adjacent in one row, six 10 um fingers each |
+
+Every unit and switch keeps the schematic's finger width, because the kit's models give two 3 um pfet fingers 17% more current than one 6 um device (scratch DC deck, tt, 27 C, 9 uA a unit). The natives are the exception. Six 10 um fingers carry within 0.2% of one 60 um device in the same deck, and the extracted pump keeps the schematic's dump offset (below).
+
+### Switch nodes
+
+pc and nc each lie at the edge of the switch channel next to their own row, between two empty tracks. A grounded shield track separates each of them from the gate wires gp2, gp6, gn2 and gn6, which meet pc and nc only where a stub crosses a track. vctrl runs on a single met4 riser from the follower channel to the switch channel. Complementary nets (gp2 and gp6, gn2 and gn6, ug and ugb) never take neighbouring tracks or risers, because they swing in opposite directions and their coupling counts twice.
+
+### Extracted loads
+
+The table gives the wiring capacitance of each net in build/extracted/cpump.spice (`signoff extract signoff/cpump.toml cpump`, capacitance only), summed over all its coupling capacitors. Junction capacitance is not included, since it stays in the device parameters.
+
+| Net | Schematic estimate (fF) | Extracted (fF) | Of which to vss (fF) |
+|---|---|---|---|
+| pc | 2 | 16.6 | 1.7 |
+| nc | 2 | 12.0 | 6.1 |
+| vdump | 5 | 71.9 | 43.1 |
+| vctrl | 5 | 29.8 | 5.5 |
+
+Most of pc lies toward vdd (7.8 fF), in the drain strips of the MP1 units over their n-well and beside their source strips, and most of nc toward vss (6.1 fF) in the same way. The source and sink units are drawn in pairs that share a drain. Against single units this took pc from 24.6 to 16.6 fF and nc from 17.5 to 12.0 fF, and it keeps the drain junction on pc at 13.0 um² against the schematic's 12.76 um². The wiring on pc and nc together is still about 25 fF more than the schematic's estimates. Note that this adds to the switch-node charge of the static-phase estimate above.
+
+### Leakage on the extracted pump
+
+The cpleak bench (bench/cpleak.sp, configuration signoff/cpump.toml) runs the idle, holdover, UP and DN sweeps of the pump bench from 0.4 to 1.4 V on the extracted pump. cgmbias and cpbias are the real cells, taken in through `[spice] include` so that they are not cells of the configuration. `python3 bench/pump_post.py --sweeps` prints the sweep figures, and it refuses a run whose UP or DN current is under 5 uA. Each point takes about 15 s of CPU. After `make layout`, you can run one corner with `signoff sim signoff/cpump.toml cpleak --corner ff_cold`.
+
+| Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
+|---|---|---|---|---|
+| tt | 0.0022 | 0.0022 | 0.0657 | 0.0652 |
+| ss_hot | 0.0022 | 0.0022 | 0.0657 | 0.0652 |
+| ff_cold | 0.0022 | 0.0023 | 0.0656 | 0.0652 |
+
+All values are in nA against the specification's 2 nA (`signoff run signoff/cpump.toml -j 2` on the final layout, extracted, SIGNOFF PASS with both faults caught). The pump bench on the extracted pump at tt, 27 C, 1.8 V gave the same DC figures as the schematic to within 0.1 uA and 0.1 mV (Iup 59.6 uA and vctrl - vdump 4.6 mV at 0.9 V).
+
+The holdover sweep catches a main switch that stays on in holdover, as planted by tests/faults/fault_circuit.patch (44,538 nA at ff_cold, 125 C, 1.89 V). It does not catch a DN bypass switch that is merely off in holdover. With MN6's gate on dnb, MN2 and MN6 are both off and nc falls to ground, and a scratch copy read 0.53 nA at ff_cold, 125 C, 1.89 V (extracted), under the 2 nA limit.
+
+### Layout failures
+
+**Switch logic too slow with its wiring.** On the extracted pump the locked-cycle charge of the pump bench fell to zero (0.010, 0.0006 and 0.0007 fC at 0.4, 0.9 and 1.4 V, tt), against -1.41 fC at 0.9 V on the schematic. The 250 ps requests no longer switch the pump, so the static phase estimate of 0.18 ps that the bench prints there means nothing. The logic gates are of minimum size, and the extraction puts 14 to 20 fF of wiring on each logic net (ug 14.1, gp2 16.2, gn2 19.6 fF). In a scratch transient of the pump bench's drive at tt and vctrl 0.9 V, gp2 fell only to 1.37 V, so MP2 stayed off, and gp2 reached ground only for pulses of 0.6 ns and longer. In the same transient the charge of one cycle was -1.27 fC on the schematic. Adding 3 fF to each logic net of the schematic moved it to -6.0 fC, and 6 fF kept MP2 from switching, so no layout of the present gates keeps the schematic's behaviour. Tripling the widths of the logic devices in the extracted netlist restored full switching at 250 ps (+0.44 fC). Every logic width is now three times its old value in both ip/cpump.spice and layout/cpump.py, with 16 to 22 fF of wiring on each logic net (gn2 21.6 fF). A scratch copy with that change in both stayed DRC clean and matched in LVS, and its extracted pump gave 1.77, -0.35 and -1.75 fC of locked-cycle charge at 0.4, 0.9 and 1.4 V and a static phase estimate of 30 ps (pump bench, tt), against 51 ps on the present schematic. Placing the switch drivers next to the switches and keeping the wires of complementary nets apart took gp2 from 21 to 16 fF and gn2 from 27 to 20 fF, which is not enough.
+
+**Source units in two fingers.** The first layout drew each 6 um source unit as two 3 um fingers. On the extracted pump Iup at 0.9 V read 68.8 uA against 59.6 uA on the schematic, and vctrl - vdump read -34.5 mV against +4.6 mV (pump bench, tt). The kit's models give narrow pfet fingers more current, so the mirror ratio to the cpbias copy moved. Every unit and switch now keeps the schematic's finger width, and the two agree.
+
+**DRC on the first layout.** KLayout and Magic reported the following, each fixed in the script:
+
+| Rule | Cause | Fix |
+|---|---|---|
+| rpm.1a | RPM around the resistor 1.09 um wide, under 1.27 um | RPM grown 0.3 um around the resistor |
+| li.5, licon.7 | 0.35 um taps left the tap contacts without enclosure | 0.41 um taps with 0.33 um li |
+| ct.4 | mcons of the 10 um native fingers ran past the li strip | mcons placed inside the li strip |
+| met1.4 | mcons at the diffusion edge ran past the met1 strips | mcons kept 0.03 um inside the diffusion |
+| m2.2, via2.2 | stubs of one net from the rows on both sides of a channel landed 0.05 um apart | nearby stubs of one net share a via |
+| capm.11 | MIMs 1.26 um apart, under 1.34 um | MIMs moved 1 um apart |
+
+**Ideal wire loads in the schematic.** The lvs check of `signoff run signoff/cpump.toml` refuses the schematic while it holds the ideal wire loads cw_pc, cw_nc, cw_vdump and cw_vctrl. `signoff extract` ignores them and matches. The loads are now gone from ip/cpump.spice, because the extraction replaces them, and the whole run passes, with fault_layout caught by LVS (MN6 1.26 um in the layout against 2.52 um in the schematic).
