@@ -253,6 +253,8 @@ class Bench:
             volts += (N * FREF - ring_hz) / gain
             predicted *= ring_hz / (N * FREF)
             log(f"corrected to {volts:.4f} V, where the first whole count should end at {predicted * 1e9:.3f} ns")
+            if cell == "txpll":
+                predicted = self.first_count(band, volts, name + "_start", step)
         delay = None
         if cell == "txpll":
             ck_edges = phase.crossings(time, signals[2], self.vdd / 2)
@@ -261,6 +263,19 @@ class Bench:
             log(f"divider delay {delay * 1e12:.1f} ps from the ring edge that launched ck2 to fb")
         log(f"reference driver delay {driver * 1e12:.1f} ps")
         return volts, predicted, driver, delay
+
+    # The dividers' state at the operating point moves with the start voltage, so
+    # find the first whole count again in a short run at the corrected voltage
+    def first_count(self, band, volts, name, step, periods=3):
+        body = self.top(band, volts, PERIOD * periods, 0)
+        control = "\n".join([f"tran {step:.4g} {periods * PERIOD} 0 {step:.4g}", f"wrdata {name}.dat v(fb)"])
+        self.run(name, body, control)
+        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", ["v(fb)"])
+        edge = first_whole_edge(phase.crossings(time, signals[0], self.vdd / 2))
+        if edge is None:
+            raise SystemExit(f"loop: no whole count in the first {periods} periods at {volts:.4f} V")
+        log(f"{name}: first whole count at {volts:.4f} V ends at {edge * 1e9:.3f} ns")
+        return edge
 
     def extra(self, cell):
         return () if cell == "txpll" else (self.folder / "loop_ring.spice", self.folder / "loop_settle.spice")
@@ -361,6 +376,15 @@ class Bench:
         name, share = loop_model.worst(shares)
         log(f"model_error_pct comes from the {name}, vlock_diff_mv from the {comparisons[0][0]}")
         return share * 100, (model_vlock - vlock) * 1e3
+
+
+def first_whole_edge(fb_edges):
+    """First feedback edge that ends a whole count, or None."""
+    edges = np.asarray(fb_edges, dtype=float)
+    for k in range(1, len(edges)):
+        if abs(edges[k] - edges[k - 1] - PERIOD) < 0.05 * PERIOD:
+            return float(edges[k])
+    return None
 
 
 def realigned_edge(fb_edges, before):

@@ -324,17 +324,17 @@ def draw_mim(chip, x0, y0, side):
 
 # logic, switch drivers first to keep their gate wires short: name, drain, gate, source, width
 LOGIC_P = [
-    ("np2pa", "np2_m", "ug", "vdd", 3.78),
-    ("np2pb", "gp2", "gp6", "np2_m", 3.78),
-    ("np6pa", "np6_m", "ugb", "vdd", 3.78),
-    ("np6pb", "gp6", "gp2", "np6_m", 3.78),
+    ("np2pa", "np2_m", "ug", "vdd", 7.56),
+    ("np2pb", "gp2", "gp6", "np2_m", 7.56),
+    ("np6pa", "np6_m", "ugb", "vdd", 7.56),
+    ("np6pb", "gp6", "gp2", "np6_m", 7.56),
     ("nn2pa", "gn2", "dgb", "vdd", 2.52),
     ("nn2pb", "gn2", "gn6", "vdd", 2.52),
     ("nn6pa", "gn6", "dg", "vdd", 2.52),
     ("nn6pb", "gn6", "gn2", "vdd", 2.52),
     ("enp", "penb", "pump_en", "vdd", 2.52),
-    ("ugpa", "ug_m", "upb", "vdd", 3.78),
-    ("ugpb", "ug", "penb", "ug_m", 3.78),
+    ("ugpa", "ug_m", "upb", "vdd", 7.56),
+    ("ugpb", "ug", "penb", "ug_m", 7.56),
     ("ugbpa", "ugb", "up", "vdd", 2.52),
     ("ugbpb", "ugb", "pump_en", "vdd", 2.52),
     ("dgpa", "dg_m", "dnb", "vdd", 3.78),

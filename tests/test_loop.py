@@ -205,6 +205,13 @@ class Realign(unittest.TestCase):
         self.assertIsNone(loop.realigned_edge([0.97e-9, 7.61e-9, 27.61e-9], 20e-9))
         self.assertAlmostEqual(loop.realigned_edge([0.97e-9, 7.61e-9, 27.61e-9], 30e-9), 27.61e-9, delta=1e-15)
 
+    def test_first_whole_count(self):
+        print("realign: the first whole count after short counts is found")
+        self.assertAlmostEqual(loop.first_whole_edge([0.97e-9, 7.61e-9, 27.61e-9, 47.6e-9]), 27.61e-9, delta=1e-15)
+        self.assertAlmostEqual(loop.first_whole_edge([2.61e-9, 22.604e-9, 42.76e-9]), 22.604e-9, delta=1e-15)
+        self.assertIsNone(loop.first_whole_edge([1e-9, 5e-9, 9e-9]))
+        self.assertIsNone(loop.first_whole_edge([]))
+
     def test_no_edges(self):
         print("realign: no edges gives no alignment")
         self.assertIsNone(loop.realigned_edge([], 30e-9))

@@ -45,7 +45,7 @@ preset drives a transmission gate from vmid to vctrl. Its off devices see a nega
 | sink xms | nfet_01v8 | 16 x 3/1 | twice the eight source units, so xmf and xmb carry equal currents |
 | preset gate | nfet_01v8_lvt and pfet_01v8 | 8/0.15 and 8/0.2 | 0.4 kohm at vmid at typical, 3.1 kohm at ss, -40 C, 1.71 V |
 | decoupling | cap_mim_m3_1 | 2 x 1 pF, 0.45 pF | biasp, biasn and vdump |
-| switch logic | nfet_01v8 and pfet_01v8 | 1.26 to 3.78 um, L=0.15 | three times a minimum gate, to switch 250 ps requests through 16 to 22 fF of drawn wiring a net |
+| switch logic | nfet_01v8 and pfet_01v8 | 1.26 to 7.56 um, L=0.15 | three times a minimum gate, to switch 250 ps requests through 16 to 22 fF of drawn wiring a net, and six times for the series pfets of ug and the NOR pair, so that the UP switch keeps pace with the DN switch |
 
 Note that in this kit the threshold of pfet_01v8 rises steeply with length. At ff and 125 C, 60 uA in 4 um needs a source-gate voltage of about 0.48 V at L=0.15 and 0.68 V at L=0.2. The length of MP2, MP6 and the preset pfet trades the off leakage at vctrl 1.4 V against the on drop at vctrl 0.4 V.
 
@@ -148,7 +148,7 @@ The pump is drawn by layout/cpump.py, a klayout.db script that writes build/gds/
 
 ### Floorplan
 
-The devices stand in seven rows, each on its own tap strip, with every gate vertical. From the bottom they are the 16 sink units, the three natives in one thick-oxide row, the eight level-shift and cascode source units, the analog n row (preset nfet, MN2, MN6, six MN1 units and the cascode resistor), the analog p row (preset pfet, MP2, MP6, six MP1 units), and the n and p rows of the switch logic. Each device terminal is taken on a short met2 stub to a met3 track of its net in the channel beside its row, and met4 risers join the tracks of one net in different channels. The three MIM capacitors lie along the top, each on the risers of its two nets. The cell measures 72 by 138.8 um, which `signoff run signoff/cpump.toml` reports as cpump.area_um2 = 9993.6.
+The devices stand in seven rows, each on its own tap strip, with every gate vertical. From the bottom they are the 16 sink units, the three natives in one thick-oxide row, the eight level-shift and cascode source units, the analog n row (preset nfet, MN2, MN6, six MN1 units and the cascode resistor), the analog p row (preset pfet, MP2, MP6, six MP1 units), and the n and p rows of the switch logic. Each device terminal is taken on a short met2 stub to a met3 track of its net in the channel beside its row, and met4 risers join the tracks of one net in different channels. The three MIM capacitors lie along the top, each on the risers of its two nets. The cell measures 72 by 142.6 um, which `signoff run signoff/cpump.toml` reports as cpump.area_um2 = 10266.
 
 ### Matched devices
 
@@ -211,3 +211,5 @@ The holdover sweep catches a main switch that stays on in holdover, as planted b
 | capm.11 | MIMs 1.26 um apart, under 1.34 um | MIMs moved 1 um apart |
 
 **Ideal wire loads in the schematic.** The lvs check of `signoff run signoff/cpump.toml` refuses the schematic while it holds the ideal wire loads cw_pc, cw_nc, cw_vdump and cw_vctrl. `signoff extract` ignores them and matches. The loads are now gone from ip/cpump.spice, because the extraction replaces them, and the whole run passes, with fault_layout caught by LVS (MN6 1.26 um in the layout against 2.52 um in the schematic).
+
+**UP switch late behind the DN switch.** With every logic width tripled, the model bench's detector sweep on the extracted pump (tt, -40 C) still gave -8.8 fC a cycle at zero phase error against -1.9 fC on the schematic, and its charge rose 0.14 fC/ps near zero against 0.05 fC/ps. A scratch copy of that deck that also saved the switch gates showed why. gp2 began to fall about 200 ps after up rose and reached ground only as the 265 ps request ended, so MP2 conducted late and MP6 never fully turned off, while gn2 rose within about 100 ps. ug rises through two series pfets and gp2 through the NOR's parallel nfets, but dgb falls through two series nfets, so the UP path was the slower one with its wiring. Doubling the cross-coupled gates alone gave -8.1 fC. Doubling instead the series pfets of ug and of the NOR pair (7.56 um) gave -2.9 fC at zero error and 0.12 fC/ps near zero (scratch runs of the model bench's detector deck, extracted, tt, -40 C). That sizing is the design. The gain near zero is still about twice Icp, because a 265 ps request does not yet switch the pump completely once its wiring is drawn.
