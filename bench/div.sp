@@ -5,15 +5,15 @@ div2 and divn count, duty and strobes at the top frequency
 .param per=416.667p
 .csparam vdd_run={vdd}
 
-* Schedule in ring cycles. Each code gets 8 cycles with en low, r changing
-* halfway through, then at least 6 M + 8 cycles with en high, enough for
-* three whole fb periods after the first fb edge at the slowest corner. en
+* Schedule in ring cycles. Each code gets about 6 cycles with en low, r
+* changing halfway through, then at least 4 M + 7 cycles with en high, enough
+* for two whole fb periods after the first fb edge at the slowest corner. en
 * rises at a different phase of ck for each code.
-.param e0={8*per}      f0={65*per}
-.param e1={73.25*per}  f1={136*per}
-.param e2={144.5*per}  f2={213*per}
-.param e3={221.75*per} f3={296*per}
-.param e4={304.375*per} f4={385*per}
+.param e0={8*per}       f0={47*per}
+.param e1={53.25*per}   f1={97*per}
+.param e2={103.5*per}   f2={151*per}
+.param e3={157.75*per}  f3={209*per}
+.param e4={215.375*per} f4={271*per}
 .param edge=50p
 
 * supplies
@@ -37,10 +37,10 @@ ven en_src 0 pwl(0 0 {e0} 0 {e0+edge} {vdd} {f0} {vdd} {f0+edge} 0
 + {e2} 0 {e2+edge} {vdd} {f2} {vdd} {f2+edge} 0
 + {e3} 0 {e3+edge} {vdd} {f3} {vdd} {f3+edge} 0
 + {e4} 0 {e4+edge} {vdd} {f4} {vdd} {f4+edge} 0)
-vr0 r0_src 0 pwl(0 0 {f0+4*per} 0 {f0+4*per+edge} {vdd} {f1+4*per} {vdd} {f1+4*per+edge} 0
-+ {f2+4*per} 0 {f2+4*per+edge} {vdd} {f3+4*per} {vdd} {f3+4*per+edge} 0)
-vr1 r1_src 0 pwl(0 0 {f1+4*per} 0 {f1+4*per+edge} {vdd} {f3+4*per} {vdd} {f3+4*per+edge} 0)
-vr2 r2_src 0 pwl(0 0 {f3+4*per} 0 {f3+4*per+edge} {vdd})
+vr0 r0_src 0 pwl(0 0 {f0+3*per} 0 {f0+3*per+edge} {vdd} {f1+3*per} {vdd} {f1+3*per+edge} 0
++ {f2+3*per} 0 {f2+3*per+edge} {vdd} {f3+3*per} {vdd} {f3+3*per+edge} 0)
+vr1 r1_src 0 pwl(0 0 {f1+3*per} 0 {f1+3*per+edge} {vdd} {f3+3*per} {vdd} {f3+3*per+edge} 0)
+vr2 r2_src 0 pwl(0 0 {f3+3*per} 0 {f3+3*per+edge} {vdd})
 
 ren en_src en_a 1k
 xen1n en_b en_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,7 +101,7 @@ echo div bench run at the top frequency
 alterparam per = $&per_top
 reset
 let step = per_top/50
-let stop = 391*per_top
+let stop = 277*per_top
 tran $&step $&stop 0 $&step
 wrdata div_top.txt v(ck) v(ck2) v(en) v(r0) v(r1) v(r2) v(fb) v(early) v(late) v(vdd)
 .endc

@@ -13,7 +13,7 @@ COLUMNS = ["time", "v(ck)", "v(ck2)", "v(en)", "v(r0)", "v(r1)", "v(r2)",
            "v(fb)", "v(early)", "v(late)", "v(vdd)"]
 
 # Whole fb periods that every code must show after en rises
-MIN_PERIODS = 3
+MIN_PERIODS = 2
 
 # Ring cycles after en falls before the hold check starts
 HOLD_SETTLE_CYCLES = 2

@@ -7,37 +7,45 @@ vss vss 0 0
 
 * Reference and feedback sources. A source's falling edge is a rising edge
 * after its driver. bench/pfd_post.py reads the pulses back by this schedule,
-* so change both together. A cycle starts every 20 ns from 5 ns, and fb lags
-* ref by the cycle's phase error.
-*   cycles 0 to 2    no error, net width read in cycle 1, reset pulse in cycle 2
-*   cycles 3 to 6    -50, -10, +10 and +50 ps
-*   cycle 7          no ref edge, limit high
-*   cycle 9          no ref edge, limit low (limit falls at 175 ns)
+* so change both together. fb lags ref by the cycle's phase error. Cycles 1
+* and 2 run at the 50 MHz reference for the supply current and cycle 9 lasts
+* one reference period. Cycles 3 to 7 are 7.5 to 10 ns long, which still
+* leaves the timers over 6 ns to recover after each pulse. ref and fb fall at
+* 10 ns in cycle 0, because the supply window opens at 15 ns and a falling
+* edge inside it adds about 5% to the supply current.
+*   cycle    edge (ns)
+*   0        5              no error
+*   1, 2     20, 40         no error, net width read in cycle 1, reset pulse in cycle 2
+*   3 to 6   60 to 82.5     -50, -10, +10 and +50 ps
+*   7        90             no ref edge, limit high
+*   8        100            no error, limit falls at 102.5 ns
+*   9        105            no ref edge, limit low
+*   10       125            no error
 vref ref_src 0 pwl(0 {vdd}
-+ 4.975n {vdd} 5.025n 0 14.975n 0 15.025n {vdd}
-+ 24.975n {vdd} 25.025n 0 34.975n 0 35.025n {vdd}
-+ 44.975n {vdd} 45.025n 0 54.975n 0 55.025n {vdd}
-+ 64.975n {vdd} 65.025n 0 74.975n 0 75.025n {vdd}
-+ 84.975n {vdd} 85.025n 0 94.975n 0 95.025n {vdd}
-+ 104.975n {vdd} 105.025n 0 114.975n 0 115.025n {vdd}
-+ 124.975n {vdd} 125.025n 0 134.975n 0 135.025n {vdd}
-+ 164.975n {vdd} 165.025n 0 174.975n 0 175.025n {vdd}
-+ 204.975n {vdd} 205.025n 0 214.975n 0 215.025n {vdd})
++ 4.975n {vdd} 5.025n 0 9.975n 0 10.025n {vdd}
++ 19.975n {vdd} 20.025n 0 29.975n 0 30.025n {vdd}
++ 39.975n {vdd} 40.025n 0 49.975n 0 50.025n {vdd}
++ 59.975n {vdd} 60.025n 0 64.975n 0 65.025n {vdd}
++ 67.475n {vdd} 67.525n 0 72.475n 0 72.525n {vdd}
++ 74.975n {vdd} 75.025n 0 79.975n 0 80.025n {vdd}
++ 82.475n {vdd} 82.525n 0 87.475n 0 87.525n {vdd}
++ 99.975n {vdd} 100.025n 0 102.475n 0 102.525n {vdd}
++ 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd})
 vfb fb_src 0 pwl(0 {vdd}
-+ 4.975n {vdd} 5.025n 0 14.975n 0 15.025n {vdd}
-+ 24.975n {vdd} 25.025n 0 34.975n 0 35.025n {vdd}
-+ 44.975n {vdd} 45.025n 0 54.975n 0 55.025n {vdd}
-+ 64.925n {vdd} 64.975n 0 74.925n 0 74.975n {vdd}
-+ 84.965n {vdd} 85.015n 0 94.965n 0 95.015n {vdd}
-+ 104.985n {vdd} 105.035n 0 114.985n 0 115.035n {vdd}
-+ 125.025n {vdd} 125.075n 0 135.025n 0 135.075n {vdd}
-+ 144.975n {vdd} 145.025n 0 154.975n 0 155.025n {vdd}
-+ 164.975n {vdd} 165.025n 0 174.975n 0 175.025n {vdd}
-+ 184.975n {vdd} 185.025n 0 194.975n 0 195.025n {vdd}
-+ 204.975n {vdd} 205.025n 0 214.975n 0 215.025n {vdd})
++ 4.975n {vdd} 5.025n 0 9.975n 0 10.025n {vdd}
++ 19.975n {vdd} 20.025n 0 29.975n 0 30.025n {vdd}
++ 39.975n {vdd} 40.025n 0 49.975n 0 50.025n {vdd}
++ 59.925n {vdd} 59.975n 0 64.925n 0 64.975n {vdd}
++ 67.465n {vdd} 67.515n 0 72.465n 0 72.515n {vdd}
++ 74.985n {vdd} 75.035n 0 79.985n 0 80.035n {vdd}
++ 82.525n {vdd} 82.575n 0 87.525n 0 87.575n {vdd}
++ 89.975n {vdd} 90.025n 0 94.975n 0 95.025n {vdd}
++ 99.975n {vdd} 100.025n 0 102.475n 0 102.525n {vdd}
++ 104.975n {vdd} 105.025n 0 114.975n 0 115.025n {vdd}
++ 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd})
 
 * limit source, inverted by its driver
-vlim limit_src 0 pwl(0 0 174.975n 0 175.025n {vdd})
+vlim limit_src 0 pwl(0 0 102.475n 0 102.525n {vdd})
 
 * drive ref, fb and limit through 1 kohm and a bench inverter each
 rref ref_src ref_in 1k
@@ -79,8 +87,8 @@ vhold vctrl 0 0.9
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-echo pfd bench transient of 11 reference cycles
-tran 2p 214n 0 5p
+echo pfd bench transient of 11 cycles
+tran 2p 131n 0 5p
 wrdata pfd.dat v(vdd) v(ref) v(fb) v(limit) v(up) v(upb) v(dn) v(dnb) v(upreq) v(dnreq) i(vhold) i(vpfd)
 echo pfd bench waveforms written
 .endc

@@ -8,9 +8,9 @@ import numpy
 
 import wrdata
 
-# Schedule of bench/pfd.sp. Cycle k has its ref edge at FIRST_EDGE + k * PERIOD.
-FIRST_EDGE = 5e-9
-PERIOD = 20e-9
+# Schedule of bench/pfd.sp. Cycle k has its ref edge at EDGES[k].
+EDGES = (5e-9, 20e-9, 40e-9, 60e-9, 67.5e-9, 75e-9, 82.5e-9, 90e-9, 100e-9, 105e-9, 125e-9)
+REFERENCE_PERIOD = 20e-9
 RESET_CYCLE = 2
 GAIN_CYCLES = {-50: 3, -10: 4, 0: 1, 10: 5, 50: 6}
 GAIN_NAMES = {-50: "net_m50_ps", -10: "net_m10_ps", 0: "net_zero_ps", 10: "net_p10_ps", 50: "net_p50_ps"}
@@ -19,10 +19,11 @@ UNLIMITED_CYCLE = 9
 SUPPLY_CYCLES = (1, 2)
 
 # Windows around a cycle's ref edge
-BEFORE = 5e-9
-AFTER = 8e-9
+BEFORE = 2e-9
+AFTER = 5e-9
 CHARGE_BEFORE = 2e-9
 CHARGE_AFTER = 8e-9
+SUPPLY_BEFORE = 5e-9
 
 VECTORS = ("v(vdd)", "v(up)", "v(dn)", "i(vhold)", "i(vpfd)")
 
@@ -32,7 +33,7 @@ class BenchError(Exception):
 
 
 def edge_time(cycle):
-    return FIRST_EDGE + cycle * PERIOD
+    return EDGES[cycle]
 
 
 def load(path):
@@ -136,12 +137,12 @@ def figures(data):
     result["limited_pulse_ns"] = (fall - rise) * 1e9
     result["missing_edge_charge_fc"] = integral(data, "i(vhold)", edge - CHARGE_BEFORE, edge + CHARGE_AFTER) * 1e15
     edge = edge_time(UNLIMITED_CYCLE)
-    rise, fall = one_pulse(data, "v(dn)", level, edge - BEFORE, edge + PERIOD + AFTER)
+    rise, fall = one_pulse(data, "v(dn)", level, edge - BEFORE, edge_time(UNLIMITED_CYCLE + 1) + AFTER)
     result["unlimited_pulse_ns"] = (fall - rise) * 1e9
 
     print("pfd_post measuring the supply current")
-    start = edge_time(SUPPLY_CYCLES[0]) - BEFORE
-    stop = edge_time(SUPPLY_CYCLES[-1] + 1) - BEFORE
+    start = edge_time(SUPPLY_CYCLES[0]) - SUPPLY_BEFORE
+    stop = start + len(SUPPLY_CYCLES) * REFERENCE_PERIOD
     result["supply_ua"] = -integral(data, "i(vpfd)", start, stop) / (stop - start) * 1e6
     return result
 

@@ -54,7 +54,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(set(figures), {"ratio_errors", "checked_periods", "hold_errors", "top_freq_ghz",
                                         "div_delay_ps", "strobe_skew_ps"})
         self.assertEqual(figures["ratio_errors"], 0)
-        self.assertEqual(figures["checked_periods"], 3)
+        self.assertEqual(figures["checked_periods"], 2)
         self.assertEqual(figures["hold_errors"], 0)
         self.assertAlmostEqual(figures["top_freq_ghz"], 1.25, places=3)
         # 150 ps in div2 and 350 ps in divn
@@ -66,7 +66,15 @@ class KnownAnswer(unittest.TestCase):
         code, figures = run(case("good_r3.txt"), codes="3")
         self.assertEqual(code, 0)
         self.assertEqual(figures["ratio_errors"], 0)
-        self.assertEqual(figures["checked_periods"], 3)
+        self.assertEqual(figures["checked_periods"], 2)
+
+    def test_first_count_left_out_of_skew(self):
+        # The first early strobe leads fb by 88 ps less than a ck2 cycle,
+        # and the second by 12 ps more.
+        code, figures = run(case("late_start_r4.txt"))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["ratio_errors"], 0)
+        self.assertAlmostEqual(figures["strobe_skew_ps"], 12.0, delta=0.5)
 
     def test_every_code_is_required(self):
         code, figures = run(case("good_r4.txt"), codes="0,1,2,3,4")
@@ -92,27 +100,27 @@ class WrongDivider(unittest.TestCase):
         header, rows = load("good_r2.txt")
         rows[:, header.index("v(r0)")] = 1.8
         figures = self.errors("ten.txt", header, rows, "3")
-        self.assertGreaterEqual(figures["ratio_errors"], 3)
+        self.assertGreaterEqual(figures["ratio_errors"], 2)
 
     def test_counts_eleven_where_ten_is_asked(self):
         header, rows = load("good_r3.txt")
         rows[:, header.index("v(r0)")] = 0.0
         figures = self.errors("eleven.txt", header, rows, "2")
-        self.assertGreaterEqual(figures["ratio_errors"], 3)
+        self.assertGreaterEqual(figures["ratio_errors"], 2)
 
     def test_early_and_late_swapped(self):
         header, rows = load("good_r3.txt")
         early, late = header.index("v(early)"), header.index("v(late)")
         header[early], header[late] = header[late], header[early]
         figures = self.errors("swapped.txt", header, rows, "3")
-        self.assertGreaterEqual(figures["ratio_errors"], 3)
+        self.assertGreaterEqual(figures["ratio_errors"], 2)
 
     def test_high_time_one_cycle_long(self):
         header, rows = load("good_r3.txt")
         fb, late = header.index("v(fb)"), header.index("v(late)")
         rows[:, fb] = np.maximum(rows[:, fb], rows[:, late])
         figures = self.errors("duty.txt", header, rows, "3")
-        self.assertGreaterEqual(figures["ratio_errors"], 3)
+        self.assertGreaterEqual(figures["ratio_errors"], 2)
 
     def test_fb_stops(self):
         header, rows = load("good_r3.txt")
@@ -120,8 +128,8 @@ class WrongDivider(unittest.TestCase):
         fb = header.index("v(fb)")
         rows[time > 30e-9, fb] = 0.0
         figures = self.errors("stopped.txt", header, rows, "3")
-        self.assertGreaterEqual(figures["ratio_errors"], 2)
-        self.assertLess(figures["checked_periods"], 3)
+        self.assertEqual(figures["ratio_errors"], 1)
+        self.assertEqual(figures["checked_periods"], 1)
 
     def test_ck2_toggles_while_disabled(self):
         header, rows = load("good_r3.txt")

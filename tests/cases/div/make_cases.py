@@ -38,12 +38,15 @@ class Wave:
         return np.interp(grid, times, values)
 
 
-def build(code, early_delay=338e-12, late_delay=354e-12, hold=8):
-    """One en window at one code, an ideal divider with fixed delays."""
+def build(code, early_delay=338e-12, late_delay=354e-12, hold=8, first_late=0.0):
+    """One en window at one code, an ideal divider with fixed delays.
+
+    first_late holds back the first ck2 edge, as when en rises while ck is high.
+    """
     ratio = 8 + code
     high = ratio // 2
     rise_en = hold * PERIOD + 0.25 * PERIOD
-    fall_en = rise_en + (6 * ratio + 8) * PERIOD
+    fall_en = rise_en + (4 * ratio + 7) * PERIOD
     stop = fall_en + hold * PERIOD
 
     # sources
@@ -63,9 +66,10 @@ def build(code, early_delay=338e-12, late_delay=354e-12, hold=8):
     launches = []
     cycle = first
     while cycle * PERIOD < fall_en:
-        ck2.set(cycle * PERIOD + DIV2_DELAY, VDD if (cycle - first) % 2 == 0 else 0.0)
+        moment = cycle * PERIOD + DIV2_DELAY + (first_late if cycle == first else 0.0)
+        ck2.set(moment, VDD if (cycle - first) % 2 == 0 else 0.0)
         if (cycle - first) % 2 == 0:
-            launches.append(cycle * PERIOD + DIV2_DELAY)
+            launches.append(moment)
         cycle += 1
     ck2.set(fall_en + DIV2_DELAY, 0.0)
 
@@ -107,6 +111,8 @@ def main():
         # early 20 ps short of one ck2 cycle and late 4 ps over, then the other way round
         "skew_early_r4.txt": build(4, early_delay=370e-12, late_delay=354e-12),
         "skew_late_r4.txt": build(4, early_delay=346e-12, late_delay=330e-12),
+        # first ck2 edge 100 ps late, so the first early leads fb by 88 ps less than a ck2 cycle
+        "late_start_r4.txt": build(4, first_late=100e-12),
     }
     for name, table in cases.items():
         print("writing " + name)

@@ -8,9 +8,8 @@ import numpy
 FOLDER = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.8
 EDGE = 20e-12
-FIRST_EDGE = 5e-9
-PERIOD = 20e-9
-CYCLES = 11
+EDGES = (5e-9, 20e-9, 40e-9, 60e-9, 67.5e-9, 75e-9, 82.5e-9, 90e-9, 100e-9, 105e-9, 125e-9)
+CYCLES = len(EDGES)
 
 # Net widths (up minus dn) written into the gain cycles, in ps
 NET = {3: -45.0, 4: -7.0, 1: 2.0, 5: 9.0, 6: 56.0}
@@ -19,7 +18,7 @@ START = 300e-12
 
 
 def edge_time(cycle):
-    return FIRST_EDGE + cycle * PERIOD
+    return EDGES[cycle]
 
 
 def trapezoid(pulses, high):
@@ -55,9 +54,9 @@ def schedule(reset_up, reset_down):
 
 def currents():
     # Pump pulses of -60 uA for 0.7 ns at the missing edge and +60 uA for
-    # 0.25 ns in the cycle before, which lies outside the charge window.
+    # 0.25 ns just before the charge window, which starts 2 ns before the edge.
     hold = trapezoid([(edge_time(7) + START, edge_time(7) + START + 700e-12)], -60e-6)
-    hold += trapezoid([(edge_time(6) - 3e-9, edge_time(6) - 3e-9 + 250e-12)], 60e-6)[1:]
+    hold += trapezoid([(edge_time(7) - 3e-9, edge_time(7) - 3e-9 + 250e-12)], 60e-6)[1:]
     hold.sort()
     # Detector supply: -30 uA plus a spike of 0.02 pC times the cycle number.
     supply = [(0.0, -30e-6)]
@@ -68,7 +67,7 @@ def currents():
     return hold, supply
 
 
-def write(name, reset_up, reset_down, stop=220e-9, flat_down=False, drop=None, garble=False):
+def write(name, reset_up, reset_down, stop=132e-9, flat_down=False, drop=None, garble=False):
     up, down = schedule(reset_up, reset_down)
     signals = {"v(up)": trapezoid(up, VDD), "v(dn)": trapezoid([] if flat_down else down, VDD)}
     signals["i(vhold)"], signals["i(vpfd)"] = currents()
@@ -96,7 +95,7 @@ def main():
     print("writing swapped")
     write("swapped", (30e-12, 280e-12), (0.0, 240e-12))
     print("writing short")
-    write("short", (0.0, 240e-12), (30e-12, 280e-12), stop=180e-9)
+    write("short", (0.0, 240e-12), (30e-12, 280e-12), stop=128e-9)
     print("writing flat")
     write("flat", (0.0, 240e-12), (30e-12, 280e-12), flat_down=True)
     print("writing nocolumn")

@@ -66,13 +66,13 @@ From the cleared state, the first rising edge of ck2 after en rises sets q1, so 
 
 The div testbench (bench/div.sp with bench/div_post.py) stands in for the ring with a pulse source of T/8 edges through 500 ohm and two inverters, the second one the size of the ring's restorer, plus 10 fF of wire and outbuf gates on ck. en and r0 to r2 come from PWL sources with 50 ps edges, each through 1 kohm and two minimum inverters. div2 drives divn through 5 fF of wire. fb drives the real detector (pfd, its ref and limit held low) and 20 fF, while early and late carry 10 fF each.
 
-One run applies the five codes in turn at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's top band needs to reach only 1.26 GHz at the slow corner, so 1.6 GHz covers it with margin. For each code en is low for 8 ring cycles, with r changing halfway, and then high for at least 6 M + 8 cycles, which gives three whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The run is 391 ring cycles at 50 steps a cycle.
+One run applies the five codes in turn at the top frequency of the corner, chosen from the supply: 2.4 GHz at tt (1.80 V), 1.6 GHz at ss_hot (1.71 V) and 3.5 GHz at ff_cold (1.89 V). The ring's top band needs to reach only 1.26 GHz at the slow corner, so 1.6 GHz covers it with margin. For each code en is low for about 6 ring cycles, with r changing halfway, and then high for at least 4 M + 7 cycles, which gives two whole fb periods after the first fb edge. en rises at a different phase of ck for each code. The run is 277 ring cycles at 50 steps a cycle.
 
 The post script finds edges at vdd/2 after a swing from below 30% to above 70% of vdd, so a runt is never an edge. It counts edges between edges rather than dividing times, so that a delay that grows with the corner cannot move a count.
 
 | Figure | Meaning |
 |---|---|
-| ratio_errors | wrong counts over every code: ck2 cycles that are not two ck cycles, fb periods that are not 2 M ck cycles (counted between the ck2 edges that launched fb), fb high times that are not the table's, early not one ck2 cycle before fb, late not one after, more or less than one early or late a period, and each whole fb period short of three in a window |
+| ratio_errors | wrong counts over every code: ck2 cycles that are not two ck cycles, fb periods that are not 2 M ck cycles (counted between the ck2 edges that launched fb), fb high times that are not the table's, early not one ck2 cycle before fb, late not one after, more or less than one early or late a period, and each whole fb period short of two in a window |
 | checked_periods | whole fb periods checked |
 | hold_errors | ck2, fb, early or late above 30% of vdd while en is low, from two ring cycles after en falls |
 | top_freq_ghz | ring frequency of the run |
@@ -87,7 +87,7 @@ Run it at one corner with
 signoff sim signoff/txpll.toml div --corner tt -j 1 --at temp=-40,125
 ```
 
-A temperature point takes about 3 minutes of one core. The detector in the load costs about a third of that. The tests of the post script run with `python3 -m unittest tests/test_div_post.py`, and their tables are written by tests/cases/div/make_cases.py.
+A temperature point takes 80 to 125 s of one core, depending on the load of the machine (see Run time below). The tests of the post script run with `python3 -m unittest tests/test_div_post.py`, and their tables are written by tests/cases/div/make_cases.py.
 
 ## Results
 
@@ -95,16 +95,31 @@ Schematic, bench div, each corner at -40 and 125 C, made with the command above 
 
 | Corner | Temp (C) | top_freq (GHz) | ratio_errors | checked_periods | hold_errors | div_delay_ps | strobe_skew_ps | CPU a point (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 2.4 | 0 | 15 | 0 | 486.0 | 10.0 | 193 |
-| tt | 125 | 2.4 | 0 | 15 | 0 | 513.6 | 13.1 | 193 |
-| ss_hot | -40 | 1.6 | 0 | 15 | 0 | 642.7 | 6.6 | 193 |
-| ss_hot | 125 | 1.6 | 0 | 15 | 0 | 652.0 | 6.7 | 193 |
-| ff_cold | -40 | 3.5 | 0 | 15 | 0 | 383.6 | 9.0 | 196 |
-| ff_cold | 125 | 3.5 | 0 | 15 | 0 | 418.2 | 14.2 | 196 |
+| tt | -40 | 2.4 | 0 | 10 | 0 | 486.0 | 10.0 | 123 |
+| tt | 125 | 2.4 | 0 | 10 | 0 | 513.6 | 13.1 | 123 |
+| ss_hot | -40 | 1.6 | 0 | 10 | 0 | 642.7 | 6.6 | 82 |
+| ss_hot | 125 | 1.6 | 0 | 10 | 0 | 652.0 | 6.7 | 82 |
+| ff_cold | -40 | 3.5 | 0 | 10 | 0 | 383.6 | 9.0 | 82 |
+| ff_cold | 125 | 3.5 | 0 | 10 | 0 | 418.2 | 14.2 | 82 |
 
 The divider_ratios row (no ratio error) is met at every point.
 
-### Earlier form of the testbench
+### Run time
+
+The testbench was shortened to keep the CPU time of CI within its budget. Each code used to have en high for at least 6 M + 8 ring cycles, which gave three whole fb periods, and en low for 8 cycles, so the run was 391 ring cycles long. Two whole periods are the fewest that still give each code a strobe skew, because the skew leaves out the first count after en rises, and 6 cycles with en low still leave 4 cycles for the hold check. The run now has 277 ring cycles and about 17,300 time points instead of 24,274.
+
+A form with one whole period a code was also tried at ss_hot. It took the skew of the first count against the ck2 edges that launched each strobe, and it took 58 s a point. Its strobe_skew_ps read 10.4 and 22.1 ps at -40 and 125 C, against 6.6 and 6.7 ps, because early comes up to 22 ps late on the first count when en rises while ck is high. It was not kept, so that strobe_skew_ps keeps its meaning.
+
+The two forms gave the same div_delay_ps and strobe_skew_ps at every point to the digits shown, with 15 checked periods a point in the longer form. Both were run twice at ss_hot with `signoff sim signoff/txpll.toml div --corner ss_hot -j 1` (schematic), on a machine shared with other jobs.
+
+| Form | Ring cycles | Time points | CPU a point (s) |
+|---|---|---|---|
+| three periods a code | 391 | 24,274 | 158 and 158 |
+| two periods a code | 277 | 17,206 | 82 and 92 |
+
+The CPU time of one run moves by up to half with the load of the machine. The tt runs above took 123 s a point and the ss_hot and ff_cold runs 82 s, although all three have nearly the same number of time points. Compare forms only on runs made close together. Before the trim the six points had taken 193 to 196 s each.
+
+### Earlier form with two runs
 
 The testbench first made two runs a point, one at 1.2 GHz and one at the top frequency, and printed the supply currents of div2 and divn and the delay at 1.2 GHz. It took 6 to 7 minutes of one core a point. The 1.2 GHz run was dropped because the divider_ratios row is decided by the top-frequency run, where the counter has the least time. Its figures, from the same schematic, were:
 

@@ -19,7 +19,7 @@ The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip
 
 Each flip-flop is the six-NAND edge-triggered form with its data input tied high. A rising clock edge pulls the set NAND low, which sets the request latch. The request then holds until clrb falls, whatever the clock does afterwards. This matters because the controller samples dnreq at the falling edge of fb. While the clock stays high after a clear, the block latch keeps the set NAND high, so one clock edge can set the flip-flop only once.
 
-The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 218 to 349 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
+The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 217 to 346 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
 
 The internal request of each side drives its own request port through two small inverters. The 10 fF of controller wire on upreq and dnreq therefore never moves the reset pulse.
 
@@ -35,7 +35,7 @@ While limit is low, up follows the internal up request through the gate NAND and
 
 The pfd testbench (bench/pfd.sp with bench/pfd_post.py) drives ref, fb and limit from PWL sources with 50 ps edges, each through 1 kohm and a bench inverter. The outputs drive the real pump (cpump with cpbias, cgmbias and lpf), with pump_en high and preset low. vctrl is held at 0.9 V by a source, so that the pump's charge can be read from that source. upreq and dnreq each carry 10 fF. The detector has its own supply source.
 
-One transient of 11 reference cycles (214 ns) covers every figure. Cycle 0 settles the power-up state. Cycles 1 and 2 have no phase error. The net width at zero error is read in cycle 1, the reset pulse in cycle 2, and the supply current over both. In cycles 3 to 6 fb lags ref by -50, -10, +10 and +50 ps, one cycle each. A ref edge is left out in cycle 7 with limit high and in cycle 9 with limit low, and limit falls at 175 ns between the two. The post script finds every pulse by its crossings of vdd/2, with linear interpolation between time points, and fails if a pulse is missing, cut by its window or doubled.
+One transient of 11 cycles (131 ns) covers every figure. Cycle 0 settles the power-up state. Cycles 1 and 2 have no phase error and run at the 50 MHz reference. The net width at zero error is read in cycle 1, the reset pulse in cycle 2, and the supply current over both. In cycles 3 to 6 fb lags ref by -50, -10, +10 and +50 ps, one cycle each. A ref edge is left out in cycle 7 with limit high and in cycle 9 with limit low, and limit falls at 102.5 ns between the two. Cycle 9 lasts one reference period, as a missing edge does in the loop. Cycles 3 to 7 last only 7.5 to 10 ns, which still leaves the timers over 6 ns to recover after each pulse. The post script finds every pulse by its crossings of vdd/2, with linear interpolation between time points, and fails if a pulse is missing, cut by its window or doubled. A pulse is looked for from 2 ns before to 5 ns after the ref edge of its cycle, and the unlimited pulse up to 5 ns after the next ref edge.
 
 | Figure | Meaning |
 |---|---|
@@ -54,33 +54,55 @@ Run it at one corner with
 signoff sim signoff/txpll.toml pfd --corner tt -j 1 --out build/signoff/pfd-tt --at temp=-40,125
 ```
 
-Each point takes about 3 minutes of CPU (183 to 201 s over the six points). The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
+Each point took 89 to 96 s of CPU in the runs below (see Run time). The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
 
 ## Results
 
-All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C with `signoff sim signoff/txpll.toml pfd --corner CORNER -j 1`. The 11-cycle schedule gives the same figures as the earlier 21-cycle one to the digits shown.
+All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C with `signoff sim signoff/txpll.toml pfd --corner CORNER --schematic -j 1`, using the 131 ns schedule above. The pump in these runs is its schematic.
 
 | Corner, temperature | reset_ps | limited_pulse_ns | unlimited_pulse_ns | missing_edge_charge_fc | supply_ua |
 |---|---|---|---|---|---|
-| tt, -40 C | 267.5 | 0.606 | 20.27 | -31.1 | 27.2 |
-| tt, 125 C | 278.9 | 0.627 | 20.28 | -48.5 | 32.6 |
-| ss_hot, -40 C | 348.8 | 0.801 | 20.35 | -34.7 | 25.7 |
-| ss_hot, 125 C | 343.9 | 0.790 | 20.34 | -54.2 | 28.4 |
-| ff_cold, -40 C | 218.0 | 0.469 | 20.22 | -28.8 | 29.2 |
-| ff_cold, 125 C | 235.6 | 0.499 | 20.24 | -44.5 | 43.4 |
+| tt, -40 C | 266.1 | 0.605 | 20.27 | -31.0 | 29.1 |
+| tt, 125 C | 279.1 | 0.627 | 20.28 | -49.4 | 34.6 |
+| ss_hot, -40 C | 345.9 | 0.799 | 20.35 | -34.2 | 27.0 |
+| ss_hot, 125 C | 343.7 | 0.790 | 20.34 | -53.7 | 29.9 |
+| ff_cold, -40 C | 217.4 | 0.469 | 20.22 | -29.4 | 31.3 |
+| ff_cold, 125 C | 235.2 | 0.499 | 20.24 | -46.6 | 45.5 |
 
-The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and its margin over the longest pulse of a locked cycle is given under Pulse limit margin below. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 75 uA at tt and 125 C in this testbench.
+The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and its margin over the longest pulse of a locked cycle is given under Pulse limit margin below. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 80 uA at tt and 125 C in this testbench.
 
 | Corner, temperature | net_m50_ps | net_m10_ps | net_zero_ps | net_p10_ps | net_p50_ps | deadzone_ps | linearity_ps |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | -52.2 | -10.24 | 0.49 | 11.39 | 54.6 | 0 | 4.1 |
-| tt, 125 C | -53.9 | -10.80 | 0.32 | 11.54 | 55.7 | 0 | 5.4 |
-| ss_hot, -40 C | -52.1 | -10.03 | 0.76 | 11.67 | 54.9 | 0 | 4.1 |
-| ss_hot, 125 C | -53.9 | -10.66 | 0.44 | 11.60 | 55.8 | 0 | 5.4 |
-| ff_cold, -40 C | -52.1 | -10.45 | 0.32 | 11.23 | 54.1 | 0 | 3.8 |
-| ff_cold, 125 C | -53.6 | -10.86 | 0.30 | 11.60 | 55.4 | 0 | 5.1 |
+| tt, -40 C | -52.6 | -10.38 | 0.44 | 11.40 | 54.8 | 0 | 4.4 |
+| tt, 125 C | -54.2 | -10.88 | 0.32 | 11.59 | 55.9 | 0 | 5.6 |
+| ss_hot, -40 C | -52.4 | -10.10 | 0.78 | 11.80 | 55.3 | 0 | 4.5 |
+| ss_hot, 125 C | -54.3 | -10.76 | 0.40 | 11.66 | 56.1 | 0 | 5.7 |
+| ff_cold, -40 C | -52.4 | -10.56 | 0.30 | 11.30 | 54.3 | 0 | 4.0 |
+| ff_cold, 125 C | -53.8 | -10.98 | 0.28 | 11.64 | 55.6 | 0 | 5.4 |
 
-The transfer has no dead zone. Its slope is 1.06 to 1.12 ps of net width per ps of phase error, and its offset at zero error is under 1 ps (see failure 5).
+The transfer has no dead zone. Its slope is 1.07 to 1.13 ps of net width per ps of phase error, and its offset at zero error is under 1 ps (see failure 5).
+
+### Run time
+
+The testbench was shortened to keep the CPU time of CI within its budget. Its schedule used to give every cycle the 20 ns of the reference, 214 ns in all. Only the supply current and the unlimited pulse depend on the reference period, so cycles 1, 2 and 9 keep it and the others were shortened to 131 ns in all, with the pulse windows narrowed to match. A first draft left the falling edges of cycle 0 inside the supply window and read supply_ua 5% high, so cycle 0 now ends its pulses at 10 ns. The step limit stays at 5 ps. In a scratch run at ss_hot and -40 C, a 10 ps limit halved the time points but moved net_m10_ps and net_zero_ps by about 1.3%.
+
+Both schedules were run at ss_hot on the same circuit, with `signoff sim signoff/txpll.toml pfd --corner ss_hot --schematic -j 1`. No figure moved by more than 0.6%.
+
+| Figure | -40 C, 214 ns | -40 C, 131 ns | 125 C, 214 ns | 125 C, 131 ns |
+|---|---|---|---|---|
+| reset_ps | 345.93 | 345.93 | 343.71 | 343.71 |
+| net_zero_ps | 0.77898 | 0.77894 | 0.40111 | 0.39984 |
+| linearity_ps | 4.536 | 4.5351 | 5.7123 | 5.7461 |
+| limited_pulse_ns | 0.7991 | 0.79873 | 0.79036 | 0.78978 |
+| missing_edge_charge_fc | -34.194 | -34.189 | -53.701 | -53.694 |
+| supply_ua | 27.042 | 27.043 | 29.91 | 29.911 |
+
+| Schedule | Time points | CPU a point (s) |
+|---|---|---|
+| 214 ns | 42,971 | 122 |
+| 131 ns | 26,377 | 89 |
+
+The CPU time of one run moves by up to a third with the load of the machine, so compare schedules only on runs made close together. Before the trim the six points had taken 183 to 201 s each.
 
 ### Crossing run
 
