@@ -10,9 +10,13 @@ test: unit lint model-test signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# every row at every corner, with the model built once before the benches that share it
-signoff: model
-	signoff run signoff/txpll.toml
+# every row at every corner in both configurations, with the model built once before
+# the benches that share it and the pump drawn, failing after both if either fails
+signoff: model layout
+	status=0; \
+	signoff run signoff/cpump.toml || status=1; \
+	signoff run signoff/txpll.toml || status=1; \
+	exit $$status
 
 # command bench of the closed loop, started by signoff
 loop-bench: model-locked
@@ -165,3 +169,30 @@ model-params: model
 	mkdir -p model/params build/model_params
 	MODEL_PARAMS_OUT=$(abspath model/params/tt.txt) signoff sim signoff/txpll.toml model --corner tt \
 		--at temp=27 -j 1 --out build/model_params
+
+.PHONY: layout layout-png
+
+# drawn charge pump, read by signoff/cpump.toml
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/cpump.py
+
+# picture of the drawn pump for the notes
+layout-png: layout
+	$(PYTHON_EXE) layout/cpump_png.py
+
+.PHONY: spur-crossing
+
+# spur at ff, 125 C and 1.71 V, outside CI
+spur-crossing:
+	mkdir -p build/spur_crossing
+	signoff sim signoff/txpll.toml spur --corner ff_cold --at temp=125 --at vdd=1.71 -j 1 \
+		--out build/spur_crossing/run > build/spur_crossing/run.log 2>&1 \
+		|| { cat build/spur_crossing/run.log; exit 1; }
+	cat build/spur_crossing/run.log
+
+.PHONY: power-bench
+
+# command bench of the supply power in lock, started by signoff
+power-bench:
+	$(PYTHON) bench/power.py
