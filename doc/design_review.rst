@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, and rows R3-1 to R3-6 from a reading of the first landing's benches and figures. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, rows R3-1 to R3-6 from a reading of the first landing's benches and figures, and rows R4-1 to R4-5 from the drawn pump and its extraction. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - maintenance
      - One reader, bench/wrdata.py, serves every post script and the loop bench's phase measurements.
      - tests/test_wrdata.py.
+   * - R4-1
+     - The single native follower let vctrl - vdump reach -266 mV (ff_cold, 125 C, 1.89 V) through its body effect and its PTAT sink, so each switch-on shared charge across that step.
+     - a row at risk
+     - A matched level shift of three equal natives (follower, diode and cascode) holds vdump at vctrl with no loop, so body effect, process and temperature cancel.
+     - Pump bench (vdump_offset_mv within 58.4 mV at all twelve points, schematic) and the extracted pump in every bench.
+   * - R4-2
+     - With its wiring drawn, the pump's minimum-size switch logic (12 to 20 fF a net) no longer switched 250 ps requests, so a locked cycle delivered no charge.
+     - a row cannot be met
+     - Every logic width tripled, and the series pfets of the UP path six times a minimum gate, so that the UP switch keeps pace with the DN switch.
+     - Model bench detector sweep and loop bench on the extracted pump (lock_typical, lock_corners, model_agreement). The detector's gain near zero error stays about twice Icp, which the phase_margin stretch row shows.
+   * - R4-3
+     - The exact DR-4 slip (MN6 gated from dnb, so MN2 and MN6 are both off in holdover) reads 0.53 nA at ff_cold, 125 C, 1.89 V on the extracted pump, under the 2 nA limit, so the leakage row cannot tell it from the design.
+     - bench gap
+     - None in the design, which drives each bypass from its gated main switch. The circuit fault plants the slip that the row can see (MN2 gated from the raw request).
+     - tests/faults/fault_circuit.patch in signoff/cpump.toml (spec:pump_leakage fails at every point).
+   * - R4-4
+     - The dividers' state at the operating point moves with the start voltage, so the open loop's count predicted the closed run's first whole count 5 ns wrong once the drawn pump changed the netlist.
+     - bench gap
+     - The loop and power benches find the first whole count again in a short run at the corrected voltage, and the closed run is realigned once if it still misses.
+     - tests/test_loop.py (Realign) and the loop bench's start check (50 ps).
+   * - R4-5
+     - With the dump offset near zero, the pump's static phase estimate is set by about -5 fC of switch-edge charge a cycle and by Iup falling below Idn at vctrl 1.4 V and 1.71 V, not by the offset.
+     - stretch row at risk
+     - None yet. The offset part of the plan's 40 ps target is met (at most 28 ps).
+     - Pump bench static_phase_est_ps (listed as missed) and the loop bench's static_phase_ps (stretch).

@@ -32,8 +32,11 @@ xc1_23 nz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_24 nz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1_25 nz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* C2, 3.0 pF puts the pole near 8 MHz
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=49.5
+* C2, 4.9 pF in two units, puts the pole near 5 MHz
+* Sized for holdover, not for margin. The missing-edge pulse lands on C2, and
+* 3.0 pF let the ring step 2.0% at ff_cold with the drawn pump.
+xc2_1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=40.8
+xc2_2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=40.8
 
 * wire loads
 cw_nz nz vss 20f

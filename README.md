@@ -25,7 +25,7 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 | Block | File | Function |
 |---|---|---|
 | pfd | ip/pfd.spice | tri-state NAND detector with a reset delay, raw requests, and pump pulses cut to at most 1 ns while limit is high |
-| cpump | ip/cpump.spice | current-bypass pump, dump follower on vctrl, preset switch to vmid |
+| cpump | ip/cpump.spice, layout/cpump.py | current-bypass pump, matched level-shift dump follower on vctrl, preset switch to vmid; drawn, and simulated from its extraction in every bench |
 | cpbias | ip/cpbias.spice | replica current bias with no op-amp |
 | lpf | ip/lpf.spice | second-order passive filter of res_high_po and cap_mim_m3_1 |
 | vco | ip/vco.spice | three-stage current-starved ring with a 4-bit MIM band bank and a level restorer |
@@ -98,7 +98,7 @@ The loop, model and logic figures come from that CI run, and the block benches' 
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with NumPy, GNU Make, g++, Verilator, Icarus Verilog, Yosys with read_slang, and the sign-off command `signoff`, which judges every row of the specification against the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list, signoff/pending, and is not a sign-off.
+The project needs ngspice 45, Python 3 with NumPy, GNU Make, g++, Verilator, Icarus Verilog, Yosys with read_slang, KLayout's Python module (found through $PYTHON_EXE), Magic and Netgen, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification against the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list, signoff/pending, and is not a sign-off.
 
 ## Use
 
@@ -106,7 +106,7 @@ On a fresh machine two commands do all the set-up and checking:
 
 ```
 bash .ci/run   # installs the packages that the checks use, then runs make test
-make test      # measurement tests, controller lint, model tests, then signoff run on signoff/txpll.toml
+make test      # measurement tests, controller lint, model tests, the pump's layout, then signoff run on signoff/cpump.toml and signoff/txpll.toml
 ```
 
 The model runs on its own, with a parameter file that the model bench writes (model/params/tt.txt holds the typical corner's):
@@ -118,6 +118,6 @@ make model-coldstart PARAMS=model/params/tt.txt RATIO=2
 
 `model-step` prints the phase error and vctrl at every reference cycle after a phase step of STEP seconds, with the controller's outputs held as in a warm start, and `model-coldstart` prints a cold start from en at one ratio code (N = 2 (8 + RATIO)). `make model-params` measures the blocks at tt again and rewrites model/params/tt.txt.
 
-Runs outside CI are make targets: `make lock` and `make loop-whole CORNER=ss_hot` (the whole transistor loop), `make osc-crossing` (band 0 at the slow corner with the ring's wire loads doubled), `make osc-floor` (every band at zero control) and `make glitch-sweep` (the enable swept in 2 ps steps at the slow corner).
+Runs outside CI are make targets: `make lock` and `make loop-whole CORNER=ss_hot` (the whole transistor loop), `make spur-crossing` (the spur at ff, 125 C and 1.71 V), `make layout-png` (the picture of the drawn pump), `make osc-crossing` (band 0 at the slow corner with the ring's wire loads doubled), `make osc-floor` (every band at zero control) and `make glitch-sweep` (the enable swept in 2 ps steps at the slow corner).
 
 The design notes for each block are in doc/notes/, the review of the plan is in doc/design_review.rst, and the controller's description is in doc/controller.md.

@@ -213,3 +213,20 @@ The holdover sweep catches a main switch that stays on in holdover, as planted b
 **Ideal wire loads in the schematic.** The lvs check of `signoff run signoff/cpump.toml` refuses the schematic while it holds the ideal wire loads cw_pc, cw_nc, cw_vdump and cw_vctrl. `signoff extract` ignores them and matches. The loads are now gone from ip/cpump.spice, because the extraction replaces them, and the whole run passes, with fault_layout caught by LVS (MN6 1.26 um in the layout against 2.52 um in the schematic).
 
 **UP switch late behind the DN switch.** With every logic width tripled, the model bench's detector sweep on the extracted pump (tt, -40 C) still gave -8.8 fC a cycle at zero phase error against -1.9 fC on the schematic, and its charge rose 0.14 fC/ps near zero against 0.05 fC/ps. A scratch copy of that deck that also saved the switch gates showed why. gp2 began to fall about 200 ps after up rose and reached ground only as the 265 ps request ended, so MP2 conducted late and MP6 never fully turned off, while gn2 rose within about 100 ps. ug rises through two series pfets and gp2 through the NOR's parallel nfets, but dgb falls through two series nfets, so the UP path was the slower one with its wiring. Doubling the cross-coupled gates alone gave -8.1 fC. Doubling instead the series pfets of ug and of the NOR pair (7.56 um) gave -2.9 fC at zero error and 0.12 fC/ps near zero (scratch runs of the model bench's detector deck, extracted, tt, -40 C). That sizing is the design. The gain near zero is still about twice Icp, because a 265 ps request does not yet switch the pump completely once its wiring is drawn.
+
+## Rows on the drawn pump
+
+Each bench simulates the extracted pump once cpump has its layout key. The table compares the rows that the pump touches on the schematic and on the extracted layout, with the same sizing and the filter's earlier C2 of 3.0 pF, from `signoff sim signoff/txpll.toml BENCH --corner X -j 1` with and without `--schematic`. The loop bench was not run at ff_cold in this comparison. CI's figures, with C2 at 4.05 pF, are in the README.
+
+| Row | Corner | Schematic | Extracted |
+|---|---|---|---|
+| pump_leakage | worst of 12 points | 0.0226 nA | 0.0657 nA |
+| lock_typical | tt | 26.92 ps | 33.13 ps |
+| lock_corners | ss_hot | 41.88 ps | 51.58 ps |
+| model_agreement | tt, ss_hot | 8.56%, 6.08% | 8.51%, 5.97% |
+| static_phase_error (stretch) | tt, ss_hot | 25.07 ps, 38.29 ps | 32.38 ps, 49.06 ps |
+| cold_start | tt, ss_hot, ff_cold | 7.96, 9.78, 7.02 us | 7.70, 9.44, 6.90 us |
+| holdover | tt, ss_hot, ff_cold | 1.455, 1.389, 2.003% | 1.401, 1.421, 2.011% |
+| phase_margin (stretch) | tt, ss_hot, ff_cold | 30.1, 30.8, 29.9 deg | 10.7, 6.8, 13.8 deg |
+
+The leakage rises about threefold at 125 C, still far under the limit, through the drawn junctions on pc and nc. The static phase and the lock figures rise by 7 to 11 ps, because the drawn switch logic still switches a 265 ps request incompletely. The same effect doubles the detector's charge slope near zero error, and the model's phase margin, which takes that slope as the gain at lock, falls to 7 to 14 degrees. The transistor loop settles faster, not slower (within 100 ps after 0.38 us at tt and 0.32 us at ss_hot on the extracted pump, against 0.50 and 0.52 us on the schematic), so the figure reflects the steeper local gain and not a loop that rings. The holdover row sat at 2.0% at ff_cold on both, which led to the larger C2 (doc/notes/loop.md).

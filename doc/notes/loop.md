@@ -4,7 +4,7 @@ The loop is closed around the transistor blocks of ip/txpll.spice at N = 24 (rat
 
 ## Loop filter
 
-The filter is sized from the ring's measured gain, not from the plan's first guess. At tt the osc bench gives 0.63 to 0.72 GHz/V at 1.2 GHz (band 7, vctrl near 0.89 V), and the loop bench's own measurement in the same band gives 0.70 GHz/V. With Kvco/N near 29 MHz/V, Icp = 60 uA and R = 7.0 kohm, the crossover fc = Icp R (Kvco/N) / 2 pi is 1.96 MHz. C1 = 45 pF puts the zero at 0.5 MHz and C2 = 3.0 pF puts the pole near 8 MHz, which gives about 62 degrees at the crossover.
+The filter is sized from the ring's measured gain, not from the plan's first guess. At tt the osc bench gives 0.63 to 0.72 GHz/V at 1.2 GHz (band 7, vctrl near 0.89 V), and the loop bench's own measurement in the same band gives 0.70 GHz/V. With Kvco/N near 29 MHz/V, Icp = 60 uA and R = 7.0 kohm, the crossover fc = Icp R (Kvco/N) / 2 pi is 1.96 MHz. C1 = 45 pF puts the zero at 0.5 MHz and C2 = 3.0 pF puts the pole near 8 MHz, which gives about 62 degrees at the crossover. C2 was later raised to 4.9 pF (pole near 5 MHz) for the holdover row, see Holdover and C2 below.
 
 Over the corners the pump current runs from 42 to 89 uA and the ring gain from 0.57 to 0.84 GHz/V (pump and osc benches, schematic), so the crossover moves from about 1.1 to 4.2 MHz. The fast end is a little beyond the factor of 2 for which the plan keeps 56 degrees. The phase_margin row checks this with the model.
 
@@ -147,3 +147,7 @@ The open-loop estimate of the locked voltage is off by a little as well. With th
 ### Model against the transistors
 
 The model's first corrections are weaker than the transistors'. In the whole runs its error lags by 41 ps at tt (cycle 3), 62 ps at ss_hot (cycle 3) and 95 ps at ff_cold (cycle 5), which sets model_error_pct against the whole runs. At tt the transistor loop moved vctrl by 23.2 mV on the first comparison (-1000 ps) and by 9.8 and 3.7 mV on the comparisons at -589 and -215 ps, so the first correction moves vctrl about 40% more for each picosecond of error than the later ones. The model's charge against phase error is measured with the detector driving the real pump into a held vctrl, and it shows no such step. The cause has not been isolated.
+
+## Holdover and C2
+
+With the drawn pump, the model bench gave holdover_drift_pct = 2.0108 at ff_cold and 125 C (extracted pump) and 2.0031 at ff_cold and -40 C (schematic pump with the same sizing), against the specification's 2%. The plain stop costs 1.54 to 1.70% there, because the limited missing-edge pulse (45 fC at 125 C) lands on C2. Changing the reacquire pacing did not help reliably: 16 cycles of coasting gave 1.94% and 64 cycles 2.34% at the worst point (holdover call on the same six parameter files, model). Raising C2 in the parameter files by 20% gave 1.87% at worst and by 35% gave 1.58%, with the least phase margin 1 to 2 degrees lower (holdover and margin calls, model). With C2 at 4.05 pF in the circuit, the model bench at ff_cold and -40 C (`signoff sim signoff/txpll.toml model --corner ff_cold -j 1`, extracted pump) cut the plain stop to 1.13% but gave 1.92% in one case where the reference is lost again during the return (ratio code 0, outage of 1 us, return phase 4). The second loss adds a second limited pulse of the same sign, and whether it meets the first one's recovery depends on the case's timing, so the figure jumps between cases. Scaling that run's C2 by 1.1, 1.2 and 1.3 in its parameter file gave 1.26, 1.18 and 1.05%, and scaling the six earlier parameter files to 4.9 pF gave 1.05 to 1.43% at every one. C2 is now 4.9 pF, and the pole moves from 8 to about 5 MHz. The least phase margin of the model falls by 3 to 6 degrees at the schematic points (23.7 to 26.3 degrees at ff_cold). The loop and model benches in CI give the figures with it.
