@@ -216,7 +216,7 @@ The holdover sweep catches a main switch that stays on in holdover, as planted b
 
 ## Rows on the drawn pump
 
-Each bench simulates the extracted pump once cpump has its layout key. The table compares the rows that the pump touches on the schematic and on the extracted layout, with the same sizing and the filter's earlier C2 of 3.0 pF, from `signoff sim signoff/txpll.toml BENCH --corner X -j 1` with and without `--schematic`. The loop bench was not run at ff_cold in this comparison. CI's figures, with C2 at 4.05 pF, are in the README.
+Each bench simulates the extracted pump once cpump has its layout key. The table compares the rows that the pump touches on the schematic and on the extracted layout, with the same sizing and the filter's earlier C2 of 3.0 pF, from `signoff sim signoff/txpll.toml BENCH --corner X -j 1` with and without `--schematic`. The loop bench was not run at ff_cold in this comparison. CI's figures, with C2 at 4.9 pF, are in the README.
 
 | Row | Corner | Schematic | Extracted |
 |---|---|---|---|
