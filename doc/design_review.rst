@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The first-cut loop was sized in rad/s as if it were Hz, so it crossed at 0.45 MHz with 39 degrees and suppressed the ring's noise 5 to 18 times less than a 2 MHz loop.
      - a row cannot be met
      - The crossover is Icp R (Kvco/N) / 2 pi. The filter is sized from the ring's measured gain (see the loop filter entry in the design notes).
-     - Loop bench at every corner (settling of the 1 ns step and the model comparison, model_agreement) and the phase_margin row of the model bench (stretch, not met: 27.7 to 31.0 degrees at bands that lock near 0.4 V).
+     - Loop bench at every corner (settling of the 1 ns step and the model comparison, model_agreement) and the phase_margin row of the model bench (stretch, not met: 4.8 to 13.5 degrees in CI with the drawn pump, 27.7 to 31.0 degrees before it, at bands that lock near 0.4 V).
    * - DR-2
      - With the reference gone, dnreq pumps for half a feedback cycle before the gate acts, which moves the ring by about 10% in a 2 MHz loop.
      - a row cannot be met
@@ -176,4 +176,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With the dump offset near zero, the pump's static phase estimate is set by about -5 fC of switch-edge charge a cycle and by Iup falling below Idn at vctrl 1.4 V and 1.71 V, not by the offset.
      - stretch row at risk
      - None yet. The offset part of the plan's 40 ps target is met (at most 28 ps).
-     - Pump bench static_phase_est_ps (listed as missed) and the loop bench's static_phase_ps (stretch).
+     - Pump bench static_phase_est_ps (listed as missed, 236.5 ps at worst on the extracted pump in CI) and the loop bench's static_phase_ps (stretch, met in CI: 23 to 49 ps).

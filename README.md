@@ -39,62 +39,67 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Figures marked schematic come from the transistor netlists of ip/ with junction areas and estimated wire loads (no layout exists yet), and figures marked model come from the loop model on parameters that the model bench measured on those netlists at the same point. Each row shows the worst value over the corners tt, ss_hot and ff_cold at -40 and 125 C unless it says otherwise, and names the bench that made it. Every figure in the table comes from the `signoff run signoff/txpll.toml` of .ci/run on a clean clone of commit 6ecd491 with an empty HOME.
+Every figure below comes from `.ci/run` on a clean clone of commit 36fbb65 with an empty HOME (signoff/cpump.toml SIGNOFF PASS, signoff/txpll.toml SIGNOFF OPEN with only the jitter and flow rows open). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, schematic, real cgmbias floor |
-| band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench, schematic |
-| band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench, schematic |
-| pump_leakage | at most 2 nA | 0.0225 nA (ss_hot, 125 C, 1.71 V) | pump bench, schematic, 12 points |
-| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench, schematic |
-| cold_start | at most 25 us | 9.70 us (ss_hot, 125 C) | model bench, model |
-| holdover | at most 2% | 1.850% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| phase_margin (stretch) | at least 55 degrees | 27.67 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
-| lock_typical | at most 150 ps | 42.79 ps (tt) | loop bench, two-run form, settling run |
-| lock_corners | at most 150 ps | 67.19 ps (ss_hot) | loop bench, two-run form, settling run |
-| model_agreement | at most 20% | 9.45% (ff_cold) | loop bench, model against the ten transistor cycles |
-| static_phase_error (stretch) | at most 60 ps | 63.60 ps (ss_hot), not met | loop bench, two-run form, settling run (the whole transistor loop gives 44.71 ps there) |
+| band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench |
+| band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump; the same in signoff/cpump.toml's cpleak bench |
+| reference_spur | at most -32 dBc | -74.39 dBc (ss_hot, 125 C) | spur bench, first harmonic |
+| power | at most 20 mW | 5.321 mW (tt) | power bench, whole IP in lock at 1.2 GHz, analog blocks only (the controller's logic is not in it) |
+| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
+| cold_start | at most 25 us | 9.24 us (ss_hot, -40 C) | model bench, model |
+| holdover | at most 2% | 1.261% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| phase_margin (stretch) | at least 55 degrees | 4.77 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
+| lock_corners | at most 150 ps | 50.86 ps (ss_hot) | loop bench, two-run form, settling runs |
+| model_agreement | at most 20% | 10.70% (ff_cold) | loop bench, model against the ten transistor cycles |
+| static_phase_error (stretch) | at most 60 ps | 48.96 ps (ss_hot) | loop bench, settling run |
 | logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
-| divider_ratios (project row) | 0 errors | 0 over 15 fb periods a point | div bench, schematic, at the top ring frequency |
-| pulse_limit (project row) | at most 1.0 ns | 0.801 ns (ss_hot, -40 C) | pfd bench, schematic |
-| enable_powerup (project row) | 0 edges | 0 | glitch bench, schematic, en rising with oe low |
-| limit_margin (project row) | at least 100 ps | 161.2 ps (worst of 10 mismatch samples, tt) | limit bench, schematic |
+| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
+| pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
+| enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
+| limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
 | loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
 | loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
 
-The rows reference_spur, random_jitter, power and the three flow rows are not met yet, because the spur, power and jitter benches and the controller's flow are not built. signoff/pending lists each of them with its reason, and CI prints that list.
+The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS, covers 10266 um2, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. The rows random_jitter and the three flow rows are not measured yet, because the jitter estimate and the controller's flow are not built. signoff/pending lists each open item with its reason.
+
+The phase margin is the model's figure at the locked point, where the drawn pump's detector charge rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. The transistor loop settles within 100 ps in 0.36 to 0.48 us at the three corners. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 
 ### The closed loop
 
-The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form at tt, ss_hot and ff_cold. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's ring runs gives the lock figures, and ten reference cycles of the whole transistor top, started at the locked band and voltage with the same 1 ns step, give the count and sign checks. The row lock_typical is therefore judged on the settling run at tt, not on the whole transistor loop that its wording names. The whole transistor loop is a recorded make target, and its runs on this tree gave the following (schematic, `make loop-whole CORNER=...`, 80 reference cycles at ss_hot and ff_cold, and 51 cycles at tt by `signoff sim` before tt moved to two runs).
+The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form at tt, ss_hot and ff_cold. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's runs gives lock_phase_ps and static_phase_ps, and ten reference cycles of the whole transistor top give the count and sign checks and the model's second comparison.
 
 | Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | bench CPU |
 |---|---|---|---|---|---|
-| tt | 71.94 | 48.62 | 0.52 | 4.12 | 1935 s |
-| ss_hot | 45.64 | 44.71 | 0.38 | 6.23 | 3063 s |
-| ff_cold | 30.74 | 30.67 | 0.54 | 9.52 | 3629 s |
+| tt | 33.34 | 32.23 | 0.38 | 9.38 | 1092 s |
+| ss_hot | 50.86 | 48.96 | 0.36 | 5.43 | 1010 s |
+| ff_cold | 23.64 | 23.06 | 0.48 | 10.70 | 1152 s |
 
-doc/notes/loop.md compares the two forms cycle by cycle.
+The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower and C2 of 3.0 pF, and were not repeated on the drawn pump. doc/notes/loop.md compares the two forms cycle by cycle.
 
 ### CPU
 
-The loop, model and logic figures come from that CI run, and the block benches' from the `signoff sim` runs named in their notes.
-
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 705 to 837 s | 3 |
-| model | 302 to 387 s | 6, and 6 more for the circuit fault |
-| div | about 195 s | 6 |
-| pfd | 183 to 201 s | 6 |
+| loop | 1010 to 1152 s | 3 |
+| model | 327 to 432 s | 6, and 6 more for the circuit fault |
+| power | 751 s | 1 |
+| spur | 96 to 109 s | 6 |
+| div | 82 to 123 s | 6 |
+| pfd | 89 to 96 s | 6 |
 | osc | 102 to 132 s | 6 |
-| pump | about 81 s | 12 |
+| pump | about 61 s (a scratch run of its deck at all twelve points, schematic pump) | 12 |
 | glitch | about 63 s | 6 |
 | limit | about 19 s | 10 mismatch samples |
-| logic | 36.6 s with its build | 1, and 1 more for the logic fault |
+| logic | 46.4 s with its build | 1, and 1 more for the logic fault |
+| cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-.ci/run prints its wall time and the summed CPU of every command. In that run they were 2170 s on 8 cores, over the 30-minute aim because the two faults run after the benches, and 11107 s (185 minutes).
+The loop, model, power, spur and logic figures come from that CI run, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2579 s of wall time on 8 cores and 13143 s (219 minutes) of summed CPU. Both are over the architecture's aims of 30 minutes and 200 minutes: the loop bench now spends about 80 s finding the first whole count at its corrected start voltage, the pump's extraction adds to every bench that simulates it, and the power and spur benches are new. The loop bench at ss_hot and ff_cold is also over its budget of 15 minutes a corner. signoff/pending lists this.
 
 ## Tools
 

@@ -230,3 +230,5 @@ Each bench simulates the extracted pump once cpump has its layout key. The table
 | phase_margin (stretch) | tt, ss_hot, ff_cold | 30.1, 30.8, 29.9 deg | 10.7, 6.8, 13.8 deg |
 
 The leakage rises about threefold at 125 C, still far under the limit, through the drawn junctions on pc and nc. The static phase and the lock figures rise by 7 to 11 ps, because the drawn switch logic still switches a 265 ps request incompletely. The same effect doubles the detector's charge slope near zero error, and the model's phase margin, which takes that slope as the gain at lock, falls to 7 to 14 degrees. The transistor loop settles faster, not slower (within 100 ps after 0.38 us at tt and 0.32 us at ss_hot on the extracted pump, against 0.50 and 0.52 us on the schematic), so the figure reflects the steeper local gain and not a loop that rings. The holdover row sat at 2.0% at ff_cold on both, which led to the larger C2 (doc/notes/loop.md).
+
+In CI (commit 36fbb65, extracted pump, C2 of 4.9 pF) the pump bench gave vdump_offset_mv of 27.3 to 58.5 mV over the twelve points, the same as the schematic, but static_phase_est_ps of 125 to 237 ps (worst at ss_hot, -40 C, 1.71 V), with a locked-cycle charge of +9.6 fC at vctrl 0.9 V at tt and 125 C. The bench drives up and dn through inverters with 50 ps edges, where the detector's own edges take about 150 ps, and on the drawn pump the sped-up UP path now wins over the DN path with those fast edges. The charge of a 250 ps request therefore depends on its edges, which is the incomplete switching above. The loop's own static phase, with the real detector, is 23 to 49 ps.
