@@ -39,7 +39,7 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 36fbb65 with an empty HOME (signoff/cpump.toml SIGNOFF PASS, signoff/txpll.toml SIGNOFF OPEN with only the jitter and flow rows open). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
+Every figure below comes from `.ci/run` on a clean clone of commit 947783e with an empty HOME (signoff/cpump.toml SIGNOFF PASS, signoff/txpll.toml SIGNOFF OPEN with only the jitter and flow rows open). An earlier run on commit 36fbb65, with the same circuits and benches, gave the same row figures. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -76,9 +76,9 @@ The whole transistor loop takes over 30 minutes of CPU at every corner, so the l
 
 | Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | bench CPU |
 |---|---|---|---|---|---|
-| tt | 33.34 | 32.23 | 0.38 | 9.38 | 1092 s |
-| ss_hot | 50.86 | 48.96 | 0.36 | 5.43 | 1010 s |
-| ff_cold | 23.64 | 23.06 | 0.48 | 10.70 | 1152 s |
+| tt | 33.34 | 32.23 | 0.38 | 9.38 | 768 s |
+| ss_hot | 50.86 | 48.96 | 0.36 | 5.43 | 683 s |
+| ff_cold | 23.64 | 23.06 | 0.48 | 10.70 | 836 s |
 
 The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower and C2 of 3.0 pF, and were not repeated on the drawn pump. doc/notes/loop.md compares the two forms cycle by cycle.
 
@@ -86,20 +86,20 @@ The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORN
 
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 1010 to 1152 s | 3 |
-| model | 327 to 432 s | 6, and 6 more for the circuit fault |
-| power | 751 s | 1 |
-| spur | 96 to 109 s | 6 |
+| loop | 683 to 836 s | 3 |
+| model | 338 to 435 s | 6, and 6 more for the circuit fault |
+| power | 578 s | 1 |
+| spur | 113 to 132 s | 6 |
 | div | 82 to 123 s | 6 |
 | pfd | 89 to 96 s | 6 |
 | osc | 102 to 132 s | 6 |
 | pump | about 61 s (a scratch run of its deck at all twelve points, schematic pump) | 12 |
 | glitch | about 63 s | 6 |
 | limit | about 19 s | 10 mismatch samples |
-| logic | 46.4 s with its build | 1, and 1 more for the logic fault |
+| logic | 46.5 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model, power, spur and logic figures come from that CI run, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2579 s of wall time on 8 cores and 13143 s (219 minutes) of summed CPU. Both are over the architecture's aims of 30 minutes and 200 minutes: the loop bench now spends about 80 s finding the first whole count at its corrected start voltage, the pump's extraction adds to every bench that simulates it, and the power and spur benches are new. The loop bench at ss_hot and ff_cold is also over its budget of 15 minutes a corner. signoff/pending lists this.
+The loop, model, power, spur and logic figures come from that CI run, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2320 s of wall time on 8 cores and 11992 s (199.9 minutes) of summed CPU. The wall time is over the architecture's aim of 30 minutes, and the summed CPU sits at its 200 minutes with no margin: the earlier run on 36fbb65 took 2579 s and 13143 s for the same work, and its loop bench took 1010 to 1152 s a corner, over the budget of 15 minutes, because CPU times under full load move by 30 to 50%. The loop bench now spends about 80 s finding the first whole count at its corrected start voltage, the pump's extraction adds to every bench that simulates it, and the power and spur benches are new. signoff/pending lists this.
 
 ## Tools
 

@@ -16,7 +16,7 @@ The nfet pair (K = 4, units of 40 um by 0.5 um) runs in weak inversion, where th
 
 The start-up detector is a pfet_01v8 (4/0.5) with its source on pb and its gate on bn. A dead core leaves pb near vdd and bn near ground, which turns the detector on. It raises node dead, and an nfet then pulls pb to ground until the core runs. In operation pb - bn stays under 0.3 V, well below the detector threshold, so the start-up path carries only leakage. A weak nfet copy of bn holds dead low once the core runs. The pull-down is in series with an en switch, so en low draws no start-up current.
 
-en low clamps pb to vdd and bn to ground and opens both ends of the vmid divider, so the cell then draws leakage only. vmid is a 2 x 10 kohm res_high_po divider between a pfet and an nfet switch of about equal on-resistance. With the preset gate in cpump (0.4 kohm at typical, 3.1 kohm at ss, -40 C, 1.71 V) and the 7 kohm filter resistor, the filter's 45 pF presets with a time constant of 0.56 us at typical and about 0.8 us at that slow point.
+en low clamps pb to vdd and bn to ground and opens both ends of the vmid divider, so the cell then draws leakage only. vmid is a 2 x 10 kohm res_high_po divider between a pfet and an nfet switch of about equal on-resistance. With the preset gate in cpump (0.4 kohm at typical, 3.1 kohm at ss, -40 C, 1.71 V) and the 7 kohm filter resistor, the filter's 45 pF presets with a time constant of 0.56 us at typical and about 0.8 us at that slow point. Note that the divider alone draws about 90 uA, so the power bench (tt, in lock) reads 129 uA for cgmbias against the architecture's budget of 40 uA. The whole IP stays far under the specification's power (doc/notes/power.md), and the divider is left as it is.
 
 Start-up deck (scratch, en tied to vdd during the supply ramp, outputs into nfet diodes, schematic):
 
