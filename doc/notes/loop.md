@@ -151,3 +151,7 @@ The model's first corrections are weaker than the transistors'. In the whole run
 ## Holdover and C2
 
 With the drawn pump, the model bench gave holdover_drift_pct = 2.0108 at ff_cold and 125 C (extracted pump) and 2.0031 at ff_cold and -40 C (schematic pump with the same sizing), against the specification's 2%. The plain stop costs 1.54 to 1.70% there, because the limited missing-edge pulse (45 fC at 125 C) lands on C2. Changing the reacquire pacing did not help reliably: 16 cycles of coasting gave 1.94% and 64 cycles 2.34% at the worst point (holdover call on the same six parameter files, model). Raising C2 in the parameter files by 20% gave 1.87% at worst and by 35% gave 1.58%, with the least phase margin 1 to 2 degrees lower (holdover and margin calls, model). With C2 at 4.05 pF in the circuit, the model bench at ff_cold and -40 C (`signoff sim signoff/txpll.toml model --corner ff_cold -j 1`, extracted pump) cut the plain stop to 1.13% but gave 1.92% in one case where the reference is lost again during the return (ratio code 0, outage of 1 us, return phase 4). The second loss adds a second limited pulse of the same sign, and whether it meets the first one's recovery depends on the case's timing, so the figure jumps between cases. Scaling that run's C2 by 1.1, 1.2 and 1.3 in its parameter file gave 1.26, 1.18 and 1.05%, and scaling the six earlier parameter files to 4.9 pF gave 1.05 to 1.43% at every one. C2 is now 4.9 pF, and the pole moves from 8 to about 5 MHz. The least phase margin of the model falls by 3 to 6 degrees at the schematic points (23.7 to 26.3 degrees at ff_cold). The loop and model benches in CI give the figures with it.
+
+## The dividers' start state moved with the netlist
+
+With the drawn pump in the netlist, the ten transistor cycles at tt found their first whole count at 22.60 ns where the open run had predicted 27.60 ns (`signoff sim signoff/txpll.toml loop --corner tt -j 1 --schematic`, new follower), and the bench stopped. The dividers leave the operating point in a state that moves with the start voltage, and the ten cycles start 1 mV above the open run. The bench now runs three periods of the top at the corrected voltage to find the first whole count (about 80 s of CPU), and reruns the closed run once, aligned to a whole count of its own, if it still misses. tests/test_loop.py holds both edge searches.

@@ -48,7 +48,7 @@ Trap runs at 20 steps a ring cycle (41.7 ps), against the 50 that the kit needs 
 
 ## Results at tt
 
-The figures below come from `signoff sim signoff/txpll.toml power --corner tt` on this tree, at tt, 27 C and 1.8 V. cpump was simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The budgets are those of the plan's block table.
+The figures below come from `signoff sim signoff/txpll.toml power --corner tt` on commit 752ef16, at tt, 27 C and 1.8 V. cpump was simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The budgets are those of the plan's block table.
 
 | Block | Budget (mA) | Budget (mW) | Measured (mW) | Measured (uA) | Share of total |
 |---|---|---|---|---|---|
@@ -99,3 +99,5 @@ The first version found the first whole count in a long open-loop run at the int
 ### Ring frequency from a short run
 
 The 12 ns open run first took the ring's frequency by extrapolating three groups of two cycles after 2 ns. That read the ring 0.1% fast (1.19602 GHz against 1.19480 GHz from 80 ns at 0.8870 V), so the locked run started 1.7 mV low and the phase error rose to 117 ps within the window (cpump extracted, the rest schematic). The total moved by only 0.03%. The ring's period wanders by about 0.1% from cycle to cycle with the load of the dividers, so the bench now runs the open run for 16 ns and takes the plain mean of the 14 cycles after 4 ns, which read 1.19508 GHz on the same deck.
+
+In CI on commit 947783e (extracted cpump, C2 of 4.9 pF, the rest schematic) the bench gave power.total_mw = 5.3209 at 577.7 s of CPU. The table above came from the bench at commit 752ef16, before C2 was raised.
