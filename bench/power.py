@@ -22,7 +22,7 @@ FOUT = loop.N * FREF
 FOUT_TOLERANCE = 0.01
 
 # Averaging window in reference cycles from the first whole count
-WINDOW_CYCLES = 20
+WINDOW_CYCLES = 25
 TAIL = 1e-9
 
 # Trap steps a ring cycle. An average of the supply current needs fewer than the
