@@ -91,6 +91,19 @@ The return and the second loss now cost 0.15 to 0.21% above the plain stop, whic
 
 With attempt 3 in the tree, `signoff sim signoff/txpll.toml model -j 1 --corner ff_cold` gave holdover_drift_pct = 1.7476 at -40 C and 1.8501 at 125 C (model bench, schematic), so the row is met at ff_cold. That bench took 414 s and 338 s of CPU at the two points. At ss_hot and 125 C the same bench gave 1.4236 (275 s). tt and ss_hot at -40 C were not rerun through signoff, only through the holdover call on the development files.
 
+## Phase margin against the ring's gain spread
+
+The stretch row asks for 55 degrees in every band, and the model gives 4.77 degrees at ss_hot and -40 C (`signoff sim signoff/txpll.toml model --corner ss_hot --at temp=-40 -j 1` on commit f71e0d1, extracted pump, the rest schematic, 305 s of CPU). The least margin is always a band that locks near 0.4 V. In that run the ring's gain at the lock voltage runs from 0.21 GHz/V (ratio code 0, band 10 at 1.23 V) to 2.42 GHz/V (ratio code 4, band 0 at 0.44 V), a spread of 11.5 times, and the detector's charge slope near zero error is 97.9 uA against an Icp of 42 uA. One filter keeps 55 degrees only over a loop gain spread of about three times, so the row is out of reach with this ring. Three attempts were made on that run's parameter file with the margin call (model), each keeping every other parameter:
+
+| Attempt | Change | Least margin | Where | Margin at the band searched at N = 24 (band 3, 0.74 V) |
+|---|---|---|---|---|
+| none | measured | 4.77 deg | ratio code 0, band 2 at 0.41 V | 29.60 deg |
+| 1 | detector slope equal to Icp (42.2 uA), as a pump that switches a 265 ps request completely would give | 26.67 deg | ratio code 0, band 2 | 46.48 deg |
+| 2 | attempt 1 and C2 back to 3.0 pF | 33.44 deg | ratio code 0, band 2 | 53.85 deg |
+| 3 | attempt 2 and C1 doubled to 102 pF | 34.57 deg | ratio code 0, band 2 | 58.60 deg |
+
+Halving R on top of attempt 3 moves the least margin to the bands that lock near 1.2 V, where the crossover falls below the zero (43.02 degrees at ratio code 3, band 6), so no single filter meets the row. Attempt 2 also costs the holdover row, which C2 of 4.9 pF now holds (2.0% at ff_cold with 3.0 pF, doc/notes/loop.md). Meeting the row needs a ring whose gain varies by less than about three times over the control range, for example starving devices with source degeneration and narrower bands, and a pump whose switch logic switches a short request completely. Neither was attempted. The bands that the search picks in that run lock at 0.74 to 0.80 V, where the measured margin is 29.6 to 33.0 degrees.
+
 ## Design failures
 
 ### The holdover row missed at ff_cold

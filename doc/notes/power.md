@@ -1,6 +1,6 @@
 # Power
 
-The power bench runs the whole IP on transistors at tt, in lock at N = 24 and 1.2 GHz, and averages the supply power of every analog block over 20 reference cycles. Each block draws from its own supply source, so the bench prints one figure a block and their sum, which the specification's row power holds to 20 mW.
+The power bench runs the whole IP on transistors at tt, in lock at N = 24 and 1.2 GHz, and averages the supply power of every analog block over 25 reference cycles (0.5 us). Each block draws from its own supply source, so the bench prints one figure a block and their sum, which the specification's row power holds to 20 mW.
 
 The controller is logic, not transistors, and is not in this figure. Its outputs are held by bench sources through inverters on the bench's own supply. The controller's power will come from its routed flow, against its budget of 0.5 mA.
 
@@ -22,7 +22,7 @@ bench/power.py reuses the loop bench's Bench class, so the band search, the firs
 2. A 16 ns run of the power top with the pump off measures the ring at the bench's own step (the mean of the cycles after 4 ns) and the delay of the reference driver, and the control voltage is corrected once from the ring's gain.
 3. A run of three reference periods at the corrected voltage finds the first feedback edge that ends a whole count. It must run at that voltage, because the state in which the dividers leave the operating point can change with the start voltage.
 4. The locked run starts with vctrl and the filter's internal node nz at the corrected voltage, pump_en rising 100 ps before that edge, and the reference edge placed on it. The run fails when the first whole count lands more than 150 ps from the reference edge, because the window would then not start in lock.
-5. The supply power of each block is averaged over 20 reference cycles from that edge, and the output frequency is measured on outp over the same window. The bench fails when the output is more than 1% from 1.2 GHz, so a run that lost lock or ran in a wrong band cannot pass.
+5. The supply power of each block is averaged over 25 reference cycles from that edge, and the output frequency is measured on outp over the same window. The bench fails when the output is more than 1% from 1.2 GHz, so a run that lost lock or ran in a wrong band cannot pass.
 
 The controller's held outputs are band 7 (from the search), ratio code 4, pump_en high, preset low, presetb high and limit high. en and oe are held high in the same way. Every one is driven by an inverter the size of the kit's inv_1 from a bench source, on the bench supply vbench, and the reference driver also runs from vbench. The outputs drive 100 fF each, and upreq, dnreq, early, late and fb carry 5 fF each.
 
@@ -101,3 +101,8 @@ The first version found the first whole count in a long open-loop run at the int
 The 12 ns open run first took the ring's frequency by extrapolating three groups of two cycles after 2 ns. That read the ring 0.1% fast (1.19602 GHz against 1.19480 GHz from 80 ns at 0.8870 V), so the locked run started 1.7 mV low and the phase error rose to 117 ps within the window (cpump extracted, the rest schematic). The total moved by only 0.03%. The ring's period wanders by about 0.1% from cycle to cycle with the load of the dividers, so the bench now runs the open run for 16 ns and takes the plain mean of the 14 cycles after 4 ns, which read 1.19508 GHz on the same deck.
 
 In CI on commit 947783e (extracted cpump, C2 of 4.9 pF, the rest schematic) the bench gave power.total_mw = 5.3209 at 577.7 s of CPU. The table above came from the bench at commit 752ef16, before C2 was raised.
+
+### Window of 25 cycles
+
+The window was 20 reference cycles (0.4 us) to keep the bench near 600 s of CPU, where the plan's verification table names 0.5 us. It is now 25 cycles. `signoff sim signoff/txpll.toml power --corner tt` on commit f71e0d1 (extracted cpump, C2 of 4.9 pF, the rest schematic) gave total_mw = 5.3212 (vco 2.4674, outbuf 1.8210, cpump 0.4484, cgmbias 0.2314, div2 0.1463, divn 0.1305, pfd 0.0582, cpbias 0.0180 mW) and fout_ghz = 1.1999, in 759.2 s of CPU on a machine running five other benches. The longer window moved the total by less than 0.01%.
+
