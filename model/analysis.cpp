@@ -46,19 +46,47 @@ std::pair<std::string, double> worst_of(const std::vector<std::pair<std::string,
     return worst;
 }
 
-Margin phase_margin(const LoopGain& gain)
+std::complex<double> filter_impedance(const LoopGain& gain, double omega)
 {
     using Complex = std::complex<double>;
     double total = gain.c1_f + gain.c2_f;
     double series = gain.c1_f * gain.c2_f / total;
-    double delay = gain.reference_hz > 0 ? 0.5 / gain.reference_hz : 0;
+    Complex s(0, omega);
+    return (1.0 + s * gain.r_ohm * gain.c1_f) / (s * total * (1.0 + s * gain.r_ohm * series));
+}
 
-    // Open-loop gain of detector and pump, filter, and ring over N
-    auto open_loop = [&](double omega) {
-        Complex s(0, omega);
-        Complex z = (1.0 + s * gain.r_ohm * gain.c1_f) / (s * total * (1.0 + s * gain.r_ohm * series));
-        return gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s) * std::exp(-s * delay);
-    };
+// Open-loop gain of detector and pump, filter, and ring over N
+std::complex<double> open_loop(const LoopGain& gain, double omega)
+{
+    using Complex = std::complex<double>;
+    double delay = gain.reference_hz > 0 ? 0.5 / gain.reference_hz : 0;
+    Complex s(0, omega);
+    Complex z = filter_impedance(gain, omega);
+    return gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s) * std::exp(-s * delay);
+}
+
+Transfer closed_loop(const LoopGain& gain, double offset_hz)
+{
+    using Complex = std::complex<double>;
+    if (!(offset_hz > 0) || !std::isfinite(offset_hz))
+        throw std::invalid_argument("an offset frequency must be positive and finite");
+    double omega = 2 * kPi * offset_hz;
+    Complex loop = open_loop(gain, omega);
+    Complex sensitivity = 1.0 / (1.0 + loop);
+    Complex phase_per_volt = 2 * kPi * gain.ring_gain_hz_per_v / Complex(0, omega);
+
+    Transfer result;
+    result.reference = std::norm(gain.divide * loop * sensitivity);
+    result.current = std::norm(filter_impedance(gain, omega) * phase_per_volt * sensitivity);
+    result.ring = std::norm(sensitivity);
+    return result;
+}
+
+Margin phase_margin(const LoopGain& gain)
+{
+    using Complex = std::complex<double>;
+    double delay = gain.reference_hz > 0 ? 0.5 / gain.reference_hz : 0;
+    auto open_loop = [&](double omega) { return txpll::open_loop(gain, omega); };
 
     // Bisect for |L| = 1 on a log scale
     double low = 2 * kPi * 1e3, high = 2 * kPi * 1e11;

@@ -1,6 +1,7 @@
 // Loop figures
 #pragma once
 
+#include <complex>
 #include <string>
 #include <utility>
 #include <vector>
@@ -37,6 +38,21 @@ struct Margin {
 
 // Phase margin with the reference sampling taken as a delay of half a period
 Margin phase_margin(const LoopGain& gain);
+
+// Open-loop gain at an angular frequency, with the sampling delay
+std::complex<double> open_loop(const LoopGain& gain, double omega);
+
+// Impedance of the filter at vctrl, C2 beside R in series with C1
+std::complex<double> filter_impedance(const LoopGain& gain, double omega);
+
+// Squared magnitudes of the closed loop's transfers to the output phase at one offset
+struct Transfer {
+    double reference = 0;   // reference phase, N G / (1 + G)
+    double current = 0;     // current into vctrl, in rad^2 per A^2
+    double ring = 0;        // free-running ring phase, 1 / (1 + G)
+};
+
+Transfer closed_loop(const LoopGain& gain, double offset_hz);
 
 // Slope of pfd_charge_c across zero phase error, fitted within 60 ps
 double charge_slope(const LoopParams& params);

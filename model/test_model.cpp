@@ -1,6 +1,7 @@
 // Loop model tests
 #include <array>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -8,6 +9,7 @@
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
+#include <unistd.h>
 #include <vector>
 
 #include "analysis.h"
@@ -69,9 +71,9 @@ ParamFile typical_file()
 }
 
 // Run the program and keep its output and exit status
-int run_program(const std::string& arguments, std::string& output)
+int run_program_with(const std::string& environment, const std::string& arguments, std::string& output)
 {
-    std::string command = program + " " + arguments + " 2>&1";
+    std::string command = environment + " " + program + " " + arguments + " 2>&1";
     FILE* pipe = popen(command.c_str(), "r");
     if (!pipe)
         return -1;
@@ -81,6 +83,11 @@ int run_program(const std::string& arguments, std::string& output)
         output += buffer.data();
     int status = pclose(pipe);
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+int run_program(const std::string& arguments, std::string& output)
+{
+    return run_program_with("", arguments, output);
 }
 
 // Filter
@@ -590,6 +597,143 @@ void test_step_program()
     expect(status == 2, "margin refuses a file without every band");
 }
 
+// Closed-loop transfers against the loop written out by hand
+void test_transfer_known_answer()
+{
+    using Complex = std::complex<double>;
+    LoopGain gain;
+    gain.charge_slope_a = 60e-6;
+    gain.ring_gain_hz_per_v = 0.9e9;
+    gain.divide = 24;
+    gain.r_ohm = 7e3;
+    gain.c1_f = 45e-12;
+    gain.c2_f = 3e-12;
+    gain.reference_hz = 50e6;
+
+    // Check the ends of the band
+    Transfer low = closed_loop(gain, 1e3);
+    expect_near(low.reference / 576, 1, 1e-3, "reference transfer is N^2 far below crossover");
+    expect(low.ring < 1e-9, "ring transfer vanishes far below crossover");
+    Transfer high = closed_loop(gain, 1e9);
+    expect(high.reference < 1e-5, "reference transfer vanishes far above crossover");
+    expect_near(high.ring, 1, 1e-3, "ring transfer is one far above crossover");
+
+    // Compare with the loop in its own form at offsets around crossover
+    for (double offset : {1e5, 2e6, 5e6, 25e6}) {
+        Complex s(0, 2 * kPi * offset);
+        Complex z = 1.0 / (s * gain.c2_f + 1.0 / (gain.r_ohm + 1.0 / (s * gain.c1_f)));
+        Complex loop = gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s)
+            * std::exp(-s * 0.5 / gain.reference_hz);
+        Transfer found = closed_loop(gain, offset);
+        std::string at = " at " + std::to_string(offset / 1e6) + " MHz";
+        expect_near(found.reference / std::norm(gain.divide * loop / (1.0 + loop)), 1, 0.01, "reference" + at);
+        expect_near(found.current / std::norm(z * 2.0 * kPi * gain.ring_gain_hz_per_v / s / (1.0 + loop)), 1,
+                    0.01, "current" + at);
+        expect_near(found.ring / std::norm(1.0 / (1.0 + loop)), 1, 0.01, "ring" + at);
+    }
+
+    // A doubled slope must show
+    LoopGain doubled = gain;
+    doubled.charge_slope_a *= 2;
+    expect(closed_loop(doubled, 1e6).ring < 0.5 * closed_loop(gain, 1e6).ring,
+           "twice the slope suppresses the ring further at 1 MHz");
+
+    bool refused = false;
+    try {
+        closed_loop(gain, 0);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    expect(refused, "a zero offset is refused");
+}
+
+// Figures of the transfer call, checked against a separate hand computation
+void test_transfer_program()
+{
+    std::string output;
+    int status = run_program("transfer " + cases + "/transfer.txt 4 7 0.9 1e5 2e6 5e6 25e6", output);
+    expect(status == 0, "transfer exits 0");
+    std::istringstream lines(output);
+    std::string line;
+    std::vector<std::array<double, 4>> rows;
+    double crossover = std::nan(""), margin = std::nan("");
+    while (std::getline(lines, line)) {
+        std::array<double, 4> row;
+        if (std::sscanf(line.c_str(), "offset %lf reference %lf current %lf ring %lf", &row[0], &row[1], &row[2],
+                        &row[3]) == 4)
+            rows.push_back(row);
+        std::sscanf(line.c_str(), "crossover_hz = %lf", &crossover);
+        std::sscanf(line.c_str(), "phase_margin_deg = %lf", &margin);
+    }
+    expect(rows.size() == 4, "one line an offset");
+    const double expected[4][4] = {{1e5, 5.854844e2, 6.420554e12, 6.939186e-5},
+                                   {2e6, 7.775564e2, 8.526860e12, 9.753428e-1},
+                                   {5e6, 1.862632e2, 2.042605e12, 2.003398},
+                                   {25e6, 4.897676e-1, 5.370903e9, 1.016103}};
+    for (size_t k = 0; k < rows.size() && k < 4; ++k)
+        for (int column = 1; column < 4; ++column)
+            expect_near(rows[k][column] / expected[k][column], 1, 0.01,
+                        "transfer column " + std::to_string(column) + " at " + std::to_string(expected[k][0]) + " Hz");
+
+    // Same loop through phase_margin
+    LoopGain gain;
+    gain.charge_slope_a = 60e-6;
+    gain.ring_gain_hz_per_v = 0.9e9;
+    gain.divide = 24;
+    gain.r_ohm = 7e3;
+    gain.c1_f = 45e-12;
+    gain.c2_f = 3e-12;
+    gain.reference_hz = 50e6;
+    Margin known = phase_margin(gain);
+    expect_near(crossover, known.crossover_hz, 1, "crossover printed as phase_margin finds it");
+    expect_near(margin, known.degrees, 0.01, "margin printed as phase_margin finds it");
+
+    // Refusals
+    expect(run_program("transfer " + cases + "/transfer.txt 4 7 0.9", output) == 2, "transfer without an offset");
+    expect(run_program("transfer " + cases + "/transfer.txt 4 7 0.9 1e6 -5", output) == 1,
+           "transfer refuses a negative offset");
+    expect(run_program("transfer " + cases + "/transfer.txt 4 7 0.9 1e6 x", output) == 1,
+           "transfer refuses a garbled offset");
+    status = run_program("transfer " + cases + "/transfer.txt 4 6 0.9 1e6", output);
+    expect(status == 2 && output.find("ring_band_6_hz") != std::string::npos, "transfer in a band not given");
+    status = run_program("transfer " + cases + "/garbled.txt 4 7 0.9 1e6", output);
+    expect(status == 2 && output.find("filter_c1_f") != std::string::npos, "transfer refuses a garbled C1");
+}
+
+// The trace leaves the printed figures as they were
+void test_coldstart_trace()
+{
+    std::string plain, traced;
+    std::string path = "/tmp/txpll_trace_" + std::to_string(getpid()) + ".csv";
+    int first = run_program("coldstart " + cases + "/typical.txt 2", plain);
+    int second = run_program_with("TXPLL_COLDSTART_TRACE=" + path, "coldstart " + cases + "/typical.txt 2", traced);
+    expect(first == 0 && second == 0, "coldstart exits 0 with and without the trace");
+    expect(plain == traced, "the trace leaves every printed line as it was");
+
+    std::istringstream lines(read_text(path));
+    std::string line;
+    int rows = 0, locked = 0;
+    double last_time = -1, time = 0, vctrl = 0, ring = 0;
+    bool rising = true;
+    unsigned ratio = 0, band = 0, lock = 0;
+    while (std::getline(lines, line)) {
+        if (std::sscanf(line.c_str(), "%u,%lf,%lf,%lf,%u,%u", &ratio, &time, &vctrl, &ring, &band, &lock) != 6)
+            continue;
+        ++rows;
+        rising = rising && time > last_time;
+        last_time = time;
+        locked += lock ? 1 : 0;
+    }
+    std::remove(path.c_str());
+    expect(rows > 2900 && rows < 3100, "one trace row a reference period over 60 us");
+    expect(rising, "trace times rise");
+    expect(ratio == 2 && locked > 0 && lock == 1, "the trace ends in lock at ratio 2");
+    expect_near(ring, 20 * 50e6, 20 * 50e6 * 1e-3, "the last trace row runs at N x 50 MHz");
+    expect(run_program_with("TXPLL_COLDSTART_TRACE=/no/such/folder/trace.csv",
+                            "coldstart " + cases + "/typical.txt 2", traced) == 1,
+           "coldstart fails when the trace cannot be written");
+}
+
 void test_program_refusals()
 {
     std::string output;
@@ -640,6 +784,9 @@ int main(int argc, char** argv)
         {"reference start, skip and stop", test_reference_control},
         {"step program", test_step_program},
         {"program refusals", test_program_refusals},
+        {"transfer known answer", test_transfer_known_answer},
+        {"transfer program", test_transfer_program},
+        {"cold-start trace", test_coldstart_trace},
     };
     int failed_tests = 0;
     for (const auto& test : tests) {

@@ -30,6 +30,7 @@ You build the program with `make model`. It verilates rtl/*.sv into build/model/
 | `txpll_model holdover PARAMS` | one line a case with the excursion of each stretch (stop, return, second loss), then `holdover_drift_pct` |
 | `txpll_model margin PARAMS` | per ratio code and usable band the lock voltage, ring gain, crossover and margin, then `phase_margin_min_deg` |
 | `txpll_model step PARAMS RATIO BAND VSTART STEP_S CYCLES` | one line a reference cycle (`cycle error_s vctrl_v`), then `vlock_v` |
+| `txpll_model transfer PARAMS RATIO BAND VLOCK OFFSET_HZ...` | one line an offset with the three closed-loop transfers, then `crossover_hz`, `phase_margin_deg`, `charge_slope_a` and `ring_gain_hz_per_v` |
 
 Progress goes to standard error. A missing or malformed parameter ends the call with status 2 and names the parameter, a failed check or figure with status 1. coldstart, holdover and margin run the check first.
 
@@ -50,6 +51,7 @@ make model-coldstart RATIO=2
 | coldstart, holdover | every parameter of the file format, with vmid_v and preset_r_ohm |
 | margin | the filter, the ring, the detector table and reset pulse, and the check's parameters |
 | step | the filter, the ring in the band given, the pump, the detector and div_delay_s |
+| transfer | the filter, the ring in the band given and the detector table |
 
 The check fails unless every div_cycles_rK value is within 0.05 of 2(8 + K), every div_strobes_rK is 1, and pfd_missing_edge_charge_c is negative (a DN pulse).
 
@@ -68,6 +70,41 @@ Each holdover case starts from a cold start at the ratio, so the band is the one
 - outages of 1, 5 and 19 us with the return at eight phases over one period
 - an outage of 1 us, a second loss 1 us after the return and a second outage of 5 us, at two return phases
 
+## Closed-loop transfers
+
+The transfer call linearises the loop at the lock voltage of one band, with the open loop G of the margin figure: the charge slope of pfd_charge_c, the filter, the ring gain at VLOCK over N, and half a reference period of delay. For each offset it prints one line:
+
+```
+offset 1.000000000e+05 reference 5.854843578e+02 current 6.420554438e+12 ring 6.939186280e-05
+```
+
+| Column | Transfer to the output phase | Squared magnitude of |
+|---|---|---|
+| reference | reference phase, or detector and divider timing as phase at 50 MHz | N G / (1 + G) |
+| current | noise current into vctrl, in rad^2 per A^2 | Z(s) 2 pi Kvco / s / (1 + G) |
+| ring | free-running ring phase | 1 / (1 + G) |
+
+Z(s) is the filter's impedance at vctrl (C2 beside R in series with C1) and Kvco is in Hz/V. Far below crossover the reference column tends to N^2 and the ring column to zero, and far above it the reference column falls to zero and the ring column tends to one. The jitter bench writes a file with the ring in the locked band alone, three points around the lock voltage, and calls `transfer` at the 1.2 GHz lock.
+
+## Cold-start trace
+
+When TXPLL_COLDSTART_TRACE names a file, coldstart also writes a trace there, one row a reference period after en for each ratio code run. The printed lines and figures do not change.
+
+| Column | Meaning |
+|---|---|
+| ratio | ratio code |
+| time_us | end of the period, counted from en rising |
+| vctrl_v | vctrl at that moment |
+| ring_hz | mean ring frequency over the period |
+| band | band code from the controller |
+| lock | lock output of the controller |
+
+The file starts with a comment line that names the call and the parameter corner, then the column names. A path that cannot be written ends the call with status 1 before any run.
+
+```
+TXPLL_COLDSTART_TRACE=build/coldstart_r4.csv build/model/txpll_model coldstart model/params/tt.txt 4
+```
+
 ## Step comparison
 
 The step call reproduces the transistor loop bench. The controller's outputs are held at the band and ratio with preset and limit low. A first run without a reference finds the fb edge that ends the first whole count. In the second run pump_en rises 25 ps before that edge, at the middle of the bench source's 50 ps ramp, and the first reference edge arrives STEP_S after it. Each reference edge is paired with its nearest fb edge, as bench/phase.py pairs them. Note that dnreq is already high from the earlier fb edges when the pump is enabled, as it is in the transistor run, so the first DN pulse runs from the pump's enable to the reference edge.
@@ -79,3 +116,4 @@ The step call reproduces the transistor loop bench. The controller's outputs are
 - Below the lowest ring_vctrl_v the ring frequency is extended along the end slope and kept above a quarter of the band's lowest figure, since the floor current keeps the ring running.
 - Pump currents are re-read from vctrl at least every 2 ns, and the pump's switching charge enters only through the pfd_charge_c table and the locked-cycle charge.
 - The pulse charge follows the measured table point by point, so a scatter of about 1 fC near zero error moves the locked phase by a few picoseconds.
+- The transfer call is the linear loop with the reference sampling taken as a delay. That is accurate well below the detector's Nyquist rate of 25 MHz and only a rough guide near it.
