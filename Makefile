@@ -196,3 +196,13 @@ spur-crossing:
 # command bench of the supply power in lock, started by signoff
 power-bench:
 	$(PYTHON) bench/power.py
+
+.PHONY: jitter-bench flow-bench
+
+# random jitter estimate at one corner, started by signoff
+jitter-bench: model-locked
+	$(PYTHON) bench/jitter.py
+
+# controller through the stock OpenROAD flow, started by signoff
+flow-bench:
+	$(PYTHON) flow/run.py
