@@ -59,7 +59,7 @@ def ring_divider(voltages, frequencies, vdd, ratio, delay):
         "* Fitted ring and dividers",
         ".subckt loop_ring vctrl ifloor fb early late vdd vss",
         "* floor input as the ring loads it, a diode-connected nfet",
-        "xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "aring vctrl ring loop_ring_osc",
         "acount ring count loop_ring_count",
         "aout [count] [fb] loop_ring_dac",

@@ -49,6 +49,13 @@ BIAS_NODES = ("xvco.vbp", "ifloor")
 BIAS_STEP = {"xvco.vbp": 2e-6, "ifloor": 0.5e-6}
 BIAS_STEPS = 55
 NOISE_CELLS = {"xvco": "vco", "xbias": "cgmbias"}
+
+# The floor mirrors' gates sit behind a low-pass filter, so the ifloor line is
+# read as the noise voltage on the gate node rather than as a current at the pin.
+FLOOR_GATE = "floorgate"
+FLOOR_HOLD_VOLTS = 0.9
+FLOOR_PER_DECADE = 8
+FLOOR_DC_HZ = 1e3
 FET_MODEL = re.compile(r"sky130_fd_pr__[np]fet\w*", re.I)
 
 
@@ -407,6 +414,74 @@ def white_floor(frequency, total, flicker, at=WHITE_HZ):
     return float(white)
 
 
+def cell_has_node(netlist, cell, node):
+    """True when a subcircuit of the netlist connects an instance to node."""
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside and words[0][0].lower() in "xmrc" and node in (w.lower() for w in words[1:]):
+            return True
+    return False
+
+
+def gate_line(offsets, frequency, total, flicker, gain_hz_per_a, transfer_ohm):
+    """Thermal and flicker phase PSD of a line read as a gate voltage, rad^2/Hz.
+
+    total and flicker are the gate's noise voltage PSD and its transistors'
+    flicker parts (V^2/Hz) over frequency. gain_hz_per_a is the ring's gain per
+    ampere into the line's pin and transfer_ohm the DC transfer resistance from
+    that pin to the gate.
+    """
+    total = np.asarray(total, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if total.shape != flicker.shape or total.shape != np.shape(frequency):
+        raise MeasureError("the gate noise columns do not match the sweep")
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))) or np.any(total <= 0) or np.any(flicker < 0):
+        raise MeasureError("the gate noise holds a value that is not finite or not positive")
+    if not transfer_ohm > 0 or not math.isfinite(gain_hz_per_a):
+        raise MeasureError("the gate line needs a positive transfer resistance and a finite gain")
+    gain = gain_hz_per_a / transfer_ohm
+    offsets = np.asarray(offsets, dtype=float)
+    whole = log_interp(offsets, frequency, total)
+    part = log_interp(offsets, frequency, np.minimum(flicker, total))
+    return gain ** 2 * (whole - part) / offsets ** 2, gain ** 2 * part / offsets ** 2
+
+
+def floor_gate_noise(bench, band, vctrl, offsets, gain_hz_per_a):
+    """ifloor line read at the floor mirrors' gate node, thermal and flicker parts."""
+    gate = f"xvco.{FLOOR_GATE}"
+    holds = [f"vhr{k} {node} 0 {FLOOR_HOLD_VOLTS}" for k, node in enumerate(RING_NODES)]
+    body = "\n".join([bench.ring_deck(band), *holds,
+                      "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1meg",
+                      "iinject 0 ifloor dc 0 ac 0"])
+    names = (flicker_vectors(cell_fets(bench.netlist, NOISE_CELLS["xvco"]), "xvco")
+             + flicker_vectors(cell_fets(bench.netlist, NOISE_CELLS["xbias"]), "xbias"))
+    top = offsets[-1] * 1.5
+    # KLU gives wrong noise, so this deck keeps the default solver
+    bench.run("ring_floor_gate", body, "\n".join([
+        f"alter vctrl dc = {vctrl:.6g}",
+        f"noise v({gate}) vnoisein dec {FLOOR_PER_DECADE} {offsets[0] / 1.5:.5g} {top:.5g} 1",
+        "setplot noise1",
+        "wrdata floor_gate_noise.dat onoise_spectrum " + " ".join(names),
+        "alter iinject ac = 1", "alter vnoisein ac = 0",
+        f"ac dec 1 {FLOOR_DC_HZ:g} {FLOOR_DC_HZ * 10:g}",
+        f"wrdata floor_gate_ac.dat vm({gate})"]))
+    frequency, columns = bench.read("floor_gate_noise.dat", ["onoise_spectrum"] + names, scale="frequency")
+    total, parts = noise_table(frequency, columns[0], columns[1:])
+    _, (transfer,) = bench.read("floor_gate_ac.dat", [f"vm({gate})"], scale="frequency")
+    thermal, flicker = gate_line(offsets, frequency, total, np.sum(parts, axis=0), gain_hz_per_a, float(transfer[0]))
+    log(f"ifloor reaches {FLOOR_GATE} through {float(transfer[0]) / 1e3:.3f} kohm")
+    return thermal, flicker
+
+
 def hold_lines(nodes):
     """DC holds on nodes, each with a 1 ohm transresistance to read its current."""
     lines = []
@@ -521,6 +596,8 @@ def ring_phase_noise(bench, band, vctrl, offsets_hz):
         flicker_bias = log_interp(offsets, frequency, parts)
         node_parts[name.split(".")[-1]] = (gains[name] ** 2 * floor / offsets ** 2,
                                            gains[name] ** 2 * flicker_bias / offsets ** 2)
+    if cell_has_node(bench.netlist, NOISE_CELLS["xvco"], FLOOR_GATE):
+        node_parts["ifloor"] = floor_gate_noise(bench, band, vctrl, offsets, gains["ifloor"])
     thermal = sum(part[0] for part in node_parts.values())
     flicker_phi = sum(part[1] for part in node_parts.values())
     s_phi = thermal + flicker_phi

@@ -2,14 +2,23 @@
 
 .subckt vco vctrl ifloor b0 b1 b2 b3 ck vdd vss
 
-* floor diode, 10 uA from the bias block
-xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor diode, 2/0.6: four times the gate area of 1/0.3 for flicker, at the mirrors' W/L
+xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Floor gate filter. It keeps the noise of the diode and of cgmbias off all
+* three floor mirrors at once, above a corner near 0.13 MHz. The floor current
+* then takes about 7 us after the bias starts to come within 1% of its value.
+* filter resistor, 0.69 x 64 (about 200 kohm): the larger resistor also makes less noise of its own above the corner
+xrfl ifloor floorgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=64
+* MOS capacitor, 180/4 in 36 fingers (about 5.3 pF, 6 pF with the mirror gates): a quarter of the MIM area, and its gate sits near 0.76 V, so it stays inverted
+xcfl vss floorgate vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=36 ad=25.2 as=26.7 pd=190.1 ps=200.7
 
 * Pfet bias branch, a quarter of one stage's nfet side. The native device
 * keeps the control gain even from 0.4 to 1.4 V, where an lvt device is still
 * off below 0.6 V.
 xmbv vbp vctrl vss vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbf vbp ifloor vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floor copy, 8/0.6: a quarter of one floor mirror
+xmbf vbp floorgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 
 * stage 0, r0 to r1
@@ -21,8 +30,8 @@ xmpi0 r1 r0 sp0 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=
 xmni0 r1 r0 sn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 * native starving device on vctrl, 16/0.8: conducts over 0.4 to 1.4 V, and its models are binned only to 0.9 um
 xmns0 sn0 vctrl vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
-* floor mirror, 16/0.3: 160 uA from the 10 uA diode keeps every band running at vctrl 0 V
-xmnf0 sn0 ifloor vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16
+* floor mirror, 32/0.6: 16 times the diode (160 uA) keeps every band running at vctrl 0 V, and twice the length of 16/0.3 cuts its own flicker
+xmnf0 sn0 floorgate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.6 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72
 
 * band capacitors on r1, 1, 2, 4 and 8 units
 xc0_0_0 r1 c0_0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -55,7 +64,7 @@ xmps1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 p
 xmpi1 r2 r1 sp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 xmni1 r2 r1 sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 xmns1 sn1 vctrl vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
-xmnf1 sn1 ifloor vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16
+xmnf1 sn1 floorgate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.6 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72
 
 * band capacitors on r2, 1, 2, 4 and 8 units
 xc1_0_0 r2 c1_0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -87,7 +96,7 @@ xmps2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 p
 xmpi2 r0 r2 sp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.36 as=4.56 pd=25.68 ps=34.28
 xmni2 r0 r2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 xmns2 sn2 vctrl vss vss sky130_fd_pr__nfet_03v3_nvt w=16 l=0.8 nf=4 ad=2.24 as=3.44 pd=17.12 ps=25.72
-xmnf2 sn2 ifloor vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 nf=2 ad=2.24 as=4.64 pd=16.56 ps=33.16
+xmnf2 sn2 floorgate vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.6 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72
 
 * band capacitors on r0, 1, 2, 4 and 8 units
 xc2_0_0 r0 c2_0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3

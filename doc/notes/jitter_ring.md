@@ -66,6 +66,16 @@ with f0 the ring frequency of the clean run. The flicker term is summed over tra
 
 Offsets of 100 kHz to 25 MHz are 48 or more times below f0, so the flicker of the bias lines is treated as quasi-static. The fold-down of white noise from the ring's harmonics is counted for the ring nodes through <h^2>, but not for the bias lines, whose own poles lie at a few hundred MHz.
 
+### Floor line at the mirror gates
+
+The floor mirrors take their gates from floorgate, which a filter of about 200 kohm and 6 pF separates from ifloor (Ring oscillator note, section Floor-current noise). ring_noise.py still holds ifloor and applies the line's gain at DC, so for this ring it gives the ifloor line without the filter and leaves out the filter resistor's own noise. The results below therefore replace its ifloor part by a reading at floorgate. One more `.noise` run, with r0, r1 and r2 held at 0.9 V and neither ifloor nor floorgate held, gives the noise voltage on floorgate. An AC run with a current into ifloor gives the transfer resistance from ifloor to floorgate, and its value at 1 kHz (Z0) turns K_b into a gain per volt at floorgate:
+
+    s_phi,ifloor(f) = (K_b / Z0)^2 S_v,floorgate(f) / f^2
+
+The flicker part is the sum of the transistors' `1overf` parts at each offset, and the thermal part is the rest. The reading runs in the stub bench's driver in the run folder and takes about 1 s of CPU.
+
+On the first floor path (gates on ifloor) at tt this reading gave -80.1 dBc/Hz at 1 MHz, against -80.7 dBc/Hz from ring_noise.py. The flicker parts agree within 0.2 dB. The thermal part reads -87.6 against -93.3 dBc/Hz, because ring_noise.py takes a bias line's white part at 200 MHz, where the noise of cgmbias's core has already rolled off.
+
 ## Figures
 
 | Figure | Meaning |
@@ -81,7 +91,32 @@ Offsets of 100 kHz to 25 MHz are 48 or more times below f0, so the flicker of th
 
 ## Results
 
-Schematic with junction areas and wire loads, made with a stub command bench that calls the two functions (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. Random jitter is an estimate, and these are the free-running figures that feed it.
+Schematic with junction areas and wire loads and the filtered floor, made with a stub command bench that calls the two functions and then reads the ifloor line at floorgate (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. Random jitter is an estimate, and these are the free-running figures that feed it. The L(1 MHz) column is the ring alone with the ifloor line read at floorgate, and the figure that ring_noise.py prints for the same run is given in brackets.
+
+| Corner | Band | vctrl (V) | Gain (GHz/V) | f0 (GHz) | ISF rms (ps/fC) | ISF dc (ps/fC) | Symmetry (%) | L(1 MHz) (dBc/Hz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 7 | 0.8578 | 0.757 | 1.2005 | 0.760 | -0.025 | 2.9 | -93.6 (-84.2) | 137 |
+| ss_hot, 1.71 V, 125 C | 4 | 0.7565 | 0.740 | 1.2000 | 1.278 | -0.051 | 3.3 | -91.1 (-81.9) | 150 |
+| ff_cold, 1.89 V, -40 C | 13 | 0.9018 | 0.840 | 1.2005 | 0.523 | -0.009 | 2.4 | -95.2 (-86.1) | 175 |
+
+The CPU column holds the whole ring part, locked point and floorgate reading included (32 s for the locked point at tt, 30 s at ss_hot and 35 s at ff_cold). vmid was 0.8964 V at tt, 0.8536 V at ss_hot and 0.9394 V at ff_cold. The largest window spread was 0.050 ps at tt, 0.204 ps at ss_hot and 0.037 ps at ff_cold.
+
+Parts at 1 MHz in dBc/Hz, with the ifloor line read at floorgate:
+
+| Corner | Part | r0 | r1 | r2 | vbp | ifloor | All |
+|---|---|---|---|---|---|---|---|
+| tt | thermal | -107.1 | -107.1 | -107.0 | -105.4 | -105.2 | -99.3 |
+| tt | flicker | -102.7 | -102.8 | -103.0 | -99.6 | -102.9 | -95.0 |
+| ss_hot | thermal | -102.0 | -102.1 | -102.0 | -102.2 | -102.7 | -95.2 |
+| ss_hot | flicker | -100.4 | -100.7 | -101.1 | -97.9 | -102.0 | -93.2 |
+| ff_cold | thermal | -110.1 | -110.1 | -110.1 | -108.4 | -107.1 | -102.0 |
+| ff_cold | flicker | -103.7 | -103.6 | -104.6 | -101.2 | -103.4 | -96.2 |
+
+The filter takes 16.3 to 18.6 dB off the ifloor line at 1 MHz, and the line now lies 5.7 to 7.5 dB below the rest of the ring. No single part dominates. The flicker of the three ring nodes together is the largest share, about 2 dB above the flicker of vbp, which is the largest single part.
+
+### First floor path
+
+Before the filter, the floor diode (1/0.3) and the gates of the floor mirrors (16/0.3) sat on ifloor. The stub bench without the floorgate reading gave the following (uncommitted tree).
 
 | Corner | Band | vctrl (V) | Gain (GHz/V) | f0 (GHz) | ISF rms (ps/fC) | ISF dc (ps/fC) | Symmetry (%) | L(1 MHz) (dBc/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -89,9 +124,7 @@ Schematic with junction areas and wire loads, made with a stub command bench tha
 | ss_hot, 1.71 V, 125 C | 4 | 0.8146 | 0.642 | 1.2003 | 1.089 | -0.026 | 1.7 | -79.3 | 137 |
 | ff_cold, 1.89 V, -40 C | 13 | 0.9252 | 0.795 | 1.2006 | 0.512 | -0.009 | 3.6 | -82.8 | 133 |
 
-The CPU column holds the whole ring part, locked point included (25 s at tt, 29 s at ss_hot and at ff_cold). vmid was 0.8964 V at tt, 0.8536 V at ss_hot and 0.9394 V at ff_cold.
-
-Parts at 1 MHz in dBc/Hz:
+Parts at 1 MHz in dBc/Hz, as ring_noise.py reads them:
 
 | Corner | Part | r0 | r1 | r2 | vbp | ifloor | All |
 |---|---|---|---|---|---|---|---|
@@ -102,7 +135,7 @@ Parts at 1 MHz in dBc/Hz:
 | ff_cold | thermal | -110.2 | -110.1 | -110.2 | -109.4 | -96.9 | -96.1 |
 | ff_cold | flicker | -102.0 | -102.0 | -102.5 | -99.4 | -83.3 | -83.0 |
 
-The ifloor line sets the ring's noise. Its flicker at 1 MHz is 20 dB above the flicker of any one ring node at tt, and its white part is 14 dB above the thermal noise of any node. At tt the vco's floor diode xmfd (1/0.3 um at 10 uA) gives 94% of the ifloor flicker current, and the 16 to 1 floor mirrors then carry it into all three stages at once. Without the ifloor line the ring would be at -93.7 dBc/Hz at 1 MHz at tt and -91.4 dBc/Hz at ss_hot. In the vbp line the floor copy xmbf gives 83% of the flicker current at tt. Into the ring nodes, summed over the cycle at 1 MHz, the inverter nfets (xmni) push 64% of the flicker current and the floor mirrors (xmnf) 34%.
+The ifloor line set the ring's noise. At tt the vco's floor diode xmfd (1/0.3 um at 10 uA) gave 94% of the ifloor flicker current, and the 16 to 1 floor mirrors carried it into all three stages at once. Read at the mirror gates with the lock voltage given, the ring was at -79.9 dBc/Hz at 1 MHz at tt, -78.5 dBc/Hz at ss_hot and -81.7 dBc/Hz at ff_cold, and -93.7, -91.5 and -94.8 dBc/Hz without the ifloor line. In the vbp line the floor copy xmbf gave 83% of the flicker current at tt. Into the ring nodes, summed over the cycle at 1 MHz, the inverter nfets (xmni) pushed 64% of the flicker current and the floor mirrors (xmnf) 34%.
 
 ## Running it
 
@@ -112,10 +145,11 @@ bench/jitter.py calls both functions at every corner, so you run them at one cor
 signoff sim signoff/txpll.toml jitter --corner tt -j 1
 ```
 
-The ring part takes about 140 s of CPU a corner. You run the tests with `python3 -m unittest tests/test_ring_noise.py`, and tests/cases/ring_noise/make_cases.py writes their noise tables and netlist.
+The ring part took 137 to 175 s of CPU a corner with the filtered floor, against 133 to 137 s before it. Repeated runs of one deck on this shared machine differed by up to 16%. You run the tests with `python3 -m unittest tests/test_ring_noise.py`, and tests/cases/ring_noise/make_cases.py writes their noise tables and netlist.
 
 ## Design failures met
 
 - The first kick plan took its period from a run at about 40 steps a cycle, 0.2% slow against the 200-step runs. Over 90 cycles the phases drifted by 0.18 cycle, and two kicks of one node landed 0.002 cycle apart. The plan now uses a 100-step run, and the kick phases are measured from the clean run in any case.
 - A `.noise` run leaves the integrated noise as the current plot, so wrdata found no spectrum. Each wrdata now follows `setplot noise<2k+1>`.
 - Without a summary count the noise command writes no per-device vectors, and the flicker of each transistor could not be read. The sweep now ends with a count of 1.
+- The floor line set the ring's noise at -80.7 dBc/Hz at 1 MHz at tt. A filter on the floor mirrors' gates fixed it (Ring oscillator note, section Floor-current noise), and ring_noise.py does not yet read the line behind that filter.

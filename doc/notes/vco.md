@@ -20,17 +20,19 @@ The oscillator is a three-stage current-starved inverter ring. Each stage has a 
 | mpi0..2 | pfet_01v8 | 24/0.15, 6 fingers | inverter |
 | mni0..2 | nfet_01v8 | 12/0.15, 4 fingers | inverter |
 | mns0..2 | nfet_03v3_nvt | 16/0.8, 4 fingers | nfet starving device, gate on vctrl |
-| mnf0..2 | nfet_01v8 | 16/0.3, 2 fingers | floor mirror, 16 times the diode (160 uA) |
-| mfd | nfet_01v8 | 1/0.3 | floor diode |
-| mbv, mbf, mbp | nvt, nfet, pfet | 4/0.8, 4/0.3, 12/0.3 | pfet bias branch, a quarter of one stage |
+| mnf0..2 | nfet_01v8 | 32/0.6, 4 fingers | floor mirror, 16 times the diode (160 uA) |
+| mfd | nfet_01v8 | 2/0.6 | floor diode |
+| rfl | res_xhigh_po | 0.69 x 64 (about 200 kohm) | floor gate filter resistor |
+| cfl | nfet_01v8 | 180/4, 36 fingers (about 5.3 pF) | floor gate filter capacitor, a MOS capacitor to vss |
+| mbv, mbf, mbp | nvt, nfet, pfet | 4/0.8, 8/0.6, 12/0.3 | pfet bias branch, a quarter of one stage |
 | msw*_0..3 | nfet_01v8 | 0.6, 1.2, 2.4, 4.8 /0.15 | band switches |
 | xc* | cap_mim_m3_1 | 2.3 x 2.3 (about 12 fF) | 15 units a stage, 45 in all |
 | mrp/mrn0..2 | pfet/nfet_01v8 | 1/0.15, 0.5/0.15 | restorer input on r1, dummies on r2 and r0 |
 | mr2, mr3 | pfet/nfet_01v8 | 2/1, 6/3 | restorer |
 
-The cell holds 41 transistors and 45 MIM units. The wire loads are named capacitors (cw_*): 4 fF on each ring node, 1 fF on each starved rail, 0.3 fF per unit on the switched plates, 5 fF on vbp and on ck. Junction areas follow a 0.29 um end diffusion and a 0.28 um shared diffusion.
+The cell holds 41 transistors, a MOS capacitor, a resistor and 45 MIM units. The wire loads are named capacitors (cw_*): 4 fF on each ring node, 1 fF on each starved rail, 0.3 fF per unit on the switched plates, 5 fF on vbp and on ck. Junction areas follow a 0.29 um end diffusion and a 0.28 um shared diffusion.
 
-The starving devices are the only devices that set the current, so they take the longer lengths for flicker noise: 0.3 um (twice the minimum) for the pfets and the floor mirror, and 0.8 um for the native devices, whose models are binned only up to 0.9 um. The inverters stay at the minimum length for speed. No lvt device is used.
+The starving devices are the only devices that set the current, so they take the longer lengths for flicker noise: 0.3 um (twice the minimum) for the pfets, 0.6 um for the floor mirror and its diode, and 0.8 um for the native devices, whose models are binned only up to 0.9 um. The inverters stay at the minimum length for speed. No lvt device is used.
 
 ### Why a native starving device
 
@@ -38,7 +40,7 @@ The gain that the loop filter expects is about 0.6 f per volt near 1 GHz. With n
 
 ### Floor current
 
-The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage kept every band running at 0.14 GHz or more at every corner on the earlier bench, which had an ideal 10 uA floor. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 uA at ss and -40 C and up to 14.8 uA at ff, 125 C and 1.89 V (bias.md), so the low band edge moves with it. The osc bench therefore feeds ifloor from the real cgmbias.
+The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage kept every band running at 0.14 GHz or more at every corner on the earlier bench, which had an ideal 10 uA floor. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 uA at ss and -40 C and up to 14.8 uA at ff, 125 C and 1.89 V (Bias note, section cgmbias), so the low band edge moves with it. The osc bench therefore feeds ifloor from the real cgmbias. The mirror gates (floorgate) sit behind a low-pass filter, which is described under Floor-current noise below.
 
 ## Bench
 
@@ -58,20 +60,20 @@ Run it at one corner with
 signoff sim signoff/txpll.toml osc --corner tt -j 1 --at temp=-40,125
 ```
 
-Each point takes 33 transients of about 570 steps and one of 2,000. That is 101 to 132 s of CPU a point (below), against about 6 minutes for the earlier form of the bench, which timed ten control voltages a band. The tests of the post script run with `python3 -m unittest tests/test_osc_post.py`, and their tables are written by tests/cases/osc/make_cases.py.
+Each point takes 33 transients of about 570 steps and one of 2,000. That is 81 to 127 s of CPU a point (below), against about 6 minutes for the earlier form of the bench, which timed ten control voltages a band. The tests of the post script run with `python3 -m unittest tests/test_osc_post.py`, and their tables are written by tests/cases/osc/make_cases.py.
 
 ## Results
 
-Schematic with junction areas and wire loads, osc bench with the real cgmbias, each run made with the command above at its corner. The CPU time a point is half that of the command, which ran both temperature points, children included, on a loaded machine.
+Schematic with junction areas and wire loads and the filtered floor, osc bench with the real cgmbias, uncommitted tree. Each point was run on its own with the command above and `--at temp=-40` or `--at temp=125`, and its CPU time (children included) is that of the command. The first floor path gave the figures in brackets.
 
 | Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) | CPU a point (s) |
 |---|---|---|---|---|---|
-| tt, 1.8 V | -40 C | 0.363 | 3.025 | 109.0 | 102 |
-| tt, 1.8 V | 125 C | 0.451 | 2.749 | 63.4 | 102 |
-| ss_hot, 1.71 V | -40 C | 0.259 | 2.353 | 85.2 | 107 |
-| ss_hot, 1.71 V | 125 C | 0.346 | 2.253 | 54.2 | 107 |
-| ff_cold, 1.89 V | -40 C | 0.509 | 3.821 | 124.6 | 132 |
-| ff_cold, 1.89 V | 125 C | 0.583 | 3.315 | 81.9 | 132 |
+| tt, 1.8 V | -40 C | 0.360 (0.363) | 3.084 (3.025) | 101.8 (109.0) | 127 |
+| tt, 1.8 V | 125 C | 0.452 (0.451) | 2.919 (2.749) | 65.2 (63.4) | 109 |
+| ss_hot, 1.71 V | -40 C | 0.249 (0.259) | 2.371 (2.353) | 80.3 (85.2) | 109 |
+| ss_hot, 1.71 V | 125 C | 0.337 (0.346) | 2.348 (2.253) | 49.5 (54.2) | 81 |
+| ff_cold, 1.89 V | -40 C | 0.521 (0.509) | 3.946 (3.821) | 113.9 (124.6) | 124 |
+| ff_cold, 1.89 V | 125 C | 0.600 (0.583) | 3.584 (3.315) | 78.8 (81.9) | 93 |
 
 Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%.
 
@@ -79,7 +81,7 @@ Every band row is met at every point. The specification's limits are at most 0.8
 
 The earlier bench fed ifloor from an ideal 10 uA source. The real floor moves the figures as follows (new against old, same corners and temperatures).
 
-| Corner | Temp | ifloor (uA, bias.md) | band_low | band_high | overlap_min |
+| Corner | Temp | ifloor (uA, Bias note) | band_low | band_high | overlap_min |
 |---|---|---|---|---|---|
 | tt | -40 C | not tabled | -5.2% (0.383 to 0.363) | -0.8% | +8.1 points |
 | tt | 125 C | not tabled | +7.6% (0.419 to 0.451) | +1.6% | -8.9 points |
@@ -88,7 +90,7 @@ The earlier bench fed ifloor from an ideal 10 uA source. The real floor moves th
 | ff_cold | -40 C | 10.0 | -0.2% (0.510 to 0.509) | 0.0% | 0.0 points |
 | ff_cold | 125 C | 14.8 | +13.1% (0.515 to 0.583) | +2.6% | -15.1 points |
 
-The floor sets most of the stage current at 0.4 V, so the low band edge follows ifloor, and the band top at 1.4 V moves by under 3%. The least overlap moves in both directions because a faster low edge of band k shrinks its seam. The smallest margin is now the overlap at ss_hot and 125 C (54.2% against 5%).
+These comparisons were made with the first floor path. The floor sets most of the stage current at 0.4 V, so the low band edge follows ifloor, and the band top at 1.4 V moves by under 3%. The least overlap moves in both directions because a faster low edge of band k shrinks its seam. The smallest margin was then the overlap at ss_hot and 125 C (54.2% against 5%), and it is 49.5% with the filtered floor.
 
 ### Gain, from the earlier bench
 
@@ -135,7 +137,7 @@ The ring's wire loads are a floorplan estimate, so band 0 was run once outside C
 make osc-crossing
 ```
 
-It gave 2.024 GHz (schematic) against the 1.26 GHz that the band plan needs at the slow corner, so the case is met. The same point with the estimated loads gives 2.253 GHz on the osc bench, so doubling the wire loads costs about 10%. The run took 10 s of CPU.
+With the filtered floor it gave 2.095 GHz (schematic, uncommitted tree) against the 1.26 GHz that the band plan needs at the slow corner, so the case is met. The same point with the estimated loads gives 2.348 GHz on the osc bench, so doubling the wire loads costs about 11%. The run took 11 s of CPU. The first floor path gave 2.024 GHz.
 
 ### Start at zero control
 
@@ -156,7 +158,54 @@ Every band ran at every point (schematic). The slowest band (15) gave the follow
 | ff_cold, 1.89 V | -40 C | 0.168 |
 | ff_cold, 1.89 V | 125 C | 0.258 |
 
-The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss and -40 C, where cgmbias gives 7.2 uA. The six points took 485 s of CPU.
+The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss and -40 C, where cgmbias gives 7.2 uA. The six points took 485 s of CPU. These runs were made with the first floor path (1/0.3 diode, 16/0.3 mirrors) and have not been repeated with the filtered floor.
+
+## Floor-current noise
+
+A noise current at ifloor is copied into all three stages at once, so it moves every delay in the same direction and is not averaged down by the ring's ISF the way the noise of one node is. In the first floor path the diode (1/0.3) and the gates of the floor mirrors (16/0.3) and of mbf sat directly on ifloor, and this line set the ring's phase noise. At tt and 1 MHz it gave -80.1 dBc/Hz, against -93.7 dBc/Hz for the rest of the ring (Ring phase noise, section First floor path). A `.noise` run of cgmbias into the diode alone (tt, 27 C, deck run by hand) showed where the noise on ifloor comes from at 1 MHz. The diode gave 81% of the noise power, nearly all of it flicker, and cgmbias gave the other 19%, mostly from its core (xmn1, xmpa, xrs) through the ifloor mirror. A larger diode alone can therefore remove at most about 7 dB.
+
+### Options measured
+
+Each option was run at tt, 27 C and 1.8 V through the ring noise stub bench, with a copy of the cell netlist in which only the floor path was replaced (runs made by hand, schematic, uncommitted tree). The ifloor line is read at the mirror gates (Ring phase noise, section Floor line at the mirror gates), and the ring figure is the ring alone at 1 MHz.
+
+| Floor path | Band | vctrl (V) | Gain (GHz/V) | ifloor line (dBc/Hz) | Ring (dBc/Hz) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1/0.3 diode, 16/0.3 mirrors on ifloor (first) | 7 | 0.8870 | 0.713 | -80.1 | -79.9 | 81 |
+| 4/1.2 diode, 64/1.2 mirrors on ifloor | 8 | 0.8010 | 0.802 | -83.1 | -82.7 | 118 |
+| 1/0.3 and 16/0.3, 100 kohm and 5.3 pF filter | 7 | 0.8876 | 0.706 | -91.9 | -89.7 | 132 |
+| 2/0.6 and 32/0.6, 100 kohm and 5.3 pF filter | 7 | 0.8578 | 0.758 | -95.4 | -91.9 | 110 |
+| 2/0.6 and 32/0.6, 200 kohm and 5.3 pF filter (chosen) | 7 | 0.8578 | 0.757 | -100.9 | -93.6 | 129 |
+
+The first row took its lock voltage from an earlier run of the stub, so its CPU time leaves out the search. Sixteen times the gate area with the gates still on ifloor gained only 3 dB, because cgmbias's noise passes unchanged. It also put about 2 pF of gate capacitance on ifloor behind the diode's 8 kohm, a node with a time constant of about 16 ns. The kicks of the ISF run then disturbed the floor for longer than the 1.25 ns between kicks, and the three nodes' ISFs differed by 28% (against 3% otherwise), so that row is not trustworthy in detail.
+
+A low-pass filter between ifloor and the mirror gates removes the noise of the diode and of cgmbias together above its corner. A larger resistor at the same capacitor is better on both counts at 1 MHz. It lowers the corner, and the resistor's own thermal noise on floorgate falls as 4kT / (R (2 pi f C)^2) above the corner. The resistor carries no DC current, so it adds no flicker. Twice the width and length of the diode and the mirrors cuts the mirrors' own flicker, which reaches the ring nodes and vbp directly, and keeps the 16 to 1 ratio.
+
+### Chosen floor path
+
+The diode is 2/0.6 and the floor mirrors are 32/0.6 (8/0.6 for mbf). Their gates sit on floorgate, which rfl (res_xhigh_po, 0.69 by 64 um, about 200 kohm) connects to ifloor. The MOS capacitor cfl (nfet_01v8, 180/4 in 36 fingers, about 5.3 pF) holds floorgate to vss, and with the mirror gates the node has about 6 pF. A MIM capacitor of the same value would need about four times the area. The floorgate node sits at 0.76 to 0.77 V at the three corners, well above the capacitor's threshold, so it stays in inversion. The ring figures after the change are given below, with those of the first floor path beside them.
+
+| Corner | Floor path | Band | vctrl (V) | Gain (GHz/V) | ISF rms (ps/fC) | Filter at 1 MHz (dB) | ifloor line (dBc/Hz) | Ring (dBc/Hz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | first | 7 | 0.8870 | 0.713 | 0.723 | 0 | -80.1 | -79.9 | 137 |
+| tt, 1.8 V, 27 C | filtered | 7 | 0.8578 | 0.757 | 0.760 | -17.5 | -100.9 | -93.6 | 137 |
+| ss_hot, 1.71 V, 125 C | first | 4 | 0.8146 | 0.642 | 1.089 | 0 | -78.7 | -78.5 | 137 |
+| ss_hot, 1.71 V, 125 C | filtered | 4 | 0.7565 | 0.740 | 1.278 | -18.6 | -99.3 | -91.1 | 150 |
+| ff_cold, 1.89 V, -40 C | first | 13 | 0.9252 | 0.795 | 0.512 | 0 | -81.9 | -81.7 | 133 |
+| ff_cold, 1.89 V, -40 C | filtered | 13 | 0.9018 | 0.840 | 0.523 | -16.3 | -101.9 | -95.2 | 175 |
+
+The filtered rows were made with the ring noise stub bench through `signoff sim` at each corner (`-j 1`, schematic, uncommitted tree). In the rows of the first floor path, the lock, gain, ISF and CPU come from the runs in the Ring phase noise note, and the two noise figures come from the same stub with the lock voltage given. The ifloor line now lies 5.7 to 7.5 dB below the rest of the ring at every corner, and the ring alone is at -91.1 dBc/Hz or lower at 1 MHz. With the 0.6 um mirrors the ring runs faster at a given vctrl, so the lock voltage falls by 23 to 58 mV and the gain rises by 6 to 15%.
+
+### Start-up of the floor current
+
+The filter delays the floor current after the bias starts. In a deck of cgmbias and the floor path alone, with the mirror drains held at 0.3 V and en stepped at a settled supply (run by hand, schematic), the mirror current came within 10% and 1% of its value at the following times after en.
+
+| Corner | Within 10% (us) | Within 1% (us) |
+|---|---|---|
+| tt, 1.8 V, 27 C | 4.4 | 7.1 |
+| ss_hot, 1.71 V, 125 C | 4.8 | 7.9 |
+| ff_cold, 1.89 V, -40 C | 3.8 | 6.2 |
+
+The first floor path settled within 0.1% in 0.14 us. The mirror current follows the square of the gate overdrive, so it settles more slowly than the 1.2 us time constant of floorgate suggests. The controller's power-up count of 32 fb cycles ends about 0.7 us after en, so the band search starts with little floor current. At tt the floor reaches 2% of its value 0.8 us after en, 46% at 2.2 us and 81% at 3.6 us. The floor's gain at tt (13.2 MHz/uA at ifloor) puts the whole floor at roughly 11% of the ring frequency, so a missing floor makes the ring read slow, and a trial close to the target can clear its bit and end the search one band faster. The loop still locks in that band, because the least overlap is 49.5%, but at a lower vctrl. Note that the benches start from an operating point and do not show this.
 
 ## Design failures
 
@@ -165,6 +214,7 @@ The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss 
 | No gain below 0.7 V, band 0 spanning 0.91 to 2.2 GHz | nfet_01v8 starving devices, threshold about 0.65 V | native starving devices |
 | Gain at 0.9 V from 0.28 to 1.23 per volt over corners | nfet_01v8_lvt starving devices still off below 0.6 V, so the corner shifts the knee across the middle of the range | native starving devices, 0.36 to 0.58 per volt |
 | Ring stopped at vctrl = 0 in band 0 at ff and 125 C, settling at 1.05 V on every node | 100 uA of floor a stage against the large source-node capacitance of the starving devices: at that current each stage passes the edge and not the level, and the loop gain falls below one | inverters 1.5 times wider and the floor at 160 uA a stage, after which every band ran at 0 V at every point, on the earlier bench and on `make osc-floor` with the real floor |
+| Ring phase noise -80.7 dBc/Hz at 1 MHz at tt, 13 dB above the rest of the ring | the floor diode's flicker (1/0.3) and cgmbias's noise reached all three floor mirrors at once, unfiltered | diode and mirrors at twice the width and length, and a 200 kohm and 6 pF filter on the mirror gates (-93.6 dBc/Hz at tt) |
 | Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it, and ten control voltages a band | runs sized from a bounding period, at most 9.5 periods, and only the two control voltages that the band rows use (about 2 minutes a point) |
 
 ## Open items
@@ -172,4 +222,6 @@ The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss 
 - An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.25 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn. Doubled wire loads alone cost about 10% (crossing run above).
 - The osc bench no longer times the ring at vctrl = 0 V, so the start of every band on the floor current alone is shown only by the recorded run of `make osc-floor` above, not in CI.
 - The gain at 1.2 GHz (earlier bench) reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
-- The ring's phase noise (charge kicks and .noise) has not been measured.
+- The floor current needs about 7 us after en to come within 1%, while the band search starts about 0.7 us after en. A power-up count of about 400 fb cycles (8 us at 50 MHz) would let the search run on a settled floor.
+- bench/ring_noise.py reads the ifloor line at the pin, so it does not see the floor filter. Its ifloor figures for this ring are the unfiltered values (Ring phase noise, section Floor line at the mirror gates).
+- `make osc-floor` has not been run with the filtered floor.
