@@ -213,3 +213,15 @@ tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire st
 
 1. The return after an outage did not settle at N = 24. In the first logic bench run (model, parameters tests/cases/model/typical.txt) every 20 us outage at N = 24 failed to relock within 10 us, and the ratio output alternated between 3 and 4 every period. The controller skipped only one lock sample after each count step, which suits divn, where a new code within two ck2 cycles of the rising edge of fb sets the count in progress. The model of that run loaded the code at the next count, so the sample after the skipped one still predated the step and the controller stepped again. The controller now skips two samples after each step, which holds for either divider behaviour, and the outages relock within 3.5 us. The model has since been changed to read the code two ck2 cycles into the count, as divn does, and the two skipped samples still hold there.
 2. The holdover row missed at the fast corner. With the pump enabled on every cycle after alignment, a return at ff_cold moved the ring by up to 2.41% at -40 C and 2.44% at 125 C (model, holdover call on the model bench's parameter files), because about ten limited pulses of fixed charge built up on C1 while the error of up to one ck2 cycle closed. The reacquire state now paces the pump as described under Reference detection and holdover, which gives 1.76% and 1.85%. The loop model's notes record the three attempts.
+3. A longer power-up wait failed the second-loss case. The ring's floor current now settles through a filter after en (doc/notes/vco.md), so a power-up count of 128 fb cycles was tried in place of 32. The logic bench then failed second_loss_after_return: 2 us after the relock the mean fb frequency over 100 cycles was 662.5 ppm off, against the case's 100 ppm (model/params/tt.txt, model). A sweep of the count (each a build of the logic bench on a copy of the tree) gave:
+
+   | Power-up count | Failed cases |
+   |---|---|
+   | 32 | none |
+   | 64 | second_loss_after_return (631.4 ppm) |
+   | 96 | second_loss_after_return (631.4 ppm), ratio_during_search_b3 (the write landed after the b3 trial, so the search did not restart) |
+   | 128 | second_loss_after_return (662.5 ppm) |
+   | 160 | none |
+   | 256 | second_loss_after_return (662.5 ppm) |
+
+   The count only moves where in the reference period the case's second loss and return fall. The lock window passes samples within one ck2 cycle of phase, so lock can be declared with up to 1.67 ns of phase still to close, and with limit high the loop closes it over the next microseconds. That pull-in reads as about 650 ppm over the 2 us window, within the 0.07% that the lock detector bounds but not within the case's 100 ppm. The count stays at 32, which the case passes, and the floor filter is sized to settle before the search decides its first bit. The dependence on the return's phase is listed in signoff/pending (logic_relock_phase).
