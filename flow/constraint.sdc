@@ -6,28 +6,46 @@ current_design txpll_ctrl
 # fb runs at 50 MHz in lock, high for 4 to 6 ck2 cycles of a count of 8 to 12. It is
 # declared with the shortest high time (4 of 9 cycles at N = 18, 8.889 ns) and the
 # shortest low time (10 ns at N = 16 and 24), so neither half cycle is longer here
-# than in lock at any ratio.
+# than in lock at any ratio. early and late are placed one ck2 cycle at N = 24
+# (1.667 ns) from fb, which is the shortest time from fb to late and from early to fb.
+# The sample taken on late reaches the fall of fb in as little as 6.667 ns (N = 18),
+# against 7.222 ns with late at 1.667 ns, so that pair carries the difference as
+# uncertainty.
 set fb_high   8.889
 set fb_low    10.0
+set ck2_short 1.667
+set ck2_long  2.5
+set late_to_fall_uncertainty 0.556
+
+# Time the band search when search_fb_mhz is set
+# The search runs fb above its lock rate. The ring then holds its rate while the count
+# may be anything from 8 to 12, so every ck2 cycle has the same length and a count of 8
+# at the fastest fb gives both the shortest high and the shortest low time (4 cycles
+# each). The strobes stay one ck2 cycle from fb, and late reaches the fall of fb after
+# exactly 3 cycles at every count, so that pair needs no uncertainty. Scaling the lock
+# waveform instead would keep its mix of ratios, which only applies with fb at 50 MHz.
+# The crossings and the fb outputs follow the shorter period and ck2 cycle, and the
+# 1 ns bound on upreq and dnreq stays as it is.
+if {[info exists ::search_fb_mhz]} {
+  set ck2_short [expr {1000.0 / (8 * $::search_fb_mhz)}]
+  set ck2_long  $ck2_short
+  set fb_high   [expr {4 * $ck2_short}]
+  set fb_low    [expr {4 * $ck2_short}]
+  set late_to_fall_uncertainty 0.0
+}
+
 set fb_period [expr {$fb_high + $fb_low}]
 create_clock -name fb -period $fb_period -waveform [list 0 $fb_high] [get_ports fb]
 
-# early and late come from the same counter as fb, one ck2 cycle either side of it, so
-# they are clocks of their own that are synchronous to fb. Both are placed 1.667 ns
-# (one ck2 cycle at N = 24) from fb, which is the shortest time from fb to late and
-# from early to fb.
-set ck2_short 1.667
-set ck2_long  2.5
+# early and late come from the same counter as fb, so they are clocks of their own
+# that are synchronous to fb
 set early_rise [expr {$fb_period - $ck2_short}]
 create_clock -name early -period $fb_period \
     -waveform [list $early_rise [expr {$early_rise + $fb_high}]] [get_ports early]
 create_clock -name late -period $fb_period \
     -waveform [list $ck2_short [expr {$ck2_short + $fb_high}]] [get_ports late]
-
-# The sample taken on late reaches the fall of fb in as little as 6.667 ns (N = 18),
-# against 7.222 ns with late at 1.667 ns, so that pair carries the difference as
-# uncertainty.
-set_clock_uncertainty -from [get_clocks late] -to [get_clocks fb] -setup 0.556
+set_clock_uncertainty -from [get_clocks late] -to [get_clocks fb] \
+    -setup $late_to_fall_uncertainty
 
 # Register port
 create_clock -name refclk -period 20.0 [get_ports refclk]

@@ -15,6 +15,10 @@ RULE = re.compile(r"^=+\s*$")
 DRC_ENTRY = re.compile(r"^\s*violation type:")
 ANTENNA_NETS = re.compile(r"Found (\S+) net violations")
 PATH_DELAY = {"setup": "max", "hold": "min"}
+REFERENCE_VIEW = "lock_slow"
+VIEW = re.compile(r"^View: (\S+) (lock|\S+ MHz)\s*$")
+CHECK = re.compile(r"^Check: (\S+) (setup|hold)\s*$")
+WORST = re.compile(r"^Worst: (\S+) (setup|hold) (\S+)\s*$")
 
 
 class ReportError(Exception):
@@ -96,6 +100,84 @@ def corner_slacks(text, corners):
     return result
 
 
+def view_slacks(text, views):
+    """Rate and worst setup and hold slack of each view, from the search sessions.
+
+    views maps each view to the fb rate in MHz that its session must have used, or to
+    None for a session at the lock rate.
+    """
+    rates = {}
+    paths = {}
+    worsts = {}
+    current = None
+    for line in text.splitlines():
+        header = VIEW.match(line)
+        if header:
+            view, rate = header.groups()
+            if view in rates:
+                raise ReportError(f"search report: view {view} twice")
+            rates[view] = None if rate == "lock" else number(rate.split()[0], f"{view} rate")
+            current = None
+            continue
+        check = CHECK.match(line)
+        if check:
+            current = check.groups()
+            if current[0] not in rates:
+                raise ReportError(f"search report: {current[0]} {current[1]} before its view")
+            if current in paths:
+                raise ReportError(f"search report: {current[0]} {current[1]} twice")
+            paths[current] = []
+            continue
+        path_corner = PATH_CORNER.match(line)
+        path_type = PATH_TYPE.match(line)
+        slack = SLACK.match(line)
+        total = WORST.match(line)
+        if not (path_corner or path_type or slack or total):
+            continue
+        if current is None:
+            raise ReportError("search report: a path before any check header")
+        view, kind = current
+        if path_corner:
+            raise ReportError(f"search report: a {path_corner.group(1)} corner in the {view} session")
+        if path_type and path_type.group(1) != PATH_DELAY[kind]:
+            raise ReportError(f"search report: a {path_type.group(1)} path under {view} {kind}")
+        if slack:
+            paths[current].append(number(slack.group(1), f"{view} {kind} slack"))
+        if total:
+            if total.group(1, 2) != current:
+                raise ReportError(f"search report: worst of {' '.join(total.group(1, 2))} "
+                                  f"under {view} {kind}")
+            if current in worsts:
+                raise ReportError(f"search report: two worst lines for {view} {kind}")
+            worsts[current] = number(total.group(3), f"{view} {kind} worst slack")
+            current = None
+
+    extra = sorted(set(rates) - set(views))
+    if extra:
+        raise ReportError(f"search report: unexpected view {', '.join(extra)}")
+    result = {}
+    for view, rate in views.items():
+        if view not in rates:
+            raise ReportError(f"search report: no session for {view}")
+        if (rate is None) != (rates[view] is None) or (
+                rate is not None and abs(rates[view] - rate) > 0.005):
+            raise ReportError(f"search report: {view} ran at {rates[view]}, not {rate}")
+        result[view] = {}
+        for kind in ("setup", "hold"):
+            key = (view, kind)
+            if key not in paths:
+                raise ReportError(f"search report: no {kind} section for {view}")
+            if key not in worsts:
+                raise ReportError(f"search report: no worst {kind} slack for {view}")
+            listed = worst(paths[key])
+            # The paths and the worst line both have four decimals
+            if abs(listed - worsts[key]) > 0.0005:
+                raise ReportError(f"search report: {view} {kind} paths give {listed:.4f} ns, "
+                                  f"the session {worsts[key]:.4f} ns")
+            result[view][kind] = listed
+    return result
+
+
 def corner_power(text, corners):
     """Total power of each corner in W, from the report_power section of a stage report."""
     found = {}
@@ -141,6 +223,32 @@ def antenna_count(text):
     if not last.isdigit():
         raise ReportError(f"route log: antenna count {last!r}")
     return int(last)
+
+
+def search_figures(text, rates, gated, figures):
+    """Bench figures of the search sessions, checked against the flow's slow corner.
+
+    rates maps each search view to its fb rate in MHz, and gated names the views whose
+    worst makes the search figures. The lock_slow session must give the same worst slack
+    as the flow's own slow corner in figures.
+    """
+    slacks = view_slacks(text, {**rates, REFERENCE_VIEW: None})
+    for check in ("setup", "hold"):
+        own = slacks[REFERENCE_VIEW][check]
+        if f"{check}_slack_slow_ns" not in figures:
+            raise ReportError(f"no slow-corner {check} slack to compare the session with")
+        flow = figures[f"{check}_slack_slow_ns"]
+        if abs(own - flow) > 0.0005:
+            raise ReportError(f"{check} slack: the session gives {own:.4f} ns at the lock rate, "
+                              f"the flow's slow corner {flow:.4f} ns")
+    result = {}
+    for check in ("setup", "hold"):
+        result[f"search_{check}_slack_ns"] = worst([slacks[view][check] for view in gated])
+        for view in rates:
+            result[f"search_{check}_slack_{view}_ns"] = slacks[view][check]
+    for view in rates:
+        result[f"search_fb_{view}_mhz"] = rates[view]
+    return result
 
 
 def worst(values):

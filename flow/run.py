@@ -17,6 +17,19 @@ PLATFORM = "sky130hd"
 DESIGN = "txpll_ctrl"
 CORNERS = ("slow", "fast")
 STAGE = re.compile(r"^Running (\S+), stage (\S+)")
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+# Fastest fb of the search at each view
+# fb with the ring at band 8, vctrl at vmid and N = 16, from the model bench's ring
+# tables at tt, ff_cold and ss_hot (schematic ring), raised by 10%
+SEARCH_MARGIN = 1.1
+SEARCH_VIEWS = {
+    "typical": ("tt_025C_1v80", 69.4),
+    "fast": ("ff_n40C_1v95", 100.7),
+    "slow": ("ss_100C_1v60", 51.6),
+}
+SEARCH_GATED = ("typical", "fast")
+REFERENCE_LIBRARY = "ss_100C_1v60"
 
 
 def log(message):
@@ -42,21 +55,34 @@ def threads():
     return int(value)
 
 
+def library_file(name):
+    return Path(os.environ["PDK_ROOT"]) / LIBERTY / f"sky130_fd_sc_hd__{name}.lib"
+
+
+def clean_environment(work):
+    """The caller's environment without make's settings, with HOME inside work."""
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["HOME"] = str(work / "home")
+    return env
+
+
 def check_inputs():
     """Fail early on a missing tool, kit view or project file."""
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
             raise reports.ReportError(f"{name} is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
-    liberty = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    libraries = {"ss_100C_1v60", "ff_n40C_1v95", REFERENCE_LIBRARY}
+    libraries |= {library for library, _ in SEARCH_VIEWS.values()}
     needed = [
         flow_home / "Makefile",
         flow_home / "platforms" / PLATFORM / "config.mk",
-        liberty / "sky130_fd_sc_hd__ss_100C_1v60.lib",
-        liberty / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+        *(library_file(name) for name in sorted(libraries)),
         ROOT / "flow/config.mk",
         ROOT / "flow/constraint.sdc",
         ROOT / "flow/corners.tcl",
+        ROOT / "flow/search.tcl",
     ]
     missing = [str(path) for path in needed if not path.is_file()]
     if not sorted(ROOT.glob("rtl/*.sv")):
@@ -75,12 +101,9 @@ def run_flow(flow_home, work, count):
         shutil.rmtree(work)
     work.mkdir(parents=True)
 
-    # Drop the calling make's settings so that the flow's own make starts clean
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-
-    # Give KLayout a home of its own, because it writes its settings there
-    env["HOME"] = str(work / "home")
+    # Drop the calling make's settings and give KLayout a home of its own, because it
+    # writes its settings there
+    env = clean_environment(work)
     (work / "home").mkdir()
     command = [
         "make", "-f", str(flow_home / "Makefile"),
@@ -108,6 +131,38 @@ def run_flow(flow_home, work, count):
         raise reports.ReportError(f"the flow stopped with status {status}, see {work / 'make.log'}")
 
 
+def run_search(work):
+    """Time the routed design at the search rate, one library view per session."""
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    report = work / "reports" / PLATFORM / DESIGN / "base" / "6_search.rpt"
+    if report.exists():
+        report.unlink()
+    sessions = [(reports.REFERENCE_VIEW, REFERENCE_LIBRARY, "lock")]
+    rates = {}
+    for view, (library, ring_fb) in SEARCH_VIEWS.items():
+        rates[view] = round(ring_fb * SEARCH_MARGIN, 3)
+        sessions.append((view, library, f"{rates[view]:.3f}"))
+
+    env = clean_environment(work)
+    for view, library, rate in sessions:
+        pace = "the lock rate" if rate == "lock" else f"{rate} MHz"
+        log(f"timing {view} ({library}) with fb at {pace}")
+        env.update(SEARCH_VIEW=view, SEARCH_LIBERTY=str(library_file(library)),
+                   SEARCH_FB_MHZ=rate, SEARCH_SDC=str(ROOT / "flow/constraint.sdc"),
+                   SEARCH_REPORT=str(report), RESULTS_DIR=str(results))
+        session_log = work / f"search_{view}.log"
+        with open(session_log, "w") as output:
+            status = subprocess.call(
+                ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                 str(ROOT / "flow/search.tcl")],
+                cwd=work, env=env, stdout=output, stderr=subprocess.STDOUT)
+        if status != 0:
+            for line in session_log.read_text().splitlines()[-10:]:
+                log(f"| {line}")
+            raise reports.ReportError(f"the {view} session stopped with status {status}")
+    return report, rates
+
+
 def main():
     try:
         flow_home = check_inputs()
@@ -120,6 +175,11 @@ def main():
             work / "logs" / PLATFORM / DESIGN / "base",
             CORNERS,
         )
+
+        report, rates = run_search(work)
+        log("reading the search report")
+        figures.update(reports.search_figures(reports.read_text(report), rates,
+                                              SEARCH_GATED, figures))
     except reports.ReportError as error:
         log(f"FAILED: {error}")
         print(f"bench_cpu_s = {cpu_seconds():.1f}")

@@ -16,6 +16,8 @@ import reports  # noqa: E402
 
 REPORTS = ["5_2_route.json", "5_2_route.log", "5_route_drc.rpt",
            "6_report.json", "6_corners.rpt", "6_finish.rpt"]
+RATES = {"typical": 76.34, "fast": 110.77, "slow": 56.76}
+GATED = ("typical", "fast")
 
 
 class Case:
@@ -41,6 +43,11 @@ class Case:
 
     def collect(self):
         return reports.collect(self.path, self.path, CORNERS)
+
+    def search(self, rates=RATES):
+        figures = self.collect()
+        text = reports.read_text(self.path / "6_search.rpt")
+        return reports.search_figures(text, rates, GATED, figures)
 
     def close(self):
         self.folder.cleanup()
@@ -209,6 +216,131 @@ class BadReports(unittest.TestCase):
         self.assertFails()
 
 
+class SearchRate(unittest.TestCase):
+    def setUp(self):
+        print(f"\n  {self.id().split('.')[-1]}", file=sys.stderr)
+        self.case = Case()
+
+    def tearDown(self):
+        self.case.close()
+
+    def test_figures(self):
+        figures = self.case.search()
+        self.assertAlmostEqual(figures["search_setup_slack_ns"], 0.58, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_ns"], 0.11, places=6)
+        self.assertAlmostEqual(figures["search_setup_slack_typical_ns"], 0.58, places=6)
+        self.assertAlmostEqual(figures["search_setup_slack_fast_ns"], 0.62, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_typical_ns"], 0.13, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_fast_ns"], 0.11, places=6)
+        self.assertAlmostEqual(figures["search_fb_fast_mhz"], 110.77, places=6)
+
+    def test_slow_view_is_reported_but_not_gated(self):
+        figures = self.case.search()
+        self.assertAlmostEqual(figures["search_setup_slack_slow_ns"], -0.46, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_slow_ns"], 0.16, places=6)
+        self.assertGreater(figures["search_setup_slack_ns"], 0)
+
+    def test_fast_listed_first_with_a_violation(self):
+        case = Case(CASES / "search_fast_first")
+        try:
+            figures = case.search()
+        finally:
+            case.close()
+        self.assertAlmostEqual(figures["search_setup_slack_ns"], -0.25, places=6)
+        self.assertAlmostEqual(figures["search_setup_slack_typical_ns"], 0.7, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_ns"], 0.06, places=6)
+        self.assertAlmostEqual(figures["search_hold_slack_fast_ns"], 0.09, places=6)
+
+    def assertFails(self, rates=RATES):
+        with self.assertRaises(reports.ReportError):
+            self.case.search(rates)
+
+    def test_missing_report(self):
+        (self.case.path / "6_search.rpt").unlink()
+        self.assertFails()
+
+    def test_missing_view(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        head, tail = text.split("View: fast")
+        (self.case.path / "6_search.rpt").write_text(head + "View: slow" + tail.split("View: slow")[1])
+        self.assertFails()
+
+    def test_missing_reference(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        (self.case.path / "6_search.rpt").write_text("View: typical" + text.split("View: typical")[1])
+        self.assertFails()
+
+    def test_unexpected_view(self):
+        self.assertFails({"typical": 76.34, "fast": 110.77})
+
+    def test_view_at_another_rate(self):
+        self.assertFails({"typical": 76.34, "fast": 100.7, "slow": 56.76})
+
+    def test_reference_at_a_search_rate(self):
+        self.case.edit("6_search.rpt", "View: lock_slow lock", "View: lock_slow 56.760 MHz")
+        self.assertFails()
+
+    def test_reference_disagrees_with_the_flow(self):
+        self.case.edit("6_search.rpt", "0.4000   slack (MET)", "0.4100   slack (MET)")
+        self.case.edit("6_search.rpt", "Worst: lock_slow setup 0.4000", "Worst: lock_slow setup 0.4100")
+        self.assertFails()
+
+    def test_missing_hold_section(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        head, tail = text.split("Check: fast hold")
+        (self.case.path / "6_search.rpt").write_text(head + "View: slow" + tail.split("View: slow")[1])
+        self.assertFails()
+
+    def test_section_without_paths(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        head, tail = text.split("Check: fast hold")
+        (self.case.path / "6_search.rpt").write_text(
+            head + "Check: fast hold\nNo paths found.\nWorst: fast hold 1e+30\nView: slow"
+            + tail.split("View: slow")[1])
+        self.assertFails()
+
+    def test_missing_worst_line(self):
+        self.case.edit("6_search.rpt", "Worst: typical setup 0.5800\n", "")
+        self.assertFails()
+
+    def test_worst_line_disagrees(self):
+        self.case.edit("6_search.rpt", "Worst: fast hold 0.1100", "Worst: fast hold 0.1000")
+        self.assertFails()
+
+    def test_worst_line_of_another_check(self):
+        self.case.edit("6_search.rpt", "Worst: fast hold 0.1100", "Worst: fast setup 0.1100")
+        self.assertFails()
+
+    def test_garbled_slack(self):
+        self.case.edit("6_search.rpt", "0.5800   slack (MET)", "0.58OO   slack (MET)")
+        self.assertFails()
+
+    def test_nan_slack(self):
+        self.case.edit("6_search.rpt", "0.1100   slack (MET)", "nan   slack (MET)")
+        self.assertFails()
+
+    def test_garbled_rate(self):
+        self.case.edit("6_search.rpt", "View: fast 110.770 MHz", "View: fast 11O.770 MHz")
+        self.assertFails()
+
+    def test_hold_path_under_setup(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        head, tail = text.split("Check: typical setup")
+        (self.case.path / "6_search.rpt").write_text(
+            head + "Check: typical setup" + tail.replace("Path Type: max", "Path Type: min", 1))
+        self.assertFails()
+
+    def test_path_of_a_multi_corner_session(self):
+        self.case.edit("6_search.rpt", "Path Type: min\n", "Path Type: min\nCorner: fast\n")
+        self.assertFails()
+
+    def test_view_twice(self):
+        text = (self.case.path / "6_search.rpt").read_text()
+        fast = "View: fast" + text.split("View: fast")[1].split("View: slow")[0]
+        (self.case.path / "6_search.rpt").write_text(text + fast)
+        self.assertFails()
+
+
 class RealRun(unittest.TestCase):
     """Reports copied from a flow run, see ORIGIN in their folder."""
 
@@ -220,13 +352,32 @@ class RealRun(unittest.TestCase):
         "power_slow_mw": 0.939, "power_fast_mw": 1.36, "power_mw": 1.36,
     }
 
-    def test_figures(self):
+    SEARCH = {
+        "search_setup_slack_ns": 0.5844, "search_setup_slack_typical_ns": 0.5844,
+        "search_setup_slack_fast_ns": 0.5914, "search_setup_slack_slow_ns": -0.4595,
+        "search_hold_slack_ns": 0.1242, "search_hold_slack_typical_ns": 0.1258,
+        "search_hold_slack_fast_ns": 0.1242, "search_hold_slack_slow_ns": 0.157,
+        "search_fb_typical_mhz": 76.34, "search_fb_fast_mhz": 110.77, "search_fb_slow_mhz": 56.76,
+    }
+
+    def setUp(self):
         print(f"\n  {self.id().split('.')[-1]}", file=sys.stderr)
+
+    def test_figures(self):
         figures = reports.collect(FIXTURES, FIXTURES, CORNERS)
         self.assertEqual(sorted(figures), sorted(self.EXPECTED))
         for name, value in self.EXPECTED.items():
             with self.subTest(name=name):
                 self.assertAlmostEqual(figures[name], value, places=6)
+
+    def test_search_figures(self):
+        figures = reports.collect(FIXTURES, FIXTURES, CORNERS)
+        text = reports.read_text(FIXTURES / "6_search.rpt")
+        search = reports.search_figures(text, RATES, GATED, figures)
+        self.assertEqual(sorted(search), sorted(self.SEARCH))
+        for name, value in self.SEARCH.items():
+            with self.subTest(name=name):
+                self.assertAlmostEqual(search[name], value, places=6)
 
 
 if __name__ == "__main__":

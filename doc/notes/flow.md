@@ -5,8 +5,9 @@ The controller (txpll_ctrl) is placed and routed by OpenROAD-flow-scripts as ins
 | File | Contents |
 |---|---|
 | flow/config.mk | design, RTL (read with slang), library corners, repair margins, floorplan |
-| flow/constraint.sdc | clocks, port timing, derates and exceptions |
+| flow/constraint.sdc | clocks at the lock or the search rate, port timing, derates and exceptions |
 | flow/corners.tcl | hook after the final report that writes each corner's worst paths |
+| flow/search.tcl | OpenROAD session that times the routed design with one library view at a given fb rate |
 | flow/reports.py | report reader, tested by tests/test_flow_reports.py |
 | flow/run.py | the script |
 
@@ -22,7 +23,7 @@ When you run it by hand, it works in build/flow. Under signoff it works in $SIGN
 
 The script prints the flow's stages on stderr and the figures on stdout, and it exits non-zero when the flow stops, a report is missing, or a report cannot be read.
 
-The flow runs to `make finish`. The stock `make lvs` fails as installed, so it is left out, and the KLayout DRC (`make drc`) is not run. The routing violations counted here are the detailed router's own.
+The flow runs to `make finish`, and the script then times the routed design at the search rate (see Search rate). The stock `make lvs` fails as installed, so it is left out, and the KLayout DRC (`make drc`) is not run. The routing violations counted here are the detailed router's own.
 
 ## Corners
 
@@ -69,6 +70,9 @@ Note that rst_n is timed as a refclk input. The host must release rst_n on refcl
 | cell_count, area_um2 | finish__design__instance__count__stdcell and __area__stdcell in 6_report.json, tap cells included and fillers left out |
 | power_mw | the larger corner total of report_power in 6_finish.rpt |
 | power_CORNER_mw | each corner's total |
+| search_setup_slack_ns, search_hold_slack_ns | worst of the typical and fast views in 6_search.rpt (see Search rate) |
+| search_setup_slack_VIEW_ns, search_hold_slack_VIEW_ns | each view's worst in 6_search.rpt, slow included |
+| search_fb_VIEW_mhz | the fb rate that each view was timed at |
 
 The setup and recovery checks, and the bounds of the exceptions, all count as setup slack, and hold and removal count as hold slack. The power is OpenSTA's estimate at its default activity. Every data input toggles 0.1 times a clock period with a duty of 0.5, the activity is propagated through the logic and the registers, and each clock runs at its declared period (fb at 52.9 MHz, which reads about 6% high against 50 MHz).
 
@@ -85,7 +89,7 @@ The figures below come from one run of the bench on a copy of the uncommitted tr
 | Cells | | | 1108 (275 of them tap cells) |
 | Cell area (um2) | | | 10042 |
 
-The die is 22006 um2, with the core sized for 40% utilisation (48% after timing repair). The logic has 178 flip-flops, 508 multi-input gates, 46 inverters, 25 clock buffers and 76 buffers added by timing repair. The bench took 571 s of CPU (524 s in run1). The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
+The die is 22006 um2, with the core sized for 40% utilisation (48% after timing repair). The logic has 178 flip-flops, 508 multi-input gates, 46 inverters, 25 clock buffers and 76 buffers added by timing repair. The bench took 571 s of CPU (524 s in run1). A later run with the search sessions added (`--out /work/scratch/flow2/run1`, project tree) gave the same figures and the same SDC after synthesis, and took 620 s of CPU. A repeat from a copy of the tree at commit ed68429 (run3) gave the same figures and took 613 s. The four search sessions take about 7 s of this. The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
 
 ## Tightest paths
 
@@ -95,4 +99,53 @@ Next is the release of the fb reset into the late strobe flop (0.203 ns at the s
 
 The tightest hold check is the removal of rst_n at the register flops (0.112 ns at the fast corner).
 
-The longest logic path in the fb domain starts at the window flops on the fall of fb and goes through the count of failures in the last 16 samples and the next state into the lock timer, on the rising edge. It has only the 10 ns low time of fb and leaves 0.73 ns at the slow corner. The loop logic therefore does not run with fb much above 54 MHz at the slow view, for example while the ring runs fast during acquisition.
+The longest logic path in the fb domain starts at the window flops on the fall of fb and goes through the count of failures in the last 16 samples and the next state into the lock timer, on the rising edge. It has only the 10 ns low time of fb and leaves 0.73 ns at the slow corner. The loop logic therefore does not run with fb much above 54 MHz at the slow view. The search rate section shows what this means for the band search.
+
+## Search rate
+
+The controller runs on fb in every state, and fb is faster than its lock rate while the sequencer powers up and runs the band search. The search starts at band 8 (code 1000) with vctrl at vmid, and at N = 16 fb is the ring rate divided by 16. Later trials move the ring toward its target, so this is the fastest fb of a normal start. The ring rates below come from the ring tables of the model bench (`signoff sim` of the model bench, schematic ring, uncommitted tree). Each library view is timed 10% above the rate of the matching corner.
+
+| View | Liberty | Ring corner | Ring at band 8, vmid | fb at N = 16 | Timed at |
+|---|---|---|---|---|---|
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | tt, 27 C, 1.80 V | 1.110 GHz at 0.896 V | 69.4 MHz | 76.34 MHz |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff_cold, -40 C, 1.89 V | 1.611 GHz at 0.939 V | 100.7 MHz | 110.77 MHz |
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | ss_hot, 125 C, 1.71 V | 0.826 GHz at 0.854 V | 51.6 MHz | 56.76 MHz |
+
+### Constraints at the search rate
+
+While the search runs, the ring holds its rate and the count can be anything from 8 to 12, so every ck2 cycle lasts 1/(8 fb) at the fastest fb. A count of 8 then gives both the shortest high and the shortest low time, 4 ck2 cycles each, and fb is declared with a 50% duty cycle at the timed rate. early and late stay one ck2 cycle from fb. late reaches the fall of fb after exactly 3 ck2 cycles at every count, so the late-to-fb uncertainty of the lock constraints is dropped. The fb outputs get one ck2 cycle, and the crossings between fb and refclk are bounded to one fb period, as in lock. The 1 ns bound on upreq and dnreq does not depend on the clock and is kept. The lock waveform is not simply scaled, because its mix of half cycles from different ratios only holds with fb at 50 MHz.
+
+flow/constraint.sdc switches to these clocks when the Tcl global search_fb_mhz is set before it is read. The flow itself never sets it.
+
+### Sessions
+
+After `make finish`, flow/run.py starts one OpenROAD session per view (flow/search.tcl). Each session reads that view's library alone, 6_final.odb, flow/constraint.sdc and 6_final.spef, propagates the clocks and appends the worst paths of each check to 6_search.rpt, followed by the session's own worst slack. A fourth session (lock_slow) times the slow view at the lock rate and must give the flow's own slow-corner slack within 0.5 ps. This shows that the sessions read the design, parasitics and constraints as the flow does. The reader fails when a view, a check or a worst line is missing, when a view ran at another rate, when a path belongs to another corner, or when a slack cannot be read.
+
+Note that the flow's fast corner drives its inputs with the buf_2 and buf_4 of the slow library, because with two corners in one session set_driving_cell takes the first corner's cells. The single-view sessions use each view's own cells. At the lock rate the fast view gives 0.7480 ns setup and 0.1242 ns hold in its own session, against 0.7482 ns and 0.1121 ns in the flow's fast corner. A session of two corners with the fast corner defined first gave the same 0.1242 ns.
+
+### Results
+
+The figures come from `signoff sim signoff/txpll.toml flow -j 1 --out /work/scratch/flow2/run1` (project tree with these changes uncommitted, one thread, routed and extracted layout). run3 wrote the same search report.
+
+| View | fb (MHz) | Setup slack (ns) | Hold slack (ns) | Tightest setup path |
+|---|---|---|---|---|
+| typical | 76.34 | 0.5844 | 0.1258 | dnreq bound into seq.gate |
+| fast | 110.77 | 0.5914 | 0.1242 | release of the fb reset into lockdet.late_dn, late 1.128 ns after fb |
+| slow | 56.76 | -0.4595 | 0.157 | lockdet.window_dn on the fall of fb into seq.timer[2] |
+
+The typical and fast views meet at their search rates, so search_setup_slack_ns is 0.5844 ns and search_hold_slack_ns is 0.1242 ns. The tightest hold check is again the removal of rst_n at the register flops. The half-cycle path from the window flops into the lock timer leaves 2.09 ns at the typical view and 1.80 ns at the fast view.
+
+The slow view fails. It is printed but not counted in search_setup_slack_ns. At 56.76 MHz the low time of fb is 8.81 ns. A session by hand on the same layout and constraints lists 46 failing setup endpoints with a total of -8.41 ns. Every one of them starts at lockdet.window_dn on the fall of fb and ends on the rising edge. The worst go through the count of failures in the last 16 samples and the next state into the lock timer, and the others reach the state flops, band, the search counters and the reference detector through the same next state.
+
+| Endpoints | Worst slack at 56.76 MHz (ns) |
+|---|---|
+| seq.timer[0..8] | -0.4595 (timer[2]) |
+| seq.lor | -0.2938 |
+| seq.band[0..3] | -0.2493 (band[2]) |
+| seq.up_count, seq.dn_count | -0.1984 (up_count[3]) |
+| refdet.gap | -0.1742 (gap[2]) |
+| seq.search_count | -0.0973 (search_count[0]) |
+
+A session by hand at 51.6 MHz, the ss_hot rate without margin, left 0.42 ns on seq.timer[2], so the slow view holds to about 53.9 MHz, 4.5% above the ss_hot ring rate. The lock constraints do not cover this case, because their 10 ns low time is longer than the 9.69 ns low time of fb at 51.6 MHz.
+
+The fix belongs in the RTL and gives these paths a whole fb period. window_up and window_dn can be copied into flops on the rising edge of fb, and the copies used for fail, the counts and the next state in place of the falling-edge flops. Lock, loss of lock and the search counts are then decided one fb cycle later, which the alignment logic must allow for. Until then, the slow view has 4.5% of margin at the search rate rather than 10%.
