@@ -20,6 +20,7 @@ module txpll_lockdet (
     localparam int LossFails   = 4;
 
     logic                  early_up, late_dn;
+    logic                  pair_up, pair_dn;
     logic                  fail;
     logic [6:0]            passes;
     logic [LossWindow-2:0] history;
@@ -40,11 +41,24 @@ module txpll_lockdet (
     // Pair both strobes of one fb edge at mid-count
     always_ff @(negedge fb or negedge reset_n) begin
         if (!reset_n) begin
+            pair_up <= 1'b0;
+            pair_dn <= 1'b0;
+        end else begin
+            pair_up <= early_up;
+            pair_dn <= late_dn;
+        end
+    end
+
+    // Retime the pair to the rising edge
+    // Lock, loss of lock and the alignment steps are decided from these copies a cycle
+    // late, because at the search rate their logic does not fit in the low half of fb.
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
             window_up <= 1'b0;
             window_dn <= 1'b0;
         end else begin
-            window_up <= early_up;
-            window_dn <= late_dn;
+            window_up <= pair_up;
+            window_dn <= pair_dn;
         end
     end
 

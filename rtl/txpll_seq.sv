@@ -243,15 +243,16 @@ module txpll_seq (
             else if (step_down) ratio <= config_ratio - 3'd1;
             else                ratio <= config_ratio;
 
-            // Skip two samples after a step, which predate it whether the divider
-            // takes a new code for the count in progress or for the next one
+            // Skip three samples after a step, which predate it whether the divider
+            // takes a new code for the count in progress or for the next one, since
+            // each sample arrives here a cycle after its mid-count
             if (state != Align) begin
                 align_skip <= 2'd0;
                 align_pass <= 1'b0;
             end else if (align_skip != 2'd0) begin
                 align_skip <= align_skip - 2'd1;
             end else begin
-                align_skip <= (step_up | step_down) ? 2'd2 : 2'd0;
+                align_skip <= (step_up | step_down) ? 2'd3 : 2'd0;
                 align_pass <= !(window_up | window_dn);
             end
         end

@@ -78,13 +78,13 @@ The outputs are registered from the next state, so they change together on a ris
 
 After reset the controller counts 32 fb cycles with preset high, so that the bias and the filter settle. It also waits for the first register snapshot, which needs the reference. It then waits for ref_present and runs the band search.
 
-The search sets the band bits from b3 down, starting at 1000. For each bit it waits 8 fb cycles and then samples upreq and dnreq at every falling edge of fb for 64 cycles. With the pump idle the detector still runs, so a slow ring raises upreq more often and a fast ring raises dnreq. When upreq was high more often than dnreq the bit is cleared, and the next bit is set for its trial. The search takes 4 x 72 fb cycles, about 5.8 us. The loop is then closed at the chosen band: preset falls, pump_en rises and lock counting starts.
+The search sets the band bits from b3 down, starting at 1000. For each bit it waits 8 fb cycles and then samples upreq and dnreq at every falling edge of fb for 64 cycles. These samples are counted at the next rising edge, half a cycle later, because the count logic is short enough for the low half of fb at every search rate. With the pump idle the detector still runs, so a slow ring raises upreq more often and a fast ring raises dnreq. When upreq was high more often than dnreq the bit is cleared, and the next bit is set for its trial. The search takes 4 x 72 fb cycles, about 5.8 us. The loop is then closed at the chosen band: preset falls, pump_en rises and lock counting starts.
 
 A reference that stops during the search sends the controller back to wait for it, and the search starts again from 1000 when it returns. Until the loop first closes, preset stays high and lor is high while ref_present is low, so a late reference cannot drive the search to a rail.
 
 ## Lock
 
-Lock is judged in a window of one ck2 cycle either side of the reference. upreq is sampled on the rising edge of early and dnreq on the rising edge of late, and both samples of one fb edge are paired at the next falling edge of fb. A sample passes when neither request was high. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock, and it also stays high through holdover and the return described below. After a loss of lock the loop keeps running in the acquire state with limit low, and the lock timeout starts again.
+Lock is judged in a window of one ck2 cycle either side of the reference. upreq is sampled on the rising edge of early and dnreq on the rising edge of late, and both samples of one fb edge are paired at the next falling edge of fb. The pair is copied at the following rising edge, and lock, loss of lock and the alignment steps are decided from that copy. Each sample therefore acts one full fb cycle after its mid-count, because at the band search's fastest fb the logic behind it does not fit in the low half of fb (design failure 4). A sample passes when neither request was high. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock, and it also stays high through holdover and the return described below. After a loss of lock the loop keeps running in the acquire state with limit low, and the lock timeout starts again.
 
 ## WARM start and band override
 
@@ -100,7 +100,7 @@ The loss-of-reference gate is armed in the locked and reacquire states, where fb
 
 In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with only the pump's idle current and the ring keeps its frequency. Holdover ends after two new toggles of the divided reference, which is about 8 reference cycles after the reference returns.
 
-The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next two samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a first pump window within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
+The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next three samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. Two would be enough without the extra cycle of the lock sample. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a first pump window within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
 
 Alignment leaves an error of up to one ck2 cycle (2.5 ns at N = 16 and 0.8 GHz), and every pulse is cut to the limited width, so each one carries the same charge whatever the error. Pumped on every cycle, about ten such pulses are needed, and their charge builds up on C1. At ff_cold the ring was 2.4% off by the time the error had closed. The reacquire state therefore paces the pump. It lets one window through, from one mid-count to the next, so that the window holds exactly one reference edge. The pump then coasts while the charge already on C1 moves the phase. The controller samples upreq at every rising edge of fb, which is high only when the reference came first, and uses each sample one cycle later to give a metastable flop a whole cycle. Near zero error the sample can go either way, which at worst closes the loop a little early. When the sign differs from the one at the last window, the error has passed zero and the pump is enabled on every cycle from the next mid-count on. After 32 cycles of coasting with no change of sign another single window is let through. An error can grow while the pump coasts, because the charge of the missing-edge pulse or leakage in a long outage leaves the ring off frequency, so the loop is also closed on every cycle as soon as a lock sample fails. The gate stays armed throughout, and a pump that coasts counts towards lock as before.
 
@@ -115,7 +115,7 @@ The fb domain is reset asynchronously while rst_n or en is low and released on t
 | Clock | Logic |
 |---|---|
 | refclk, rising | registers, STATUS capture, reference divider |
-| fb, rising | states, search, timeouts, lock count, outputs, sign of the phase error |
+| fb, rising | states, search, timeouts, lock sample copy, lock count, outputs, sign of the phase error |
 | fb, falling | mid-count samples, loss-of-reference gate, lock sample pairing, pump windows |
 | early, rising | upreq sample |
 | late, rising | dnreq sample |
@@ -179,23 +179,23 @@ The cold start and ratio cases look for a search by its band steps under preset,
 
 ### Results
 
-Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic --corner tt`: 39 cases, 0 failures, reset_unknowns 0.
+Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic -j 1` on the uncommitted tree with the retimed lock sample (design failure 4): 39 cases, 0 failures, reset_unknowns 0.
 
 | Case group | Result |
 |---|---|
 | cold starts | lock 8.7 to 9.4 us after en, bands 13, 11, 9, 7 and 7 for N = 16 to 24, vctrl 0.77 to 0.89 V |
-| WARM starts | closed 0.2 us after the reference, lock 3.3 us after en (12.8 us with the reference 10 us late) |
+| WARM starts | closed 0.2 us after the reference, lock 3.4 us after en (12.8 us with the reference 10 us late) |
 | late reference | lock 9.2 us after the reference at band 9 |
-| 20 us outages | relock 2.9 to 3.5 us after the return, ring within -0.79% and +0.50% |
-| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.3 us after the return, ring within -1.03% and +0.58% |
-| second loss after a return | ring within -0.81% and +0.12% |
-| pump pacing after a return | 2 windows, closed 55 and 75 fb cycles after the return, ring within -0.85% and +0.12% |
-| loss during acquisition | lock 21.1 us after the return, after a timeout and a second search |
-| band 14 WARM start at N = 24 | lock at band 7 after 22.1 us |
+| 20 us outages | relock 3.0 to 3.7 us after the return, ring within -0.90% and +0.47% |
+| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.5 us after the return, ring within -1.03% and +0.58% |
+| second loss after a return | ring within -0.74% and +0.53% |
+| pump pacing after a return | 2 windows, closed 55 and 78 fb cycles after the return, ring within -0.85% and +0.12% |
+| loss during acquisition | lock 21.3 us after the return, after a timeout and a second search |
+| band 14 WARM start at N = 24 | lock at band 7 after 22.2 us |
 | calibration failures | cal_fail at 61.1 us (slow ring) and 21.3 us (fast ring) |
 | ratio written during the search | lock at band 7, 8.9 to 9.5 us after the write |
 
-The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it.
+The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it, and 28.6 s with the build in the run above.
 
 ## Reset test
 
@@ -207,7 +207,7 @@ The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two contro
 
 ## Fault
 
-tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state).
+tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state). With the retimed lock sample it fails 14 of 39 (`signoff sim signoff/txpll.toml logic -j 1` on a patched copy of the uncommitted tree), with the same six among them.
 
 ## Design failures
 
@@ -225,3 +225,23 @@ tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire st
    | 256 | second_loss_after_return (662.5 ppm) |
 
    The count only moves where in the reference period the case's second loss and return fall. The lock window passes samples within one ck2 cycle of phase, so lock can be declared with up to 1.67 ns of phase still to close, and with limit high the loop closes it over the next microseconds. That pull-in reads as about 650 ppm over the 2 us window, within the 0.07% that the lock detector bounds but not within the case's 100 ppm. The count stays at 32, which the case passes, and the floor filter is sized to settle before the search decides its first bit. The dependence on the return's phase is listed in signoff/pending (logic_relock_phase).
+
+4. The band search missed timing at the slow view. The lock sample pair was taken on the falling edge of fb and used directly by the lock count, the loss-of-lock count, the alignment steps and the next state, all on the rising edge. At the search rate of the slow view (sky130_fd_sc_hd__ss_100C_1v60, fb at 56.76 MHz, 10% above the ss_hot ring at band 8 and N = 16) this left the low half of fb, 8.81 ns, and the routed controller missed by 0.4595 ns at seq.timer[2]. 46 endpoints failed with a total of -8.41 ns, every one starting at lockdet.window_dn and reaching the timer, lor, band, the search counts and refdet.gap through the next state. The pair is now kept by the falling-edge flops pair_up and pair_dn and copied into window_up and window_dn on the next rising edge, so the logic after it has a whole fb period. Lock, loss of lock and each alignment step are decided one fb cycle later, and the align state skips three samples after a step instead of two. The loss-of-reference gate and the mid-count samples of the search are unchanged. The flow bench (`signoff sim signoff/txpll.toml flow -j 1`, uncommitted tree, routed and extracted layout) then gave the figures below. The figures before the change are those recorded in Controller flow, section Search rate.
+
+   | Figure | Before | After |
+   |---|---|---|
+   | search_setup_slack_slow_ns | -0.4595 | 0.112 |
+   | search_setup_slack_ns (typical, fast) | 0.5844 | 0.5701 |
+   | search_hold_slack_ns | 0.1242 | 0.1794 |
+   | setup_slack_ns (lock) | 0.1343 | 0.112 |
+   | hold_slack_ns (lock) | 0.1121 | 0.1673 |
+   | route_violations | 0 | 0 |
+   | cell_count, area_um2 | 1108, 10042 | 1136, 10236 |
+
+   The slow view's worst setup path at the search rate is now the 1 ns bound on dnreq into the gate, which does not depend on the clock rate. The same path sets the setup slack in lock, and its small change comes from the new placement. The tightest path from the falling to the rising edge of fb is seq.mid_dn into band[3], with 2.53 ns. The logic bench still passes all 39 cases. The model's holdover figure (`txpll_model holdover`) moved as follows, and the cold start times did not change (9.24 us, 7.78 us and 7.76 us):
+
+   | Parameters | Before (%) | After (%) |
+   |---|---|---|
+   | ss_hot, -40 C (model bench, base) | 0.678 | 0.953 |
+   | model/params/tt.txt | 1.127 | 1.127 |
+   | tests/cases/model/typical.txt | 0.997 | 1.005 |
