@@ -78,28 +78,30 @@ The setup and recovery checks, and the bounds of the exceptions, all count as se
 
 ## Results
 
-The figures below come from one run of the bench on a copy of the uncommitted tree with an empty HOME (`signoff sim signoff/txpll.toml flow -j 1 --out /work/scratch/flow/run2`, one thread, rows at tt). They are read from the stock flow's routed and extracted layout. A run in the project tree (run1) gave the same figures, and two runs by hand with two threads gave the same worst slack, size and power.
+The figures below come from `signoff sim signoff/txpll.toml flow -j 1 --out /work/scratch/rtl/flow2` on the uncommitted tree whose RTL was then committed as 359e4ab, with the lock decisions on the rise of fb (see the controller's design failure 4), one thread, rows at tt. They are read from the stock flow's routed and extracted layout.
 
 | Figure | slow | fast | Bench figure |
 |---|---|---|---|
-| Setup slack (ns) | 0.1343 | 0.7482 | 0.1343 |
-| Hold slack (ns) | 0.157 | 0.1121 | 0.1121 |
-| Power (mW) | 0.939 | 1.36 | 1.36 |
+| Setup slack (ns) | 0.112 | 0.7383 | 0.112 |
+| Hold slack (ns) | 0.3237 | 0.1673 | 0.1673 |
+| Power (mW) | 0.938 | 1.36 | 1.36 |
 | Routing violations | | | 0 (0 DRC, 0 antenna) |
-| Cells | | | 1108 (275 of them tap cells) |
-| Cell area (um2) | | | 10042 |
+| Cells | | | 1136 (tap cells included, fillers left out) |
+| Cell area (um2) | | | 10236 |
 
-The die is 22006 um2, with the core sized for 40% utilisation (48% after timing repair). The logic has 178 flip-flops, 508 multi-input gates, 46 inverters, 25 clock buffers and 76 buffers added by timing repair. The bench took 571 s of CPU (524 s in run1). A later run with the search sessions added (`--out /work/scratch/flow2/run1`, project tree) gave the same figures and the same SDC after synthesis, and took 620 s of CPU. A repeat from a copy of the tree at commit ed68429 (run3) gave the same figures and took 613 s. The four search sessions take about 7 s of this. The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
+The bench took 554.6 s of CPU, of which the four search sessions take about 7 s. The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
+
+Before that change, with the window flops on the fall of fb, the same bench gave 0.1343 ns of setup and 0.1121 ns of hold slack, 1108 cells and 10042 um2 (`--out /work/scratch/flow/run2`, a copy of the tree at 33f9058 with the flow files, empty HOME, 571 s of CPU). The die was 22006 um2, with the core sized for 40% utilisation (48% after timing repair), and the logic had 178 flip-flops, 508 multi-input gates, 46 inverters, 25 clock buffers and 76 buffers added by timing repair.
 
 ## Tightest paths
 
-The tightest setup path is the 1.0 ns bound on dnreq into the loss-of-reference gate flop, through its AND with armed. It leaves 0.134 ns at the slow corner.
+The tightest setup path is the 1.0 ns bound on dnreq into the loss-of-reference gate flop, through its AND with armed. It leaves 0.112 ns at the slow corner, and it does not depend on the clock rate.
 
 Next is the release of the fb reset into the late strobe flop (0.203 ns at the slow corner). reset_n leaves its synchroniser at a rising edge of fb, and late rises 1.667 ns later. The flow upsizes the synchroniser's output flop, which drives the late strobe flop directly and the rest of reset_n through a buffer. The floorplan's wire-load estimate first missed this path by 4.96 ns, and the flow's repair closed it. The path is real but harmless, because the window flops are sampled afresh at every strobe and lock counting starts only after the register snapshot and two reference toggles, several fb cycles after reset. If it fails after a change, it can be given a false path with that reason.
 
 The tightest hold check is the removal of rst_n at the register flops (0.112 ns at the fast corner).
 
-The longest logic path in the fb domain starts at the window flops on the fall of fb and goes through the count of failures in the last 16 samples and the next state into the lock timer, on the rising edge. It has only the 10 ns low time of fb and leaves 0.73 ns at the slow corner. The loop logic therefore does not run with fb much above 54 MHz at the slow view. The search rate section shows what this means for the band search.
+The window flops that take the lock samples on the fall of fb now only feed copies on the next rise, so the count of failures, the next state and the lock timer have a whole fb period. With the window flops feeding them directly, that half-cycle path left 0.73 ns of the 10 ns low time at the slow corner and limited the logic to about 54 MHz there (search rate, below).
 
 ## Search rate
 
@@ -125,27 +127,14 @@ Note that the flow's fast corner drives its inputs with the buf_2 and buf_4 of t
 
 ### Results
 
-The figures come from `signoff sim signoff/txpll.toml flow -j 1 --out /work/scratch/flow2/run1` (project tree with these changes uncommitted, one thread, routed and extracted layout). run3 wrote the same search report.
+The figures come from `signoff sim signoff/txpll.toml flow -j 1 --out /work/scratch/rtl/flow2` (the RTL of commit 359e4ab, uncommitted when run, one thread, routed and extracted layout).
 
-| View | fb (MHz) | Setup slack (ns) | Hold slack (ns) | Tightest setup path |
-|---|---|---|---|---|
-| typical | 76.34 | 0.5844 | 0.1258 | dnreq bound into seq.gate |
-| fast | 110.77 | 0.5914 | 0.1242 | release of the fb reset into lockdet.late_dn, late 1.128 ns after fb |
-| slow | 56.76 | -0.4595 | 0.157 | lockdet.window_dn on the fall of fb into seq.timer[2] |
+| View | fb (MHz) | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|---|
+| typical | 76.34 | 0.5701 | 0.21 |
+| fast | 110.77 | 0.6522 | 0.1794 |
+| slow | 56.76 | 0.112 | 0.3237 |
 
-The typical and fast views meet at their search rates, so search_setup_slack_ns is 0.5844 ns and search_hold_slack_ns is 0.1242 ns. The tightest hold check is again the removal of rst_n at the register flops. The half-cycle path from the window flops into the lock timer leaves 2.09 ns at the typical view and 1.80 ns at the fast view.
+search_setup_slack_ns (0.5701 ns) and search_hold_slack_ns (0.1794 ns) are the worst of the typical and fast views, and search_setup_slack_slow_ns (0.112 ns) is the slow view, each held by its own row. The slow view's tightest path is now the 1 ns bound on dnreq into the loss-of-reference gate.
 
-The slow view fails. It is printed but not counted in search_setup_slack_ns. At 56.76 MHz the low time of fb is 8.81 ns. A session by hand on the same layout and constraints lists 46 failing setup endpoints with a total of -8.41 ns. Every one of them starts at lockdet.window_dn on the fall of fb and ends on the rising edge. The worst go through the count of failures in the last 16 samples and the next state into the lock timer, and the others reach the state flops, band, the search counters and the reference detector through the same next state.
-
-| Endpoints | Worst slack at 56.76 MHz (ns) |
-|---|---|
-| seq.timer[0..8] | -0.4595 (timer[2]) |
-| seq.lor | -0.2938 |
-| seq.band[0..3] | -0.2493 (band[2]) |
-| seq.up_count, seq.dn_count | -0.1984 (up_count[3]) |
-| refdet.gap | -0.1742 (gap[2]) |
-| seq.search_count | -0.0973 (search_count[0]) |
-
-A session by hand at 51.6 MHz, the ss_hot rate without margin, left 0.42 ns on seq.timer[2], so the slow view holds to about 53.9 MHz, 4.5% above the ss_hot ring rate. The lock constraints do not cover this case, because their 10 ns low time is longer than the 9.69 ns low time of fb at 51.6 MHz.
-
-The fix belongs in the RTL and gives these paths a whole fb period. window_up and window_dn can be copied into flops on the rising edge of fb, and the copies used for fail, the counts and the next state in place of the falling-edge flops. Lock, loss of lock and the search counts are then decided one fb cycle later, which the alignment logic must allow for. Until then, the slow view has 4.5% of margin at the search rate rather than 10%.
+With the window flops feeding the lock logic on the fall of fb, the slow view missed by 0.4595 ns (`--out /work/scratch/flow2/run1`). A session by hand on that layout listed 46 failing setup endpoints with a total of -8.41 ns, every one starting at lockdet.window_dn on the fall of fb (seq.timer -0.4595, seq.lor -0.2938, seq.band -0.2493, seq.up_count -0.1984, refdet.gap -0.1742, seq.search_count -0.0973 ns). At 51.6 MHz, the ss_hot rate without margin, it left 0.42 ns. The typical and fast views met then too (0.5844 and 0.5914 ns of setup). The lock samples are now copied on the rise of fb before they reach that logic, which is design failure 4 of the controller's notes.
