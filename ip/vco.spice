@@ -6,11 +6,12 @@
 xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Floor gate filter. It keeps the noise of the diode and of cgmbias off all
-* three floor mirrors at once, above a corner near 0.13 MHz. The floor current
-* then takes about 7 us after the bias starts to come within 1% of its value.
-* filter resistor, 0.69 x 64 (about 200 kohm): the larger resistor also makes less noise of its own above the corner
-xrfl ifloor floorgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=64
-* MOS capacitor, 180/4 in 36 fingers (about 5.3 pF, 6 pF with the mirror gates): a quarter of the MIM area, and its gate sits near 0.76 V, so it stays inverted
+* three floor mirrors at once, above a corner near 0.9 MHz. The corner is set
+* by start-up rather than by noise, because the band search needs the floor
+* current within 2% of its value 1.3 us after en.
+* filter resistor, 0.69 x 7 (about 22 kohm): with the diode's 8.5 kohm and about 6 pF it gives 0.17 us at tt
+xrfl ifloor floorgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=7
+* MOS capacitor, 180/4 in 36 fingers (about 5.3 pF): a quarter of the MIM area, inverted with its gate 0.17 V or more above threshold, and large enough that the ring's switching barely moves floorgate
 xcfl vss floorgate vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=36 ad=25.2 as=26.7 pd=190.1 ps=200.7
 
 * Pfet bias branch, a quarter of one stage's nfet side. The native device

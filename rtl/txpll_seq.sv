@@ -45,7 +45,9 @@ module txpll_seq (
     localparam logic [3:0] Reacquire = 4'd8;
     localparam logic [3:0] Failed    = 4'd9;
 
-    localparam int PowerUpCycles = 32;
+    // The ring's floor current settles through its filter within 1.3 us of en,
+    // and fb can run at 100 MHz before the search, so 128 cycles cover it.
+    localparam int PowerUpCycles = 128;
     localparam int SettleCycles  = 8;
     localparam int CountCycles   = 64;
     localparam int TimeoutCycles = 512;
@@ -61,7 +63,7 @@ module txpll_seq (
     logic       pump_on, armed, gate;
     logic       mid_up, mid_dn;
 
-    logic [4:0] power_count;
+    logic [6:0] power_count;
     logic [1:0] search_bit;
     logic [6:0] search_count;
     logic [6:0] up_count, dn_count;
@@ -89,7 +91,7 @@ module txpll_seq (
     end
 
     assign warm_start  = config_warm && warm_allowed;
-    assign power_done  = (power_count == 5'(PowerUpCycles - 1));
+    assign power_done  = (power_count == 7'(PowerUpCycles - 1));
     assign search_done = (search_count == 7'(SettleCycles + CountCycles - 1));
     assign timed_out   = (timer == 9'(TimeoutCycles - 1));
     assign up_total    = up_count + 7'(mid_up);
@@ -183,9 +185,9 @@ module txpll_seq (
 
     // Count the power-up cycles
     always_ff @(posedge fb or negedge reset_n) begin
-        if (!reset_n)                            power_count <= 5'd0;
-        else if (state != PowerUp || power_done) power_count <= 5'd0;
-        else                                     power_count <= power_count + 5'd1;
+        if (!reset_n)                            power_count <= 7'd0;
+        else if (state != PowerUp || power_done) power_count <= 7'd0;
+        else                                     power_count <= power_count + 7'd1;
     end
 
     // Search the band one bit at a time from b3 down

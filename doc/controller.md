@@ -76,7 +76,7 @@ The outputs are registered from the next state, so they change together on a ris
 
 ## Start-up
 
-After reset the controller counts 32 fb cycles with preset high, so that the bias and the filter settle. It also waits for the first register snapshot, which needs the reference. It then waits for ref_present and runs the band search.
+After reset the controller counts 128 fb cycles with preset high, so that the bias, the ring's floor current and the loop filter settle. The floor current comes within 2% of its value 0.8 to 1.05 us after en, and fb can run at up to about 100 MHz before the search (band 8 at vmid, N = 16, fast corner), so 128 cycles (1.28 us or more) cover it. It also waits for the first register snapshot, which needs the reference. It then waits for ref_present and runs the band search.
 
 The search sets the band bits from b3 down, starting at 1000. For each bit it waits 8 fb cycles and then samples upreq and dnreq at every falling edge of fb for 64 cycles. These samples are counted at the next rising edge, half a cycle later, because the count logic is short enough for the low half of fb at every search rate. With the pump idle the detector still runs, so a slow ring raises upreq more often and a fast ring raises dnreq. When upreq was high more often than dnreq the bit is cleared, and the next bit is set for its trial. The search takes 4 x 72 fb cycles, about 5.8 us. The loop is then closed at the chosen band: preset falls, pump_en rises and lock counting starts.
 
@@ -207,7 +207,7 @@ The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two contro
 
 ## Fault
 
-tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state). With the retimed lock sample it fails 14 of 39 (`signoff sim signoff/txpll.toml logic -j 1` on a patched copy of the uncommitted tree), with the same six among them.
+tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state). With the retimed lock sample it fails 14 of 39 (`signoff sim signoff/txpll.toml logic -j 1` on a patched copy of the uncommitted tree), with the same six among them. With the power-up count of 128 it fails 4 of 39 (cold_start_r1, cold_start_r4, offset_plus_0.5pct and override_band0_n24; logic bench built on a patched copy of the tree at commit 359e4ab with the count changed, model/params/tt.txt).
 
 ## Design failures
 
@@ -224,7 +224,16 @@ tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire st
    | 160 | none |
    | 256 | second_loss_after_return (662.5 ppm) |
 
-   The count only moves where in the reference period the case's second loss and return fall. The lock window passes samples within one ck2 cycle of phase, so lock can be declared with up to 1.67 ns of phase still to close, and with limit high the loop closes it over the next microseconds. That pull-in reads as about 650 ppm over the 2 us window, within the 0.07% that the lock detector bounds but not within the case's 100 ppm. The count stays at 32, which the case passes, and the floor filter is sized to settle before the search decides its first bit. The dependence on the return's phase is listed in signoff/pending (logic_relock_phase).
+   The count only moves where in the reference period the case's second loss and return fall. The lock window passes samples within one ck2 cycle of phase, so lock can be declared with up to 1.67 ns of phase still to close, and with limit high the loop closes it over the next microseconds. That pull-in reads as about 650 ppm over the 2 us window, within the 0.07% that the lock detector bounds but not within the case's 100 ppm. The count was left at 32 at first. Once the lock decisions moved to the rise of fb (design failure 4), the same sweep on that controller gave no failure of second_loss_after_return at any count, and the count is now 128:
+
+   | Power-up count | Failed cases, lock decisions on the rise of fb |
+   |---|---|
+   | 32, 64, 128 | none |
+   | 96 | ratio_during_search_b3 (closed 308 fb cycles after the write, so the search did not restart) |
+   | 160 | ratio_during_search_b2 (closed 305 fb cycles after the write) |
+   | 256 | override_band0_n24 (did not close at band 0) |
+
+   The remaining failures come from cases that place their register writes and checks at fixed times, which suit some power-up counts and not others. They and the phase dependence of the relock are listed in signoff/pending (logic_relock_phase).
 
 4. The band search missed timing at the slow view. The lock sample pair was taken on the falling edge of fb and used directly by the lock count, the loss-of-lock count, the alignment steps and the next state, all on the rising edge. At the search rate of the slow view (sky130_fd_sc_hd__ss_100C_1v60, fb at 56.76 MHz, 10% above the ss_hot ring at band 8 and N = 16) this left the low half of fb, 8.81 ns, and the routed controller missed by 0.4595 ns at seq.timer[2]. 46 endpoints failed with a total of -8.41 ns, every one starting at lockdet.window_dn and reaching the timer, lor, band, the search counts and refdet.gap through the next state. The pair is now kept by the falling-edge flops pair_up and pair_dn and copied into window_up and window_dn on the next rising edge, so the logic after it has a whole fb period. Lock, loss of lock and each alignment step are decided one fb cycle later, and the align state skips three samples after a step instead of two. The loss-of-reference gate and the mid-count samples of the search are unchanged. The flow bench (`signoff sim signoff/txpll.toml flow -j 1`, uncommitted tree, routed and extracted layout) then gave the figures below. The figures before the change are those recorded in Controller flow, section Search rate.
 

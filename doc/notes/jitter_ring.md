@@ -68,11 +68,11 @@ Offsets of 100 kHz to 25 MHz are 48 or more times below f0, so the flicker of th
 
 ### Floor line at the mirror gates
 
-The floor mirrors take their gates from floorgate, which a filter of about 200 kohm and 6 pF separates from ifloor (Ring oscillator note, section Floor-current noise). ring_noise.py still holds ifloor and applies the line's gain at DC, so for this ring it gives the ifloor line without the filter and leaves out the filter resistor's own noise. The results below therefore replace its ifloor part by a reading at floorgate. One more `.noise` run, with r0, r1 and r2 held at 0.9 V and neither ifloor nor floorgate held, gives the noise voltage on floorgate. An AC run with a current into ifloor gives the transfer resistance from ifloor to floorgate, and its value at 1 kHz (Z0) turns K_b into a gain per volt at floorgate:
+The floor mirrors take their gates from floorgate, which a filter of about 22 kohm and 6 pF separates from ifloor (Ring oscillator note, section Floor-current noise). Held at the pin, the ifloor line would miss both the filter and the filter resistor's own noise. When the vco has a floorgate node, ring_noise.py therefore replaces its ifloor part by a reading at floorgate. One more `.noise` run, with r0, r1 and r2 held at 0.9 V and neither ifloor nor floorgate held, gives the noise voltage on floorgate. An AC run with a current into ifloor gives the transfer resistance from ifloor to floorgate, and its value at 1 kHz (Z0) turns K_b into a gain per volt at floorgate:
 
     s_phi,ifloor(f) = (K_b / Z0)^2 S_v,floorgate(f) / f^2
 
-The flicker part is the sum of the transistors' `1overf` parts at each offset, and the thermal part is the rest. The reading runs in the stub bench's driver in the run folder and takes about 1 s of CPU.
+The flicker part is the sum of the transistors' `1overf` parts at each offset, and the thermal part is the rest. The reading takes about 1 s of CPU.
 
 On the first floor path (gates on ifloor) at tt this reading gave -80.1 dBc/Hz at 1 MHz, against -80.7 dBc/Hz from ring_noise.py. The flicker parts agree within 0.2 dB. The thermal part reads -87.6 against -93.3 dBc/Hz, because ring_noise.py takes a bias line's white part at 200 MHz, where the noise of cgmbias's core has already rolled off.
 
@@ -91,15 +91,53 @@ On the first floor path (gates on ifloor) at tt this reading gave -80.1 dBc/Hz a
 
 ## Results
 
-Schematic with junction areas and wire loads and the filtered floor, made with a stub command bench that calls the two functions and then reads the ifloor line at floorgate (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. Random jitter is an estimate, and these are the free-running figures that feed it. The L(1 MHz) column is the ring alone with the ifloor line read at floorgate, and the figure that ring_noise.py prints for the same run is given in brackets.
+Schematic with junction areas and wire loads and the 22 kohm floor filter, made with a stub command bench that calls the two functions of the committed bench/ring_noise.py (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. Random jitter is an estimate, and these are the free-running figures that feed it.
+
+| Corner | Band | vctrl (V) | Gain (GHz/V) | f0 (GHz) | ISF rms (ps/fC) | ISF dc (ps/fC) | Symmetry (%) | L(1 MHz) (dBc/Hz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 7 | 0.8579 | 0.758 | 1.2002 | 0.762 | -0.026 | 1.1 | -86.0 | 120 |
+| ss_hot, 1.71 V, 125 C | 4 | 0.7568 | 0.740 | 1.1997 | 1.275 | -0.050 | 6.4 | -84.0 | 118 |
+| ff_cold, 1.89 V, -40 C | 13 | 0.9019 | 0.839 | 1.2003 | 0.523 | -0.010 | 1.0 | -87.6 | 188 |
+
+The CPU column holds the whole ring part, locked point included (25 s for the locked point at tt, 23 s at ss_hot and 34 s at ff_cold). vmid was 0.8964 V at tt, 0.8536 V at ss_hot and 0.9394 V at ff_cold. The largest window spread was 0.049 ps at tt, 0.210 ps at ss_hot and 0.024 ps at ff_cold.
+
+Parts at 1 MHz in dBc/Hz:
+
+| Corner | Part | r0 | r1 | r2 | vbp | ifloor | All |
+|---|---|---|---|---|---|---|---|
+| tt | thermal | -107.0 | -107.0 | -107.0 | -103.8 | -91.0 | -90.5 |
+| tt | flicker | -102.9 | -103.0 | -102.8 | -98.0 | -88.8 | -87.9 |
+| ss_hot | thermal | -102.1 | -102.1 | -102.0 | -102.3 | -88.1 | -87.5 |
+| ss_hot | flicker | -100.0 | -100.6 | -101.6 | -98.0 | -87.4 | -86.5 |
+| ff_cold | thermal | -110.2 | -110.2 | -110.2 | -108.4 | -93.4 | -93.0 |
+| ff_cold | flicker | -104.1 | -104.2 | -104.5 | -101.2 | -89.7 | -89.0 |
+
+The filter takes only 2.7 to 4.0 dB off the ifloor line at 1 MHz, because its corner (0.8 to 1.1 MHz) is set by the start-up of the floor current (Ring oscillator note, section Start-up of the floor current). The ifloor line is therefore the largest part again, 7.0 to 8.2 dB above the rest of the ring, which lies at -93.8 dBc/Hz at tt, -91.8 at ss_hot and -96.4 at ff_cold. Its thermal part is mostly the filter resistor and the core of cgmbias.
+
+Phase noise of the ring alone in dBc/Hz, against the 200 kohm filter (below):
+
+| Corner | Filter | 100 kHz | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 25 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 22 kohm | -56.1 | -86.0 | -96.7 | -109.9 | -118.0 | -127.1 |
+| tt | 200 kohm | -57.9 | -93.6 | -102.1 | -112.0 | -119.0 | -127.8 |
+| ss_hot | 22 kohm | -54.1 | -84.0 | -94.6 | -107.2 | -114.8 | -123.6 |
+| ss_hot | 200 kohm | -56.1 | -91.1 | -99.0 | -108.5 | -115.1 | -123.6 |
+| ff_cold | 22 kohm | -57.8 | -87.6 | -98.4 | -112.3 | -120.9 | -130.5 |
+| ff_cold | 200 kohm | -59.3 | -95.2 | -103.9 | -114.3 | -121.5 | -130.5 |
+
+Above the loop's 2 MHz bandwidth the two filters differ by 2.1 dB or less from 5 MHz up.
+
+At ss_hot the symmetry figure was 6.4%, against 3.3% with the 200 kohm filter and 12.4% with a 75 kohm and 1.7 pF filter at the same corner. The cause has not been found. The window spread was the same in all three runs (0.20 to 0.21 ps).
+
+### 200 kohm filter
+
+The first filter had about 200 kohm and 6 pF (corner 0.13 MHz). Its floor current settled far too slowly for the band search, but its figures show what the rest of the ring gives. They were made with the same stub bench, whose driver then read the ifloor line at floorgate in the way that ring_noise.py now does. The L(1 MHz) column is the ring alone with that reading, and the figure that ring_noise.py printed then, with the line held at the pin, is given in brackets.
 
 | Corner | Band | vctrl (V) | Gain (GHz/V) | f0 (GHz) | ISF rms (ps/fC) | ISF dc (ps/fC) | Symmetry (%) | L(1 MHz) (dBc/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | 7 | 0.8578 | 0.757 | 1.2005 | 0.760 | -0.025 | 2.9 | -93.6 (-84.2) | 137 |
 | ss_hot, 1.71 V, 125 C | 4 | 0.7565 | 0.740 | 1.2000 | 1.278 | -0.051 | 3.3 | -91.1 (-81.9) | 150 |
 | ff_cold, 1.89 V, -40 C | 13 | 0.9018 | 0.840 | 1.2005 | 0.523 | -0.009 | 2.4 | -95.2 (-86.1) | 175 |
-
-The CPU column holds the whole ring part, locked point and floorgate reading included (32 s for the locked point at tt, 30 s at ss_hot and 35 s at ff_cold). vmid was 0.8964 V at tt, 0.8536 V at ss_hot and 0.9394 V at ff_cold. The largest window spread was 0.050 ps at tt, 0.204 ps at ss_hot and 0.037 ps at ff_cold.
 
 Parts at 1 MHz in dBc/Hz, with the ifloor line read at floorgate:
 
@@ -112,7 +150,7 @@ Parts at 1 MHz in dBc/Hz, with the ifloor line read at floorgate:
 | ff_cold | thermal | -110.1 | -110.1 | -110.1 | -108.4 | -107.1 | -102.0 |
 | ff_cold | flicker | -103.7 | -103.6 | -104.6 | -101.2 | -103.4 | -96.2 |
 
-The filter takes 16.3 to 18.6 dB off the ifloor line at 1 MHz, and the line now lies 5.7 to 7.5 dB below the rest of the ring. No single part dominates. The flicker of the three ring nodes together is the largest share, about 2 dB above the flicker of vbp, which is the largest single part.
+This filter took 16.3 to 18.6 dB off the ifloor line at 1 MHz, and the line lay 5.7 to 7.5 dB below the rest of the ring. No single part dominated.
 
 ### First floor path
 
@@ -145,11 +183,12 @@ bench/jitter.py calls both functions at every corner, so you run them at one cor
 signoff sim signoff/txpll.toml jitter --corner tt -j 1
 ```
 
-The ring part took 137 to 175 s of CPU a corner with the filtered floor, against 133 to 137 s before it. Repeated runs of one deck on this shared machine differed by up to 16%. You run the tests with `python3 -m unittest tests/test_ring_noise.py`, and tests/cases/ring_noise/make_cases.py writes their noise tables and netlist.
+The ring part took 118 to 188 s of CPU a corner with the 22 kohm filter, and 137 to 175 s with the 200 kohm filter. Repeated runs of one deck on this shared machine differed by up to 16%. You run the tests with `python3 -m unittest tests/test_ring_noise.py`, and tests/cases/ring_noise/make_cases.py writes their noise tables and netlist.
 
 ## Design failures met
 
 - The first kick plan took its period from a run at about 40 steps a cycle, 0.2% slow against the 200-step runs. Over 90 cycles the phases drifted by 0.18 cycle, and two kicks of one node landed 0.002 cycle apart. The plan now uses a 100-step run, and the kick phases are measured from the clean run in any case.
 - A `.noise` run leaves the integrated noise as the current plot, so wrdata found no spectrum. Each wrdata now follows `setplot noise<2k+1>`.
 - Without a summary count the noise command writes no per-device vectors, and the flicker of each transistor could not be read. The sweep now ends with a count of 1.
-- The floor line set the ring's noise at -80.7 dBc/Hz at 1 MHz at tt. A filter on the floor mirrors' gates fixed it (Ring oscillator note, section Floor-current noise), and ring_noise.py does not yet read the line behind that filter.
+- The floor line set the ring's noise at -80.7 dBc/Hz at 1 MHz at tt. A filter on the floor mirrors' gates fixed it (Ring oscillator note, section Floor-current noise), and ring_noise.py now reads the line behind that filter.
+- With the 200 kohm filter the floor current had barely started when the band search began, about 0.7 us after en. Its time constant was cut to 0.17 us at tt, and the ring alone went from -93.6 to -86.0 dBc/Hz at 1 MHz at tt.

@@ -22,7 +22,7 @@ The oscillator is a three-stage current-starved inverter ring. Each stage has a 
 | mns0..2 | nfet_03v3_nvt | 16/0.8, 4 fingers | nfet starving device, gate on vctrl |
 | mnf0..2 | nfet_01v8 | 32/0.6, 4 fingers | floor mirror, 16 times the diode (160 uA) |
 | mfd | nfet_01v8 | 2/0.6 | floor diode |
-| rfl | res_xhigh_po | 0.69 x 64 (about 200 kohm) | floor gate filter resistor |
+| rfl | res_xhigh_po | 0.69 x 7 (about 22 kohm) | floor gate filter resistor |
 | cfl | nfet_01v8 | 180/4, 36 fingers (about 5.3 pF) | floor gate filter capacitor, a MOS capacitor to vss |
 | mbv, mbf, mbp | nvt, nfet, pfet | 4/0.8, 8/0.6, 12/0.3 | pfet bias branch, a quarter of one stage |
 | msw*_0..3 | nfet_01v8 | 0.6, 1.2, 2.4, 4.8 /0.15 | band switches |
@@ -75,7 +75,7 @@ Schematic with junction areas and wire loads and the filtered floor, osc bench w
 | ff_cold, 1.89 V | -40 C | 0.521 (0.509) | 3.946 (3.821) | 113.9 (124.6) | 124 |
 | ff_cold, 1.89 V | 125 C | 0.600 (0.583) | 3.584 (3.315) | 78.8 (81.9) | 93 |
 
-Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%.
+Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%. The table was made with the 200 kohm floor filter. The filter carries no DC current, so the band rows do not depend on it. The point at ss_hot and 125 C, run again with the 22 kohm filter, gave 0.3368 GHz, 2.3485 GHz and 49.49% (77 s of CPU), against 0.3370 GHz, 2.3485 GHz and 49.48% before.
 
 ### Change from the ideal floor
 
@@ -174,38 +174,59 @@ Each option was run at tt, 27 C and 1.8 V through the ring noise stub bench, wit
 | 4/1.2 diode, 64/1.2 mirrors on ifloor | 8 | 0.8010 | 0.802 | -83.1 | -82.7 | 118 |
 | 1/0.3 and 16/0.3, 100 kohm and 5.3 pF filter | 7 | 0.8876 | 0.706 | -91.9 | -89.7 | 132 |
 | 2/0.6 and 32/0.6, 100 kohm and 5.3 pF filter | 7 | 0.8578 | 0.758 | -95.4 | -91.9 | 110 |
-| 2/0.6 and 32/0.6, 200 kohm and 5.3 pF filter (chosen) | 7 | 0.8578 | 0.757 | -100.9 | -93.6 | 129 |
+| 2/0.6 and 32/0.6, 200 kohm and 5.3 pF filter | 7 | 0.8578 | 0.757 | -100.9 | -93.6 | 129 |
+| 2/0.6 and 32/0.6, 75 kohm and 1.7 pF filter | 7 | 0.8518 | 0.772 | -87.1 | -86.1 | 129 |
+| 2/0.6 and 32/0.6, 22 kohm and 5.3 pF filter (chosen) | 7 | 0.8579 | 0.758 | -86.8 | -86.0 | 120 |
 
-The first row took its lock voltage from an earlier run of the stub, so its CPU time leaves out the search. Sixteen times the gate area with the gates still on ifloor gained only 3 dB, because cgmbias's noise passes unchanged. It also put about 2 pF of gate capacitance on ifloor behind the diode's 8 kohm, a node with a time constant of about 16 ns. The kicks of the ISF run then disturbed the floor for longer than the 1.25 ns between kicks, and the three nodes' ISFs differed by 28% (against 3% otherwise), so that row is not trustworthy in detail.
+The last two rows were made with the committed bench/ring_noise.py, which reads the ifloor line at the mirror gates itself, through the same kind of stub bench. The first row took its lock voltage from an earlier run of the stub, so its CPU time leaves out the search. Sixteen times the gate area with the gates still on ifloor gained only 3 dB, because cgmbias's noise passes unchanged. It also put about 2 pF of gate capacitance on ifloor behind the diode's 8 kohm, a node with a time constant of about 16 ns. The kicks of the ISF run then disturbed the floor for longer than the 1.25 ns between kicks, and the three nodes' ISFs differed by 28% (against 3% otherwise), so that row is not trustworthy in detail.
 
-A low-pass filter between ifloor and the mirror gates removes the noise of the diode and of cgmbias together above its corner. A larger resistor at the same capacitor is better on both counts at 1 MHz. It lowers the corner, and the resistor's own thermal noise on floorgate falls as 4kT / (R (2 pi f C)^2) above the corner. The resistor carries no DC current, so it adds no flicker. Twice the width and length of the diode and the mirrors cuts the mirrors' own flicker, which reaches the ring nodes and vbp directly, and keeps the 16 to 1 ratio.
+A low-pass filter between ifloor and the mirror gates removes the noise of the diode and of cgmbias together above its corner. A larger resistor at the same capacitor is better on both counts at 1 MHz. It lowers the corner, and the resistor's own thermal noise on floorgate falls as 4kT / (R (2 pi f C)^2) above the corner. The resistor carries no DC current, so it adds no flicker. Twice the width and length of the diode and the mirrors cuts the mirrors' own flicker, which reaches the ring nodes and vbp directly, and keeps the 16 to 1 ratio. The 200 kohm filter was the best for noise, but the floor current then starts far too slowly for the band search, so the filter is now sized by its start-up (Start-up of the floor current, below).
 
 ### Chosen floor path
 
-The diode is 2/0.6 and the floor mirrors are 32/0.6 (8/0.6 for mbf). Their gates sit on floorgate, which rfl (res_xhigh_po, 0.69 by 64 um, about 200 kohm) connects to ifloor. The MOS capacitor cfl (nfet_01v8, 180/4 in 36 fingers, about 5.3 pF) holds floorgate to vss, and with the mirror gates the node has about 6 pF. A MIM capacitor of the same value would need about four times the area. The floorgate node sits at 0.76 to 0.77 V at the three corners, well above the capacitor's threshold, so it stays in inversion. The ring figures after the change are given below, with those of the first floor path beside them.
+The diode is 2/0.6 and the floor mirrors are 32/0.6 (8/0.6 for mbf). Their gates sit on floorgate, which rfl (res_xhigh_po, 0.69 by 7 um) connects to ifloor. rfl is about 22 kohm at tt, 25.3 kohm at the high corner and 18.7 kohm at the low one. The MOS capacitor cfl (nfet_01v8, 180/4 in 36 fingers, about 5.3 pF) holds floorgate to vss, and with the mirror gates the node has about 6 pF. With the diode's 7.2 to 9.7 kohm in series, the time constant is 0.15 to 0.2 us (0.17 us at tt), and the corner lies at 0.81 to 1.07 MHz over the corners (0.93 MHz at tt, from an AC run of cgmbias and the floor path). A MIM capacitor of the same value would need about four times the area. floorgate sits at 0.75 to 0.79 V at the five start-up points below, and the capacitor's threshold is 0.42 V (ff, 125 C) to 0.62 V (ss, -40 C), so it stays in inversion.
+
+The ring figures are given below for the first floor path, the 200 kohm filter and the chosen 22 kohm filter.
 
 | Corner | Floor path | Band | vctrl (V) | Gain (GHz/V) | ISF rms (ps/fC) | Filter at 1 MHz (dB) | ifloor line (dBc/Hz) | Ring (dBc/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C | first | 7 | 0.8870 | 0.713 | 0.723 | 0 | -80.1 | -79.9 | 137 |
-| tt, 1.8 V, 27 C | filtered | 7 | 0.8578 | 0.757 | 0.760 | -17.5 | -100.9 | -93.6 | 137 |
+| tt, 1.8 V, 27 C | 200 kohm | 7 | 0.8578 | 0.757 | 0.760 | -17.5 | -100.9 | -93.6 | 137 |
+| tt, 1.8 V, 27 C | 22 kohm | 7 | 0.8579 | 0.758 | 0.762 | -3.4 | -86.8 | -86.0 | 120 |
 | ss_hot, 1.71 V, 125 C | first | 4 | 0.8146 | 0.642 | 1.089 | 0 | -78.7 | -78.5 | 137 |
-| ss_hot, 1.71 V, 125 C | filtered | 4 | 0.7565 | 0.740 | 1.278 | -18.6 | -99.3 | -91.1 | 150 |
+| ss_hot, 1.71 V, 125 C | 200 kohm | 4 | 0.7565 | 0.740 | 1.278 | -18.6 | -99.3 | -91.1 | 150 |
+| ss_hot, 1.71 V, 125 C | 22 kohm | 4 | 0.7568 | 0.740 | 1.275 | -4.0 | -84.7 | -84.0 | 118 |
 | ff_cold, 1.89 V, -40 C | first | 13 | 0.9252 | 0.795 | 0.512 | 0 | -81.9 | -81.7 | 133 |
-| ff_cold, 1.89 V, -40 C | filtered | 13 | 0.9018 | 0.840 | 0.523 | -16.3 | -101.9 | -95.2 | 175 |
+| ff_cold, 1.89 V, -40 C | 200 kohm | 13 | 0.9018 | 0.840 | 0.523 | -16.3 | -101.9 | -95.2 | 175 |
+| ff_cold, 1.89 V, -40 C | 22 kohm | 13 | 0.9019 | 0.839 | 0.523 | -2.7 | -88.2 | -87.6 | 188 |
 
-The filtered rows were made with the ring noise stub bench through `signoff sim` at each corner (`-j 1`, schematic, uncommitted tree). In the rows of the first floor path, the lock, gain, ISF and CPU come from the runs in the Ring phase noise note, and the two noise figures come from the same stub with the lock voltage given. The ifloor line now lies 5.7 to 7.5 dB below the rest of the ring at every corner, and the ring alone is at -91.1 dBc/Hz or lower at 1 MHz. With the 0.6 um mirrors the ring runs faster at a given vctrl, so the lock voltage falls by 23 to 58 mV and the gain rises by 6 to 15%.
+All rows are schematic, made through `signoff sim` with the ring noise stub bench at each corner (`-j 1`, uncommitted tree). In the rows of the first floor path, the lock, gain, ISF and CPU come from the runs in the Ring phase noise note, and the two noise figures come from the same stub with the lock voltage given. The filter column is the transfer from ifloor to floorgate at 1 MHz against 1 kHz. The 22 kohm rows come from the committed bench/ring_noise.py, which reads the ifloor line at floorgate.
+
+With the 22 kohm filter the ifloor line is again the largest part of the ring's noise at 1 MHz, 7 to 8 dB above the rest of the ring, and the ring alone is 7.6 dB worse than with 200 kohm at tt. The loop suppresses the ring's noise below its 2 MHz bandwidth, and the cost falls quickly above it. Against the 200 kohm filter, the ring alone at tt is 5.4 dB worse at 2 MHz, 2.1 dB at 5 MHz and 1.0 dB at 10 MHz. At ss_hot the figures are 4.4, 1.3 and 0.3 dB, and at ff_cold 5.5, 2.0 and 0.6 dB.
 
 ### Start-up of the floor current
 
-The filter delays the floor current after the bias starts. In a deck of cgmbias and the floor path alone, with the mirror drains held at 0.3 V and en stepped at a settled supply (run by hand, schematic), the mirror current came within 10% and 1% of its value at the following times after en.
+The controller waits 128 fb cycles after en before the band search starts its first count. During power-up fb runs at up to about 100 MHz (ff, -40 C, N = 16, band 8 at vmid), against 69 MHz at tt and 51.6 MHz at ss_hot, so the first count, after 128 power-up and 8 settling cycles, never starts earlier than 1.36 us after en. The floor current must therefore be within 2% of its value 1.3 us after en at every corner. A ring that is 10 to 20% slow while b3 is decided can clear b3 wrongly. The search then cannot reach the right half of the codes, the loop can time out after 512 fb cycles and search again, and cold start can miss its 25 us row. Note that the model and every bench start from an operating point, so none of them shows this.
 
-| Corner | Within 10% (us) | Within 1% (us) |
-|---|---|---|
-| tt, 1.8 V, 27 C | 4.4 | 7.1 |
-| ss_hot, 1.71 V, 125 C | 4.8 | 7.9 |
-| ff_cold, 1.89 V, -40 C | 3.8 | 6.2 |
+The mirror current follows the square of the gate overdrive, so it settles several time constants after floorgate starts to rise. With 200 kohm and about 6 pF (1.25 us) it came within 1% only 5.8 to 7.9 us after en. A smaller capacitor with a longer resistor gives the same trade between start-up and noise, because the ifloor line is set by the time constant rather than by the split. At equal settling (2% at 1.12 us at ss and -40 C), a 1.7 pF capacitor with 75 kohm gave the same noise on floorgate at 1 MHz within 0.1 dB. It also let the ring's own switching move floorgate by 5 mV through the mirrors' gate-drain capacitance, against 2 mV with 6 pF (next section), so the 5.3 pF capacitor was kept.
 
-The first floor path settled within 0.1% in 0.14 us. The mirror current follows the square of the gate overdrive, so it settles more slowly than the 1.2 us time constant of floorgate suggests. The controller's power-up count of 32 fb cycles ends about 0.7 us after en, so the band search starts with little floor current. At tt the floor reaches 2% of its value 0.8 us after en, 46% at 2.2 us and 81% at 3.6 us. The floor's gain at tt (13.2 MHz/uA at ifloor) puts the whole floor at roughly 11% of the ring frequency, so a missing floor makes the ring read slow, and a trial close to the target can clear its bit and end the search one band faster. The loop still locks in that band, because the least overlap is 49.5%, but at a lower vctrl. Note that the benches start from an operating point and do not show this.
+The start-up was measured in a deck of the real cgmbias and cpbias, with the real vco at band 8 and vctrl held at the corner's vmid (0.896 V at tt, 0.854 V at ss and 0.939 V at ff), and with div2, outbuf and the top's wire loads as in the osc bench. en rises in 100 ps at a settled supply, and the ring already runs on vctrl before en. The mean current of the floor mirror xmnf0 and the ring frequency are taken over windows of eight ck cycles and compared with their values at the end of the run. The runs were made by hand at 50 ps steps with trap (schematic, uncommitted tree). The 22 kohm runs last 2.1 us after en and take their final value from the last 0.3 us. The 200 kohm runs last 10 us and take it from the last 0.5 us, which still lies up to 0.3% below the settled value, so their times read slightly short. A deck of cgmbias and the floor path alone, with the mirror drains held at 0.2 V and run to 14 us (200 kohm) or 4 us (22 kohm), gives the times in brackets. The full deck of the 200 kohm filter was run at tt and ss only, because one run of 10 us took 1,060 to 1,480 s of CPU there and would take about 2,400 s at ff.
+
+The times are from en rising, and the last three columns give the error against the final value at 1.3 us.
+
+| Point | 200 kohm, 2% (us) | 200 kohm, 1% (us) | 22 kohm, 2% (us) | 22 kohm, 1% (us) | 22 kohm, at 1.3 us (%) | Ring at 1.3 us, 200 kohm (%) | Ring at 1.3 us, 22 kohm (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 6.12 (6.29) | 6.91 (7.11) | 0.92 (0.94) | 1.05 (1.06) | -0.17 | -9.6 | 0.00 |
+| ss, 1.71 V, 125 C | 6.66 (6.93) | 7.46 (7.85) | 1.03 (1.06) | 1.16 (1.19) | -0.48 | -14.3 | -0.10 |
+| ss, 1.71 V, -40 C | 7.11 (7.41) | 7.90 (8.35) | 1.05 (1.07) | 1.18 (1.21) | -0.38 | -8.3 | -0.04 |
+| ff, 1.89 V, -40 C | (5.50) | (6.21) | 0.81 (0.81) | 0.93 (0.91) | -0.12 | not run | -0.10 |
+| ff, 1.89 V, 125 C | (5.12) | (5.81) | 0.77 (0.78) | 0.87 (0.88) | -0.06 | not run | 0.02 |
+
+The 22 kohm filter brings the floor mirror current within 2% by 1.05 us at the slowest point (ss, -40 C), where cgmbias gives its least current, and its error at 1.3 us is 0.5% or less. The floor copy mbf, whose drain sits on vbp, comes within 2% up to 0.05 us later (1.08 us at ss and -40 C). The ring frequency is within 2% by 0.69 us at every point, because the floor is only about 11% of the stage current at vmid. With the 200 kohm filter the ring was still 8.3 to 14.3% slow at 1.3 us, and 9.1 to 16.3% slow at 0.7 us, where the search began with the earlier count of 32 cycles. The 22 kohm runs took 240 to 511 s of CPU each.
+
+### Ring start in the benches
+
+Every ring bench starts from an operating point with one ring node held (`.ic`) and times the ring within a few tens of ns. When the ring starts, its switching moves floorgate through the mirrors' gate-drain capacitance, and the charge then leaves only through the filter. In the ring deck at tt, band 7 and 0.852 V, floorgate rose from its operating point of 0.7631 V to 0.7650 V within 2 ns with the chosen filter, and to 0.7681 V with 75 kohm and 1.7 pF. Over 2 to 12 ns the ring then ran 0.24% and 0.62% faster than with floorgate held at 0.7631 V (runs made by hand, 15 ps steps). The 200 kohm filter gave the same 2 mV and 0.25%. The charge decays with the filter's time constant, so a ring that runs for longer than about 1 us does not see it. The 0.24% moves the lock voltage by about 4 mV and the band edges by a similar fraction.
 
 ## Design failures
 
@@ -215,6 +236,7 @@ The first floor path settled within 0.1% in 0.14 us. The mirror current follows 
 | Gain at 0.9 V from 0.28 to 1.23 per volt over corners | nfet_01v8_lvt starving devices still off below 0.6 V, so the corner shifts the knee across the middle of the range | native starving devices, 0.36 to 0.58 per volt |
 | Ring stopped at vctrl = 0 in band 0 at ff and 125 C, settling at 1.05 V on every node | 100 uA of floor a stage against the large source-node capacitance of the starving devices: at that current each stage passes the edge and not the level, and the loop gain falls below one | inverters 1.5 times wider and the floor at 160 uA a stage, after which every band ran at 0 V at every point, on the earlier bench and on `make osc-floor` with the real floor |
 | Ring phase noise -80.7 dBc/Hz at 1 MHz at tt, 13 dB above the rest of the ring | the floor diode's flicker (1/0.3) and cgmbias's noise reached all three floor mirrors at once, unfiltered | diode and mirrors at twice the width and length, and a 200 kohm and 6 pF filter on the mirror gates (-93.6 dBc/Hz at tt) |
+| Floor current within 1% only 5.8 to 7.9 us after en, while the band search started about 0.7 us after en | the 200 kohm and 6 pF filter (1.25 us) and the square law of the mirrors | filter cut to 22 kohm (0.17 us at tt), floor within 2% by 1.05 us, and a power-up count of 128 fb cycles in the controller. The ring alone rose to -86.0 dBc/Hz at 1 MHz at tt |
 | Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it, and ten control voltages a band | runs sized from a bounding period, at most 9.5 periods, and only the two control voltages that the band rows use (about 2 minutes a point) |
 
 ## Open items
@@ -222,6 +244,7 @@ The first floor path settled within 0.1% in 0.14 us. The mirror current follows 
 - An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.25 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn. Doubled wire loads alone cost about 10% (crossing run above).
 - The osc bench no longer times the ring at vctrl = 0 V, so the start of every band on the floor current alone is shown only by the recorded run of `make osc-floor` above, not in CI.
 - The gain at 1.2 GHz (earlier bench) reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
-- The floor current needs about 7 us after en to come within 1%, while the band search starts about 0.7 us after en. A power-up count of about 400 fb cycles (8 us at 50 MHz) would let the search run on a settled floor.
-- bench/ring_noise.py reads the ifloor line at the pin, so it does not see the floor filter. Its ifloor figures for this ring are the unfiltered values (Ring phase noise, section Floor line at the mirror gates).
+- The ifloor line sets the ring's noise again at 1 MHz with the 22 kohm filter. A quieter floor needs a source with less noise or a filter that is switched to a long time constant once the floor has settled, and neither has been tried.
+- The ring benches see the ring 0.24% fast at tt, because the ring's start moves floorgate and the runs are much shorter than the filter's time constant (Ring start in the benches).
 - `make osc-floor` has not been run with the filtered floor.
+- The start-up was measured at band 8 with vctrl held at vmid. The controller's own start, with its trial bands and the pump, has not been simulated at transistor level.
