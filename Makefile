@@ -206,3 +206,17 @@ jitter-bench: model-locked
 # controller through the stock OpenROAD flow, started by signoff
 flow-bench:
 	$(PYTHON) flow/run.py
+
+.PHONY: plots
+
+# datasheet plots from bench runs made beforehand, outside CI:
+# make plots RUNS=DIR RUN="what made them" (DIR holds model_tt, model_ss_hot,
+# model_ff_cold, loop_tt and jitter_WORST from signoff sim, see doc/plots/README.md)
+JITTER_CORNER ?= ss_hot
+plots: model
+	@test -n "$(RUNS)" -a -n "$(RUN)" || { echo "plots: give RUNS=DIR and RUN=\"description\"" >&2; exit 2; }
+	$(PYTHON) doc/plots/tuning.py $(RUNS)/model_tt $(RUNS)/model_ss_hot $(RUNS)/model_ff_cold --run "$(RUN)"
+	TXPLL_COLDSTART_TRACE=$(RUNS)/coldstart_tt.csv $(MODEL_BUILD)/txpll_model coldstart \
+		$$(find $(RUNS)/model_tt -name params.txt | head -n 1) 4 > $(RUNS)/coldstart_tt.log
+	$(PYTHON) doc/plots/lock.py $(RUNS)/loop_tt --trace $(RUNS)/coldstart_tt.csv --run "$(RUN)"
+	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/jitter_$(JITTER_CORNER) --run "$(RUN)"

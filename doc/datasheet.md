@@ -1,0 +1,278 @@
+# kawbypass-txpll datasheet
+
+kawbypass-txpll is the transmit clock PLL for serializers on SKY130 1.8 V link chips. It is an integer-N charge-pump loop that multiplies a 50 MHz reference by N = 16 to 24 in steps of 2 and delivers a differential 0.8 to 1.2 GHz clock for half-rate lanes of 1.6 to 2.4 Gb/s. The loop bandwidth is near 2 MHz.
+
+The charge pump uses the current-bypass technique (Moon, "A Low-Jitter Phase-Locked Loop Based on a Charge Pump Using a Current-Bypass Technique", Section III). Bypass switches, sized equal to the main switches, keep the idle switch nodes at the control voltage, so the off switches leak almost nothing and the pump needs no feedback amplifier. The bypass currents return into a dump node that a matched native level shift holds at vctrl, and that level shift draws no current from vctrl. The pump therefore cannot pin vctrl at a rail during start-up.
+
+Every analog block is a transistor-level subcircuit on the PDK's devices. A synthesisable controller (txpll_ctrl) starts the loop, calibrates its band, watches lock and holds the loop when the reference disappears. It runs on the feedback clock, and its register port runs on the reference clock.
+
+```
+            +-----+ up,upb +-------+ vctrl  +-----+ ck  +--------+ outp,outn
+ refclk --->| pfd |------->| cpump |---+--->| vco |--+->| outbuf |---------->
+        +-->|     |------->|       |   |    +--^--+  |  +---^----+ 100 fF each
+        |   +-----+ dn,dnb +---^---+ +-+-+     |band |      | oe (serializer)
+        |                      |bias |lpf|     |     v
+        |   +---------+iref+---+--+  +---+     |  +------+ ck2 +------+
+        |   | cgmbias |--->|cpbias|            |  | div2 |---->| divn |--+
+        |   +---------+    +------+            |  +------+     +--^---+  |
+        |                  +------------+      |          ratio   |      |
+        | upreq,dnreq ---->| txpll_ctrl |------+------------------+      |
+        |   refclk, host ->|            | preset, pump_en, limit         |
+        |                  +-----^------+                                |
+        +----------------- fb ---+---------------------------------------+
+```
+
+The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 to give the feedback clock fb. The rising edge of fb is compared with the reference, and the falling edge marks the divider's mid-count, where the controller samples the detector's raw requests.
+
+| Block | Function |
+|---|---|
+| pfd | tri-state NAND detector with a reset delay, raw requests upreq and dnreq, and pump pulses cut to at most 1 ns while limit is high |
+| cpump | current-bypass pump with a matched level-shift dump follower and a preset switch to vmid, drawn in layout |
+| cpbias | replica current bias with no op-amp |
+| lpf | second-order passive filter of res_high_po and cap_mim_m3_1 |
+| vco | three-stage current-starved ring with a 4-bit MIM band bank and a level restorer |
+| div2 | TSPC divide-by-2 |
+| divn | programmable counter of 8 to 12 with early and late strobes one ck2 cycle either side of fb |
+| cgmbias | constant-gm bias with start-up, a floor current for the ring and vmid |
+| outbuf | retimed latch-based glitch-free enable and differential driver |
+| txpll_ctrl | power-up sequencer, band search, lock detector, loss-of-reference gate, holdover, registers |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -40 to 125 C |
+| Reference refclk | 50 MHz |
+| Divide ratio N | 16, 18, 20, 22, 24 |
+| Output frequency | 0.8 to 1.2 GHz |
+| Output load | 100 fF on each of outp and outn |
+| Loop bandwidth | near 2 MHz by design (see Loop parameters) |
+
+## Loop parameters
+
+| Quantity | Design value |
+|---|---|
+| Pump current Icp, up and down | 60 uA at typical, 42 to 89 uA over the corners |
+| R | 7.0 kohm, res_high_po |
+| C1 | 45 pF, cap_mim_m3_1 (zero near 0.5 MHz) |
+| C2 | 4.9 pF, cap_mim_m3_1 (pole near 5 MHz) |
+| Ring gain at 1.2 GHz in the searched band | 0.57 to 0.84 GHz/V over the corners |
+| Control range | 0.4 to 1.4 V |
+| Preset voltage vmid | about vdd/2 |
+| Pulse limit while limit is high | at most 1 ns at every corner |
+
+The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.63 MHz with 27.5 degrees of margin at ss_hot and 125 C (jitter bench, model, uncommitted tree on commit 3a9e4dc).
+
+C2 is larger than a margin-optimal value because the limited pulse after a missing reference edge lands on it. It keeps the holdover drift within 2% at the fast corner, at the cost of a lower phase margin (see Known limitations).
+
+## Pins
+
+### Analog macro (txpll)
+
+| Pin | Direction | Function |
+|---|---|---|
+| refclk | in | 50 MHz reference |
+| en | in | top-level enable, powers the bias and releases the dividers, low is power-down |
+| oe | in | serializer output enable, asynchronous to the clock |
+| b3, b2, b1, b0 | in | band code from the controller, code 0 is the fastest band |
+| r2, r1, r0 | in | ratio code from the controller, N = 2 (8 + code) |
+| pump_en | in | high lets detector requests reach the pump |
+| preset | in | high ties vctrl to vmid |
+| presetb | in | complement of preset |
+| limit | in | high cuts every pump pulse to about 1 ns |
+| upreq, dnreq | out | raw detector requests to the controller |
+| fb | out | feedback clock to the controller |
+| early, late | out | fb one ck2 cycle earlier and later, for the lock window |
+| outp, outn | out | differential output clock, outp low and outn high while stopped |
+| vdd, vss | supply | 1.8 V and ground |
+
+en must come from the chip, never from the controller, because en starts the dividers that clock the controller. The controller has no presetb output, so you must drive presetb from preset through a PDK inverter placed beside the controller.
+
+### Controller (txpll_ctrl)
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| refclk | in | 1 | reference, clocks the registers and the reference divider |
+| rst_n | in | 1 | low resets everything at once; release it on a rising edge of refclk (4 ns after the edge at most), because the register block takes it with no synchroniser |
+| en | in | 1 | the same enable as the macro, low resets the fb domain |
+| fb, early, late | in | 1 each | from the macro |
+| upreq, dnreq | in | 1 each | from the macro |
+| host_write | in | 1 | register write at a rising refclk edge |
+| host_addr | in | 2 | register address |
+| host_wdata | in | 16 | write data |
+| host_rdata | out | 16 | the register at host_addr, combinational |
+| band | out | 4 | to b3..b0 |
+| ratio | out | 3 | to r2..r0 |
+| preset, pump_en, limit | out | 1 each | to the macro |
+| lock | out | 1 | lock declared |
+| lor | out | 1 | loss of reference |
+| cal_fail | out | 1 | calibration failed, held until reset |
+
+In reset the outputs are in the safe analog state: preset high, pump_en, limit, lock, lor and cal_fail low, band 1000 and ratio equal to the CTRL register's ratio field.
+
+## Registers
+
+The registers are on refclk and are reset by rst_n alone, so they keep their values while en is low. Bits outside the fields read as 0 and are ignored on write.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable | 1 | read, write |
+| 0 | CTRL | [3:1] ratio code 0 to 4, N = 2 (8 + code) | 4 | read, write |
+| 0 | CTRL | [4] warm | 0 | read, write |
+| 0 | CTRL | [5] band override | 0 | read, write |
+| 1 | BAND | [3:0] band code | 8 | read, write |
+| 2 | STATUS | [0] lock, [1] lor, [2] cal_fail, [3] ref_present, [7:4] state, [11:8] band | 0, 0, 0, 0, 0, 8 | read only |
+| 3 | none | reads 0 | | |
+
+A CTRL write whose ratio field is above 4 is refused whole and changes nothing. A new ratio restarts the sequence from power-up and runs a band search. Clearing enable idles the loop with preset high and the pump off, and setting it again starts from power-up. WARM and the band override act at the next start, never on a running loop. STATUS lags the outputs by a few cycles, because its fields cross from the fb domain through a handshake and synchronisers.
+
+| State code | State | preset | pump_en | limit | lock | lor |
+|---|---|---|---|---|---|---|
+| 0 | idle (enable low) | 1 | 0 | 0 | 0 | 0 |
+| 1 | power-up | 1 | 0 | 0 | 0 | while no reference |
+| 2 | wait for reference | 1 | 0 | 0 | 0 | while no reference |
+| 3 | band search | 1 | 0 | 0 | 0 | while no reference |
+| 4 | acquire | 0 | 1 | 0 | 0 | 0 |
+| 5 | locked | 0 | 1 | 1 | 1 | 0 |
+| 6 | holdover | 0 | 0 | 1 | 0 | 1 |
+| 7 | align | 0 | 0 | 1 | 0 | 0 |
+| 8 | reacquire | 0 | paced, then 1 | 1 | 0 | 0 |
+| 9 | failed | 1 | 0 | 0 | 0 | 0 |
+
+## Operation
+
+### Power-up
+
+You must hold rst_n low until the supply is up, then release it synchronously to refclk and raise en. en turns on the bias, and the ring starts on its floor current with vctrl tied to vmid. The dividers then run, fb clocks the controller, and its fb domain leaves reset on the second rising edge of fb. The controller counts 128 fb cycles with preset high so that the bias, the ring's floor current and the loop filter settle, and it waits for its first register snapshot and for ref_present. Until the loop first closes, preset stays high and lor is high while no reference is seen, so a reference that starts late cannot drive the search to a rail.
+
+### Band search
+
+The search starts at band 1000 and sets the bits from b3 down. For each bit it waits 8 fb cycles and then samples upreq and dnreq at the falling edge of fb for 64 cycles. With the pump idle the detector still runs, so a slow ring raises upreq more often and a fast ring raises dnreq. When upreq wins, the bit is cleared, and the next bit is set for its trial. The search takes 4 x 72 fb cycles, about 5.8 us. The loop is then closed at the chosen band: preset falls, pump_en rises and lock counting starts.
+
+### Lock
+
+upreq is sampled on early and dnreq on late, so a sample passes only when the phase error is within one ck2 cycle. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock. In the model the cold start reaches within 100 ppm of the target in 9.24 us at worst (row cold_start).
+
+### WARM start and band override
+
+With warm set, the start after a reset, or after enable is set, skips the power-up count and the search. The controller holds preset until ref_present rises, then closes the loop at the BAND code. You can use it to relock at a band that you stored from STATUS after an earlier search. With the band override set, the power-up count runs but the search is skipped, and the loop closes at the BAND code. A band that cannot reach the target then ends in cal_fail.
+
+### Loss and return of the reference
+
+The loss-of-reference gate is armed in the locked and reacquire states. It samples dnreq at the falling edge of fb. When dnreq is still high there, the reference edge is missing, and the gate clears pump_en half a feedback cycle after that edge. While limit is high the detector cuts the pulse of the missing edge to about 1 ns. The controller then enters holdover, raises lor and freezes the band. In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with only the pump's idle current, and the ring stays within 2% of its locked frequency for 20 us (row holdover).
+
+Holdover ends about 8 reference cycles after the reference returns. The controller first aligns fb to the reference by changing the count for single fb periods, one ck2 cycle at a time. It then lets single pump windows through until the sign of the phase error changes, and enables the pump on every cycle from there, with limit high until lock is declared again. A single missing edge returns to a first pump window within about 12 reference cycles. Note that a reference lost during acquisition, before the gate is armed, is seen only when ref_present falls after 64 fb cycles, and the return then usually needs the lock timeout and a second search.
+
+### Calibration failure
+
+A lock timeout of 512 fb cycles starts whenever the loop closes and whenever the reference returns. It applies at every band. The first timeout restarts the sequence from power-up with a fresh search. A second timeout with no lock in between sets cal_fail, holds preset and keeps the pump idle until rst_n or en is taken low, or enable is cleared. Declaring lock clears the count of timeouts.
+
+### Output enable
+
+oe is the serializer's own enable and can change at any time. The output buffer retimes it by two flip-flops on the falling edge of the clock and holds it in a latch that only moves while the clock is low, so outp and outn start and stop on whole pulses. No pulse is shorter than 40% of a period at any of 16 enable phases (row enable_glitch). While en is low the retiming flip-flops and the latch are held in the state that oe low gives, so the outputs stay still from power-up until oe rises. While stopped, outp is low and outn is high.
+
+### Power-down
+
+Taking en low stops the bias and the dividers and resets the controller's fb domain at once. lock clears, pump_en falls and preset rises. The registers keep their values, and a later rise of en runs the whole power-up sequence again.
+
+## Results
+
+Every figure below comes from the CI run on commit 947783e, in which the drawn pump's configuration passed and the IP's configuration ended open, with only the jitter and flow rows left open. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
+
+| Row | Limit | Worst figure | Source |
+|---|---|---|---|
+| band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench |
+| band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump, and the drawn pump's own leakage bench |
+| reference_spur | at most -32 dBc | -74.39 dBc (ss_hot, 125 C) | spur bench, first harmonic |
+| power | at most 20 mW | 5.321 mW (tt) | power bench, whole IP in lock at 1.2 GHz, analog blocks only (the controller's logic is not in it) |
+| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
+| cold_start | at most 25 us | 9.24 us (ss_hot, -40 C) | model bench, model |
+| holdover | at most 2% | 1.261% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps rms | see Jitter budget | jitter bench, estimate |
+| phase_margin (stretch) | at least 55 degrees | 4.77 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
+| lock_corners | at most 150 ps | 50.86 ps (ss_hot) | loop bench, two-run form, settling runs |
+| model_agreement | at most 20% | 10.70% (ff_cold) | loop bench, model against the ten transistor cycles |
+| static_phase_error (stretch) | at most 60 ps | 48.96 ps (ss_hot) | loop bench, settling run |
+| logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
+| logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
+| flow_violations | 0 | see Controller implementation | flow bench |
+| flow_setup_slack | at least 0 ns | see Controller implementation | flow bench, slow and fast corners, 5% derate |
+| flow_hold_slack | at least 0 ns | see Controller implementation | flow bench, slow and fast corners, 5% derate |
+| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
+| pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
+| enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
+| limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
+| loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+| loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+
+The closed loop at N = 24 settles within 100 ps in 0.36 to 0.48 us after a 1 ns phase step at the three corners (loop bench, same CI run). The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives the lock figures. Ten reference cycles of the whole transistor top give the count and sign checks.
+
+The drawn pump is DRC clean in KLayout and Magic, matches its schematic in LVS and covers 10266 um2 (72 by 142.6 um).
+
+## Jitter budget
+
+Random jitter is integrated from 100 kHz to 25 MHz at 1.2 GHz and given at the worst corner. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is an estimate. The noise of each block's devices comes from `.noise` at their bias points, with flicker noise included. The ring's impulse sensitivity function comes from small charge kicks in one transient at the locked band and voltage, and it turns the ring's device noise into phase noise. The model's loop transfer functions, with the parameters measured at the same corner, shape each source at the output, and each is integrated over the band. The jitter of a noiseless transient is never given as random jitter.
+
+| Source | Budget (ps rms) | Estimate (ps rms) | Bench figure |
+|---|---|---|---|
+| ring | 6 | pending the CI run | jitter.ring_ps |
+| pump and bias | 4 | pending the CI run | jitter.pump_bias_ps |
+| filter resistor | 2 | pending the CI run | jitter.filter_ps |
+| detector and dividers | 2 | pending the CI run | jitter.detector_dividers_ps |
+| output buffer | 1 | pending the CI run | jitter.outbuf_ps |
+| total, root sum of squares | 7.8 | pending the CI run | jitter.rj_rms_ps |
+
+The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
+
+## Controller implementation
+
+The controller goes through the PDK's stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners with a 5% derate.
+
+| Figure | Limit | Result |
+|---|---|---|
+| route_violations | 0 | pending the CI run |
+| setup_slack_ns | at least 0 | pending the CI run |
+| hold_slack_ns | at least 0 | pending the CI run |
+| cell_count | | pending the CI run |
+| area_um2 | | pending the CI run |
+| power_mw | | pending the CI run |
+
+## Plots
+
+Each plot is made by a committed script from the output of a named run, and its caption names both.
+
+### Tuning curves
+
+![Tuning curves of every band at the three corners](tuning_curves.png)
+
+Every band's ring frequency against vctrl at tt (27 C), ss_hot (125 C) and ff_cold (-40 C), from the model bench's ring runs (schematic ring, real bias). The orange band is the 0.8 to 1.2 GHz output range, and the grey band is the 0.4 to 1.4 V control range.
+
+### Lock transient
+
+![Model cold start and transistor settling](lock_transient.png)
+
+On the left, the model's cold start at N = 24 from en, with the band steps of the search and the closing of the loop. On the right, the phase error at each reference cycle after a 1 ns phase step at tt, from the loop bench's settling run (transistor pfd, cpump, cpbias, cgmbias and lpf), from its ten cycles of the whole transistor top, and from the model on the same step. The grey band is the 100 ps settling window.
+
+### Phase noise by source
+
+![Output phase noise by source](phase_noise.png)
+
+Output phase noise L(f) of each source and their total at 1.2 GHz, from the jitter bench at ss_hot (125 C, 1.71 V). It is an estimate, made as described under Jitter budget.
+
+### Charge pump layout
+
+![Charge pump layout](cpump_layout.png)
+
+The drawn pump, 72 by 142.6 um, with its devices in seven rows and the three MIM capacitors along the top.
+
+## Known limitations
+
+- The phase margin, a stretch row, is 4.77 degrees at worst (ss_hot, -40 C) over every band that can lock at every ratio. The least margin comes from bands that reach the target only near 0.4 V. Over the bands, the ring's gain at the lock voltage spreads 11.5 times (0.21 to 2.42 GHz/V), while one filter holds 55 degrees over a loop gain spread of about three times. The drawn pump's detector charge also rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. The bands that the search picks lock at 0.74 to 0.80 V at that point, where the margin is 29.6 to 33.0 degrees (model).
+- Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. Band 0 still reaches 2.095 GHz at the slow corner, 125 C and 1.4 V with its wire loads doubled, against the 1.26 GHz needed (`make osc-crossing`, schematic).
+- The power figure holds the analog blocks only. The controller's power comes from its flow.
+- cgmbias draws about 129 uA against its budget of 40 uA, because the vmid divider alone draws 90 uA.
+- The output is a single 0.8 to 1.2 GHz clock. Quadrature outputs of 0.4 to 0.6 GHz for quarter-rate lanes are planned and not built.
