@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, rows R3-1 to R3-6 from a reading of the first landing's benches and figures, and rows R4-1 to R4-5 from the drawn pump and its extraction. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, rows R3-1 to R3-6 from a reading of the first landing's benches and figures, rows R4-1 to R4-5 from the drawn pump and its extraction, and rows R5-1 to R5-4 from the jitter estimate and the controller's flow. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The ring's jitter share fits its budget only if its figure of merit is as assumed.
      - a row at risk
      - Measure the ring's phase noise before the filter is frozen.
-     - Jitter bench, not built yet (listed in signoff/pending).
+     - Jitter bench at tt, ss_hot and ff_cold, which prints the ring's share (ring_ps and ring_share_pct) beside rj_rms_ps. It found the floor-current noise of R5-1.
    * - R2-1
      - The transistor dividers only ever count 12, so a decode slip at another ratio passes every row.
      - a row at risk
@@ -177,3 +177,24 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - stretch row at risk
      - None yet. The offset part of the plan's 40 ps target is met (at most 28 ps).
      - Pump bench static_phase_est_ps (listed as missed, 236.5 ps at worst on the extracted pump in CI) and the loop bench's static_phase_ps (stretch, met in CI: 23 to 49 ps).
+   * - R5-1
+     - The ring's floor current reached all three stages through one 1/0.3 diode and 16:1 mirrors. Its flicker set the ring's phase noise (-80.7 dBc/Hz at 1 MHz at tt, ring alone), which gave 11.96 ps at tt and 14.22 ps at ss_hot against the 10 ps row.
+     - a row fails
+     - The diode and mirrors have four times their gate area at the same ratio, and the mirror gates sit behind a 22 kohm and 5.3 pF low-pass (doc/notes/vco.md).
+     - Jitter bench (random_jitter at every corner, with the ring's share printed beside the total) and the osc bench for the band rows.
+   * - R5-2
+     - The filtered floor current settles after en. With 200 kohm it took 6 to 8 us to come within 2%, while the search decides its first bit from about 0.4 us, so a ring reading 8 to 14% slow could clear b3 wrongly and the loop could time out.
+     - a row at risk
+     - The filter was cut to 22 kohm (within 2% 0.77 to 1.05 us after en), and the power-up count was raised from 32 to 128 fb cycles.
+     - Recorded start-up runs of cgmbias and the ring at five points (doc/notes/vco.md). The benches and the model start from an operating point and do not show the start-up.
+   * - R5-3
+     - The controller was timed at its lock rate, but fb runs at up to 100 MHz while the search tries band 8 at vmid (N = 16, fast corner). At the slow view with fb at 56.76 MHz the half-cycle path from the lock sample on the fall of fb into the lock timer missed by 0.46 ns.
+     - controller fault
+     - The lock samples taken on the fall of fb are copied on the next rise before any logic uses them (doc/controller.md, design failure 4).
+     - Flow bench at the search rate of each library view, rows flow_search_setup, flow_search_hold and flow_search_setup_slow.
+   * - R5-4
+     - Some logic bench cases depend on where their events fall in time. With the lock decisions on the fall of fb, second_loss_after_return failed at power-up counts other than 32 and 160, and three other cases fail at counts of 96, 160 and 256 because they place their writes at fixed times.
+     - bench gap
+     - None in the bench. The count of 128 passes every case.
+     - Listed in signoff/pending (logic_relock_phase).
+

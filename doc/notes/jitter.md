@@ -101,26 +101,27 @@ The bench also prints the ring's own diagnostics from ring_noise (isf_rms_ps_per
 
 ## Results
 
-The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1`, one corner at a time, on the uncommitted tree after commit 33f9058. The blocks are schematics with junction areas and wire loads, except the pump, which is its capacitance-only extraction. Every figure is an estimate from device noise, the ring's ISF, kT/C bounds and the model's transfers.
+The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1 --out /work/scratch/lead/final/jitter_CORNER`, the three corners run side by side on one thread each, on commit 0babadb. The blocks are schematics with junction areas and wire loads, except the pump, which is its capacitance-only extraction. Every figure is an estimate from device noise, the ring's ISF, kT/C bounds and the model's transfers.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| locked band, lock voltage | 7, 0.887 V | 4, 0.815 V | 13, 0.925 V |
-| ring gain (GHz/V) | 0.713 | 0.642 | 0.795 |
-| charge slope (uA) | 122.2 | 155.9 | 103.3 |
-| crossover (MHz), margin (deg) | 3.15, 37.9 | 3.63, 27.5 | 2.77, 44.3 |
+| locked band, lock voltage | 7, 0.858 V | 4, 0.757 V | 13, 0.902 V |
+| ring gain (GHz/V) | 0.758 | 0.740 | 0.840 |
+| crossover (MHz), margin (deg) | 3.28, 36.7 | 3.98, 24.2 | 2.89, 43.6 |
 | reset pulse (ps), duty (%) | 266.0, 1.33 | 340.0, 1.70 | 211.9, 1.06 |
-| free-running ring at 1 MHz (dBc/Hz) | -80.7 | -79.3 | -82.8 |
-| ring_ps | 11.82 | 14.05 | 9.52 |
-| pump_bias_ps | 1.53 | 1.54 | 1.55 |
-| filter_ps | 0.75 | 0.77 | 0.74 |
-| detector_dividers_ps | 0.71 | 1.35 | 0.43 |
-| outbuf_ps | 0.15 | 0.22 | 0.10 |
-| rj_rms_ps | 11.96 | 14.22 | 9.68 |
-| ring_share_pct (of the variance) | 97.6 | 97.6 | 96.6 |
-| bench_cpu_s | 157.4 | 171.6 | 191.9 |
+| free-running ring at 1 MHz (dBc/Hz) | -86.0 | -84.0 | -87.6 |
+| ring_ps | 4.71 | 5.55 | 4.13 |
+| pump_bias_ps | 1.57 | 1.66 | 1.59 |
+| filter_ps | 0.78 | 0.86 | 0.76 |
+| detector_dividers_ps | 0.73 | 1.50 | 0.44 |
+| outbuf_ps | 0.15 | 0.22 | 0.11 |
+| rj_rms_ps | 5.08 | 6.05 | 4.52 |
+| ring_share_pct (of the variance) | 85.9 | 84.3 | 83.7 |
+| bench_cpu_s | 237.6 | 232.0 | 274.1 |
 
-The random_jitter row (at most 10 ps at the worst corner) is missed at tt and ss_hot. The worst corner is ss_hot with 14.22 ps. Of each corner's CPU, ring_noise's phase noise took 84 to 94 s and its lock search 18 to 27 s.
+The random_jitter row (at most 10 ps at the worst corner) is met at every corner, with 6.05 ps at ss_hot the worst. The ring's share is 5.55 ps there against the plan's 6 ps budget, and every other source is within its budget. The three runs shared the machine with five other benches, so their CPU reads about 40% above the 157 to 192 s that single runs took on the first floor path.
+
+The first runs, on the vco's first floor path (commit 3a9e4dc's tree, uncommitted bench), gave 11.96 ps at tt, 14.22 ps at ss_hot and 9.68 ps at ff_cold, with the ring at -80.7, -79.3 and -82.8 dBc/Hz at 1 MHz and 97% of the variance. The next section says why.
 
 ## What the estimate leaves out
 
@@ -130,11 +131,11 @@ The random_jitter row (at most 10 ps at the worst corner) is missed at tt and ss
 
 ## Design failures and findings
 
-### The ring's noise misses the row
+### The ring's noise missed the row
 
-The ring's free-running phase noise is -80.7 dBc/Hz at 1 MHz at tt, and 97% of the integrated variance comes from the ring. At 1 MHz the flicker noise of the floor current (ifloor from cgmbias) makes -81.2 dBc/Hz of that at tt, -79.9 of -79.3 at ss_hot and -83.3 of -82.8 at ff_cold, as ring_noise splits it. The flicker of each of the ring's own stages is about -101 dBc/Hz at tt. The loop does not take enough of it out, because its margin of 28 to 44 degrees lifts the ring's noise near crossover. The squared ring transfer |1/(1+G)|^2 peaks near 4 MHz at 3.7 at tt, 6.0 at ss_hot and 2.7 at ff_cold.
+On the vco's first floor path the ring's free-running phase noise was -80.7 dBc/Hz at 1 MHz at tt, and 97% of the integrated variance came from the ring. At 1 MHz the flicker noise of the floor current (ifloor from cgmbias through a 1/0.3 diode and 16:1 mirrors into all three stages) made -81.2 dBc/Hz of that at tt, -79.9 of -79.3 at ss_hot and -83.3 of -82.8 at ff_cold, while the flicker of each of the ring's own stages was about -101 dBc/Hz. The loop's margin of 24 to 44 degrees lifts the ring's noise near crossover, where the squared ring transfer |1/(1+G)|^2 peaks near 4 MHz at 3.7 at tt, 6.0 at ss_hot and 2.7 at ff_cold.
 
-This is not fixed yet. The floor current's flicker has to come down, or its gain into the ring (13 MHz/uA at tt), for example with longer devices in the floor mirror or a filter on its gate. The design review's DR-11 asks for this measurement before the filter is frozen, and its fix, to spend spare power in the ring, applies to the ring's own stages, which are already far below the floor current here.
+The floor path now has four times the gate area at the same ratio and a 22 kohm and 5.3 pF low-pass on the mirror gates, whose time constant is set by start-up (doc/notes/vco.md). The ring at 1 MHz moved to -86.0, -84.0 and -87.6 dBc/Hz, and its share to 4.1 to 5.6 ps. The floor line still sets most of the ring's noise (at tt its flicker is -88.8 of the ring's -87.9 dBc/Hz of flicker at 1 MHz), so a longer power-up wait with a slower filter is the next step if the margin must grow. A 200 kohm filter gave -93.6 dBc/Hz at tt but took 6 to 8 us to settle.
 
 ### The charge slope is twice the pump current
 
