@@ -21,12 +21,12 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 # Fastest fb of the search at each view
 # fb with the ring at band 8, vctrl at vmid and N = 16, from the model bench's ring
-# tables at tt, ff_cold and ss_hot (schematic ring), raised by 10%
+# tables at tt 27 C, ff_cold -40 C and ss_hot 125 C (schematic ring, commit 0babadb), raised by 10%
 SEARCH_MARGIN = 1.1
 SEARCH_VIEWS = {
-    "typical": ("tt_025C_1v80", 69.4),
-    "fast": ("ff_n40C_1v95", 100.7),
-    "slow": ("ss_100C_1v60", 51.6),
+    "typical": ("tt_025C_1v80", 70.4),
+    "fast": ("ff_n40C_1v95", 103.0),
+    "slow": ("ss_100C_1v60", 52.1),
 }
 SEARCH_GATED = ("typical", "fast")
 REFERENCE_LIBRARY = "ss_100C_1v60"

@@ -105,13 +105,13 @@ The window flops that take the lock samples on the fall of fb now only feed copi
 
 ## Search rate
 
-The controller runs on fb in every state, and fb is faster than its lock rate while the sequencer powers up and runs the band search. The search starts at band 8 (code 1000) with vctrl at vmid, and at N = 16 fb is the ring rate divided by 16. Later trials move the ring toward its target, so this is the fastest fb of a normal start. The ring rates below come from the ring tables of the model bench (`signoff sim` of the model bench, schematic ring, uncommitted tree). Each library view is timed 10% above the rate of the matching corner.
+The controller runs on fb in every state, and fb is faster than its lock rate while the sequencer powers up and runs the band search. The search starts at band 8 (code 1000) with vctrl at vmid, and at N = 16 fb is the ring rate divided by 16. Later trials move the ring toward its target, so this is the fastest fb of a normal start. The ring rates below come from the ring tables of the model bench (`signoff sim signoff/txpll.toml model --corner CORNER --at temp=T -j 1` on commit 0babadb, schematic ring with the filtered floor path). The first rates, from the ring before its floor filter, were 69.4, 100.7 and 51.6 MHz, and the results below the table up to the search-rate change were timed at those rates plus 10%. Each library view is timed 10% above the rate of the matching corner.
 
 | View | Liberty | Ring corner | Ring at band 8, vmid | fb at N = 16 | Timed at |
 |---|---|---|---|---|---|
-| typical | sky130_fd_sc_hd__tt_025C_1v80 | tt, 27 C, 1.80 V | 1.110 GHz at 0.896 V | 69.4 MHz | 76.34 MHz |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff_cold, -40 C, 1.89 V | 1.611 GHz at 0.939 V | 100.7 MHz | 110.77 MHz |
-| slow | sky130_fd_sc_hd__ss_100C_1v60 | ss_hot, 125 C, 1.71 V | 0.826 GHz at 0.854 V | 51.6 MHz | 56.76 MHz |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | tt, 27 C, 1.80 V | 1.126 GHz at 0.896 V | 70.4 MHz | 77.44 MHz |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff_cold, -40 C, 1.89 V | 1.648 GHz at 0.939 V | 103.0 MHz | 113.3 MHz |
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | ss_hot, 125 C, 1.71 V | 0.834 GHz at 0.854 V | 52.1 MHz | 57.31 MHz |
 
 ### Constraints at the search rate
 
