@@ -82,6 +82,22 @@ The whole transistor loop takes over 30 minutes of CPU at every corner, so the l
 
 The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower and C2 of 3.0 pF, and were not repeated on the drawn pump. doc/notes/loop.md compares the two forms cycle by cycle.
 
+### Random jitter
+
+The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the loop model's transfer functions with the parameters measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 0babadb (estimates, schematic blocks and the extracted pump).
+
+| Corner | Ring | Pump and bias | Filter resistor | Detector and dividers | Output buffer | Total | Ring's share of the variance |
+|---|---|---|---|---|---|---|---|
+| tt | 4.71 ps | 1.57 ps | 0.78 ps | 0.73 ps | 0.15 ps | 5.08 ps | 85.9% |
+| ss_hot | 5.55 ps | 1.66 ps | 0.86 ps | 1.50 ps | 0.22 ps | 6.05 ps | 84.3% |
+| ff_cold | 4.13 ps | 1.59 ps | 0.76 ps | 0.44 ps | 0.11 ps | 4.52 ps | 83.7% |
+
+The first runs of the bench found the ring at 11.96 to 14.22 ps, set by the flicker noise of its floor current (the plan review's DR-11 asks for exactly this measurement). The floor mirrors were enlarged and their gates filtered, and the controller's power-up wait was raised to 128 fb cycles so that the filtered floor current settles before the band search (doc/notes/vco.md).
+
+### Controller
+
+The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow/run.py, doc/notes/flow.md), routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate. fb and refclk are asynchronous clocks, and fb is declared with the shortest half cycles it has in lock. The flow's `make lvs` fails as installed and is not run, and neither is its KLayout DRC. Because fb runs faster than 50 MHz while the band search tries band 8 at vmid, the bench also times the routed controller at that rate plus 10% at the typical, fast and slow views. The lock samples are copied on the rising edge of fb before any logic uses them, which that check required (doc/controller.md, design failure 4).
+
 ### CPU
 
 | Bench | CPU a point | Points |
@@ -125,4 +141,4 @@ make model-coldstart PARAMS=model/params/tt.txt RATIO=2
 
 Runs outside CI are make targets: `make lock` and `make loop-whole CORNER=ss_hot` (the whole transistor loop), `make spur-crossing` (the spur at ff, 125 C and 1.71 V), `make layout-png` (the picture of the drawn pump), `make osc-crossing` (band 0 at the slow corner with the ring's wire loads doubled), `make osc-floor` (every band at zero control) and `make glitch-sweep` (the enable swept in 2 ps steps at the slow corner).
 
-The design notes for each block are in doc/notes/, the review of the plan is in doc/design_review.rst, and the controller's description is in doc/controller.md.
+The datasheet, doc/datasheet.md, is the user's guide to the IP. The design notes for each block are in doc/notes/, the review of the plan is in doc/design_review.rst, and the controller's description is in doc/controller.md. The datasheet's plots are made by `make plots` from named bench runs (doc/plots/README.md).

@@ -219,14 +219,14 @@ Random jitter is integrated from 100 kHz to 25 MHz at 1.2 GHz and given at the w
 
 | Source | Budget (ps rms) | Estimate (ps rms) | Bench figure |
 |---|---|---|---|
-| ring | 6 | pending the CI run | jitter.ring_ps |
-| pump and bias | 4 | pending the CI run | jitter.pump_bias_ps |
-| filter resistor | 2 | pending the CI run | jitter.filter_ps |
-| detector and dividers | 2 | pending the CI run | jitter.detector_dividers_ps |
-| output buffer | 1 | pending the CI run | jitter.outbuf_ps |
-| total, root sum of squares | 7.8 | pending the CI run | jitter.rj_rms_ps |
+| ring | 6 | 5.55 | jitter.ring_ps |
+| pump and bias | 4 | 1.66 | jitter.pump_bias_ps |
+| filter resistor | 2 | 0.86 | jitter.filter_ps |
+| detector and dividers | 2 | 1.50 | jitter.detector_dividers_ps |
+| output buffer | 1 | 0.22 | jitter.outbuf_ps |
+| total, root sum of squares | 7.8 | 6.05 | jitter.rj_rms_ps |
 
-The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
+The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signoff sim signoff/txpll.toml jitter --corner ss_hot -j 1` on commit 0babadb (schematic blocks, extracted pump). At tt the total is 5.08 ps and at ff_cold 4.52 ps. The ring's share of the variance is 84.3% at ss_hot, where the loop crosses over at 3.98 MHz with 24.2 degrees of margin and lifts the ring's noise near 4 MHz. The free-running ring reaches -84.0 dBc/Hz at 1 MHz offset there, and most of it is the flicker noise of its floor current, which its filter reduces above about 1 MHz. The detector, dividers and output buffer are bounded by 2 sqrt(kT/C)/slew with C = 1 fF on every net that moves their edges, so their shares are upper bounds. The reference clock's own noise and supply noise are not included. The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
 
 ## Controller implementation
 
