@@ -119,7 +119,7 @@ The loop, model, power, spur and logic figures come from that CI run, and the ot
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with NumPy, GNU Make, g++, Verilator, Icarus Verilog, Yosys with read_slang, KLayout's Python module (found through $PYTHON_EXE), Magic and Netgen, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification against the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list, signoff/pending, and is not a sign-off.
+The project needs ngspice 45, Python 3 with NumPy (and matplotlib for the datasheet plots), GNU Make, g++, Verilator, Icarus Verilog, Yosys with read_slang, KLayout's Python module (found through $PYTHON_EXE), Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`, which judges every row of the specification against the locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list, signoff/pending, and is not a sign-off.
 
 ## Use
 
