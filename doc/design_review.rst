@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The first-cut loop was sized in rad/s as if it were Hz, so it crossed at 0.45 MHz with 39 degrees and suppressed the ring's noise 5 to 18 times less than a 2 MHz loop.
      - a row cannot be met
      - The crossover is Icp R (Kvco/N) / 2 pi. The filter is sized from the ring's measured gain (see the loop filter entry in the design notes).
-     - Loop bench at every corner (settling of the 1 ns step and the model comparison, model_agreement) and the phase_margin row of the model bench (stretch, not met: 4.8 to 13.5 degrees in CI with the drawn pump, 27.7 to 31.0 degrees before it, at bands that lock near 0.4 V).
+     - Loop bench at every corner (settling of the 1 ns step and the model comparison, model_agreement) and the phase_margin row of the model bench (stretch, not met: 4.2 to 13.7 degrees in CI on cdd458d, 4.8 to 13.5 degrees in CI on 947783e before the ring's floor filter, 27.7 to 31.0 degrees before the drawn pump, at bands that lock near 0.4 V).
    * - DR-2
      - With the reference gone, dnreq pumps for half a feedback cycle before the gate acts, which moves the ring by about 10% in a 2 MHz loop.
      - a row cannot be met

@@ -39,36 +39,43 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 947783e with an empty HOME (signoff/cpump.toml SIGNOFF PASS, signoff/txpll.toml SIGNOFF OPEN with only the jitter and flow rows open). An earlier run on commit 36fbb65, with the same circuits and benches, gave the same row figures. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
+Every figure below comes from `.ci/run` on a clean clone of commit cdd458d with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml and for signoff/txpll.toml). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. doc/datasheet.md holds the same table.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
-| band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench |
-| band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench |
+| band_low | at most 0.8 GHz | 0.600 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 2.348 GHz (ss_hot, 125 C) | osc bench |
+| band_overlap | at least 5% | 49.5% (ss_hot, 125 C) | osc bench |
 | pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump; the same in signoff/cpump.toml's cpleak bench |
-| reference_spur | at most -32 dBc | -74.39 dBc (ss_hot, 125 C) | spur bench, first harmonic |
-| power | at most 20 mW | 5.321 mW (tt) | power bench, whole IP in lock at 1.2 GHz, analog blocks only (the controller's logic is not in it) |
+| reference_spur | at most -32 dBc | -73.24 dBc (ss_hot, 125 C) | spur bench, first harmonic |
+| power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
 | enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
-| cold_start | at most 25 us | 9.24 us (ss_hot, -40 C) | model bench, model |
-| holdover | at most 2% | 1.261% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| phase_margin (stretch) | at least 55 degrees | 4.77 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
+| cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
+| holdover | at most 2% | 1.356% (ff_cold, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 6.05 ps (ss_hot), estimate | jitter bench, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 4.17 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
 | lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
-| lock_corners | at most 150 ps | 50.86 ps (ss_hot) | loop bench, two-run form, settling runs |
-| model_agreement | at most 20% | 10.70% (ff_cold) | loop bench, model against the ten transistor cycles |
-| static_phase_error (stretch) | at most 60 ps | 48.96 ps (ss_hot) | loop bench, settling run |
+| lock_corners | at most 150 ps | 50.27 ps (ss_hot) | loop bench, two-run form, settling runs |
+| model_agreement | at most 20% | 10.40% (ss_hot) | loop bench, model against the settling run and the ten transistor cycles |
+| static_phase_error (stretch) | at most 60 ps | 47.95 ps (ss_hot) | loop bench, settling run |
 | logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
+| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
+| flow_setup_slack | at least 0 ns | 0.1363 ns (slow view) | flow bench, slow and fast views, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.1258 ns (fast view) | flow bench, slow and fast views, 5% derate |
 | divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
 | pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
 | limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
 | loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
 | loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+| flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
+| flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
+| flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
 
-The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS, covers 10266 um2, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. The rows random_jitter and the three flow rows are not measured yet, because the jitter estimate and the controller's flow are not built. signoff/pending lists each open item with its reason.
+The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 4 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.7 to 22.4% at all six points. signoff/pending lists each open item with its reason.
 
-The phase margin is the model's figure at the locked point, where the drawn pump's detector charge rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. The transistor loop settles within 100 ps in 0.36 to 0.48 us at the three corners. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
+The phase margin is the model's figure at the locked point, where the drawn pump's detector charge rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely, and the ring's gain spreads 11.5 times over the bands (doc/notes/model.md). The transistor loop settles within 100 ps in 0.38 to 0.44 us at the three corners. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 
 ### The closed loop
 
@@ -76,15 +83,15 @@ The whole transistor loop takes over 30 minutes of CPU at every corner, so the l
 
 | Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | bench CPU |
 |---|---|---|---|---|---|
-| tt | 33.34 | 32.23 | 0.38 | 9.38 | 768 s |
-| ss_hot | 50.86 | 48.96 | 0.36 | 5.43 | 683 s |
-| ff_cold | 23.64 | 23.06 | 0.48 | 10.70 | 836 s |
+| tt | 33.34 | 32.74 | 0.38 | 10.01 | 682 s |
+| ss_hot | 50.27 | 47.95 | 0.44 | 10.40 | 635 s |
+| ff_cold | 23.99 | 23.37 | 0.44 | 6.67 | 752 s |
 
-The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower and C2 of 3.0 pF, and were not repeated on the drawn pump. doc/notes/loop.md compares the two forms cycle by cycle.
+The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower, C2 of 3.0 pF and the ring's first floor path, and were not repeated since. doc/notes/loop.md compares the two forms cycle by cycle.
 
 ### Random jitter
 
-The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the loop model's transfer functions with the parameters measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 0babadb (estimates, schematic blocks and the extracted pump).
+The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the loop model's transfer functions with the parameters measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from the same CI run (estimates, schematic blocks and the extracted pump). `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 0babadb gave the same figures.
 
 | Corner | Ring | Pump and bias | Filter resistor | Detector and dividers | Output buffer | Total | Ring's share of the variance |
 |---|---|---|---|---|---|---|---|
@@ -102,20 +109,22 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 683 to 836 s | 3 |
-| model | 338 to 435 s | 6, and 6 more for the circuit fault |
-| power | 578 s | 1 |
-| spur | 113 to 132 s | 6 |
+| loop | 635 to 752 s | 3 |
+| model | 322 to 381 s | 6, and 6 more for the circuit fault |
+| power | 581 s | 1 |
+| flow | 481 s | 1 (no corners) |
+| jitter | 194 to 218 s | 3 |
+| spur | 95 to 116 s | 6 |
 | div | 82 to 123 s | 6 |
 | pfd | 89 to 96 s | 6 |
-| osc | 102 to 132 s | 6 |
+| osc | 77 to 127 s | 6 |
 | pump | about 61 s (a scratch run of its deck at all twelve points, schematic pump) | 12 |
 | glitch | about 63 s | 6 |
 | limit | about 19 s | 10 mismatch samples |
-| logic | 46.5 s with its build | 1, and 1 more for the logic fault |
+| logic | 30.3 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model, power, spur and logic figures come from that CI run, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2320 s of wall time on 8 cores and 11992 s (199.9 minutes) of summed CPU. The wall time is over the architecture's aim of 30 minutes, and the summed CPU sits at its 200 minutes with no margin: the earlier run on 36fbb65 took 2579 s and 13143 s for the same work, and its loop bench took 1010 to 1152 s a corner, over the budget of 15 minutes, because CPU times under full load move by 30 to 50%. The loop bench now spends about 80 s finding the first whole count at its corrected start voltage, the pump's extraction adds to every bench that simulates it, and the power and spur benches are new. signoff/pending lists this.
+The loop, model, power, flow, jitter, spur and logic figures come from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2097 s of wall time on 8 cores and 11597 s (193.3 minutes) of summed CPU. The summed CPU is under the architecture's 200 minutes, and the wall time is over its aim of 30 minutes by about 5 minutes: the specification stage of signoff/txpll.toml took 1397 s and its two faults 583 s after it, because the circuit fault reruns the model bench at six points. CPU times move by 30 to 50% with the machine's load (13143 s for less work on 36fbb65). signoff/pending lists this.
 
 ## Tools
 

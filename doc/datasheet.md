@@ -57,12 +57,12 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 | R | 7.0 kohm, res_high_po |
 | C1 | 45 pF, cap_mim_m3_1 (zero near 0.5 MHz) |
 | C2 | 4.9 pF, cap_mim_m3_1 (pole near 5 MHz) |
-| Ring gain at 1.2 GHz in the searched band | 0.57 to 0.84 GHz/V over the corners |
+| Ring gain at 1.2 GHz in the searched band | 0.74 to 0.84 GHz/V over the corners (jitter bench's locked point) |
 | Control range | 0.4 to 1.4 V |
 | Preset voltage vmid | about vdd/2 |
 | Pulse limit while limit is high | at most 1 ns at every corner |
 
-The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.63 MHz with 27.5 degrees of margin at ss_hot and 125 C (jitter bench, model, uncommitted tree on commit 3a9e4dc).
+The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.28 MHz with 36.7 degrees of margin at tt and 3.98 MHz with 24.2 degrees at ss_hot and 125 C (jitter bench, model, commit 0babadb).
 
 C2 is larger than a margin-optimal value because the limited pulse after a missing reference edge lands on it. It keeps the holdover drift within 2% at the fast corner, at the cost of a lower phase margin (see Known limitations).
 
@@ -152,7 +152,7 @@ The search starts at band 1000 and sets the bits from b3 down. For each bit it w
 
 ### Lock
 
-upreq is sampled on early and dnreq on late, so a sample passes only when the phase error is within one ck2 cycle. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock. In the model the cold start reaches within 100 ppm of the target in 9.24 us at worst (row cold_start).
+upreq is sampled on early and dnreq on late, so a sample passes only when the phase error is within one ck2 cycle. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock. In the model the cold start reaches within 100 ppm of the target in 12.22 us at worst (row cold_start, ss_hot at 125 C).
 
 ### WARM start and band override
 
@@ -178,38 +178,41 @@ Taking en low stops the bias and the dividers and resets the controller's fb dom
 
 ## Results
 
-Every figure below comes from the CI run on commit 947783e, in which the drawn pump's configuration passed and the IP's configuration ended open, with only the jitter and flow rows left open. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
+Every figure below comes from the CI run on commit cdd458d, in which both the drawn pump's configuration and the IP's configuration were signed off (SIGNOFF PASS). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_low | at most 0.8 GHz | 0.583 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
-| band_high | at least 1.2 GHz | 2.253 GHz (ss_hot, 125 C) | osc bench |
-| band_overlap | at least 5% | 54.2% (ss_hot, 125 C) | osc bench |
-| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump, and the drawn pump's own leakage bench |
-| reference_spur | at most -32 dBc | -74.39 dBc (ss_hot, 125 C) | spur bench, first harmonic |
-| power | at most 20 mW | 5.321 mW (tt) | power bench, whole IP in lock at 1.2 GHz, analog blocks only (the controller's logic is not in it) |
+| band_low | at most 0.8 GHz | 0.600 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 2.348 GHz (ss_hot, 125 C) | osc bench |
+| band_overlap | at least 5% | 49.5% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump; the same in signoff/cpump.toml's cpleak bench |
+| reference_spur | at most -32 dBc | -73.24 dBc (ss_hot, 125 C) | spur bench, first harmonic |
+| power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
 | enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
-| cold_start | at most 25 us | 9.24 us (ss_hot, -40 C) | model bench, model |
-| holdover | at most 2% | 1.261% (ff_cold, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| random_jitter | at most 10 ps rms | see Jitter budget | jitter bench, estimate |
-| phase_margin (stretch) | at least 55 degrees | 4.77 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
+| cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
+| holdover | at most 2% | 1.356% (ff_cold, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 6.05 ps (ss_hot), estimate | jitter bench, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 4.17 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
 | lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
-| lock_corners | at most 150 ps | 50.86 ps (ss_hot) | loop bench, two-run form, settling runs |
-| model_agreement | at most 20% | 10.70% (ff_cold) | loop bench, model against the ten transistor cycles |
-| static_phase_error (stretch) | at most 60 ps | 48.96 ps (ss_hot) | loop bench, settling run |
+| lock_corners | at most 150 ps | 50.27 ps (ss_hot) | loop bench, two-run form, settling runs |
+| model_agreement | at most 20% | 10.40% (ss_hot) | loop bench, model against the settling run and the ten transistor cycles |
+| static_phase_error (stretch) | at most 60 ps | 47.95 ps (ss_hot) | loop bench, settling run |
 | logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
-| flow_violations | 0 | see Controller implementation | flow bench |
-| flow_setup_slack | at least 0 ns | see Controller implementation | flow bench, slow and fast corners, 5% derate |
-| flow_hold_slack | at least 0 ns | see Controller implementation | flow bench, slow and fast corners, 5% derate |
+| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
+| flow_setup_slack | at least 0 ns | 0.1363 ns (slow view) | flow bench, slow and fast views, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.1258 ns (fast view) | flow bench, slow and fast views, 5% derate |
 | divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
 | pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
 | limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
 | loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
 | loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+| flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
+| flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
+| flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
 
-The closed loop at N = 24 settles within 100 ps in 0.36 to 0.48 us after a 1 ns phase step at the three corners (loop bench, same CI run). The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives the lock figures. Ten reference cycles of the whole transistor top give the count and sign checks.
+The closed loop at N = 24 settles within 100 ps in 0.38 to 0.44 us after a 1 ns phase step at the three corners (loop bench, same CI run). The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives the lock figures. Ten reference cycles of the whole transistor top give the count and sign checks.
 
 The drawn pump is DRC clean in KLayout and Magic, matches its schematic in LVS and covers 10266 um2 (72 by 142.6 um).
 
@@ -230,16 +233,19 @@ The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signo
 
 ## Controller implementation
 
-The controller goes through the PDK's stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners with a 5% derate.
+The controller goes through the PDK's stock OpenROAD flow on sky130hd, routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate, from the same CI run. fb is timed with the shortest half cycles that it has in lock (18.889 ns), and again at the fastest rate it reaches in the band search (band 8 at vmid, N = 16) plus 10%. The flow's own `make lvs` fails as installed and is not run. You must release rst_n on a rising edge of refclk, because the register block takes it with no synchroniser.
 
 | Figure | Limit | Result |
 |---|---|---|
-| route_violations | 0 | pending the CI run |
-| setup_slack_ns | at least 0 | pending the CI run |
-| hold_slack_ns | at least 0 | pending the CI run |
-| cell_count | | pending the CI run |
-| area_um2 | | pending the CI run |
-| power_mw | | pending the CI run |
+| route_violations | 0 | 0 (0 DRC, 0 antenna) |
+| setup_slack_ns | at least 0 | 0.1363 (slow view; 0.7485 at the fast view) |
+| hold_slack_ns | at least 0 | 0.1258 (fast view; 0.3831 at the slow view) |
+| search_setup_slack_ns, typical and fast views at the search rate | at least 0 | 0.5848 (typical view, fb at 77.44 MHz) |
+| search_hold_slack_ns | at least 0 | 0.1315 |
+| search_setup_slack_slow_ns, slow view at 57.31 MHz | at least 0 | 0.1363 |
+| cell_count | | 1152 (tap cells included, fillers left out) |
+| area_um2 | | 10391 |
+| power_mw | | 1.36 at the fast view, 0.938 at the slow view, OpenSTA's default activity |
 
 ## Plots
 
@@ -271,8 +277,10 @@ The drawn pump, 72 by 142.6 um, with its devices in seven rows and the three MIM
 
 ## Known limitations
 
-- The phase margin, a stretch row, is 4.77 degrees at worst (ss_hot, -40 C) over every band that can lock at every ratio. The least margin comes from bands that reach the target only near 0.4 V. Over the bands, the ring's gain at the lock voltage spreads 11.5 times (0.21 to 2.42 GHz/V), while one filter holds 55 degrees over a loop gain spread of about three times. The drawn pump's detector charge also rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. The bands that the search picks lock at 0.74 to 0.80 V at that point, where the margin is 29.6 to 33.0 degrees (model).
+- The phase margin, a stretch row, is 4.17 degrees at worst (ss_hot, -40 C, CI run on cdd458d) over every band that can lock at every ratio. The least margin comes from bands that reach the target only near 0.4 V. Over the bands, the ring's gain at the lock voltage spreads 11.5 times (0.21 to 2.42 GHz/V), while one filter holds 55 degrees over a loop gain spread of about three times. The drawn pump's detector charge also rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. In a model bench run at that point before the ring's floor filter (commit f71e0d1), the bands that the search picks locked at 0.74 to 0.80 V, where the margin was 29.6 to 33.0 degrees (model).
 - Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. Band 0 still reaches 2.095 GHz at the slow corner, 125 C and 1.4 V with its wire loads doubled, against the 1.26 GHz needed (`make osc-crossing`, schematic).
-- The power figure holds the analog blocks only. The controller's power comes from its flow.
+- The power figure holds the analog blocks only. The routed controller adds 0.94 mW at the slow view and 1.36 mW at the fast view at OpenSTA's default activity (flow bench), 0.59 to 0.70 mA against its budget of 0.5 mA, so the whole IP stays under 6.7 mW.
 - cgmbias draws about 129 uA against its budget of 40 uA, because the vmid divider alone draws 90 uA.
 - The output is a single 0.8 to 1.2 GHz clock. Quadrature outputs of 0.4 to 0.6 GHz for quarter-rate lanes are planned and not built.
+- The controller has no presetb output, and the analog macro takes presetb as a pin. You must drive it from preset through an inverter.
+- Some cases of the controller's bench place their events at fixed times, and three of them fail when the power-up count is changed to 96, 160 or 256 cycles. The design's count of 128 passes every case.

@@ -106,3 +106,5 @@ In CI on commit 947783e (extracted cpump, C2 of 4.9 pF, the rest schematic) the 
 
 The window was 20 reference cycles (0.4 us) to keep the bench near 600 s of CPU, where the plan's verification table names 0.5 us. It is now 25 cycles. `signoff sim signoff/txpll.toml power --corner tt` on commit f71e0d1 (extracted cpump, C2 of 4.9 pF, the rest schematic) gave total_mw = 5.3212 (vco 2.4674, outbuf 1.8210, cpump 0.4484, cgmbias 0.2314, div2 0.1463, divn 0.1305, pfd 0.0582, cpbias 0.0180 mW) and fout_ghz = 1.1999, in 759.2 s of CPU on a machine running five other benches. The longer window moved the total by less than 0.01%.
 
+
+In CI on commit cdd458d (25-cycle window, the ring's filtered floor path, extracted cpump, the rest schematic) the bench gave power.total_mw = 5.2902 at 581.4 s of CPU.

@@ -92,4 +92,4 @@ The first runs at ff_cold and -40 C gave +10.6 fC in the first cycle of every pa
 
 The budget is 150 s of CPU a point. The ring runs take about 25 s, each search run 20 to 30 s and the ripple run 30 to 40 s.
 
-In CI on commit 947783e, with the extracted pump and C2 of 4.9 pF, the bench gave -79.22 to -74.39 dBc over the six points, the worst at ss_hot and 125 C, at 113 to 132 s of CPU a point.
+In CI on commit 947783e, with the extracted pump and C2 of 4.9 pF, the bench gave -79.22 to -74.39 dBc over the six points, the worst at ss_hot and 125 C, at 113 to 132 s of CPU a point. In CI on commit cdd458d, with the ring's filtered floor path, it gave -78.86 to -73.24 dBc, the worst again at ss_hot and 125 C, at 95 to 116 s of CPU a point.
