@@ -89,7 +89,7 @@ The figures below come from `signoff sim signoff/txpll.toml flow -j 1 --out /wor
 | Cells | | | 1136 (tap cells included, fillers left out) |
 | Cell area (um2) | | | 10236 |
 
-The bench took 554.6 s of CPU, of which the four search sessions take about 7 s. The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
+The bench took 554.6 s of CPU, of which the four search sessions take about 7 s. In CI on commit cdd458d, with the power-up count of 128 and the search rates of the filtered ring, the bench gave 0 routing violations, 0.1363 ns of setup slack (slow view), 0.1258 ns of hold slack (fast view), 1152 cells, 10391 um2 and 1.36 mW (0.938 mW at the slow view), and at the search rates 0.5848 ns of setup and 0.1315 ns of hold slack at the typical and fast views and 0.1363 ns of setup slack at the slow view, in 481.4 s of CPU. The supply current is 0.59 mA at the slow corner (1.60 V) and 0.70 mA at the fast corner (1.95 V), against 0.5 mA in the architecture's supply budget. About a third of the power is in the clock trees.
 
 Before that change, with the window flops on the fall of fb, the same bench gave 0.1343 ns of setup and 0.1121 ns of hold slack, 1108 cells and 10042 um2 (`--out /work/scratch/flow/run2`, a copy of the tree at 33f9058 with the flow files, empty HOME, 571 s of CPU). The die was 22006 um2, with the core sized for 40% utilisation (48% after timing repair), and the logic had 178 flip-flops, 508 multi-input gates, 46 inverters, 25 clock buffers and 76 buffers added by timing repair.
 
