@@ -26,15 +26,15 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 
 | Block | Function |
 |---|---|
-| pfd | tri-state NAND detector with a reset delay, raw requests upreq and dnreq, and pump pulses cut to at most 1 ns while limit is high |
-| cpump | current-bypass pump with a matched level-shift dump follower and a preset switch to vmid, drawn in layout |
+| pfd | tri-state NAND detector with a reset delay, raw requests, and pump pulses cut to at most 1 ns while limit is high |
+| cpump | current-bypass pump, matched level-shift dump follower on vctrl, preset switch to vmid, drawn in layout |
 | cpbias | replica current bias with no op-amp |
 | lpf | second-order passive filter of res_high_po and cap_mim_m3_1 |
 | vco | three-stage current-starved ring with a 4-bit MIM band bank and a level restorer |
 | div2 | TSPC divide-by-2 |
-| divn | programmable counter of 8 to 12 with early and late strobes one ck2 cycle either side of fb |
-| cgmbias | constant-gm bias with start-up, a floor current for the ring and vmid |
-| outbuf | retimed latch-based glitch-free enable and differential driver |
+| divn | programmable counter of 8 to 12 with early and late strobes |
+| cgmbias | constant-gm bias with start-up, floor current and vmid |
+| outbuf | retimed, latch-based glitch-free enable and differential driver, cleared while en is low |
 | txpll_ctrl | power-up sequencer, band search, lock detector, loss-of-reference gate, holdover, registers |
 
 ## Operating conditions
