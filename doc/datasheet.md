@@ -53,16 +53,16 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 
 | Quantity | Design value |
 |---|---|
-| Pump current Icp, up and down | 60 uA at typical, 42 to 89 uA over the corners |
+| Pump current Icp, up and down | 60 uA at typical, 42 to 90 uA at vctrl 0.9 V over the six points (model bench, CI run on cdd458d, extracted pump) |
 | R | 7.0 kohm, res_high_po |
 | C1 | 45 pF, cap_mim_m3_1 (zero near 0.5 MHz) |
 | C2 | 4.9 pF, cap_mim_m3_1 (pole near 5 MHz) |
-| Ring gain at 1.2 GHz in the searched band | 0.74 to 0.84 GHz/V over the corners (jitter bench's locked point) |
+| Ring gain at 1.2 GHz in the searched band | 0.74 to 0.84 GHz/V over the corners (jitter bench's locked point, CI run on cdd458d, schematic) |
 | Control range | 0.4 to 1.4 V |
 | Preset voltage vmid | about vdd/2 |
 | Pulse limit while limit is high | at most 1 ns at every corner |
 
-The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.28 MHz with 36.7 degrees of margin at tt and 3.98 MHz with 24.2 degrees at ss_hot and 125 C (jitter bench, model, commit 0babadb).
+The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.28 MHz with 36.7 degrees of margin at tt and 3.98 MHz with 24.2 degrees at ss_hot and 125 C (jitter bench, model, commit 0babadb and the CI run on cdd458d alike).
 
 C2 is larger than a margin-optimal value because the limited pulse after a missing reference edge lands on it. It keeps the holdover drift within 2% at the fast corner, at the cost of a lower phase margin (see Known limitations).
 

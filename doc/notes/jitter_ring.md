@@ -91,7 +91,7 @@ On the first floor path (gates on ifloor) at tt this reading gave -80.1 dBc/Hz a
 
 ## Results
 
-Schematic with junction areas and wire loads and the 22 kohm floor filter, made with a stub command bench that calls the two functions of the committed bench/ring_noise.py (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. Random jitter is an estimate, and these are the free-running figures that feed it.
+Schematic with junction areas and wire loads and the 22 kohm floor filter, made with a stub command bench that calls the two functions of the committed bench/ring_noise.py (`signoff sim` on a configuration in the run folder that includes signoff/txpll.toml, `-j 1`), on the uncommitted tree. The jitter bench in CI on commit cdd458d printed the same lock voltages, ISF figures and L(1 MHz) at all three corners. Random jitter is an estimate, and these are the free-running figures that feed it.
 
 | Corner | Band | vctrl (V) | Gain (GHz/V) | f0 (GHz) | ISF rms (ps/fC) | ISF dc (ps/fC) | Symmetry (%) | L(1 MHz) (dBc/Hz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -191,4 +191,4 @@ The ring part took 118 to 188 s of CPU a corner with the 22 kohm filter, and 137
 - A `.noise` run leaves the integrated noise as the current plot, so wrdata found no spectrum. Each wrdata now follows `setplot noise<2k+1>`.
 - Without a summary count the noise command writes no per-device vectors, and the flicker of each transistor could not be read. The sweep now ends with a count of 1.
 - The floor line set the ring's noise at -80.7 dBc/Hz at 1 MHz at tt. A filter on the floor mirrors' gates fixed it (Ring oscillator note, section Floor-current noise), and ring_noise.py now reads the line behind that filter.
-- With the 200 kohm filter the floor current had barely started when the band search began, about 0.7 us after en. Its time constant was cut to 0.17 us at tt, and the ring alone went from -93.6 to -86.0 dBc/Hz at 1 MHz at tt.
+- With the 200 kohm filter the floor current had barely started when the band search began, about 0.7 us after en. Its time constant was cut to 0.17 us at tt, and the controller's power-up count was raised from 32 to 128 fb cycles, so that the floor is within 2% before the first count. The ring alone went from -93.6 to -86.0 dBc/Hz at 1 MHz at tt.

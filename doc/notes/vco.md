@@ -75,7 +75,7 @@ Schematic with junction areas and wire loads and the filtered floor, osc bench w
 | ff_cold, 1.89 V | -40 C | 0.521 (0.509) | 3.946 (3.821) | 113.9 (124.6) | 124 |
 | ff_cold, 1.89 V | 125 C | 0.600 (0.583) | 3.584 (3.315) | 78.8 (81.9) | 93 |
 
-Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%. The table was made with the 200 kohm floor filter. The filter carries no DC current, so the band rows do not depend on it. The point at ss_hot and 125 C, run again with the 22 kohm filter, gave 0.3368 GHz, 2.3485 GHz and 49.49% (77 s of CPU), against 0.3370 GHz, 2.3485 GHz and 49.48% before.
+Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%. The table was made with the 200 kohm floor filter. The filter carries no DC current, so the band rows do not depend on it. The point at ss_hot and 125 C, run again with the 22 kohm filter, gave 0.3368 GHz, 2.3485 GHz and 49.49% (77 s of CPU), against 0.3370 GHz, 2.3485 GHz and 49.48% before. In CI on commit cdd458d, with the 22 kohm filter, the osc bench gave every figure of the table to the digits shown, except the overlap at ff_cold and 125 C (78.9% against 78.8%).
 
 ### Change from the ideal floor
 
