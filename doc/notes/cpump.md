@@ -117,6 +117,9 @@ Widening the follower to 30 um (to centre the charge error, below) raised vdump 
 ### Preset gate nearly off at ss and -40 C
 With a regular nfet_01v8 in the preset gate, a scratch DC deck at ss, -40 C, 1.71 V (schematic) measured 26 kohm through the gate with vctrl at vmid. Both devices then have little more than their threshold of gate drive. The nfet is now nfet_01v8_lvt, which gives 3.1 kohm at that point and 0.4 kohm at tt, 27 C, 1.8 V. Off, its gate sits at least 0.4 V below its source, and the idle leakage at ff, 125 C stayed near 20 pA.
 
+### A coarser step stopped the locked-cycle runs
+To cut the pump bench's CPU, its three locked-cycle transients were tried with a largest step of 20 ps in place of 5 ps, on a copy of bench/pump.sp through a scratch configuration that includes signoff/txpll.toml (`signoff sim ... --corner tt --at temp=27 -j 1`, extracted pump, commit f71e0d1's tree). ngspice stopped with "Timestep too small" on vhold at 90 ns, where the switches of the extracted pump turn, so the bench keeps 5 ps. The unchanged deck at the same point gave static_phase_est_ps = 142.8 and an idle leakage of 0.0020 nA.
+
 ### Static phase over the corners
 Three sizings were run on a scratch copy of the pump bench (locked cycle at 0.4, 0.9 and 1.4 V, schematic) at tt 27 C 1.8 V, ss -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V, ff 125 C 1.71 V and tt 125 C 1.89 V.
 
