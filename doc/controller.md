@@ -179,23 +179,23 @@ The cold start and ratio cases look for a search by its band steps under preset,
 
 ### Results
 
-Model, typical corner, parameters model/params/tt.txt, `signoff sim signoff/txpll.toml logic -j 1` on the uncommitted tree with the retimed lock sample (design failure 4): 39 cases, 0 failures, reset_unknowns 0.
+Model, typical corner, parameters model/params/tt.txt, the logic bench in CI on commit cdd458d (power-up count 128, lock samples retimed to the rise of fb): 39 cases, 0 failures, reset_unknowns 0.
 
 | Case group | Result |
 |---|---|
-| cold starts | lock 8.7 to 9.4 us after en, bands 13, 11, 9, 7 and 7 for N = 16 to 24, vctrl 0.77 to 0.89 V |
+| cold starts | lock 10.1 to 12.3 us after en, bands 13, 11, 9, 8 and 7 for N = 16 to 24, vctrl 0.84 to 0.89 V |
 | WARM starts | closed 0.2 us after the reference, lock 3.4 us after en (12.8 us with the reference 10 us late) |
-| late reference | lock 9.2 us after the reference at band 9 |
-| 20 us outages | relock 3.0 to 3.7 us after the return, ring within -0.90% and +0.47% |
-| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.5 us after the return, ring within -1.03% and +0.58% |
-| second loss after a return | ring within -0.74% and +0.53% |
-| pump pacing after a return | 2 windows, closed 55 and 78 fb cycles after the return, ring within -0.85% and +0.12% |
-| loss during acquisition | lock 21.3 us after the return, after a timeout and a second search |
-| band 14 WARM start at N = 24 | lock at band 7 after 22.2 us |
-| calibration failures | cal_fail at 61.1 us (slow ring) and 21.3 us (fast ring) |
-| ratio written during the search | lock at band 7, 8.9 to 9.5 us after the write |
+| late reference | lock 10.3 us after the reference at band 9 |
+| 20 us outages | relock 2.9 to 3.7 us after the return, ring within -0.90% and +0.47% |
+| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.4 us after the return, ring within -0.92% and +0.58% |
+| second loss after a return | ring within -0.85% and +0.12% |
+| pump pacing after a return | 2 windows, closed 57 and 80 fb cycles after the return, ring within -0.85% and +0.12% |
+| loss during acquisition | lock 23.2 us after the return, after a timeout and a second search |
+| band 14 WARM start at N = 24 | lock at band 7 after 25.2 us |
+| calibration failures | cal_fail at 71.1 us (slow ring) and 22.4 us (fast ring) |
+| ratio written during the search | lock at band 7, 9.1 to 12.5 us after the write |
 
-The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it, and 28.6 s with the build in the run above.
+The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it in its first runs, and 30.3 s with the build in the CI run above.
 
 ## Reset test
 
