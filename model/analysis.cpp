@@ -1,6 +1,7 @@
 // Loop figures
 #include "analysis.h"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <limits>
@@ -11,7 +12,6 @@ namespace txpll {
 namespace {
 constexpr double kPi = 3.14159265358979323846;
 const double kNaN = std::numeric_limits<double>::quiet_NaN();
-constexpr double kSlopeWindow = 60e-12;
 }  // namespace
 
 double last_entry_time(const std::vector<double>& times, const std::vector<double>& values,
@@ -46,96 +46,232 @@ std::pair<std::string, double> worst_of(const std::vector<std::pair<std::string,
     return worst;
 }
 
-std::complex<double> filter_impedance(const LoopGain& gain, double omega)
+size_t furthest_from_one(const std::vector<double>& values)
 {
-    using Complex = std::complex<double>;
+    if (values.empty())
+        throw std::invalid_argument("furthest_from_one needs at least one value");
+    size_t furthest = 0;
+    for (size_t k = 0; k < values.size(); ++k) {
+        if (!(values[k] > 0) || !std::isfinite(values[k]))
+            throw std::invalid_argument("a gain ratio must be positive and finite, not " + std::to_string(values[k]));
+        if (std::fabs(std::log(values[k])) > std::fabs(std::log(values[furthest])))
+            furthest = k;
+    }
+    return furthest;
+}
+
+namespace {
+
+using Complex = std::complex<double>;
+
+void require_loop(const LoopGain& gain)
+{
+    auto positive = [](double value) { return value > 0 && std::isfinite(value); };
+    if (!positive(gain.charge_slope_a) || !positive(gain.ring_gain_hz_per_v) || !positive(gain.divide)
+        || !positive(gain.r_ohm) || !positive(gain.c1_f) || !positive(gain.c2_f) || !positive(gain.reference_hz))
+        throw std::invalid_argument("the loop needs a positive, finite detector slope, ring gain, divide ratio, "
+                                    "filter and reference");
+    if (!(gain.ring_lag_s >= 0) || !std::isfinite(gain.ring_lag_s))
+        throw std::invalid_argument("the ring lag must be zero or positive");
+}
+
+// coth of a complex argument with a positive real part, without overflow
+Complex coth(Complex z)
+{
+    if (z.real() > 20) {
+        Complex decay = std::exp(-2.0 * z);
+        return (1.0 + decay) / (1.0 - decay);
+    }
+    return std::cosh(z) / std::sinh(z);
+}
+
+// 1 / sinh^2 of a complex argument with a positive real part, without overflow
+Complex inverse_sinh_squared(Complex z)
+{
+    if (z.real() > 20) {
+        Complex decay = std::exp(-2.0 * z);
+        return 4.0 * decay / ((1.0 - decay) * (1.0 - decay));
+    }
+    Complex sine = std::sinh(z);
+    return 1.0 / (sine * sine);
+}
+
+// Poles closer than this, relative to their mean, are summed through the derivative
+constexpr double kMergedPoles = 1e-4;
+
+}  // namespace
+
+Complex filter_impedance(const LoopGain& gain, double omega)
+{
     double total = gain.c1_f + gain.c2_f;
     double series = gain.c1_f * gain.c2_f / total;
     Complex s(0, omega);
     return (1.0 + s * gain.r_ohm * gain.c1_f) / (s * total * (1.0 + s * gain.r_ohm * series));
 }
 
-// Open-loop gain of detector and pump, filter, and ring over N
-std::complex<double> open_loop(const LoopGain& gain, double omega)
+Complex continuous_loop(const LoopGain& gain, double omega)
 {
-    using Complex = std::complex<double>;
-    double delay = gain.reference_hz > 0 ? 0.5 / gain.reference_hz : 0;
+    require_loop(gain);
     Complex s(0, omega);
-    Complex z = filter_impedance(gain, omega);
-    return gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s) * std::exp(-s * delay);
+    return gain.charge_slope_a * filter_impedance(gain, omega) * gain.ring_gain_hz_per_v
+        / (gain.divide * s * (1.0 + s * gain.ring_lag_s));
+}
+
+// Write L(s) = A / s^2 + B / s + the filter's pole and the ring's lag, and sum
+// each part over the aliases in closed form, with
+// sum 1 / (x + j k ws) = (T/2) coth(x T/2) and
+// sum 1 / (x + j k ws)^2 = (T/2)^2 / sinh^2(x T/2). The single-pole sums only
+// converge together, and their residues add to zero for this loop. A pole at
+// rate a carries K (1 - a tz) / a^2 / prod(other rate - a), so two poles give a
+// divided difference of that shape times its alias sum, which near equal poles
+// is taken as the derivative at their mean.
+Complex open_loop(const LoopGain& gain, double omega)
+{
+    require_loop(gain);
+    double total = gain.c1_f + gain.c2_f;
+    double scale = gain.charge_slope_a * gain.ring_gain_hz_per_v / (gain.divide * total);
+    double zero = gain.r_ohm * gain.c1_f;
+    double pole = gain.r_ohm * gain.c1_f * gain.c2_f / total;
+    double lag = gain.ring_lag_s;
+    double half = 0.5 / gain.reference_hz;
+
+    double angle = omega * half;
+    double sine = std::sin(angle);
+    Complex sum = -scale * half * half / (sine * sine);
+    sum += Complex(0, -scale * (zero - pole - lag) * half * std::cos(angle) / sine);
+
+    auto shape = [&](double rate) { return (1 - rate * zero) / (rate * rate); };
+    auto aliases = [&](double rate) { return half * coth(Complex(rate, omega) * half); };
+    double first = 1 / pole;
+    if (lag == 0)
+        return sum + scale * first * shape(first) * aliases(first);
+
+    double second = 1 / lag;
+    double product = scale * first * second;
+    if (std::fabs(second - first) >= kMergedPoles * 0.5 * (first + second))
+        return sum - product * (shape(second) * aliases(second) - shape(first) * aliases(first)) / (second - first);
+    double mean = 0.5 * (first + second);
+    Complex slope = (mean * zero - 2) / (mean * mean * mean) * aliases(mean)
+        - shape(mean) * half * half * inverse_sinh_squared(Complex(mean, omega) * half);
+    return sum - product * slope;
 }
 
 Transfer closed_loop(const LoopGain& gain, double offset_hz)
 {
-    using Complex = std::complex<double>;
     if (!(offset_hz > 0) || !std::isfinite(offset_hz))
         throw std::invalid_argument("an offset frequency must be positive and finite");
     double omega = 2 * kPi * offset_hz;
-    Complex loop = open_loop(gain, omega);
-    Complex sensitivity = 1.0 / (1.0 + loop);
-    Complex phase_per_volt = 2 * kPi * gain.ring_gain_hz_per_v / Complex(0, omega);
+    Complex s(0, omega);
+    Complex loop = continuous_loop(gain, omega);
+    Complex tracked = loop / (1.0 + open_loop(gain, omega));
+    Complex phase_per_volt = 2 * kPi * gain.ring_gain_hz_per_v / (s * (1.0 + s * gain.ring_lag_s));
 
     Transfer result;
-    result.reference = std::norm(gain.divide * loop * sensitivity);
-    result.current = std::norm(filter_impedance(gain, omega) * phase_per_volt * sensitivity);
-    result.ring = std::norm(sensitivity);
+    result.reference = std::norm(gain.divide * tracked);
+    result.current = std::norm(filter_impedance(gain, omega) * phase_per_volt * (1.0 - tracked));
+    result.ring = std::norm(1.0 - tracked);
+    if (!std::isfinite(result.reference) || !std::isfinite(result.current) || !std::isfinite(result.ring))
+        throw std::runtime_error("the transfers at " + std::to_string(offset_hz) + " Hz are not finite");
     return result;
 }
 
 Margin phase_margin(const LoopGain& gain)
 {
-    using Complex = std::complex<double>;
-    double delay = gain.reference_hz > 0 ? 0.5 / gain.reference_hz : 0;
-    auto open_loop = [&](double omega) { return txpll::open_loop(gain, omega); };
+    require_loop(gain);
+    auto magnitude = [&](double omega) { return std::abs(open_loop(gain, omega)); };
 
-    // Bisect for |L| = 1 on a log scale
-    double low = 2 * kPi * 1e3, high = 2 * kPi * 1e11;
-    if (!(std::abs(open_loop(low)) > 1 && std::abs(open_loop(high)) < 1))
-        throw std::runtime_error("the loop gain has no crossover between 1 kHz and 100 GHz");
-    for (int iteration = 0; iteration < 200; ++iteration) {
+    // Scan from far below the loop up to fref / 2 on a log grid
+    const int per_decade = 200;
+    double top = kPi * gain.reference_hz;
+    double bottom = top * 2e-6;
+    int points = static_cast<int>(std::ceil(per_decade * std::log10(top / bottom)));
+    std::vector<double> grid(points + 1);
+    for (int k = 0; k <= points; ++k)
+        grid[k] = bottom * std::pow(top / bottom, static_cast<double>(k) / points);
+    grid[points] = top;
+
+    if (!(magnitude(bottom) > 1))
+        throw std::runtime_error("the sampled loop gain is not above one at " + std::to_string(bottom / (2 * kPi))
+                                 + " Hz");
+    int above = 0;
+    while (above < points && magnitude(grid[above + 1]) > 1)
+        ++above;
+    if (above == points)
+        throw std::runtime_error("the sampled loop gain has no crossover below fref / 2");
+    for (int k = above + 2; k <= points; ++k)
+        if (magnitude(grid[k]) > 1)
+            throw std::runtime_error("the sampled loop gain crosses one more than once below fref / 2");
+
+    // Bisect for |Ld| = 1 on a log scale
+    double low = grid[above], high = grid[above + 1];
+    for (int iteration = 0; iteration < 100; ++iteration) {
         double middle = std::sqrt(low * high);
-        if (std::abs(open_loop(middle)) > 1)
-            low = middle;
-        else
-            high = middle;
+        (magnitude(middle) > 1 ? low : high) = middle;
     }
-    double omega = std::sqrt(low * high);
-    Margin margin;
-    margin.crossover_hz = omega / (2 * kPi);
+    double crossover = std::sqrt(low * high);
 
-    // Unwrap the phase, which is -180 degrees plus the filter's lead less the delay
-    Complex shape = open_loop(omega) * std::exp(Complex(0, omega * delay));
-    double phase = std::arg(shape);
-    if (phase > 0)
-        phase -= 2 * kPi;
-    margin.degrees = 180 + (phase - omega * delay) * 180 / kPi;
+    // Unwrap the phase of -Ld from far below the loop, where it is near zero
+    auto lead = [&](double omega) { return std::arg(-open_loop(gain, omega)); };
+    double phase = lead(grid[0]);
+    double last = phase;
+    std::vector<double> path(grid.begin() + 1, grid.begin() + above + 1);
+    path.push_back(crossover);
+    for (double omega : path) {
+        double next = lead(omega);
+        double turn = next - last;
+        turn -= 2 * kPi * std::round(turn / (2 * kPi));
+        phase += turn;
+        last = next;
+    }
+
+    Margin margin;
+    margin.crossover_hz = crossover / (2 * kPi);
+    margin.degrees = phase * 180 / kPi;
     return margin;
 }
 
-// Fit a line by least squares to the points within kSlopeWindow of zero error.
-// The model bench's points near zero scatter by about 1 fC, which the two
-// points nearest zero alone would turn into a slope of either sign.
-double charge_slope(const LoopParams& params)
+double pump_current(const LoopParams& params, double vctrl_v)
 {
-    const std::vector<double>& phase = params.pfd_charge_c.x();
-    const std::vector<double>& charge = params.pfd_charge_c.y();
-    double count = 0, sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
-    bool below = false, above = false;
-    for (size_t k = 0; k < phase.size(); ++k) {
-        if (std::fabs(phase[k]) > kSlopeWindow)
-            continue;
-        below = below || phase[k] < -1e-12;
-        above = above || phase[k] > 1e-12;
-        count += 1;
-        sum_x += phase[k];
-        sum_y += charge[k];
-        sum_xx += phase[k] * phase[k];
-        sum_xy += phase[k] * charge[k];
-    }
-    if (count < 3 || !below || !above)
-        throw ParamError("malformed parameter pfd_phase_s: the slope needs three errors within 60 ps, "
-                         "on both sides of zero");
-    return (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x);
+    if (!params.has(kNeedPump))
+        throw std::logic_error("the pump currents were not loaded");
+    return 0.5 * (params.pump_up_a(vctrl_v) + params.pump_dn_a(vctrl_v));
+}
+
+namespace {
+
+// Linear between the measured voltages, held at the end values beyond them
+double gain_table(const LoopParams& params, const std::vector<double>& values, double vctrl_v)
+{
+    if (!params.has(kNeedGain))
+        throw std::logic_error("the detector gain was not loaded");
+    const std::vector<double>& volts = params.pfd_gain_vctrl_v;
+    if (vctrl_v <= volts.front())
+        return values.front();
+    if (vctrl_v >= volts.back())
+        return values.back();
+    size_t k = std::upper_bound(volts.begin(), volts.end(), vctrl_v) - volts.begin() - 1;
+    double t = (vctrl_v - volts[k]) / (volts[k + 1] - volts[k]);
+    return values[k] + t * (values[k + 1] - values[k]);
+}
+
+}  // namespace
+
+double detector_gain_ratio(const LoopParams& params, double vctrl_v)
+{
+    std::vector<double> ratios;
+    for (size_t k = 0; k < params.pfd_gain_vctrl_v.size(); ++k)
+        ratios.push_back(params.pfd_gain_slope_a[k] / pump_current(params, params.pfd_gain_vctrl_v[k]));
+    return gain_table(params, ratios, vctrl_v);
+}
+
+double detector_slope(const LoopParams& params, double vctrl_v)
+{
+    return detector_gain_ratio(params, vctrl_v) * pump_current(params, vctrl_v);
+}
+
+double locked_static_phase(const LoopParams& params, double vctrl_v)
+{
+    return gain_table(params, params.pfd_gain_static_s, vctrl_v);
 }
 
 double locking_voltage(const LoopParams& params, int band, double frequency, double low_v, double high_v,

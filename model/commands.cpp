@@ -1,6 +1,7 @@
 // Model commands
 #include "commands.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -50,16 +51,17 @@ struct Session {
     explicit Session(const LoopParams& params) : loop(params, controller) {}
 };
 
-// Mean ring frequency over windows of one reference period
+// Mean ring frequency and vctrl over windows of one reference period
 struct Sampler {
-    std::vector<double> times, frequencies, vctrls;
+    std::vector<double> times, frequencies, vctrls, mean_vctrls;
     std::vector<unsigned> bands, locks;
-    double last_time = 0, last_cycles = 0;
+    double last_time = 0, last_cycles = 0, last_area = 0;
 
     void start(const Loop& loop)
     {
         last_time = loop.time();
         last_cycles = loop.ring_cycles();
+        last_area = loop.vctrl_integral();
     }
 
     void run(Loop& loop, double until, double window)
@@ -72,6 +74,7 @@ struct Sampler {
             times.push_back(loop.time());
             frequencies.push_back((loop.ring_cycles() - last_cycles) / span);
             vctrls.push_back(loop.vctrl());
+            mean_vctrls.push_back((loop.vctrl_integral() - last_area) / span);
             bands.push_back(loop.outputs().band);
             locks.push_back(loop.outputs().lock);
             start(loop);
@@ -110,6 +113,44 @@ double lock_up(Loop& loop, int ratio)
         return kNaN;
     loop.run_until(loop.time() + kSettleAfterLock);
     return loop.outputs().lock ? loop.time() : kNaN;
+}
+
+// One cold start as coldstart runs it, 60 us from en with the search's own band
+struct ColdStart {
+    Sampler sampler;
+    ControllerOutputs state;
+    double enabled = 0;
+    double entry = kNaN;    // time of the last entry within 100 ppm, NaN if none
+    double vctrl_v = 0;
+};
+
+ColdStart cold_start(const LoopParams& params, int ratio)
+{
+    Session session(params);
+    Loop& loop = session.loop;
+    ColdStart run;
+    double target = divide_ratio(ratio) * params.reference_hz;
+    run.enabled = power_up(loop, ratio);
+    run.sampler.start(loop);
+    run.sampler.run(loop, run.enabled + kColdRun, 1 / params.reference_hz);
+    run.entry = last_entry_time(run.sampler.times, run.sampler.frequencies, target, 100e-6);
+    run.state = loop.outputs();
+    run.vctrl_v = loop.vctrl();
+    return run;
+}
+
+LoopGain loop_gain(const LoopParams& params, int ratio, int band, double vlock_v)
+{
+    LoopGain gain;
+    gain.charge_slope_a = detector_slope(params, vlock_v);
+    gain.ring_gain_hz_per_v = params.ring_gain(band, vlock_v);
+    gain.ring_lag_s = params.ring_lag_s;
+    gain.divide = divide_ratio(ratio);
+    gain.r_ohm = params.filter_r_ohm;
+    gain.c1_f = params.filter_c1_f;
+    gain.c2_f = params.filter_c2_f;
+    gain.reference_hz = params.reference_hz;
+    return gain;
 }
 
 bool passes_check(const LoopParams& params, std::ostream& out)
@@ -261,15 +302,10 @@ int command_coldstart(const LoopParams& params, const std::vector<int>& ratios, 
     std::vector<std::pair<std::string, double>> figures;
     bool failed = false;
     for (int ratio : ratios) {
-        Session session(params);
-        Loop& loop = session.loop;
         double target = divide_ratio(ratio) * params.reference_hz;
-        double enabled = power_up(loop, ratio);
-
-        Sampler sampler;
-        sampler.start(loop);
-        sampler.run(loop, enabled + kColdRun, 1 / params.reference_hz);
-        double entry = last_entry_time(sampler.times, sampler.frequencies, target, 100e-6);
+        ColdStart run = cold_start(params, ratio);
+        const Sampler& sampler = run.sampler;
+        double enabled = run.enabled, entry = run.entry;
         if (trace.is_open()) {
             char line[128];
             for (size_t k = 0; k < sampler.times.size(); ++k) {
@@ -281,10 +317,10 @@ int command_coldstart(const LoopParams& params, const std::vector<int>& ratios, 
             if (!trace)
                 throw std::runtime_error(std::string("cannot write the trace ") + trace_path);
         }
-        const ControllerOutputs& state = loop.outputs();
+        const ControllerOutputs& state = run.state;
 
         out << "coldstart ratio " << ratio << " (N = " << divide_ratio(ratio) << "): band " << state.band
-            << ", vctrl " << format(loop.vctrl(), 4) << " V, lock " << state.lock << ", cal_fail "
+            << ", vctrl " << format(run.vctrl_v, 4) << " V, lock " << state.lock << ", cal_fail "
             << state.cal_fail << ", ";
         if (std::isnan(entry)) {
             out << "not within 100 ppm at " << format(kColdRun * 1e6, 0) << " us (last "
@@ -352,8 +388,7 @@ int command_margin(const LoopParams& params, std::ostream& out)
     if (!passes_check(params, out))
         return 1;
 
-    double slope = charge_slope(params);
-    out << "charge slope " << format(slope * 1e6, 2) << " uA (C per s of phase error)\n";
+    out << "ring lag " << format(params.ring_lag_s * 1e9, 3) << " ns\n";
     std::vector<std::pair<std::string, double>> figures;
     bool failed = false;
     for (int ratio = 0; ratio < kRatios; ++ratio) {
@@ -365,19 +400,22 @@ int command_margin(const LoopParams& params, std::ostream& out)
             if (std::isnan(vlock))
                 continue;
             ++usable;
-            LoopGain gain;
-            gain.charge_slope_a = slope;
-            gain.ring_gain_hz_per_v = params.ring_gain(band, vlock);
-            gain.divide = divide;
-            gain.r_ohm = params.filter_r_ohm;
-            gain.c1_f = params.filter_c1_f;
-            gain.c2_f = params.filter_c2_f;
-            gain.reference_hz = params.reference_hz;
-            Margin margin = phase_margin(gain);
+            LoopGain gain = loop_gain(params, ratio, band, vlock);
             std::string label = "ratio " + std::to_string(ratio) + " band " + std::to_string(band);
             out << "margin " << label << ": vlock " << format(vlock, 3) << " V, kvco "
-                << format(gain.ring_gain_hz_per_v / 1e9, 3) << " GHz/V, crossover "
-                << format(margin.crossover_hz / 1e6, 2) << " MHz, " << format(margin.degrees, 2) << " deg\n";
+                << format(gain.ring_gain_hz_per_v / 1e9, 3) << " GHz/V, slope "
+                << format(gain.charge_slope_a * 1e6, 2) << " uA (" << format(detector_gain_ratio(params, vlock), 3)
+                << " Icp), ";
+            Margin margin;
+            try {
+                margin = phase_margin(gain);
+            } catch (const std::exception& error) {
+                out << error.what() << "\n";
+                failed = true;
+                continue;
+            }
+            out << "crossover " << format(margin.crossover_hz / 1e6, 2) << " MHz, " << format(margin.degrees, 2)
+                << " deg\n";
             figures.emplace_back(label, -margin.degrees);
         }
         if (usable == 0) {
@@ -394,11 +432,91 @@ int command_margin(const LoopParams& params, std::ostream& out)
     return 0;
 }
 
+int command_searched(const LoopParams& params, std::ostream& out)
+{
+    if (!passes_check(params, out))
+        return 1;
+
+    std::vector<double> margins, crossovers, ratios, kvco_over_f;
+    double icp_r = kNaN;
+    bool failed = false;
+    for (int ratio = 0; ratio < kRatios; ++ratio) {
+        int divide = divide_ratio(ratio);
+        double target = divide * params.reference_hz;
+        ColdStart run = cold_start(params, ratio);
+        int band = static_cast<int>(run.state.band);
+        out << "searched ratio " << ratio << " (N = " << divide << "): band " << band << ", ";
+        if (std::isnan(run.entry) || !run.state.lock) {
+            out << "not locked at " << format(kColdRun * 1e6, 0) << " us (lock " << run.state.lock << ", last "
+                << format((run.sampler.frequencies.back() / target - 1) * 1e6, 1) << " ppm)\n";
+            failed = true;
+            continue;
+        }
+
+        // Linearise about the mean vctrl of the last reference period
+        double vlock = run.sampler.mean_vctrls.back();
+
+        // Refuse a lock that the ring table reaches only by extrapolation past the control range
+        if (vlock < kRangeLow || vlock > kRangeHigh) {
+            out << "locks at " << format(vlock, 4) << " V, outside the control range " << kRangeLow << " to "
+                << kRangeHigh << " V\n";
+            failed = true;
+            continue;
+        }
+        LoopGain gain = loop_gain(params, ratio, band, vlock);
+        double icp = pump_current(params, vlock);
+        double gain_ratio = gain.charge_slope_a / icp;
+        double relative = gain.ring_gain_hz_per_v / target;
+        out << "vlock " << format(vlock, 4) << " V, kvco " << format(gain.ring_gain_hz_per_v / 1e9, 3)
+            << " GHz/V, kvco/f " << format(relative, 3) << " /V, icp " << format(icp * 1e6, 2) << " uA, icp r "
+            << format(icp * params.filter_r_ohm, 4) << " V, slope " << format(gain.charge_slope_a * 1e6, 2)
+            << " uA, ratio " << format(gain_ratio, 4) << ", static "
+            << format(locked_static_phase(params, vlock) * 1e12, 1) << " ps, ";
+        Margin margin;
+        try {
+            margin = phase_margin(gain);
+        } catch (const std::exception& error) {
+            out << error.what() << "\n";
+            failed = true;
+            continue;
+        }
+        out << "crossover " << format(margin.crossover_hz / 1e6, 3) << " MHz, " << format(margin.degrees, 2)
+            << " deg\n";
+        margins.push_back(margin.degrees);
+        crossovers.push_back(margin.crossover_hz);
+        ratios.push_back(gain_ratio);
+        kvco_over_f.push_back(relative);
+        if (ratio == kRatios - 1)
+            icp_r = icp * params.filter_r_ohm;
+        out.flush();
+    }
+    if (failed)
+        return 1;
+
+    out << "margin_searched_deg = " << format(*std::min_element(margins.begin(), margins.end()), 2) << "\n";
+    out << "crossover_low_mhz = " << format(*std::min_element(crossovers.begin(), crossovers.end()) / 1e6, 3)
+        << "\n";
+    out << "crossover_high_mhz = " << format(*std::max_element(crossovers.begin(), crossovers.end()) / 1e6, 3)
+        << "\n";
+    out << "detector_gain_ratio = " << format(ratios[furthest_from_one(ratios)], 4) << "\n";
+    out << "kvco_over_f_spread = "
+        << format(*std::max_element(kvco_over_f.begin(), kvco_over_f.end())
+                  / *std::min_element(kvco_over_f.begin(), kvco_over_f.end()), 4)
+        << "\n";
+    out << "icp_r_v = " << format(icp_r, 4) << "\n";
+    return 0;
+}
+
 int command_step(const LoopParams& params, int ratio, int band, double vstart_v, double step_s, int cycles,
-                 std::ostream& out)
+                 std::ostream& out, double small_step_s, int small_cycle)
 {
     if (ratio < 0 || ratio >= kRatios || band < 0 || band >= kBands || cycles < 1)
         throw std::invalid_argument("step needs a ratio code 0 to 4, a band 0 to 15 and at least one cycle");
+    double period = 1 / params.reference_hz;
+    bool small = small_cycle >= 0;
+    if (small && (small_cycle >= cycles || !(std::fabs(small_step_s) < period / 4)))
+        throw std::invalid_argument("the small step needs a comparison index below the cycle count and a step "
+                                    "under a quarter of the reference period");
 
     ControllerOutputs held;
     held.band = static_cast<unsigned>(band);
@@ -438,16 +556,40 @@ int command_step(const LoopParams& params, int ratio, int band, double vstart_v,
     std::vector<Comparison> records;
     loop.on_comparison = [&](const Comparison& record) { records.push_back(record); };
     double first = whole + step_s;
-    double period = 1 / params.reference_hz;
-    loop.start_reference(0.0, first);
-    loop.run_until(whole - 25e-12);
-    controller.held().pump_en = true;
-    loop.refresh_controller();
-    loop.run_until(first + (cycles - 0.5) * period);
+    double enable = whole - 25e-12;
+    loop.start_reference(0.0, first + (small && small_cycle == 0 ? small_step_s : 0));
+
+    // Move every reference edge from the small step's comparison on, by starting
+    // the reference again a quarter period before that edge
+    double restart = small && small_cycle > 0 ? first + (small_cycle - 0.25) * period : kNaN;
+    auto enable_pump = [&] {
+        loop.run_until(enable);
+        controller.held().pump_en = true;
+        loop.refresh_controller();
+    };
+    auto move_reference = [&] {
+        loop.run_until(restart);
+        loop.restart_reference(restart, 0.25 * period + small_step_s);
+    };
+    if (restart < enable) {
+        move_reference();
+        enable_pump();
+    } else {
+        enable_pump();
+        if (!std::isnan(restart))
+            move_reference();
+    }
+    loop.run_until(first + (cycles - 0.5) * period + (small ? small_step_s : 0));
 
     if (static_cast<int>(records.size()) < cycles)
         throw std::runtime_error("only " + std::to_string(records.size()) + " comparisons in "
                                  + std::to_string(cycles) + " reference cycles");
+    if (small) {
+        double expected = first + small_cycle * period + small_step_s;
+        if (std::fabs(records[small_cycle].ref_time_s - expected) > 1e-15)
+            throw std::runtime_error("comparison " + std::to_string(small_cycle)
+                                     + " does not hold the moved reference edge");
+    }
 
     // Pair each reference edge with its nearest fb edge, as the transistor bench does
     char line[96];
@@ -470,24 +612,18 @@ int command_transfer(const LoopParams& params, int ratio, int band, double vlock
     if (ratio < 0 || ratio >= kRatios || band < 0 || band >= kBands || offsets_hz.empty())
         throw std::invalid_argument("transfer needs a ratio code 0 to 4, a band 0 to 15 and an offset");
 
-    LoopGain gain;
-    gain.charge_slope_a = charge_slope(params);
-    gain.ring_gain_hz_per_v = params.ring_gain(band, vlock_v);
-    gain.divide = divide_ratio(ratio);
-    gain.r_ohm = params.filter_r_ohm;
-    gain.c1_f = params.filter_c1_f;
-    gain.c2_f = params.filter_c2_f;
-    gain.reference_hz = params.reference_hz;
-    if (!(gain.ring_gain_hz_per_v > 0) || !(gain.charge_slope_a > 0))
-        throw std::runtime_error("the ring gain and the charge slope must be positive, not "
-                                 + format(gain.ring_gain_hz_per_v / 1e9, 4) + " GHz/V and "
-                                 + format(gain.charge_slope_a * 1e6, 2) + " uA");
+    LoopGain gain = loop_gain(params, ratio, band, vlock_v);
+    if (!(gain.ring_gain_hz_per_v > 0))
+        throw std::runtime_error("the ring gain must be positive, not " + format(gain.ring_gain_hz_per_v / 1e9, 4)
+                                 + " GHz/V");
+    double gain_ratio = detector_gain_ratio(params, vlock_v);
     Margin margin = phase_margin(gain);
 
     out << "transfer ratio " << ratio << " (N = " << gain.divide << ") band " << band << ": vlock "
-        << format(vlock_v, 4) << " V, kvco " << format(gain.ring_gain_hz_per_v / 1e9, 4)
-        << " GHz/V, charge slope " << format(gain.charge_slope_a * 1e6, 2) << " uA, crossover "
-        << format(margin.crossover_hz / 1e6, 3) << " MHz, " << format(margin.degrees, 2) << " deg\n";
+        << format(vlock_v, 4) << " V, kvco " << format(gain.ring_gain_hz_per_v / 1e9, 4) << " GHz/V, ring lag "
+        << format(gain.ring_lag_s * 1e9, 3) << " ns, charge slope " << format(gain.charge_slope_a * 1e6, 2)
+        << " uA (" << format(gain_ratio, 4) << " Icp), crossover " << format(margin.crossover_hz / 1e6, 3)
+        << " MHz, " << format(margin.degrees, 2) << " deg\n";
 
     // One line an offset, as squared magnitudes
     char line[160];
@@ -500,7 +636,9 @@ int command_transfer(const LoopParams& params, int ratio, int band, double vlock
     out << "crossover_hz = " << format(margin.crossover_hz, 1) << "\n";
     out << "phase_margin_deg = " << format(margin.degrees, 3) << "\n";
     out << "charge_slope_a = " << gain.charge_slope_a << "\n";
+    out << "detector_gain_ratio = " << format(gain_ratio, 5) << "\n";
     out << "ring_gain_hz_per_v = " << gain.ring_gain_hz_per_v << "\n";
+    out << "ring_lag_s = " << gain.ring_lag_s << "\n";
     return 0;
 }
 
@@ -511,7 +649,8 @@ int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostr
         "       txpll_model coldstart PARAMS [RATIO]\n"
         "       txpll_model holdover PARAMS\n"
         "       txpll_model margin PARAMS\n"
-        "       txpll_model step PARAMS RATIO BAND VSTART STEP_S CYCLES\n"
+        "       txpll_model searched PARAMS\n"
+        "       txpll_model step PARAMS RATIO BAND VSTART STEP_S CYCLES [SMALL_STEP_S SMALL_CYCLE]\n"
         "       txpll_model transfer PARAMS RATIO BAND VLOCK OFFSET_HZ...\n";
     if (args.size() < 2) {
         err << usage;
@@ -543,16 +682,32 @@ int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostr
             err << "model: phase margin from " << path << "\n";
             return command_margin(load_params(path, kMarginNeeds), out);
         }
-        if (command == "step" && args.size() == 7) {
+        if (command == "searched" && args.size() == 2) {
+            err << "model: margin at the searched bands from " << path << "\n";
+            return command_searched(load_params(path, kSearchedNeeds), out);
+        }
+        if (command == "step" && (args.size() == 7 || args.size() == 9)) {
             int ratio = parse_int(args[2], "ratio code");
             int band = parse_int(args[3], "band");
             double vstart = parse_double(args[4], "start voltage");
             double step = parse_double(args[5], "step");
             int cycles = parse_int(args[6], "cycle count");
-            err << "model: phase step of " << step * 1e12 << " ps from " << path << "\n";
+            double small_step = 0;
+            int small_cycle = -1;
+            if (args.size() == 9) {
+                small_step = parse_double(args[7], "small step");
+                small_cycle = parse_int(args[8], "small step cycle");
+                if (small_cycle < 0)
+                    throw std::invalid_argument("the small step cycle must be 0 or more");
+            }
+            err << "model: phase step of " << step * 1e12 << " ps from " << path;
+            if (small_cycle >= 0)
+                err << ", then " << small_step * 1e12 << " ps from comparison " << small_cycle;
+            err << "\n";
             if (band < 0 || band >= kBands)
                 throw std::invalid_argument("band must be 0 to 15");
-            return command_step(load_params(path, kStepNeeds, band), ratio, band, vstart, step, cycles, out);
+            return command_step(load_params(path, kStepNeeds, band), ratio, band, vstart, step, cycles, out,
+                                small_step, small_cycle);
         }
         if (command == "transfer" && args.size() >= 6) {
             int ratio = parse_int(args[2], "ratio code");

@@ -59,6 +59,77 @@ void Filter::voltages_after(double dt, double current_a, bool preset, double& vc
     vzero_v = settled + m21 * y1 + m22 * y2;
 }
 
+Waveform Filter::waveform(double current_a, bool preset) const
+{
+    Waveform wave;
+    if (!preset || preset_r_ <= 0) {
+        double total = c1_ + c2_;
+        double charge = c1_ * vzero_ + c2_ * vctrl_;
+        double settled = current_a * r_ * c1_ / total;
+        wave.offset = (charge + c1_ * settled) / total;
+        wave.slope = current_a / total;
+        wave.terms = 1;
+        wave.amplitude[0] = c1_ * (vctrl_ - vzero_ - settled) / total;
+        wave.rate[0] = -total / (r_ * c1_ * c2_);
+        return wave;
+    }
+
+    // Same poles as voltages_after, each with its share of both starting voltages
+    double g = 1 / preset_r_, gr = 1 / r_;
+    double a11 = -(gr + g) / c2_, a12 = gr / c2_;
+    double a21 = gr / c1_, a22 = -gr / c1_;
+    double settled = vmid_ + current_a * preset_r_;
+    double y1 = vctrl_ - settled, y2 = vzero_ - settled;
+    double half = (a11 + a22) / 2;
+    double root = std::sqrt(half * half - (a11 * a22 - a12 * a21));
+    double l1 = half + root, l2 = half - root;
+    double span = l1 - l2;
+    wave.offset = settled;
+    wave.terms = 2;
+    wave.amplitude[0] = ((a11 - l2) * y1 + a12 * y2) / span;
+    wave.amplitude[1] = (-(a11 - l1) * y1 - a12 * y2) / span;
+    wave.rate[0] = l1;
+    wave.rate[1] = l2;
+    return wave;
+}
+
+double Waveform::at(double t) const
+{
+    double v = offset + slope * t;
+    for (int k = 0; k < terms; ++k)
+        v += amplitude[k] * std::exp(rate[k] * t);
+    return v;
+}
+
+double Waveform::integral(double t) const
+{
+    double area = offset * t + 0.5 * slope * t * t;
+    for (int k = 0; k < terms; ++k)
+        area += amplitude[k] * std::expm1(rate[k] * t) / rate[k];
+    return area;
+}
+
+// Each exponential term gives (e^(rate t) - e^(-t/lag)) / (1 + rate lag), which
+// is taken through expm1 where the two rates nearly meet
+double Waveform::lagged(double t, double start_v, double lag_s) const
+{
+    if (lag_s <= 0)
+        return at(t);
+    double decay = std::exp(-t / lag_s);
+    double rise = -std::expm1(-t / lag_s);
+    double v = start_v * decay + offset * rise + slope * (t - lag_s * rise);
+    for (int k = 0; k < terms; ++k) {
+        double apart = (rate[k] + 1 / lag_s) * t;
+        double share;
+        if (std::fabs(apart) <= 1)
+            share = decay * (t / lag_s) * (apart == 0 ? 1.0 : std::expm1(apart) / apart);
+        else
+            share = (std::exp(rate[k] * t) - decay) / (1 + rate[k] * lag_s);
+        v += amplitude[k] * share;
+    }
+    return v;
+}
+
 void Filter::advance(double dt, double current_a, bool preset)
 {
     double vctrl_v, vzero_v;
@@ -91,6 +162,7 @@ Loop::Loop(const LoopParams& params, Controller& controller) : params_(params), 
     filter_ = Filter(params.filter_r_ohm, params.filter_c1_f, params.filter_c2_f,
                      params.has(kNeedPreset) ? params.preset_r_ohm : 0, params.vmid_v);
     ref_period_ = 1 / params.reference_hz;
+    lag_ = params.ring_lag_s;
     apply_inputs();
 }
 
@@ -224,13 +296,25 @@ double Loop::frequency_at(double vctrl_v) const
 
 double Loop::ring_frequency() const
 {
-    return frequency_at(filter_.vctrl());
+    return frequency_at(ring_vctrl());
+}
+
+double Loop::ring_vctrl_after(double dt, double current, bool preset) const
+{
+    if (lag_ > 0)
+        return filter_.waveform(current, preset).lagged(dt, ring_vctrl_, lag_);
+    double vctrl_v, vzero_v;
+    filter_.voltages_after(dt, current, preset, vctrl_v, vzero_v);
+    return vctrl_v;
 }
 
 double Loop::phase_gain(double dt, double current, bool preset) const
 {
     if (dt <= 0)
         return 0;
+    Waveform wave;
+    if (lag_ > 0)
+        wave = filter_.waveform(current, preset);
     int pieces = std::max(1, static_cast<int>(std::ceil(dt / kPhaseStep)));
     double piece = dt / pieces;
     double cycles = 0;
@@ -239,9 +323,12 @@ double Loop::phase_gain(double dt, double current, bool preset) const
         double nodes[3] = {middle - kGaussNode * piece, middle, middle + kGaussNode * piece};
         double weights[3] = {5.0 / 18, 8.0 / 18, 5.0 / 18};
         for (int n = 0; n < 3; ++n) {
-            double vctrl_v, vzero_v;
-            filter_.voltages_after(nodes[n], current, preset, vctrl_v, vzero_v);
-            cycles += weights[n] * piece * frequency_at(vctrl_v);
+            double control_v, vzero_v;
+            if (lag_ > 0)
+                control_v = wave.lagged(nodes[n], ring_vctrl_, lag_);
+            else
+                filter_.voltages_after(nodes[n], current, preset, control_v, vzero_v);
+            cycles += weights[n] * piece * frequency_at(control_v);
         }
     }
     return cycles;
@@ -256,9 +343,7 @@ double Loop::find_crossing(double dt, double target, double current, bool preset
     double total = phase_gain(dt, current, preset);
     double guess = dt * std::clamp(need / total, 0.0, 1.0);
     for (int iteration = 0; iteration < 8; ++iteration) {
-        double vctrl_v, vzero_v;
-        filter_.voltages_after(guess, current, preset, vctrl_v, vzero_v);
-        double step = (need - phase_gain(guess, current, preset)) / frequency_at(vctrl_v);
+        double step = (need - phase_gain(guess, current, preset)) / frequency_at(ring_vctrl_after(guess, current, preset));
         guess = std::clamp(guess + step, 0.0, dt);
         if (std::fabs(step) < 1e-16)
             break;
@@ -461,6 +546,10 @@ void Loop::advance(double dt, double current, bool preset)
         ring_phase_ += phase_gain(dt, current, preset);
     if (inputs_.en && outputs_.pump_en && pulse_active_)
         pulse_charge_ += lead_current(filter_.vctrl()) * dt;
+    Waveform wave = filter_.waveform(current, preset);
+    vctrl_integral_ += wave.integral(dt);
+    if (lag_ > 0)
+        ring_vctrl_ = wave.lagged(dt, ring_vctrl_, lag_);
     filter_.advance(dt, current, preset);
     time_ += dt;
 }

@@ -13,6 +13,19 @@
 
 namespace txpll {
 
+// vctrl over one segment, offset + slope t + sum amplitude_k e^(rate_k t)
+struct Waveform {
+    double offset = 0, slope = 0;
+    int terms = 0;
+    double amplitude[2] = {0, 0}, rate[2] = {0, 0};
+
+    double at(double t) const;
+    double integral(double t) const;
+
+    // Output at t of a first-order lag, lag dv/dt = vctrl - v, that starts at start_v
+    double lagged(double t, double start_v, double lag_s) const;
+};
+
 // Second-order filter: R in series with C1, C2 across, current into vctrl, and
 // the preset path from vctrl to vmid when it is on
 class Filter {
@@ -28,6 +41,9 @@ public:
     // Voltages after dt with a constant current and the preset path as given
     void voltages_after(double dt, double current_a, bool preset, double& vctrl_v, double& vzero_v) const;
     void advance(double dt, double current_a, bool preset);
+
+    // vctrl from now on with a constant current and the preset path as given
+    Waveform waveform(double current_a, bool preset) const;
 
 private:
     double r_ = 0, c1_ = 0, c2_ = 0, preset_r_ = 0, vmid_ = 0;
@@ -77,9 +93,11 @@ public:
     bool reference_running() const { return reference_on_; }
     double next_reference_edge() const { return next_ref_rise_; }
 
-    // Ring and filter
+    // Ring and filter. set_vctrl settles the ring's own control voltage there
+    // too, and set_vctrl_alone leaves it to follow through the ring's lag.
     void set_ring_scale(double scale) { ring_scale_ = scale; }
-    void set_vctrl(double vctrl_v) { filter_.set(vctrl_v); }
+    void set_vctrl(double vctrl_v) { filter_.set(vctrl_v); ring_vctrl_ = vctrl_v; }
+    void set_vctrl_alone(double vctrl_v) { filter_.set(vctrl_v); }
 
     // Run the model up to time_s
     void run_until(double time_s);
@@ -87,6 +105,8 @@ public:
     // Observations
     double time() const { return time_; }
     double vctrl() const { return filter_.vctrl(); }
+    double ring_vctrl() const { return lag_ > 0 ? ring_vctrl_ : filter_.vctrl(); }
+    double vctrl_integral() const { return vctrl_integral_; }   // volt seconds since the loop was made
     double ring_frequency() const;
     double ring_cycles() const { return ring_phase_; }   // since en rose
     double last_phase_error() const { return last_error_; }
@@ -119,6 +139,7 @@ private:
     double current_now() const;
     bool preset_on() const;
     double phase_gain(double dt, double current, bool preset) const;
+    double ring_vctrl_after(double dt, double current, bool preset) const;
     double find_crossing(double dt, double target, double current, bool preset) const;
     void advance(double dt, double current, bool preset);
     void load_count();
@@ -140,6 +161,9 @@ private:
 
     double time_ = 0;
     double ring_scale_ = 1;
+    double lag_ = 0;
+    double ring_vctrl_ = 0;
+    double vctrl_integral_ = 0;
 
     // Divider, with phases in ring cycles since en rose
     bool divider_on_ = false;

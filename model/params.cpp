@@ -255,6 +255,9 @@ LoopParams read_params(const ParamFile& file, unsigned needs, int only_band)
             params.ring_hz[band] = Curve(volts, hertz);
             params.ring_floor_hz[band] = 0.25 * *std::min_element(hertz.begin(), hertz.end());
         }
+        params.ring_lag_s = file.number("ring_lag_s");
+        if (!(params.ring_lag_s >= 0 && params.ring_lag_s < 100e-9))
+            throw ParamError("malformed parameter ring_lag_s in " + file.source() + ": outside 0 to 100 ns");
     }
 
     if (needs & kNeedPump) {
@@ -303,6 +306,14 @@ LoopParams read_params(const ParamFile& file, unsigned needs, int only_band)
     if (needs & kNeedPreset) {
         params.vmid_v = positive(file, "vmid_v");
         params.preset_r_ohm = positive(file, "preset_r_ohm");
+    }
+
+    if (needs & kNeedGain) {
+        params.pfd_gain_vctrl_v = rising(file, "pfd_gain_vctrl_v", 1);
+        size_t count = params.pfd_gain_vctrl_v.size();
+        params.pfd_gain_slope_a = matching(file, "pfd_gain_slope_a", count);
+        all_positive(file, "pfd_gain_slope_a", params.pfd_gain_slope_a);
+        params.pfd_gain_static_s = matching(file, "pfd_gain_static_s", count);
     }
 
     params.loaded = needs;

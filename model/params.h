@@ -59,14 +59,15 @@ private:
 // Groups of parameters that a command can ask for
 enum Need : unsigned {
     kNeedFilter = 1u << 0,   // filter_r_ohm, filter_c1_f, filter_c2_f
-    kNeedRing = 1u << 1,     // ring_vctrl_v, ring_band_B_hz
+    kNeedRing = 1u << 1,     // ring_vctrl_v, ring_band_B_hz, ring_lag_s
     kNeedPump = 1u << 2,     // pump_vctrl_v, pump_up_a, pump_dn_a, pump_idle_a, pump_cycle_charge_c
     kNeedDetector = 1u << 3, // pfd_phase_s, pfd_charge_c, pfd_reset_pulse_s, pfd_dead_zone_s
     kNeedLimit = 1u << 4,    // pfd_limited_pulse_s, pfd_missing_edge_charge_c
     kNeedDelay = 1u << 5,    // div_delay_s
     kNeedDivider = 1u << 6,  // div_cycles_rK, div_strobes_rK
     kNeedPreset = 1u << 7,   // vmid_v, preset_r_ohm
-    kNeedAll = 0xffu,
+    kNeedGain = 1u << 8,     // pfd_gain_vctrl_v, pfd_gain_slope_a, pfd_gain_static_s
+    kNeedAll = 0x1ffu,
 };
 
 struct LoopParams {
@@ -80,6 +81,7 @@ struct LoopParams {
     // Ring, frequency against vctrl in each band, and the floor kept below the grid
     std::array<Curve, kBands> ring_hz;
     std::array<double, kBands> ring_floor_hz{};
+    double ring_lag_s = 0;      // first-order lag from vctrl to the ring frequency
 
     // Pump, against vctrl
     Curve pump_up_a, pump_dn_a, pump_idle_a, pump_cycle_charge_c;
@@ -88,6 +90,9 @@ struct LoopParams {
     Curve pfd_charge_c;
     double pfd_reset_pulse_s = 0, pfd_dead_zone_s = 0;
     double pfd_limited_pulse_s = 0, pfd_missing_edge_charge_c = 0;
+
+    // Detector gain about the locked static phase, at rising control voltages
+    std::vector<double> pfd_gain_vctrl_v, pfd_gain_slope_a, pfd_gain_static_s;
 
     // Dividers
     double div_delay_s = 0;

@@ -1,4 +1,5 @@
 // Loop model tests
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <complex>
@@ -6,6 +7,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
@@ -164,7 +166,7 @@ void test_params_missing()
         lines.push_back(line);
     const std::vector<std::pair<std::string, unsigned>> commands = {
         {"check", kCheckNeeds}, {"coldstart", kColdstartNeeds}, {"holdover", kHoldoverNeeds},
-        {"margin", kMarginNeeds}, {"step", kStepNeeds}};
+        {"margin", kMarginNeeds}, {"searched", kSearchedNeeds}, {"step", kStepNeeds}, {"transfer", kTransferNeeds}};
     int dropped = 0;
     for (size_t skip = 0; skip < lines.size(); ++skip) {
         std::istringstream words(lines[skip]);
@@ -210,7 +212,14 @@ void test_params_missing()
         {"pump_up_a", "pump_up_a 59.8e-6 nan 57.5e-6"},
         {"div_strobes_r1", "div_strobes_r1 0.5"},
         {"pfd_reset_pulse_s", "pfd_reset_pulse_s -267e-12"},
-        {"filter_r_ohm", "filter_r_ohm 7000 7000"}};
+        {"filter_r_ohm", "filter_r_ohm 7000 7000"},
+        {"ring_lag_s", "ring_lag_s -1e-12"},
+        {"ring_lag_s", "ring_lag_s 100e-9"},
+        {"ring_lag_s", "ring_lag_s 2ns"},
+        {"ring_lag_s", "ring_lag_s 1e-9 2e-9"},
+        {"pfd_gain_vctrl_v", "pfd_gain_vctrl_v 0.6 1.2 0.9"},
+        {"pfd_gain_slope_a", "pfd_gain_slope_a 63.4e-6 -64.5e-6 64.1e-6"},
+        {"pfd_gain_static_s", "pfd_gain_static_s -25e-12 10.7e-12"}};
     for (const auto& garble : garbles) {
         std::string changed;
         for (const std::string& line : lines)
@@ -296,6 +305,176 @@ void test_drift_and_worst()
     expect(std::isnan(worst_of({{"a", 1.0}, {"b", std::nan("")}}).second), "a NaN figure poisons the worst");
 }
 
+void test_furthest_from_one()
+{
+    expect(furthest_from_one({0.79, 1.24}) == 0, "0.79 before 1.24 gives 0.79");
+    expect(furthest_from_one({1.24, 0.79}) == 1, "1.24 before 0.79 gives 0.79");
+    expect(furthest_from_one({1.3, 0.85}) == 0, "1.3 before 0.85 gives 1.3");
+    expect(furthest_from_one({0.85, 1.3}) == 1, "0.85 before 1.3 gives 1.3");
+    expect(furthest_from_one({1.02, 0.9, 1.05, 1.08}) == 1, "0.9 is furthest of four");
+    for (const std::vector<double>& bad : std::vector<std::vector<double>>{
+             {}, {1.1, std::nan("")}, {std::nan(""), 1.1}, {0.9, 0.0}, {-1.2}, {1.0, INFINITY}}) {
+        bool refused = false;
+        try {
+            furthest_from_one(bad);
+        } catch (const std::invalid_argument&) {
+            refused = true;
+        }
+        expect(refused, "a list of " + std::to_string(bad.size()) + " with an empty, NaN, zero, negative or "
+                        "infinite value is refused");
+    }
+}
+
+// Sampled loop
+
+LoopGain test_loop(double lag_s)
+{
+    LoopGain gain;
+    gain.charge_slope_a = 120e-6;
+    gain.ring_gain_hz_per_v = 0.9e9;
+    gain.ring_lag_s = lag_s;
+    gain.divide = 24;
+    gain.r_ohm = 7e3;
+    gain.c1_f = 45e-12;
+    gain.c2_f = 3e-12;
+    gain.reference_hz = 50e6;
+    return gain;
+}
+
+// The continuous loop written out from its parts
+std::complex<double> written_loop(const LoopGain& gain, double omega)
+{
+    std::complex<double> s(0, omega);
+    std::complex<double> z = 1.0 / (s * gain.c2_f + 1.0 / (gain.r_ohm + 1.0 / (s * gain.c1_f)));
+    return gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s) / (1.0 + s * gain.ring_lag_s);
+}
+
+// Alias sum term by term, with the aliases paired about zero
+std::complex<double> brute_alias_sum(const LoopGain& gain, double omega, int terms)
+{
+    double sampling = 2 * kPi * gain.reference_hz;
+    std::complex<double> sum = written_loop(gain, omega);
+    for (int k = terms; k >= 1; --k)
+        sum += written_loop(gain, omega + k * sampling) + written_loop(gain, omega - k * sampling);
+    return sum;
+}
+
+// Impulse-invariant z-transform: T times the sum of h(nT) z^-n, where h is the
+// loop's impulse response A t + B + sum C e^(-a t), with its own residues
+std::complex<double> z_domain_loop(const LoopGain& gain, double omega)
+{
+    double total = gain.c1_f + gain.c2_f, t = 1 / gain.reference_hz;
+    double k = gain.charge_slope_a * gain.ring_gain_hz_per_v / (gain.divide * total);
+    double zero = gain.r_ohm * gain.c1_f, pole = gain.r_ohm * gain.c1_f * gain.c2_f / total, lag = gain.ring_lag_s;
+    std::complex<double> back = std::exp(std::complex<double>(0, -omega * t));
+    std::complex<double> sum = k * t * t * back / ((1.0 - back) * (1.0 - back));
+    sum += t * k * (zero - pole - lag) / (1.0 - back);
+    double pole_residue = lag > 0 ? k * pole * (pole - zero) / (pole - lag) : k * (pole - zero);
+    sum += t * pole_residue / (1.0 - std::exp(-t / pole) * back);
+    if (lag > 0) {
+        double lag_residue = k * lag * (lag - zero) / (lag - pole);
+        sum += t * lag_residue / (1.0 - std::exp(-t / lag) * back);
+    }
+    return sum;
+}
+
+double relative_error(std::complex<double> value, std::complex<double> expected)
+{
+    return std::abs(value - expected) / std::abs(expected);
+}
+
+void test_sampled_loop()
+{
+    for (double lag : {0.0, 2e-9}) {
+        LoopGain gain = test_loop(lag);
+        std::string with = lag > 0 ? " with a 2 ns lag" : " without lag";
+        for (double offset : {1e5, 1e6, 2.5e6, 6e6, 13e6, 24.9e6}) {
+            double omega = 2 * kPi * offset;
+            std::complex<double> sampled = open_loop(gain, omega);
+            std::string at = " at " + std::to_string(offset / 1e6) + " MHz" + with;
+            expect(relative_error(continuous_loop(gain, omega), written_loop(gain, omega)) < 1e-12,
+                   "continuous loop" + at);
+            expect(relative_error(sampled, brute_alias_sum(gain, omega, 100000)) < 1e-5, "alias sum by terms" + at);
+            expect(relative_error(sampled, z_domain_loop(gain, omega)) < 1e-9, "z-domain form" + at);
+
+            // The tolerance above must see a half-period delay and a doubled gain
+            std::complex<double> delayed = written_loop(gain, omega) * std::exp(std::complex<double>(0, -omega * 10e-9));
+            expect(relative_error(delayed, sampled) > 1e-3, "the half-period delay differs" + at);
+            LoopGain doubled = gain;
+            doubled.charge_slope_a *= 2;
+            expect(relative_error(open_loop(doubled, omega), 2.0 * sampled) < 1e-12, "twice the slope doubles Ld" + at);
+        }
+    }
+
+    // A tiny lag must give the loop without one
+    LoopGain none = test_loop(0), tiny = test_loop(1e-15);
+    for (double offset : {2e5, 3e6, 20e6}) {
+        double omega = 2 * kPi * offset;
+        expect(relative_error(open_loop(tiny, omega), open_loop(none, omega)) < 1e-6,
+               "a 1 fs lag leaves Ld as without lag at " + std::to_string(offset / 1e6) + " MHz");
+    }
+    expect_near(phase_margin(tiny).degrees, phase_margin(none).degrees, 1e-4, "a 1 fs lag leaves the margin");
+
+    // A lag on the filter's pole, and a hair away from it, still sums
+    LoopGain base = test_loop(0);
+    double pole = base.r_ohm * base.c1_f * base.c2_f / (base.c1_f + base.c2_f);
+    for (double lag : {pole, pole * (1 + 1e-9), pole * (1 - 3e-8), pole * (1 + 0.9e-4), pole * (1 + 1.1e-4),
+                       pole * (1 - 1e-3)}) {
+        LoopGain gain = test_loop(lag);
+        for (double offset : {1e6, 8e6}) {
+            double omega = 2 * kPi * offset;
+            expect(relative_error(open_loop(gain, omega), brute_alias_sum(gain, omega, 100000)) < 1e-7,
+                   "lag within " + std::to_string(lag / pole - 1) + " of the filter pole at "
+                       + std::to_string(offset / 1e6) + " MHz");
+        }
+    }
+
+    // Ld is real at half the reference, where its aliases pair up
+    std::complex<double> half = open_loop(test_loop(2e-9), kPi * 50e6);
+    expect(std::fabs(half.imag()) < 1e-12 * std::fabs(half.real()), "Ld is real at fref / 2");
+
+    // Garbled loops are refused
+    std::vector<std::function<void(LoopGain&)>> garbles = {
+        [](LoopGain& g) { g.charge_slope_a = -g.charge_slope_a; }, [](LoopGain& g) { g.ring_gain_hz_per_v = 0; },
+        [](LoopGain& g) { g.ring_lag_s = -1e-9; },               [](LoopGain& g) { g.reference_hz = 0; },
+        [](LoopGain& g) { g.c2_f = std::nan(""); },              [](LoopGain& g) { g.divide = 0; }};
+    int refused = 0;
+    for (const auto& garble : garbles) {
+        LoopGain gain = test_loop(0);
+        garble(gain);
+        try {
+            open_loop(gain, 1e7);
+        } catch (const std::invalid_argument&) {
+            ++refused;
+        }
+        try {
+            phase_margin(gain);
+        } catch (const std::invalid_argument&) {
+            ++refused;
+        }
+    }
+    expect(refused == 2 * static_cast<int>(garbles.size()), "every garbled loop is refused, "
+                                                                + std::to_string(refused) + " refusals");
+}
+
+// Margin found in the test from the z-domain form, by a scan and bisection of its own
+Margin z_domain_margin(const LoopGain& gain)
+{
+    auto magnitude = [&](double f) { return std::abs(z_domain_loop(gain, 2 * kPi * f)); };
+    double low = 1e3, high = 1e3;
+    while (magnitude(high) > 1)
+        high *= 1.01;
+    low = high / 1.01;
+    for (int k = 0; k < 100; ++k) {
+        double middle = 0.5 * (low + high);
+        (magnitude(middle) > 1 ? low : high) = middle;
+    }
+    Margin margin;
+    margin.crossover_hz = 0.5 * (low + high);
+    margin.degrees = std::arg(-z_domain_loop(gain, 2 * kPi * margin.crossover_hz)) * 180 / kPi;
+    return margin;
+}
+
 // A type-2 third-order loop has its largest margin, atan((b - 1) / (2 sqrt b))
 // with b = 1 + C1 / C2, when it crosses over at the zero times sqrt b
 void test_phase_margin()
@@ -308,7 +487,9 @@ void test_phase_margin()
     double impedance = std::sqrt(1 + std::pow(crossover * r * c1, 2))
         / (crossover * (c1 + c2) * std::sqrt(1 + std::pow(crossover * r * series, 2)));
     double slope = crossover * divide / (ring * impedance);
+    double best = std::atan((b - 1) / (2 * std::sqrt(b))) * 180 / kPi;
 
+    // Sampled far faster than the loop, it is the continuous loop
     LoopGain gain;
     gain.charge_slope_a = slope;
     gain.ring_gain_hz_per_v = ring;
@@ -316,56 +497,100 @@ void test_phase_margin()
     gain.r_ohm = r;
     gain.c1_f = c1;
     gain.c2_f = c2;
-    double best = std::atan((b - 1) / (2 * std::sqrt(b))) * 180 / kPi;
+    gain.reference_hz = 50e9;
+    Margin fast = phase_margin(gain);
+    expect_near(fast.degrees, best, 0.01, "margin at the optimum crossover, sampled at 50 GHz");
+    expect_near(fast.crossover_hz, crossover / (2 * kPi), 100, "crossover, sampled at 50 GHz");
 
-    Margin continuous = phase_margin(gain);
-    expect_near(continuous.degrees, best, 0.01, "margin at the optimum crossover");
-    expect_near(continuous.crossover_hz, crossover / (2 * kPi), 1, "crossover frequency");
-
+    // At 50 MHz against the z-domain form, and away from the delay's answer
     gain.reference_hz = 50e6;
     Margin sampled = phase_margin(gain);
-    expect_near(sampled.degrees, best - crossover * 0.5 / 50e6 * 180 / kPi, 0.01, "margin with the sampling delay");
+    Margin known = z_domain_margin(gain);
+    expect_near(sampled.degrees, known.degrees, 0.01, "sampled margin against the z-domain form");
+    expect_near(sampled.crossover_hz, known.crossover_hz, 1, "sampled crossover against the z-domain form");
+    double delayed = best - crossover * 0.5 / 50e6 * 180 / kPi;
+    expect(sampled.degrees - delayed > 2, "the sampled margin lies above the half-period delay's");
+
+    // With the review's test loop and a lag
+    for (double lag : {0.0, 2e-9, 5e-9}) {
+        LoopGain lagged = test_loop(lag);
+        Margin found = phase_margin(lagged);
+        Margin expected = z_domain_margin(lagged);
+        std::string with = " with a lag of " + std::to_string(lag * 1e9) + " ns";
+        expect_near(found.degrees, expected.degrees, 0.01, "margin" + with);
+        expect_near(found.crossover_hz, expected.crossover_hz, 1, "crossover" + with);
+    }
+    expect(phase_margin(test_loop(10e-9)).degrees < phase_margin(test_loop(0)).degrees - 5,
+           "a lag of 10 ns takes margin off");
 
     gain.charge_slope_a = 2 * slope;
-    double doubled = phase_margin(gain).degrees;
-    expect(std::fabs(doubled - sampled.degrees) > 2, "twice the gain moves the margin by more than 2 degrees");
+    expect(std::fabs(phase_margin(gain).degrees - sampled.degrees) > 2, "twice the gain moves the margin by 2 degrees");
 
-    gain.charge_slope_a = -slope;
-    expect(phase_margin(gain).degrees < 0, "a swapped sign leaves no margin");
-}
-
-void test_charge_slope()
-{
-    LoopParams params = load_params(cases + "/typical.txt", kNeedAll);
-    ParamFile file = typical_file();
-    std::vector<double> x = {-50e-12, -10e-12, 0, 10e-12, 50e-12};
-    std::vector<double> widths = {-52.2e-12, -10.24e-12, 0.49e-12, 11.39e-12, 54.6e-12};
-    double sxy = 0, sxx = 0;
-    for (size_t k = 0; k < x.size(); ++k) {
-        sxy += x[k] * widths[k] * 60e-6;
-        sxx += x[k] * x[k];
-    }
-    expect_near(charge_slope(params), sxy / sxx, 1e-9, "slope fitted across zero");
-    expect(std::fabs(charge_slope(params) - 1.07 * 60e-6) < 0.02 * 60e-6, "slope near 1.07 times 60 uA");
-
-    // A scattered point at zero must not turn the slope round
-    file = typical_file();
-    file.set("pfd_charge_c", {-3.132e-15, -0.2e-15, -0.9e-15, 0.683e-15, 3.276e-15});
-    expect(charge_slope(read_params(file, kNeedAll)) > 50e-6, "a scattered zero point leaves the slope positive");
-
-    file = typical_file();
-    file.set("pfd_phase_s", {-1e-9, -0.5e-9, 0, 0.5e-9, 1e-9});
+    // No crossover below fref / 2 fails
+    gain.charge_slope_a = 400 * slope;
     bool refused = false;
     try {
-        charge_slope(read_params(file, kNeedAll));
-    } catch (const ParamError&) {
+        phase_margin(gain);
+    } catch (const std::runtime_error& error) {
+        refused = std::string(error.what()).find("no crossover") != std::string::npos;
+    }
+    expect(refused, "a loop with no crossover below fref / 2 throws");
+
+    gain.charge_slope_a = -slope;
+    refused = false;
+    try {
+        phase_margin(gain);
+    } catch (const std::invalid_argument&) {
         refused = true;
     }
-    expect(refused, "a grid with nothing within 60 ps is refused");
+    expect(refused, "a swapped sign is refused");
+}
 
-    file = typical_file();
-    file.set("pfd_charge_c", {3.276e-15, 0.683e-15, 0.0294e-15, -0.614e-15, -3.132e-15});
-    expect(charge_slope(read_params(file, kNeedAll)) < 0, "a swapped table gives a negative slope");
+void test_detector_gain()
+{
+    ParamFile file = typical_file();
+    file.set("pump_vctrl_v", {0.4, 1.4});
+    file.set("pump_up_a", {50e-6, 70e-6});
+    file.set("pump_dn_a", {54e-6, 74e-6});
+    file.set("pump_idle_a", {0, 0});
+    file.set("pump_cycle_charge_c", {0, 0});
+    file.set("pfd_gain_vctrl_v", {0.6, 1.0});
+    file.set("pfd_gain_slope_a", {112e-6, 64e-6});
+    file.set("pfd_gain_static_s", {30e-12, 50e-12});
+    LoopParams params = read_params(file, kNeedAll);
+
+    // Icp is 56 uA at 0.6 V and 64 uA at 1.0 V, so the ratios are 2.0 and 1.0
+    expect_near(pump_current(params, 0.6), 56e-6, 1e-12, "Icp is the mean of UP and DN");
+    expect_near(detector_gain_ratio(params, 0.6), 2.0, 1e-9, "ratio at the first voltage");
+    expect_near(detector_gain_ratio(params, 0.9), 1.25, 1e-9, "ratio linear between the voltages");
+    expect_near(detector_gain_ratio(params, 0.45), 2.0, 1e-9, "ratio held below the first voltage");
+    expect_near(detector_gain_ratio(params, 1.3), 1.0, 1e-9, "ratio held above the last voltage");
+    expect_near(detector_slope(params, 0.9), 1.25 * 62e-6, 1e-12, "slope is the ratio times Icp there");
+    expect_near(detector_slope(params, 1.3), 70e-6, 1e-12, "slope above the voltages follows Icp");
+    expect_near(locked_static_phase(params, 0.7), 35e-12, 1e-18, "static phase linear between the voltages");
+
+    file.set("pfd_gain_vctrl_v", {0.9});
+    file.set("pfd_gain_slope_a", {93e-6});
+    file.set("pfd_gain_static_s", {40e-12});
+    params = read_params(file, kNeedAll);
+    expect_near(detector_gain_ratio(params, 0.5), 1.5, 1e-9, "one voltage holds its ratio everywhere");
+    expect_near(detector_slope(params, 0.5), 1.5 * 54e-6, 1e-12, "one voltage scales with Icp");
+
+    // Malformed groups
+    const std::vector<std::vector<std::pair<std::string, std::vector<double>>>> garbles = {
+        {{"pfd_gain_vctrl_v", {0.9, 0.8}}, {"pfd_gain_slope_a", {1e-4, 1e-4}}, {"pfd_gain_static_s", {0, 0}}},
+        {{"pfd_gain_slope_a", {93e-6, 90e-6}}},
+        {{"pfd_gain_static_s", {}}},
+        {{"pfd_gain_slope_a", {-93e-6}}},
+        {{"pfd_gain_slope_a", {0}}}};
+    const std::vector<std::string> names = {"pfd_gain_vctrl_v", "pfd_gain_slope_a", "pfd_gain_static_s",
+                                            "pfd_gain_slope_a", "pfd_gain_slope_a"};
+    for (size_t k = 0; k < garbles.size(); ++k) {
+        ParamFile changed = file;
+        for (const auto& field : garbles[k])
+            changed.set(field.first, field.second);
+        expect_param_error([&] { read_params(changed, kNeedGain); }, names[k]);
+    }
 }
 
 // Loop
@@ -440,6 +665,177 @@ void test_fb_edges()
                                   + " (worst " + std::to_string(worst * 1e15) + " fs)");
         expect(strobes, "early high and late low at each fb edge at ratio code " + std::to_string(ratio));
     }
+}
+
+// The waveform of a segment must be the filter's own closed form, and the
+// lagged voltage a plain integration of its lag
+void test_waveform()
+{
+    const double r = 7e3, c1 = 45e-12, c2 = 3e-12, preset = 5.4e3, vmid = 0.9;
+    for (bool on : {false, true}) {
+        Filter filter(r, c1, c2, preset, vmid);
+        filter.set(0.62, 0.55);
+        const double current = 40e-6, lag = 1.5e-9;
+        Waveform wave = filter.waveform(current, on);
+        std::string with = on ? " with preset" : " without preset";
+        double worst = 0;
+        for (double t : {0.0, 0.3e-9, 2e-9, 17e-9, 60e-9}) {
+            double vctrl_v, vzero_v;
+            filter.voltages_after(t, current, on, vctrl_v, vzero_v);
+            worst = std::max(worst, std::fabs(wave.at(t) - vctrl_v));
+        }
+        expect(worst < 1e-12, "waveform against voltages_after" + with);
+
+        // Fine RK4 steps on the lag and the running integral
+        double lagged = 0.7, area = 0, t = 0, step = 1e-12;
+        auto slope = [&](double time, double v) { return (wave.at(time) - v) / lag; };
+        while (t < 20e-9 - 1e-18) {
+            double k1 = slope(t, lagged), k2 = slope(t + step / 2, lagged + step * k1 / 2);
+            double k3 = slope(t + step / 2, lagged + step * k2 / 2), k4 = slope(t + step, lagged + step * k3);
+            area += step * (wave.at(t) + 4 * wave.at(t + step / 2) + wave.at(t + step)) / 6;
+            lagged += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6;
+            t += step;
+        }
+        expect_near(wave.lagged(20e-9, 0.7, lag), lagged, 1e-9, "lagged voltage after 20 ns" + with);
+        expect_near(wave.integral(20e-9), area, 1e-18, "vctrl integral over 20 ns" + with);
+        expect_near(wave.lagged(20e-9, 0.7, 1e-18), wave.at(20e-9), 1e-10, "a vanishing lag follows vctrl" + with);
+    }
+
+    // A lag on one of the waveform's own rates
+    Waveform wave;
+    wave.offset = 0.9;
+    wave.terms = 1;
+    wave.amplitude[0] = -0.1;
+    wave.rate[0] = -1 / 2e-9;
+    double expected = 0.9 - 0.1 * (3e-9 / 2e-9) * std::exp(-1.5);
+    expect_near(wave.lagged(3e-9, 0.9, 2e-9), expected, 1e-12, "lag equal to the waveform's own time constant");
+}
+
+// With a lagged linear ring, fb edges against a fine RK4 run of the lag and the ring phase
+void test_fb_edges_lagged()
+{
+    const double idle = 1e-6, v0 = 0.6;
+    for (double lag : {0.3e-9, 2e-9}) {
+        ParamFile file = typical_file();
+        file.set("ring_vctrl_v", {0.4, 1.4});
+        for (int band = 0; band < kBands; ++band)
+            file.set("ring_band_" + std::to_string(band) + "_hz", {0.7e9, 1.7e9});
+        file.set("pump_idle_a", {idle, idle, idle});
+        file.set("ring_lag_s", {lag});
+        LoopParams params = read_params(file, kNeedAll);
+
+        const double total = params.filter_c1_f + params.filter_c2_f;
+        const double tau = params.filter_r_ohm * params.filter_c1_f * params.filter_c2_f / total;
+        const double lift = idle * params.filter_r_ohm * std::pow(params.filter_c1_f / total, 2);
+        auto vctrl = [&](double t) { return v0 + idle * t / total + lift * (1 - std::exp(-t / tau)); };
+        auto frequency = [](double v) { return 0.7e9 + 1e9 * (v - 0.4); };
+
+        // Ring cycles on a 1 ps grid, with the edge times read by Hermite interpolation
+        const double step = 1e-12;
+        std::vector<double> cycles = {0}, hertz = {frequency(v0)};
+        double lagged = v0, phase = 0, t = 0;
+        while (t < 0.3e-6) {
+            auto dv = [&](double time, double v) { return (vctrl(time) - v) / lag; };
+            double k1 = dv(t, lagged), p1 = frequency(lagged);
+            double k2 = dv(t + step / 2, lagged + step * k1 / 2), p2 = frequency(lagged + step * k1 / 2);
+            double k3 = dv(t + step / 2, lagged + step * k2 / 2), p3 = frequency(lagged + step * k2 / 2);
+            double k4 = dv(t + step, lagged + step * k3), p4 = frequency(lagged + step * k3);
+            lagged += step * (k1 + 2 * k2 + 2 * k3 + k4) / 6;
+            phase += step * (p1 + 2 * p2 + 2 * p3 + p4) / 6;
+            t += step;
+            cycles.push_back(phase);
+            hertz.push_back(frequency(lagged));
+        }
+        auto time_of = [&](double target) {
+            size_t k = std::upper_bound(cycles.begin(), cycles.end(), target) - cycles.begin() - 1;
+            double low = 0, high = 1;
+            for (int iteration = 0; iteration < 60; ++iteration) {
+                double u = 0.5 * (low + high), u2 = u * u, u3 = u2 * u;
+                double value = (2 * u3 - 3 * u2 + 1) * cycles[k] + (u3 - 2 * u2 + u) * step * hertz[k]
+                    + (-2 * u3 + 3 * u2) * cycles[k + 1] + (u3 - u2) * step * hertz[k + 1];
+                (value < target ? low : high) = u;
+            }
+            return (k + 0.5 * (low + high)) * step;
+        };
+
+        HeldController controller(idle_outputs(4));
+        Loop loop(params, controller);
+        loop.set_vctrl(v0);
+        loop.set_rst_n(true);
+        loop.set_en(true);
+        std::vector<double> edges;
+        loop.on_fb_rise = [&](double time) { edges.push_back(time); };
+        loop.run_until(0.29e-6);
+
+        double worst = 0;
+        for (size_t k = 0; k < edges.size(); ++k)
+            worst = std::max(worst, std::fabs(edges[k] - time_of(3.0 + 24.0 * k) - params.div_delay_s));
+        expect(edges.size() > 10, "fb runs with a lag");
+        expect(worst < 1e-13, "fb edges within 0.1 ps with a lag of " + std::to_string(lag * 1e9) + " ns (worst "
+                                  + std::to_string(worst * 1e15) + " fs)");
+    }
+}
+
+// A vctrl step reaches a linear ring through its lag, so the ring falls behind
+// by the lag times the frequency step
+void test_ring_lag_step()
+{
+    for (double lag : {0.0, 2e-9, 8e-9}) {
+        ParamFile file = typical_file();
+        file.set("ring_vctrl_v", {0.4, 1.4});
+        for (int band = 0; band < kBands; ++band)
+            file.set("ring_band_" + std::to_string(band) + "_hz", {0.7e9, 1.7e9});
+        file.set("pump_idle_a", {0, 0, 0});
+        file.set("ring_lag_s", {lag});
+        LoopParams params = read_params(file, kNeedAll);
+        std::string with = " with a lag of " + std::to_string(lag * 1e9) + " ns";
+
+        // Settled start
+        HeldController settled_controller(idle_outputs(4));
+        Loop settled(params, settled_controller);
+        settled.set_vctrl(0.9);
+        settled.set_rst_n(true);
+        settled.set_en(true);
+        settled.run_until(100e-9);
+        expect_near(settled.ring_cycles(), 1.2e9 * 100e-9, 1e-6, "set_vctrl starts the ring settled" + with);
+
+        // Step of 0.1 V, so 100 MHz, with the ring's voltage held at 0.8 V
+        HeldController controller(idle_outputs(4));
+        Loop loop(params, controller);
+        loop.set_vctrl(0.8);
+        loop.set_rst_n(true);
+        loop.set_en(true);
+        loop.set_vctrl_alone(0.9);
+        loop.run_until(100e-9);
+        double deficit = 1.2e9 * 100e-9 - loop.ring_cycles();
+        expect_near(deficit, 100e6 * lag, 0.01 * 100e6 * lag + 1e-9, "ring phase deficit after the step" + with);
+        expect_near(loop.ring_frequency(), 1.2e9, 1e3, "the ring reaches the new frequency" + with);
+    }
+}
+
+// A 1 fs lag must give the fb edges of no lag
+void test_tiny_lag()
+{
+    ParamFile file = typical_file();
+    file.set("pump_idle_a", {1e-6, 1e-6, 1e-6});
+    std::vector<std::vector<double>> edges(2);
+    for (int run = 0; run < 2; ++run) {
+        file.set("ring_lag_s", {run == 0 ? 0.0 : 1e-15});
+        LoopParams params = read_params(file, kNeedAll);
+        HeldController controller(idle_outputs(2));
+        Loop loop(params, controller);
+        loop.set_vctrl(0.7);
+        loop.set_rst_n(true);
+        loop.set_en(true);
+        loop.on_fb_rise = [&](double time) { edges[run].push_back(time); };
+        loop.run_until(0.3e-6);
+    }
+    double worst = 0;
+    for (size_t k = 0; k < edges[0].size() && k < edges[1].size(); ++k)
+        worst = std::max(worst, std::fabs(edges[0][k] - edges[1][k]));
+    expect(edges[0].size() == edges[1].size() && edges[0].size() > 10, "the same fb edge count with a 1 fs lag");
+    expect(worst < 1e-14, "fb edges within 10 fs of no lag with a 1 fs lag (worst " + std::to_string(worst * 1e15)
+                              + " fs)");
 }
 
 // fb stays high for the first half of the count, in whole ck2 cycles
@@ -588,6 +984,46 @@ void test_step_program()
     status = run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9", output);
     expect(status != 0, "step without a cycle count fails");
 
+    // A small step moves t_fb - t_ref at its comparison by exactly its size
+    std::string plain, moved;
+    int first = run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60", plain);
+    int second = run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 50e-12 50", moved);
+    expect(first == 0 && second == 0, "step exits 0 with and without the small step");
+    auto errors_of = [](const std::string& text) {
+        std::vector<double> found;
+        std::istringstream in(text);
+        std::string line;
+        int cycle;
+        double error, vctrl;
+        while (std::getline(in, line))
+            if (std::sscanf(line.c_str(), "%d %lf %lf", &cycle, &error, &vctrl) == 3)
+                found.push_back(error);
+        return found;
+    };
+    std::vector<double> before = errors_of(plain), after = errors_of(moved);
+    expect(before.size() == 60 && after.size() == 60, "sixty lines with and without the small step");
+    if (before.size() == 60 && after.size() == 60) {
+        bool same = true;
+        for (int k = 0; k < 50; ++k)
+            same = same && before[k] == after[k];
+        expect(same, "the lines before the small step are unchanged");
+        expect_near(after[50] - before[50], -50e-12, 0.5e-12, "t_fb - t_ref falls by 50 ps at comparison 50");
+        expect(after[51] > after[50], "the loop starts to correct the small step");
+    }
+    std::string late;
+    run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 -20e-12 0", late);
+    std::vector<double> early = errors_of(late);
+    expect(early.size() == 60 && !before.empty() && std::fabs(early[0] - before[0] - 20e-12) < 0.01e-12,
+           "a small step of -20 ps at comparison 0 moves the first error by +20 ps");
+    expect(run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 50e-12", output) == 2,
+           "step with a small step and no cycle fails");
+    expect(run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 50e-12 60", output) == 1,
+           "a small step past the last cycle fails");
+    expect(run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 6e-9 10", output) == 1,
+           "a small step over a quarter period fails");
+    expect(run_program("step " + cases + "/typical.txt 4 7 0.8866 1e-9 60 50ps 10", output) == 1,
+           "a garbled small step fails");
+
     // The loop bench measures the locked band alone
     status = run_program("step " + cases + "/step_band7.txt 4 7 0.8866 1e-9 5", output);
     expect(status == 0 && output.find("0 -1.000000e-09") != std::string::npos, "step runs on band 7 alone");
@@ -597,43 +1033,110 @@ void test_step_program()
     expect(status == 2, "margin refuses a file without every band");
 }
 
-// Closed-loop transfers against the loop written out by hand
+// The event loop's answer to a small step after lock must be the impulse-sampled
+// loop's, x_n = -step - sum T h((n - m) T) x_m with h the loop's impulse response
+void test_step_against_sampled_loop()
+{
+    const int cycles = 200, from = 120, count = 80;
+    const double step = 2e-12, period = 20e-9;
+    for (double lag : {0.0, 2e-9}) {
+        ParamFile file = typical_file();
+        file.set("ring_lag_s", {lag});
+        LoopParams params = read_params(file, kStepNeeds, 7);
+        std::ostringstream plain, moved;
+        command_step(params, 4, 7, 0.8866, 1e-9, cycles, plain);
+        command_step(params, 4, 7, 0.8866, 1e-9, cycles, moved, step, from);
+        auto rows = [](const std::string& text) {
+            std::vector<std::pair<double, double>> found;
+            std::istringstream in(text);
+            std::string line;
+            int cycle;
+            double error, vctrl;
+            while (std::getline(in, line))
+                if (std::sscanf(line.c_str(), "%d %lf %lf", &cycle, &error, &vctrl) == 3)
+                    found.emplace_back(error, vctrl);
+            return found;
+        };
+        auto before = rows(plain.str()), after = rows(moved.str());
+        expect(before.size() == cycles && after.size() == cycles, "two hundred cycles");
+        if (before.size() != cycles || after.size() != cycles)
+            continue;
+
+        // Linearise at the locked error and voltage
+        double locked = before[from - 1].first, vlock = before[from - 1].second;
+        double slope = (params.pfd_charge_c(locked) - params.pfd_charge_c(locked - step)) / step;
+        double total = params.filter_c1_f + params.filter_c2_f;
+        double scale = slope * params.ring_gain(7, vlock) / (24 * total);
+        double zero = params.filter_r_ohm * params.filter_c1_f;
+        std::vector<double> taus = {params.filter_r_ohm * params.filter_c1_f * params.filter_c2_f / total};
+        if (lag > 0)
+            taus.push_back(lag);
+        auto response = [&](double t) {
+            double h = scale * t + scale * zero;
+            for (size_t i = 0; i < taus.size(); ++i) {
+                double residue = scale * (taus[i] - zero);
+                for (size_t j = 0; j < taus.size(); ++j)
+                    if (j != i)
+                        residue /= 1 - taus[j] / taus[i];
+                h += residue * std::exp(-t / taus[i]) - scale * taus[i];
+            }
+            return h;
+        };
+        std::vector<double> linear(count);
+        double worst = 0;
+        for (int n = 0; n < count; ++n) {
+            linear[n] = -step;
+            for (int m = 0; m < n; ++m)
+                linear[n] -= period * response((n - m) * period) * linear[m];
+            double event = after[from + n].first - before[from + n].first;
+            worst = std::max(worst, std::fabs(event - linear[n]));
+        }
+        expect(worst < 0.01 * step, "a 2 ps step follows the sampled loop within 1% over 80 cycles with a lag of "
+                                        + std::to_string(lag * 1e9) + " ns (worst " + std::to_string(worst * 1e15)
+                                        + " fs)");
+        expect(std::fabs(linear[1] / linear[0]) < 0.9, "the sampled loop corrects the step");
+    }
+}
+
+// Closed-loop transfers against the loop's own sums term by term
 void test_transfer_known_answer()
 {
     using Complex = std::complex<double>;
-    LoopGain gain;
-    gain.charge_slope_a = 60e-6;
-    gain.ring_gain_hz_per_v = 0.9e9;
-    gain.divide = 24;
-    gain.r_ohm = 7e3;
-    gain.c1_f = 45e-12;
-    gain.c2_f = 3e-12;
-    gain.reference_hz = 50e6;
+    for (double lag : {0.0, 2e-9}) {
+        LoopGain gain = test_loop(lag);
+        std::string with = lag > 0 ? " with a 2 ns lag" : " without lag";
 
-    // Check the ends of the band
-    Transfer low = closed_loop(gain, 1e3);
-    expect_near(low.reference / 576, 1, 1e-3, "reference transfer is N^2 far below crossover");
-    expect(low.ring < 1e-9, "ring transfer vanishes far below crossover");
-    Transfer high = closed_loop(gain, 1e9);
-    expect(high.reference < 1e-5, "reference transfer vanishes far above crossover");
-    expect_near(high.ring, 1, 1e-3, "ring transfer is one far above crossover");
+        // Check the ends of the band
+        Transfer low = closed_loop(gain, 1e3);
+        expect_near(low.reference / 576, 1, 1e-3, "reference transfer is N^2 far below crossover" + with);
+        expect(low.ring < 1e-9, "ring transfer vanishes far below crossover" + with);
+        Transfer high = closed_loop(gain, 1e9);
+        expect(high.reference < 1e-5, "reference transfer vanishes far above crossover" + with);
+        expect_near(high.ring, 1, 1e-3, "ring transfer is one far above crossover" + with);
 
-    // Compare with the loop in its own form at offsets around crossover
-    for (double offset : {1e5, 2e6, 5e6, 25e6}) {
-        Complex s(0, 2 * kPi * offset);
-        Complex z = 1.0 / (s * gain.c2_f + 1.0 / (gain.r_ohm + 1.0 / (s * gain.c1_f)));
-        Complex loop = gain.charge_slope_a * z * gain.ring_gain_hz_per_v / (gain.divide * s)
-            * std::exp(-s * 0.5 / gain.reference_hz);
-        Transfer found = closed_loop(gain, offset);
-        std::string at = " at " + std::to_string(offset / 1e6) + " MHz";
-        expect_near(found.reference / std::norm(gain.divide * loop / (1.0 + loop)), 1, 0.01, "reference" + at);
-        expect_near(found.current / std::norm(z * 2.0 * kPi * gain.ring_gain_hz_per_v / s / (1.0 + loop)), 1,
-                    0.01, "current" + at);
-        expect_near(found.ring / std::norm(1.0 / (1.0 + loop)), 1, 0.01, "ring" + at);
+        for (double offset : {1e5, 2e6, 5e6, 25e6}) {
+            double omega = 2 * kPi * offset;
+            Complex s(0, omega);
+            Complex z = 1.0 / (s * gain.c2_f + 1.0 / (gain.r_ohm + 1.0 / (s * gain.c1_f)));
+            Complex loop = written_loop(gain, omega);
+            Complex tracked = loop / (1.0 + brute_alias_sum(gain, omega, 100000));
+            Complex per_volt = 2 * kPi * gain.ring_gain_hz_per_v / s / (1.0 + s * lag);
+            Transfer found = closed_loop(gain, offset);
+            std::string at = " at " + std::to_string(offset / 1e6) + " MHz" + with;
+            expect_near(found.reference / std::norm(gain.divide * tracked), 1, 1e-4, "reference" + at);
+            expect_near(found.current / std::norm(z * per_volt * (1.0 - tracked)), 1, 1e-4, "current" + at);
+            expect_near(found.ring / std::norm(1.0 - tracked), 1, 1e-4, "ring" + at);
+
+            // The half-period delay's transfers lie outside that tolerance
+            Complex delayed = loop * std::exp(-s * 10e-9);
+            double ring_delayed = std::norm(1.0 / (1.0 + delayed));
+            if (offset >= 2e6)
+                expect(std::fabs(ring_delayed / found.ring - 1) > 0.01, "the delay's ring transfer differs" + at);
+        }
     }
 
     // A doubled slope must show
-    LoopGain doubled = gain;
+    LoopGain gain = test_loop(0), doubled = test_loop(0);
     doubled.charge_slope_a *= 2;
     expect(closed_loop(doubled, 1e6).ring < 0.5 * closed_loop(gain, 1e6).ring,
            "twice the slope suppresses the ring further at 1 MHz");
@@ -647,7 +1150,8 @@ void test_transfer_known_answer()
     expect(refused, "a zero offset is refused");
 }
 
-// Figures of the transfer call, checked against a separate hand computation
+// Figures of the transfer call, against a brute-force alias sum of two million
+// terms made apart from the model (numpy)
 void test_transfer_program()
 {
     std::string output;
@@ -656,7 +1160,7 @@ void test_transfer_program()
     std::istringstream lines(output);
     std::string line;
     std::vector<std::array<double, 4>> rows;
-    double crossover = std::nan(""), margin = std::nan("");
+    double crossover = std::nan(""), margin = std::nan(""), lag = std::nan(""), ratio = std::nan("");
     while (std::getline(lines, line)) {
         std::array<double, 4> row;
         if (std::sscanf(line.c_str(), "offset %lf reference %lf current %lf ring %lf", &row[0], &row[1], &row[2],
@@ -664,29 +1168,38 @@ void test_transfer_program()
             rows.push_back(row);
         std::sscanf(line.c_str(), "crossover_hz = %lf", &crossover);
         std::sscanf(line.c_str(), "phase_margin_deg = %lf", &margin);
+        std::sscanf(line.c_str(), "ring_lag_s = %lf", &lag);
+        std::sscanf(line.c_str(), "detector_gain_ratio = %lf", &ratio);
     }
     expect(rows.size() == 4, "one line an offset");
-    const double expected[4][4] = {{1e5, 5.854844e2, 6.420554e12, 6.939186e-5},
-                                   {2e6, 7.775564e2, 8.526860e12, 9.753428e-1},
-                                   {5e6, 1.862632e2, 2.042605e12, 2.003398},
-                                   {25e6, 4.897676e-1, 5.370903e9, 1.016103}};
+    const double expected[4][4] = {{1e5, 5.8523746e2, 6.1058887e12, 6.5991028e-5},
+                                   {2e6, 6.3536737e2, 6.6279089e12, 7.5813173e-1},
+                                   {5e6, 1.4653947e2, 1.5274195e12, 1.4981018},
+                                   {25e6, 5.5671954e-1, 5.6055901e9, 1.0605028}};
     for (size_t k = 0; k < rows.size() && k < 4; ++k)
         for (int column = 1; column < 4; ++column)
-            expect_near(rows[k][column] / expected[k][column], 1, 0.01,
+            expect_near(rows[k][column] / expected[k][column], 1, 1e-5,
                         "transfer column " + std::to_string(column) + " at " + std::to_string(expected[k][0]) + " Hz");
+    expect_near(crossover, 2336999.05, 1, "crossover as the brute-force sum gives it");
+    expect_near(margin, 60.421, 0.002, "margin as the brute-force sum gives it");
+    expect(lag == 0, "ring_lag_s printed");
+    expect_near(ratio, 1.0, 1e-9, "detector gain ratio printed");
 
-    // Same loop through phase_margin
-    LoopGain gain;
+    // A lag reaches the transfers
+    ParamFile file = ParamFile::load(cases + "/transfer.txt");
+    file.set("ring_lag_s", {2e-9});
+    LoopParams params = read_params(file, kTransferNeeds, 7);
+    std::ostringstream lagged;
+    expect(command_transfer(params, 4, 7, 0.9, {5e6}, lagged) == 0, "transfer runs with a lag");
+    expect(lagged.str().find("ring_lag_s = 2e-09") != std::string::npos, "the lag is printed");
+    LoopGain gain = test_loop(2e-9);
     gain.charge_slope_a = 60e-6;
-    gain.ring_gain_hz_per_v = 0.9e9;
-    gain.divide = 24;
-    gain.r_ohm = 7e3;
-    gain.c1_f = 45e-12;
-    gain.c2_f = 3e-12;
-    gain.reference_hz = 50e6;
-    Margin known = phase_margin(gain);
-    expect_near(crossover, known.crossover_hz, 1, "crossover printed as phase_margin finds it");
-    expect_near(margin, known.degrees, 0.01, "margin printed as phase_margin finds it");
+    Transfer with_lag = closed_loop(gain, 5e6);
+    double ring = 0;
+    for (std::istringstream in(lagged.str()); std::getline(in, line);)
+        std::sscanf(line.c_str(), "offset %*f reference %*f current %*f ring %lf", &ring);
+    expect_near(ring / with_lag.ring, 1, 1e-6, "the lagged ring transfer as closed_loop gives it");
+    expect(std::fabs(ring / expected[2][3] - 1) > 0.01, "the lag moves the ring transfer at 5 MHz");
 
     // Refusals
     expect(run_program("transfer " + cases + "/transfer.txt 4 7 0.9", output) == 2, "transfer without an offset");
@@ -698,6 +1211,98 @@ void test_transfer_program()
     expect(status == 2 && output.find("ring_band_6_hz") != std::string::npos, "transfer in a band not given");
     status = run_program("transfer " + cases + "/garbled.txt 4 7 0.9 1e6", output);
     expect(status == 2 && output.find("filter_c1_f") != std::string::npos, "transfer refuses a garbled C1");
+    status = run_program("transfer " + cases + "/step_band7.txt 4 7 0.9 1e6", output);
+    expect(status == 2 && output.find("pfd_gain_vctrl_v") != std::string::npos, "transfer needs the detector gain");
+}
+
+// The searched call runs every cold start and linearises there
+void test_searched_program()
+{
+    std::string output;
+    int status = run_program("searched " + cases + "/typical.txt", output);
+    expect(status == 0, "searched exits 0");
+    std::istringstream lines(output);
+    std::string line;
+    int ratio_lines = 0, figures = 0;
+    double least = 1e9, low = 1e9, high = 0;
+    std::map<std::string, double> found;
+    std::vector<double> icp_r(kRatios, std::nan(""));
+    LoopParams params = load_params(cases + "/typical.txt", kSearchedNeeds);
+    while (std::getline(lines, line)) {
+        int ratio, divide, band;
+        double vlock, kvco, relative, icp, icpr, slope, gain_ratio, statics, crossover, degrees;
+        if (std::sscanf(line.c_str(),
+                        "searched ratio %d (N = %d): band %d, vlock %lf V, kvco %lf GHz/V, kvco/f %lf /V, icp %lf uA, "
+                        "icp r %lf V, slope %lf uA, ratio %lf, static %lf ps, crossover %lf MHz, %lf deg",
+                        &ratio, &divide, &band, &vlock, &kvco, &relative, &icp, &icpr, &slope, &gain_ratio, &statics,
+                        &crossover, &degrees) == 13) {
+            ++ratio_lines;
+            least = std::min(least, degrees);
+            low = std::min(low, crossover);
+            high = std::max(high, crossover);
+            if (ratio >= 0 && ratio < kRatios)
+                icp_r[ratio] = icpr;
+            std::string at = " at ratio code " + std::to_string(ratio);
+            expect_near(relative, kvco * 1e9 / (divide * 50e6), 2e-3, "kvco/f printed" + at);
+            expect_near(icp * 1e-6, pump_current(params, vlock), 0.01e-6, "Icp printed" + at);
+            expect_near(gain_ratio, slope / icp, 1e-3, "slope over Icp printed" + at);
+
+            // Margin of the printed lock, found here again
+            LoopGain gain;
+            gain.charge_slope_a = detector_slope(params, vlock);
+            gain.ring_gain_hz_per_v = params.ring_gain(band, vlock);
+            gain.ring_lag_s = params.ring_lag_s;
+            gain.divide = divide;
+            gain.r_ohm = params.filter_r_ohm;
+            gain.c1_f = params.filter_c1_f;
+            gain.c2_f = params.filter_c2_f;
+            expect_near(degrees, phase_margin(gain).degrees, 0.02, "margin of the printed lock" + at);
+            expect(vlock > 0.7 && vlock < 1.0, "lock voltage near the middle of the range" + at);
+            continue;
+        }
+        char name[64];
+        double value;
+        if (std::sscanf(line.c_str(), "%63s = %lf", name, &value) == 2) {
+            ++figures;
+            found[name] = value;
+        }
+    }
+    expect(ratio_lines == kRatios, "one line a ratio code, got " + std::to_string(ratio_lines));
+    expect(figures == 6, "exactly six figures, got " + std::to_string(figures));
+    expect_near(found["margin_searched_deg"], least, 0.006, "margin_searched_deg is the least margin");
+    expect_near(found["crossover_low_mhz"], low, 0.0006, "crossover_low_mhz is the least crossover");
+    expect_near(found["crossover_high_mhz"], high, 0.0006, "crossover_high_mhz is the greatest crossover");
+    expect_near(found["icp_r_v"], icp_r[4], 1e-4, "icp_r_v is taken at ratio code 4");
+    expect(found["detector_gain_ratio"] > 1.0 && found["detector_gain_ratio"] < 1.1, "detector gain near 1.07");
+    expect(found["kvco_over_f_spread"] >= 1, "Kvco/f spread at least one");
+
+    // A ring that slows as vctrl rises never locks, which fails the call
+    ParamFile file = typical_file();
+    for (int band = 0; band < kBands; ++band) {
+        std::vector<double> hertz = file.numbers("ring_band_" + std::to_string(band) + "_hz");
+        std::reverse(hertz.begin(), hertz.end());
+        file.set("ring_band_" + std::to_string(band) + "_hz", hertz);
+    }
+    std::ostringstream slow;
+    expect(command_searched(read_params(file, kSearchedNeeds), slow) == 1, "searched fails when a ratio cannot lock");
+    expect(slow.str().find("not locked") != std::string::npos, "searched names the ratio that did not lock");
+
+    // A ring at 0.4 of its table reaches 1.2 GHz only past 1.4 V, which fails the call
+    ParamFile weak = typical_file();
+    for (int band = 0; band < kBands; ++band) {
+        std::vector<double> hertz = weak.numbers("ring_band_" + std::to_string(band) + "_hz");
+        for (double& value : hertz)
+            value *= 0.4;
+        weak.set("ring_band_" + std::to_string(band) + "_hz", hertz);
+    }
+    std::ostringstream outside;
+    expect(command_searched(read_params(weak, kSearchedNeeds), outside) == 1,
+           "searched fails on a lock outside the control range");
+    expect(outside.str().find("outside the control range") != std::string::npos,
+           "searched names the lock outside the control range");
+
+    status = run_program("searched " + cases + "/missing_limit.txt", output);
+    expect(status == 2 && output.find("pfd_limited_pulse_s") != std::string::npos, "searched refuses a missing limit");
 }
 
 // The trace leaves the printed figures as they were
@@ -775,17 +1380,25 @@ int main(int argc, char** argv)
         {"detector charge", test_pair_charge},
         {"100 ppm entry time", test_last_entry},
         {"drift and worst", test_drift_and_worst},
+        {"furthest from one by |ln|", test_furthest_from_one},
+        {"sampled loop against its alias sum", test_sampled_loop},
         {"phase margin known answer", test_phase_margin},
-        {"charge slope", test_charge_slope},
+        {"detector gain", test_detector_gain},
         {"fb edges against the closed form", test_fb_edges},
+        {"segment waveform and lag", test_waveform},
+        {"fb edges with a ring lag", test_fb_edges_lagged},
+        {"ring lag after a vctrl step", test_ring_lag_step},
+        {"tiny ring lag", test_tiny_lag},
         {"fb high time", test_fb_high_time},
         {"ratio change", test_ratio_change},
         {"limited pulse", test_limited_pulse},
         {"reference start, skip and stop", test_reference_control},
         {"step program", test_step_program},
+        {"small step against the sampled loop", test_step_against_sampled_loop},
         {"program refusals", test_program_refusals},
         {"transfer known answer", test_transfer_known_answer},
         {"transfer program", test_transfer_program},
+        {"searched program", test_searched_program},
         {"cold-start trace", test_coldstart_trace},
     };
     int failed_tests = 0;
@@ -799,7 +1412,7 @@ int main(int argc, char** argv)
         }
         bool passed = failures == before;
         failed_tests += passed ? 0 : 1;
-        std::cout << (passed ? "pass " : "FAIL ") << test.first << "\n";
+        std::cout << (passed ? "pass " : "FAIL ") << test.first << std::endl;
     }
     std::cout << "tests = " << tests.size() << ", checks = " << checks << ", failed = " << failed_tests << "\n";
     return failed_tests == 0 ? 0 : 1;
