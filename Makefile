@@ -165,10 +165,13 @@ model-bench: model-locked
 	$(PYTHON) bench/model.py
 
 # typical parameter file, from the model bench at tt and 27 C
+# signoff sim exits with 1 while a model row is missed, so the target checks the file itself.
 model-params: model
 	mkdir -p model/params build/model_params
-	MODEL_PARAMS_OUT=$(abspath model/params/tt.txt) signoff sim signoff/txpll.toml model --corner tt \
+	rm -f model/params/tt.txt
+	-MODEL_PARAMS_OUT=$(abspath model/params/tt.txt) signoff sim signoff/txpll.toml model --corner tt \
 		--at temp=27 -j 1 --out build/model_params
+	@test -s model/params/tt.txt || { echo "model-params: the model bench wrote no model/params/tt.txt" >&2; exit 1; }
 
 .PHONY: layout layout-png
 
@@ -220,3 +223,19 @@ plots: model
 		$$(find $(RUNS)/model_tt -name params.txt | head -n 1) 4 > $(RUNS)/coldstart_tt.log
 	$(PYTHON) doc/plots/lock.py $(RUNS)/loop_tt --trace $(RUNS)/coldstart_tt.csv --run "$(RUN)"
 	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/jitter_$(JITTER_CORNER) --run "$(RUN)"
+
+.PHONY: enable-edge
+
+# first comparison after the pump is enabled, against a pump enabled for many
+# cycles, at one corner outside CI (make enable-edge CORNER=ss_hot)
+ENABLE_CORNER = $(or $(CORNER),tt)
+enable-edge:
+	@test -f build/gds/cpump.gds || { echo "enable-edge: no build/gds/cpump.gds, run make layout first" >&2; exit 2; }
+	mkdir -p build/enable_edge
+	printf 'include = "signoff/txpll.toml"\n\n[[bench]]\nname = "enable_edge"\ncommand = "python3 bench/enable_edge.py"\ncell = ["pfd", "cpump", "cpbias", "lpf", "cgmbias"]\nminutes = 20\n' \
+		> build/enable_edge/enable_edge.toml
+	signoff sim build/enable_edge/enable_edge.toml enable_edge --corner $(ENABLE_CORNER) -j 1 \
+		--out build/enable_edge/$(ENABLE_CORNER) > build/enable_edge/$(ENABLE_CORNER).log 2>&1 \
+		|| { cat build/enable_edge/$(ENABLE_CORNER).log; exit 1; }
+	cat build/enable_edge/$(ENABLE_CORNER).log
+	grep ' = ' build/enable_edge/$(ENABLE_CORNER)/spec/enable_edge/$(ENABLE_CORNER)/command.log

@@ -245,6 +245,134 @@ def preset_fit(vctrl, current, span=0.05):
     return float(vmid), float(-1 / slope)
 
 
+# Ring step response
+
+RESPONSE_STEP_V = 0.01
+RESPONSE_PAIRS = 4
+RESPONSE_EDGE = 10e-12
+RESPONSE_STEPS = 120
+RESPONSE_LEAST_STEPS = 50
+RESPONSE_LEAST_CYCLES = 6
+RESPONSE_PILOT_STEP = 10e-12
+RESPONSE_PILOT_STOP = 7e-9
+# The ring's bias lines settle from the operating point with about 1.5 ns, so
+# the first step waits 15 ns
+RESPONSE_START = 15e-9
+RESPONSE_SETTLE = 2e-9
+RESPONSE_WINDOW = 3e-9
+RESPONSE_LEAST_SCATTERS = 10
+RESPONSE_LEAST_CHANGE = 2e-4
+RESPONSE_AGREEMENT = 0.03
+
+
+def cycle_frequencies(edges):
+    """Midpoint and frequency of each cycle between successive rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+
+
+def response_fit(times, frequencies, phase, steps, settle, stop):
+    """Least-squares fit of the phase around alternate steps of equal size.
+
+    The phase is a cubic in u = t - steps[0] plus, once step k has settled,
+    (-1)^k change (t - step) + offset_k. The cubic takes up the slow drift of
+    frequency that the ring's start leaves behind, because the levels alternate.
+    """
+    half = 1 / (2 * frequencies)
+    begin, end = times - half, times + half
+    bounds = [-math.inf, *steps, math.inf]
+    windows = []
+    for k in range(len(steps) + 1):
+        chosen = (begin >= bounds[k] + (settle if k else 0.0)) & (end <= min(bounds[k + 1], stop))
+        if np.count_nonzero(chosen) < RESPONSE_LEAST_CYCLES:
+            where = f"after step {k}" if k else "before the first step"
+            raise MeasureError(f"only {np.count_nonzero(chosen)} settled cycles {where}, "
+                               f"{RESPONSE_LEAST_CYCLES} needed")
+        windows.append(chosen)
+    used = np.any(windows, axis=0)
+
+    # Fit in ns, so the columns are of like size
+    u = (times[used] - steps[0]) * 1e9
+    settled = [np.any(windows[k + 1:], axis=0)[used].astype(float) for k in range(len(steps))]
+    sign = [(-1) ** k for k in range(len(steps))]
+    level = sum(s * g for s, g in zip(sign, settled))
+    ramp = sum(s * g * (u - (step - steps[0]) * 1e9) for s, g, step in zip(sign, settled, steps))
+    columns = np.column_stack([np.ones_like(u), u, u ** 2 / 2, u ** 3 / 6, ramp, *settled])
+    solution, _, rank, _ = np.linalg.lstsq(columns, phase[used], rcond=None)
+    if rank < columns.shape[1]:
+        raise MeasureError("the step response's phase cannot be fitted")
+    f0, drift, bend, change = solution[1:5]
+    residual = phase[used] - columns @ solution
+    spread = residual @ residual / max(1, len(u) - columns.shape[1])
+    covariance = spread * np.linalg.inv(columns.T @ columns)
+
+    # Compare each cycle with the fitted frequency
+    fitted = (f0 + drift * u + bend * u * u / 2 + change * level) * 1e9
+    scatter = float(np.std(frequencies[used] - fitted))
+    change *= 1e9
+    f0 *= 1e9
+    if abs(change) < max(RESPONSE_LEAST_SCATTERS * scatter, RESPONSE_LEAST_CHANGE * f0):
+        raise MeasureError(f"the frequency moves by {change / 1e6:.4g} MHz at the steps, too little "
+                           f"against {f0 / 1e9:.4f} GHz and a scatter of {scatter / 1e6:.3g} MHz a cycle")
+    lags = [-solution[5 + k] / (s * change) for k, s in enumerate(sign)]
+    errors = [math.sqrt(covariance[5 + k, 5 + k]) / abs(change) for k in range(len(steps))]
+    return {"lags": lags, "errors": errors, "before": f0, "change": change, "drift": drift * 1e18,
+            "scatter": scatter}
+
+
+def response_lags(times, frequencies, steps, settle, stop=None):
+    """Lags of the ring's frequency behind steps of vctrl that alternate up and
+    down, in either order, with their mean and the frequencies either side.
+
+    times and frequencies are each cycle's midpoint and mean frequency, and
+    steps the step times. A lag is the phase lost against an instant step,
+    divided by the change of frequency, which is the integral of
+    1 - (f - f0) / (f1 - f0) from the step on. The fit is made again with twice
+    the settling time, and both must agree.
+    """
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    steps = [float(step) for step in steps]
+    if times.ndim != 1 or times.shape != frequencies.shape:
+        raise MeasureError("the step response needs one frequency for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("the step response holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the step response's times must rise")
+    if np.any(frequencies <= 0):
+        raise MeasureError("the step response holds a frequency that is not positive")
+    if len(steps) < 2 or len(steps) % 2 or np.any(np.diff(steps) <= 0):
+        raise MeasureError("the step response needs pairs of step times in order")
+    if not settle > 0:
+        raise MeasureError("the settling time must be positive")
+    stop = math.inf if stop is None else stop
+
+    # Integrate the frequency into phase, in cycles
+    phase = np.concatenate(([0.0], np.cumsum((frequencies[1:] + frequencies[:-1]) / 2 * np.diff(times))))
+
+    # Fit, and fit again from later cycles to show that the steps have settled
+    fit = response_fit(times, frequencies, phase, steps, settle, stop)
+    later = response_fit(times, frequencies, phase, steps, 2 * settle, stop)
+    if (fit["change"] > 0) != (later["change"] > 0):
+        raise MeasureError("the two fits of the step response disagree on its direction")
+    lag, again = float(np.mean(fit["lags"])), float(np.mean(later["lags"]))
+    if abs(again - lag) > RESPONSE_AGREEMENT * max(abs(lag), 0.1 / fit["before"]):
+        raise MeasureError(f"the steps have not settled {settle * 1e9:.3g} ns after them: their lag is "
+                           f"{lag * 1e12:.1f} ps, and {again * 1e12:.1f} ps from later cycles")
+
+    # Name the steps by their direction
+    up = 0 if fit["change"] > 0 else 1
+    result = {"lag_up_s": float(np.mean(fit["lags"][up::2])), "lag_down_s": float(np.mean(fit["lags"][1 - up::2]))}
+    low, high = fit["before"], fit["before"] + fit["change"]
+    if up:
+        low, high = high, low
+    result.update(lag_s=lag, lags_s=[float(value) for value in fit["lags"]],
+                  lag_error_s=math.hypot(*fit["errors"]) / len(steps),
+                  f_low_hz=float(low), f_high_hz=float(high),
+                  drift_hz_per_s=float(fit["drift"]), scatter_hz=fit["scatter"])
+    return result
+
+
 # Parameter file
 
 WORD_PARAMS = ("corner",)
@@ -269,8 +397,12 @@ def format_params(params, command):
 
 
 def parameters(corner, vdd, temp, ring=None, ring_voltages=None, pump=None, pump_voltages=None,
-               detector=None, dividers=None, lpf=None):
-    """Loop parameters in the file's order, from the results of the measurements given."""
+               detector=None, dividers=None, lpf=None, ring_lag=None, gain=None):
+    """Loop parameters in the file's order, from the results of the measurements given.
+
+    gain is {"vctrl": [...], "slope": [...], "static": [...]}, the detector's
+    charge slope about the locked static phase at each voltage (locked_gain).
+    """
     params = {"corner": corner, "vdd_v": vdd, "temp_c": temp}
     if lpf is not None:
         params.update(filter_r_ohm=lpf[0], filter_c1_f=lpf[1], filter_c2_f=lpf[2])
@@ -278,6 +410,11 @@ def parameters(corner, vdd, temp, ring=None, ring_voltages=None, pump=None, pump
         params["ring_vctrl_v"] = list(ring_voltages)
         for band in sorted(ring):
             params[f"ring_band_{band}_hz"] = list(ring[band])
+        if ring_lag is None:
+            raise MeasureError("the ring needs its lag from vctrl to frequency")
+        if not 0 <= ring_lag < 100e-9:
+            raise MeasureError(f"a ring lag of {ring_lag * 1e9:.3f} ns is outside 0 to 100 ns")
+        params["ring_lag_s"] = ring_lag
     if pump is not None:
         params["pump_vctrl_v"] = list(pump_voltages)
         params["pump_up_a"] = list(pump["up"])
@@ -296,6 +433,14 @@ def parameters(corner, vdd, temp, ring=None, ring_voltages=None, pump=None, pump
         if "limited_pulse" in detector:
             params["pfd_limited_pulse_s"] = detector["limited_pulse"]
             params["pfd_missing_edge_charge_c"] = detector["missing_charge"]
+    if gain is not None:
+        order = np.argsort(gain["vctrl"])
+        volts = [float(gain["vctrl"][k]) for k in order]
+        if len(volts) < 1 or np.any(np.diff(volts) <= 0):
+            raise MeasureError("the detector gain needs distinct voltages")
+        params["pfd_gain_vctrl_v"] = volts
+        params["pfd_gain_slope_a"] = [float(gain["slope"][k]) for k in order]
+        params["pfd_gain_static_s"] = [float(gain["static"][k]) for k in order]
     if dividers is not None:
         params["div_delay_s"] = float(np.mean([found["delay"] for found in dividers.values()]))
         for code in sorted(dividers):
@@ -482,6 +627,80 @@ class Blocks:
         check_bands(result, voltages)
         return result
 
+    def ring_response(self, band, volts, step_v=RESPONSE_STEP_V):
+        """Lag of the ring's frequency behind a small step of vctrl, up and back down.
+
+        A pilot run sizes the time step. vctrl is then held at volts while the
+        ring and its bias settle, and stepped by step_v and back RESPONSE_PAIRS
+        times, so that the steps fall at phases of the ring spread evenly over
+        one cycle. A negative step_v steps down first. The result holds
+        lag_s (the mean over every step), lag_up_s, lag_down_s, lags_s (each
+        step's), lag_error_s, f_low_hz, f_high_hz, gain_hz_per_v,
+        drift_hz_per_s, scatter_hz, steps_per_cycle and cpu_s, with band, volts
+        and step_v.
+        """
+        if not 0 <= band <= 15:
+            raise MeasureError(f"no band {band}")
+        if not 0 < abs(step_v) <= 0.05 or not 0 < min(volts, volts + step_v) < max(volts, volts + step_v) < self.vdd:
+            raise MeasureError(f"a step of {step_v * 1e3:g} mV from {volts:g} V does not fit the control range")
+        cpu_before = sum(self.cpu.values())
+        held = "vctrl vctrl 0 0.9"
+        deck = self.ring_deck(band)
+        if deck.count(held) != 1:
+            raise MeasureError("the ring deck does not hold vctrl at one source line")
+        tag = f"response_{band}_{round(volts * 1e4)}"
+
+        # Size the time step from a pilot run
+        pilot = [f"alter vctrl dc = {volts:.6g}",
+                 f"tran {RESPONSE_PILOT_STEP:.5g} {RESPONSE_PILOT_STOP:.5g} 0 {RESPONSE_PILOT_STEP:.5g}",
+                 f"wrdata {tag}_pilot.dat v(ck)"]
+        self.run(f"{tag}_pilot", deck, "\n".join(pilot))
+        time, (ck,) = self.read(f"{tag}_pilot.dat", ["v(ck)"])
+        edges = phase.crossings(time, ck, self.level)
+        edges = edges[edges >= RESPONSE_PILOT_STOP / 4]
+        if len(edges) < 2:
+            raise MeasureError(f"the ring ran {len(edges)} cycles in its pilot run at band {band} and {volts:g} V")
+        guess = (len(edges) - 1) / (edges[-1] - edges[0])
+        tstep = 1 / (guess * RESPONSE_STEPS)
+
+        # Hold each level for twice the settling time and a window of settled cycles,
+        # and 1/(2 RESPONSE_PAIRS) of a cycle more, so that the steps meet the ring at spread phases
+        period = 1 / guess
+        settle = max(RESPONSE_SETTLE, 3 * period)
+        hold = (math.ceil((2 * settle + max(RESPONSE_WINDOW, (RESPONSE_LEAST_CYCLES + 2) * period)) / period)
+                + 1 / (2 * RESPONSE_PAIRS)) * period
+        steps = [RESPONSE_START + k * hold for k in range(1, 2 * RESPONSE_PAIRS + 1)]
+        stop = steps[-1] + hold
+        points = [(0, volts)]
+        for k, moment in enumerate(steps):
+            points += [(moment, points[-1][1]), (moment + RESPONSE_EDGE, volts + step_v * (1 - k % 2))]
+        wave = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+        control = [f"tran {tstep:.5g} {stop:.5g} 0 {tstep:.5g}", f"wrdata {tag}.dat v(ck)"]
+        log(f"ring response at band {band}, {volts:g} V and {step_v * 1e3:g} mV, "
+            f"{guess / 1e9:.3f} GHz in the pilot run")
+        self.run(tag, deck.replace(held, f"vctrl vctrl 0 pwl({wave})"), "\n".join(control))
+
+        # Time every cycle from the settled start
+        time, (ck,) = self.read(f"{tag}.dat", ["v(ck)"])
+        edges = phase.crossings(time, ck, self.level)
+        edges = edges[edges >= RESPONSE_START]
+        if len(edges) < 2 or time[-1] - edges[-1] > 3 * period:
+            raise MeasureError(f"the ring stopped in its step run at band {band} and {volts:g} V")
+        midpoints, frequencies = cycle_frequencies(edges)
+        # An instant response to a ramp of vctrl is the same step from the ramp's middle on
+        result = response_lags(midpoints, frequencies, [moment + RESPONSE_EDGE / 2 for moment in steps], settle,
+                               stop=stop)
+        steps_per_cycle = 1 / (tstep * max(frequencies))
+        if steps_per_cycle < RESPONSE_LEAST_STEPS:
+            raise MeasureError(f"the step run took {steps_per_cycle:.1f} steps a cycle, "
+                               f"{RESPONSE_LEAST_STEPS} needed")
+        result.update(band=band, volts=volts, step_v=step_v, steps_per_cycle=steps_per_cycle,
+                      gain_hz_per_v=(result["f_high_hz"] - result["f_low_hz"]) / abs(step_v),
+                      cpu_s=sum(self.cpu.values()) - cpu_before)
+        log(f"band {band} at {volts:g} V: {result['f_low_hz'] / 1e9:.5f} to {result['f_high_hz'] / 1e9:.5f} GHz, "
+            f"lag {result['lag_up_s'] * 1e12:.1f} ps up and {result['lag_down_s'] * 1e12:.1f} ps down")
+        return result
+
     # Pump alone, every input driven through 1 kohm and two bench inverters
     def pump_deck(self):
         lines = [self.supplies(),
@@ -596,6 +815,22 @@ class Blocks:
         self.run("pfd", body, "\n".join(control))
         time, (up, down, current, ref, fb) = self.read("pfd.dat", ["v(up)", "v(dn)", "i(vhold)", "v(ref)", "v(fb)"])
         return detector_figures(time, up, down, current, ref, fb, self.level, edges, plan)
+
+    def detector_gain(self, volts, centre):
+        """Static phase and charge slope over -50 to +50 ps about it, with vctrl held at volts,
+        from a grid first placed about centre."""
+        for attempt in range(2):
+            planned = [centre + offset for offset in GAIN_OFFSETS]
+            errors = sorted({round(error, 15) for error in planned} | {0.0})
+            found = self.detector(errors, hold_volts=volts, missing_edge=False)
+            static, slope = locked_gain(*planned_points(found["phase"], found["charge"], planned),
+                                        window=GAIN_FIT_WINDOW)
+            log(f"detector gain at {volts:.4f} V about {centre * 1e12:.2f} ps: static phase "
+                f"{static * 1e12:.2f} ps, slope {slope * 1e6:.2f} uA")
+            if abs(static - centre) <= GAIN_RECENTRE:
+                return static, slope
+            centre = static
+        raise MeasureError(f"the static phase at {volts:.4f} V moved off its grid twice")
 
     # Dividers from a ring stand-in, fb loaded as by the detector's input and the top
     def divider_deck(self):
@@ -786,3 +1021,66 @@ def detector_figures(time, up, down, current, ref, fb, level, edges, plan):
     if len(result["phase"]) >= 2:
         result["dead_zone"] = dead_zone(result["phase"], result["width"])
     return result
+
+
+# Detector gain about the locked static phase
+
+GAIN_WINDOW = 50e-12
+
+# Errors of the gain run about the static phase. The charge is not a straight line
+# over 100 ps, so the fit takes the five planned errors alone, spread evenly over
+# -50 to +50 ps, and a grid whose centre lies more than GAIN_RECENTRE from the
+# static phase it finds is run again about that phase.
+GAIN_OFFSETS = [-50e-12, -25e-12, 0.0, 25e-12, 50e-12]
+GAIN_FIT_WINDOW = 60e-12
+GAIN_RECENTRE = 5e-12
+GAIN_MATCH = 5e-12
+
+
+def planned_points(phase_s, charge_c, planned, match=GAIN_MATCH):
+    """The table's point nearest each planned error, which must lie within match, in rising order."""
+    if len(phase_s) != len(charge_c) or not len(phase_s):
+        raise MeasureError("the detector table needs one charge for each error")
+    chosen = []
+    for plan in sorted(planned):
+        nearest = min(range(len(phase_s)), key=lambda k: abs(phase_s[k] - plan))
+        if abs(phase_s[nearest] - plan) > match or nearest in chosen:
+            raise MeasureError(f"no measured error lies within {match * 1e12:g} ps of {plan * 1e12:.1f} ps")
+        chosen.append(nearest)
+    return [phase_s[k] for k in chosen], [charge_c[k] for k in chosen]
+
+
+def locked_gain(phase_s, charge_c, window=GAIN_WINDOW):
+    """Static phase and charge slope about it, from a detector table.
+
+    The static phase is where the charge of a cycle crosses zero, by linear
+    interpolation between the two table points around it. The slope is a least
+    squares line through the points within window of it, which needs three
+    points with at least one on each side. Returns (static_s, slope_a).
+    """
+    phase_s = np.asarray(phase_s, dtype=float)
+    charge_c = np.asarray(charge_c, dtype=float)
+    if phase_s.ndim != 1 or phase_s.shape != charge_c.shape or phase_s.size < 3:
+        raise MeasureError("the detector table needs three or more errors, each with a charge")
+    if not (np.all(np.isfinite(phase_s)) and np.all(np.isfinite(charge_c))):
+        raise MeasureError("the detector table holds a value that is not finite")
+    if np.any(np.diff(phase_s) <= 0):
+        raise MeasureError("the detector table's errors must rise")
+
+    # Find the zero crossing of the charge, which must rise through it
+    crossings = [k for k in range(len(phase_s) - 1) if charge_c[k] <= 0 < charge_c[k + 1]]
+    if len(crossings) != 1:
+        raise MeasureError(f"the detector charge rises through zero {len(crossings)} times in the table")
+    k = crossings[0]
+    static = phase_s[k] - charge_c[k] * (phase_s[k + 1] - phase_s[k]) / (charge_c[k + 1] - charge_c[k])
+
+    # Fit the points about it
+    near = np.abs(phase_s - static) <= window
+    if near.sum() < 3 or not np.any(phase_s[near] < static) or not np.any(phase_s[near] > static):
+        raise MeasureError(f"the detector table has too few errors within {window * 1e12:.0f} ps "
+                           f"of the static phase {static * 1e12:.1f} ps")
+    slope = float(np.polyfit(phase_s[near], charge_c[near], 1)[0])
+    if not slope > 0:
+        raise MeasureError(f"the detector charge falls with phase error about {static * 1e12:.1f} ps")
+    return float(static), slope
+

@@ -30,8 +30,8 @@ GRID_POINTS = 61
 # The .noise runs reach past the band on both sides and are read onto the grid
 NOISE_SWEEP = "dec 20 30k 80meg"
 
-# Detector run near zero error, for the charge slope and the reset pulse
-DETECTOR_ERRORS = (-40e-12, -15e-12, 0.0, 15e-12, 40e-12)
+# Detector run near zero error, for the reset pulse and a first static phase
+DETECTOR_ERRORS = (-80e-12, -40e-12, -15e-12, 0.0, 15e-12, 40e-12, 80e-12)
 
 # Ring table written around the lock voltage for the model's gain
 RING_TABLE_SPAN = 0.02
@@ -590,7 +590,8 @@ def main():
     # Measure the loop's blocks at the lock voltage
     filter_rc = measure.lpf()
     pump = measure.pump([vlock])
-    detector = measure.detector(DETECTOR_ERRORS, hold_volts=vlock, missing_edge=False)
+    # The locked cycle at vlock completes the model's pump group
+    detector = measure.detector(DETECTOR_ERRORS, cycle_voltages=[vlock], hold_volts=vlock, missing_edge=False)
     fraction = duty(detector["reset"])
     log(f"filter {filter_rc[0]:.0f} ohm, {filter_rc[1] * 1e12:.2f} pF, {filter_rc[2] * 1e12:.3f} pF; "
         f"pump {pump['up'][0] * 1e6:.2f} uA up, {pump['dn'][0] * 1e6:.2f} uA down; "
@@ -600,11 +601,20 @@ def main():
     figure("reset_pulse_ps", detector["reset"] * 1e12, 2)
     figure("pump_duty_pct", fraction * 100, 4)
 
+    # Take the detector's gain about the locked static phase and the ring's lag from vctrl
+    static, slope = measure.detector_gain(vlock, blocks.locked_gain(detector["phase"], detector["charge"])[0])
+    figure("static_phase_ps", static * 1e12, 2)
+    figure("detector_slope_ua", slope * 1e6, 2)
+    response = measure.ring_response(band, vlock)
+    figure("ring_lag_ns", response["lag_s"] * 1e9, 4)
+
     # Write the parameters and ask the model for the transfers
     volts = [vlock - RING_TABLE_SPAN, vlock, vlock + RING_TABLE_SPAN]
     table = [point["frequency_hz"] + gain * (v - vlock) for v in volts]
     params = blocks.parameters(bench.corner, bench.vdd, bench.temp, ring={band: table}, ring_voltages=volts,
-                               pump=pump, pump_voltages=[vlock], detector=detector, lpf=filter_rc)
+                               pump=pump, pump_voltages=[vlock], detector=detector, lpf=filter_rc,
+                               ring_lag=response["lag_s"], gain={"vctrl": [vlock], "slope": [slope],
+                                                                 "static": [static]})
     params_path = measure.folder / "jitter_params.txt"
     blocks.write_params(params_path, params, "bench/jitter.py")
     transfer = run_model(params_path, band, vlock, offsets)

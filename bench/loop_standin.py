@@ -1,5 +1,6 @@
 """Fitted ring and divider stand-ins for the settling run"""
 
+import math
 import re
 
 import numpy as np
@@ -12,6 +13,7 @@ class StandinError(Exception):
 # Instances of the top that the stand-in replaces, and nets that then go away
 REPLACED = ("xvco", "xdiv2", "xdivn", "xbuf")
 DROPPED_NETS = ("ck", "ck2")
+LAG_OHM = 1e3
 
 
 def ring_table(voltages, frequencies, vdd):
@@ -43,24 +45,35 @@ def lock_voltage(voltages, frequencies, target):
     return float(np.interp(target, frequencies, voltages))
 
 
-def ring_divider(voltages, frequencies, vdd, ratio, delay):
+def ring_divider(voltages, frequencies, vdd, ratio, delay, lag=0.0):
     """Subcircuit loop_ring: ring and both dividers from vctrl to fb, with fb's early and late strobes.
 
     The ring and the counter stay digital, so no analog edge samples the ring
-    and no bridge adds a time step of jitter to it. Only fb is analog.
+    and no bridge adds a time step of jitter to it. Only fb is analog. A lag in
+    seconds puts a first-order RC behind a unity buffer between vctrl and the
+    ring's control input.
     """
     if ratio < 2 or ratio % 2:
         raise StandinError(f"ratio {ratio} is not an even count")
     rise = 40e-12
     if delay < rise / 2:
         raise StandinError(f"divider delay {delay * 1e12:.1f} ps is shorter than half the fb edge")
+    if not (math.isfinite(lag) and lag >= 0):
+        raise StandinError(f"the ring's lag of {lag} s is not zero or more")
     control, frequency = ring_table(voltages, frequencies, vdd)
+    lagged = []
+    if lag > 0:
+        lagged = ["* ring lag behind vctrl, buffered so that nothing loads vctrl",
+                  "elag lag_in vss vctrl vss 1",
+                  f"rlag lag_in ring_ctrl {LAG_OHM:g}",
+                  f"clag ring_ctrl vss {lag / LAG_OHM:.6g}"]
     return "\n".join([
         "* Fitted ring and dividers",
         ".subckt loop_ring vctrl ifloor fb early late vdd vss",
         "* floor input as the ring loads it, a diode-connected nfet",
         "xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "aring vctrl ring loop_ring_osc",
+        *lagged,
+        f"aring {'ring_ctrl' if lag > 0 else 'vctrl'} ring loop_ring_osc",
         "acount ring count loop_ring_count",
         "aout [count] [fb] loop_ring_dac",
         "rearly fb early 1k",

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 
@@ -18,13 +20,25 @@ PUMP_VOLTAGES = [0.4, 0.9, 1.4]
 PFD_ERRORS = [-1e-9, -200e-12, -50e-12, -10e-12, 0.0, 10e-12, 50e-12, 200e-12, 1e-9]
 RATIO_CODES = [0, 1, 2, 3, 4]
 
-# Figure that each model call must print, and the name it is printed under here
+# The ring's lag is measured in the band that locks at 1.2 GHz nearest the middle of the range
+LAG_TARGET_HZ = 1.2e9
+LAG_MIDDLE_V = 0.9
+
+# Lock voltages within 15 mV share one detector run at their mean, because the slope
+# moves by about 1% in 10 mV and each run costs 25 to 40 s.
+LOCK_MERGE_V = 15e-3
+
+# Figures that each model call must print
 MODEL_FIGURES = [
-    ("check", None),
-    ("coldstart", "cold_start_us"),
-    ("holdover", "holdover_drift_pct"),
-    ("margin", "phase_margin_min_deg"),
+    ("check", ()),
+    ("coldstart", ("cold_start_us",)),
+    ("holdover", ("holdover_drift_pct",)),
+    ("margin", ("phase_margin_min_deg",)),
+    ("searched", ("margin_searched_deg", "crossover_low_mhz", "crossover_high_mhz",
+                  "detector_gain_ratio", "kvco_over_f_spread", "icp_r_v")),
 ]
+
+COLDSTART_LINE = re.compile(r"^coldstart ratio (\d+) \(N = \d+\): band (\d+), vctrl (\S+) V, lock (\d+),")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -57,43 +71,124 @@ def figures_of(text):
     return found
 
 
-def run_model(command, params, folder, program=MODEL):
-    """One model call. Its output goes to a log beside the parameter file."""
+def call_model(command, params, folder, program=MODEL, label=None):
+    """One model call, returning what it printed. Its output goes to a log in folder."""
     if not Path(program).is_file():
         raise BenchError(f"{program} is missing, run make model")
     done = subprocess.run([str(program), command, str(params)], capture_output=True, text=True, check=False)
-    (Path(folder) / f"model_{command}.log").write_text(done.stdout + done.stderr)
+    (Path(folder) / f"model_{label or command}.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        log(f"{command}: {line}")
+        log(f"{label or command}: {line}")
     if done.returncode != 0:
         for line in done.stderr.splitlines():
-            log(f"{command}: {line}")
+            log(f"{label or command}: {line}")
         raise BenchError(f"txpll_model {command} exited with {done.returncode}")
-    return figures_of(done.stdout)
+    return done.stdout
+
+
+def run_model(command, params, folder, program=MODEL):
+    """One model call and its figures."""
+    return figures_of(call_model(command, params, folder, program))
 
 
 def model_figures(params, folder, program=MODEL):
     """The figures of the model rows, each from its own call."""
     result = {}
-    for command, figure in MODEL_FIGURES:
+    for command, figures in MODEL_FIGURES:
         found = run_model(command, params, folder, program)
-        if figure is not None:
+        for figure in figures:
             if figure not in found:
                 raise BenchError(f"txpll_model {command} printed no {figure}")
             result[figure] = found[figure]
     return result
 
 
+def lock_points(text, ratios=RATIO_CODES):
+    """Band and vctrl at the end of each ratio's cold start, {ratio: (band, volts)}."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("coldstart ratio"):
+            continue
+        match = COLDSTART_LINE.match(line)
+        if not match:
+            raise BenchError(f"cannot read the cold-start line '{line}'")
+        ratio, band, word, lock = match.groups()
+        try:
+            volts = float(word)
+        except ValueError:
+            raise BenchError(f"the cold start of ratio {ratio} ends at vctrl {word!r}") from None
+        if not 0 < volts < 2:
+            raise BenchError(f"the cold start of ratio {ratio} ends at {volts} V")
+        if lock != "1":
+            raise BenchError(f"ratio {ratio} has not locked at the end of its cold start")
+        if int(ratio) in found:
+            raise BenchError(f"ratio {ratio} is given twice")
+        found[int(ratio)] = (int(band), volts)
+    missing = [code for code in ratios if code not in found]
+    if missing:
+        raise BenchError(f"no cold start for ratio {', '.join(str(code) for code in missing)}")
+    return found
+
+
+def lock_voltages(points, merge=LOCK_MERGE_V):
+    """Distinct lock voltages in rising order, those within merge of a group's lowest taken as their mean."""
+    volts = sorted(volts for _, volts in points.values())
+    groups = []
+    for value in volts:
+        if groups and value - groups[-1][0] <= merge:
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+    return [sum(group) / len(group) for group in groups]
+
+
+def lag_point(ring, voltages, target=LAG_TARGET_HZ, middle=LAG_MIDDLE_V):
+    """Band and control voltage at which the ring runs at target nearest the middle voltage."""
+    best = None
+    for band, table in ring.items():
+        if not table[0] <= target <= table[-1]:
+            continue
+        volts = float(np.interp(target, table, voltages))
+        if best is None or abs(volts - middle) < abs(best[1] - middle):
+            best = (band, volts)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e9:g} GHz")
+    return best
+
+
 def measure(bench):
-    """Every block figure that the model takes, at this corner."""
+    """Every block figure that the model takes at this corner, with the detector's
+    gain from the coarse table at 0.9 V, and the measurements themselves."""
     filter_rc = bench.lpf()
     pump = bench.pump(PUMP_VOLTAGES)
     detector = bench.detector(PFD_ERRORS, cycle_voltages=PUMP_VOLTAGES)
     dividers = bench.dividers(RATIO_CODES)
     ring = bench.ring(range(16), RING_VOLTAGES)
-    return blocks.parameters(os.environ["SIGNOFF_CORNER"], bench.vdd, float(os.environ["SIGNOFF_TEMP"]),
-                             ring=ring, ring_voltages=RING_VOLTAGES, pump=pump, pump_voltages=PUMP_VOLTAGES,
-                             detector=detector, dividers=dividers, lpf=filter_rc)
+
+    # Take the ring's lag where the loop locks at 1.2 GHz
+    band, volts = lag_point(ring, RING_VOLTAGES)
+    response = bench.ring_response(band, volts)
+    log(f"ring lag {response['lag_s'] * 1e9:.3f} ns in band {band} at {volts:.3f} V")
+
+    static, slope = blocks.locked_gain(detector["phase"], detector["charge"])
+    coarse = {"vctrl": [0.9], "slope": [slope], "static": [static]}
+    params = blocks.parameters(os.environ["SIGNOFF_CORNER"], bench.vdd, float(os.environ["SIGNOFF_TEMP"]),
+                               ring=ring, ring_voltages=RING_VOLTAGES, pump=pump, pump_voltages=PUMP_VOLTAGES,
+                               detector=detector, dividers=dividers, lpf=filter_rc,
+                               ring_lag=response["lag_s"], gain=coarse)
+    return params, {"pump": pump, "detector": detector, "dividers": dividers, "ring": ring, "lpf": filter_rc,
+                    "ring_lag": response["lag_s"], "coarse_static": static}
+
+
+def searched_gain(bench, points, coarse_static):
+    """Detector gain about the locked static phase at each voltage where the search locks."""
+    gain = {"vctrl": [], "slope": [], "static": []}
+    for volts in lock_voltages(points):
+        static, slope = bench.detector_gain(round(volts, 4), coarse_static)
+        gain["vctrl"].append(round(volts, 4))
+        gain["slope"].append(slope)
+        gain["static"].append(static)
+    return gain
 
 
 def summary(params):
@@ -116,6 +211,9 @@ def summary(params):
         ("band15_ghz_04", params["ring_band_15_hz"][0] / 1e9),
         ("vmid_v", params["vmid_v"]),
         ("preset_r_kohm", params["preset_r_ohm"] / 1e3),
+        ("ring_lag_ns", params["ring_lag_s"] * 1e9),
+        ("static_phase_min_ps", min(params["pfd_gain_static_s"]) * 1e12),
+        ("static_phase_max_ps", max(params["pfd_gain_static_s"]) * 1e12),
     ]
 
 
@@ -128,7 +226,18 @@ def cpu_seconds():
 def main():
     bench = blocks.Blocks()
     log(f"corner {os.environ['SIGNOFF_CORNER']}, {bench.vdd} V, {os.environ['SIGNOFF_TEMP']} C")
-    params = measure(bench)
+    params, found = measure(bench)
+
+    # Find where the search locks at each ratio, and measure the detector there
+    first = bench.folder / "params_coarse.txt"
+    blocks.write_params(first, params, f"bench/model.py at {params['corner']}, {params['temp_c']:g} C, "
+                                       "detector gain from the coarse table")
+    points = lock_points(call_model("coldstart", first, bench.folder, label="coldstart_coarse"))
+    gain = searched_gain(bench, points, found["coarse_static"])
+    params = blocks.parameters(params["corner"], bench.vdd, params["temp_c"], ring=found["ring"],
+                               ring_voltages=RING_VOLTAGES, pump=found["pump"], pump_voltages=PUMP_VOLTAGES,
+                               detector=found["detector"], dividers=found["dividers"], lpf=found["lpf"],
+                               ring_lag=found["ring_lag"], gain=gain)
 
     # Write the parameter file, and a copy where make model-params asks for one
     path = bench.folder / "params.txt"

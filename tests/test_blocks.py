@@ -353,3 +353,94 @@ class Deck(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LockedGain(unittest.TestCase):
+    # Drawn-pump shape: twice Icp within 60 ps of the static phase, Icp beyond
+    ICP = 60e-6
+
+    def table(self, static, errors):
+        errors = np.asarray(errors, dtype=float)
+        inner = 2 * self.ICP * (errors - static)
+        edge = 2 * self.ICP * 60e-12
+        outer = np.sign(errors - static) * (edge + self.ICP * (np.abs(errors - static) - 60e-12))
+        return errors, np.where(np.abs(errors - static) <= 60e-12, inner, outer)
+
+    def test_known_slope_and_static_phase(self):
+        print("blocks: detector gain about a static phase of +30 ps")
+        errors, charge = self.table(30e-12, np.arange(-100, 101, 10) * 1e-12)
+        static, slope = blocks.locked_gain(errors, charge)
+        self.assertAlmostEqual(static * 1e12, 30, delta=0.01)
+        self.assertAlmostEqual(slope / self.ICP, 2, delta=0.01)
+
+    def test_negative_static_phase(self):
+        errors, charge = self.table(-42e-12, np.arange(-120, 81, 15) * 1e-12)
+        static, slope = blocks.locked_gain(errors, charge)
+        self.assertAlmostEqual(static * 1e12, -42, delta=0.01)
+        self.assertAlmostEqual(slope / self.ICP, 2, delta=0.01)
+
+    def test_window_leaves_out_the_far_points(self):
+        # the coarse grid's points at 200 ps and 1 ns would pull the slope toward Icp
+        errors, charge = self.table(0.0, [-1e-9, -200e-12, -50e-12, -10e-12, 0.0, 10e-12, 50e-12,
+                                          200e-12, 1e-9])
+        static, slope = blocks.locked_gain(errors, charge)
+        self.assertAlmostEqual(slope / self.ICP, 2, delta=0.01)
+
+    def test_falling_charge_fails(self):
+        errors, charge = self.table(30e-12, np.arange(-100, 101, 10) * 1e-12)
+        with self.assertRaises(blocks.MeasureError):
+            blocks.locked_gain(errors, -charge)
+
+    def test_no_crossing_fails(self):
+        errors, charge = self.table(300e-12, np.arange(-100, 101, 10) * 1e-12)
+        with self.assertRaises(blocks.MeasureError):
+            blocks.locked_gain(errors, charge)
+
+    def test_two_crossings_fail(self):
+        errors = np.arange(-100, 101, 20) * 1e-12
+        charge = np.array([-3, 1, -2, 1, 2, 3, 4, 5, 6, 7, 8]) * 1e-15
+        with self.assertRaises(blocks.MeasureError):
+            blocks.locked_gain(errors, charge)
+
+    def test_one_sided_window_fails(self):
+        errors, charge = self.table(30e-12, [-200e-12, 0.0, 20e-12, 100e-12, 200e-12])
+        with self.assertRaises(blocks.MeasureError):
+            blocks.locked_gain(errors, charge)
+
+    def test_garbled_fails(self):
+        errors, charge = self.table(30e-12, np.arange(-100, 101, 10) * 1e-12)
+        for bad in (np.where(errors == 0, np.nan, charge), charge[:-1]):
+            with self.subTest(), self.assertRaises(blocks.MeasureError):
+                blocks.locked_gain(errors, bad)
+        with self.assertRaises(blocks.MeasureError):
+            blocks.locked_gain(errors[::-1], charge[::-1])
+
+    def test_gain_written_in_voltage_order(self):
+        params = blocks.parameters("tt", 1.8, 27.0, gain={"vctrl": [0.95, 0.62], "slope": [1.2e-4, 1.1e-4],
+                                                           "static": [3e-11, 2e-11]})
+        self.assertEqual(params["pfd_gain_vctrl_v"], [0.62, 0.95])
+        self.assertEqual(params["pfd_gain_slope_a"], [1.1e-4, 1.2e-4])
+        self.assertEqual(params["pfd_gain_static_s"], [2e-11, 3e-11])
+
+    def test_ring_without_lag_fails(self):
+        with self.assertRaises(blocks.MeasureError):
+            blocks.parameters("tt", 1.8, 27.0, ring={0: [1e9, 2e9]}, ring_voltages=[0.4, 1.4])
+
+
+class PlannedPoints(unittest.TestCase):
+    def test_zero_error_left_out(self):
+        print("blocks: planned detector errors")
+        planned = [-20e-12, 5e-12, 30e-12, 55e-12, 80e-12]
+        phase = [-20.4e-12, 0.1e-12, 5.3e-12, 29.8e-12, 55.2e-12, 80.1e-12]
+        charge = [-6e-15, -4e-15, -3e-15, 0.1e-15, 3e-15, 6e-15]
+        found = blocks.planned_points(phase, charge, planned)
+        self.assertEqual(found[0], [-20.4e-12, 5.3e-12, 29.8e-12, 55.2e-12, 80.1e-12])
+        self.assertEqual(found[1][2], 0.1e-15)
+
+    def test_missing_error_fails(self):
+        with self.assertRaises(blocks.MeasureError):
+            blocks.planned_points([-20e-12, 5e-12], [-1e-15, 1e-15], [-20e-12, 5e-12, 30e-12])
+
+    def test_far_error_fails(self):
+        with self.assertRaises(blocks.MeasureError):
+            blocks.planned_points([-20e-12, 12e-12, 30e-12], [-1e-15, 0, 1e-15], [-20e-12, 5e-12, 30e-12])

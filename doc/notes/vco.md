@@ -228,6 +228,67 @@ The 22 kohm filter brings the floor mirror current within 2% by 1.05 us at the s
 
 Every ring bench starts from an operating point with one ring node held (`.ic`) and times the ring within a few tens of ns. When the ring starts, its switching moves floorgate through the mirrors' gate-drain capacitance, and the charge then leaves only through the filter. In the ring deck at tt, band 7 and 0.852 V, floorgate rose from its operating point of 0.7631 V to 0.7650 V within 2 ns with the chosen filter, and to 0.7681 V with 75 kohm and 1.7 pF. Over 2 to 12 ns the ring then ran 0.24% and 0.62% faster than with floorgate held at 0.7631 V (runs made by hand, 15 ps steps). The 200 kohm filter gave the same 2 mV and 0.25%. The charge decays with the filter's time constant, so a ring that runs for longer than about 1 us does not see it. The 0.24% moves the lock voltage by about 4 mV and the band edges by a similar fraction.
 
+## Response to the control voltage
+
+The nfet starving devices sit on vctrl, so their half of the stage current follows it at once. The pfet half follows through the bias branch: vctrl drives mbv into the diode mbp on vbp, and vbp drives the gates of the three 48/0.3 pfet starving devices. The ring therefore reaches a new frequency a little after vctrl moves. The loop model and the fitted ring of the loop bench carry this as a first-order lag (ring_lag_s), the phase that the ring loses against an instant response divided by the frequency step, which is the integral of 1 - (f - f0)/(f1 - f0) from the step on.
+
+### Measurement
+
+`Blocks.ring_response(band, volts, step_v=0.01)` in bench/blocks.py measures it on the ring deck of the same file, which has the real cgmbias floor, the band bits tied, and ck loaded by div2, outbuf and the top's wire loads. vctrl comes from an ideal source. A pilot run of 7 ns with 10 ps steps sizes the time step to 1/120 of the ring's period (trap). The ring then runs at volts for 15 ns, because its bias lines settle from the operating point with about 1.5 ns, and vctrl is stepped up by 10 mV and back down four times with 10 ps edges. Each level is held for a whole number of cycles plus one eighth, so the eight steps fall at phases of the ring spread evenly over one cycle. A single step reads a lag that depends on where in the cycle it falls (231 to 281 ps in band 7 at 0.9 V at tt), and the mean of the eight is the figure.
+
+The per-cycle frequencies from the ck crossings are integrated into phase. One least-squares fit takes the phase as a cubic in time, which takes up the slow drift of frequency that the ring's start leaves, plus a frequency step and a phase offset for each step, counted from 3 cycles (at least 2 ns) after the step. Each step's lag is its phase offset divided by the frequency step, counted from the middle of its edge. The fit is made again from twice that settling time, and the two mean lags must agree within 3%. Too few cycles in a window, a frequency step under 10 times the cycle-to-cycle scatter or under 0.02% of the frequency, and a stopped ring fail the call. The fit, `blocks.response_lags`, is tested without ngspice in tests/test_ring_response.py (a first-order lag of 2 ns, a pure delay, steps that start downwards, unequal up and down lags in either order, a drift, and broken input).
+
+A call took 20 to 43 s of CPU, most of it in one transient of 80 to 370 ns. In band 7 at 0.9 V at tt, where the table below gives 256 ps, moving every step by 1/16, 1/3 or 1/2 of a cycle, or stepping down first, gave 248 to 257 ps, and steps of 5 and 20 mV gave 254 and 247 ps. The figure therefore holds to about 4%, and the ring is linear over these steps.
+
+### Results
+
+The runs went through a scratch configuration, build/ring_response/ring_response.toml, that includes signoff/txpll.toml and adds a command bench with the cells vco, cgmbias, cpbias, div2 and outbuf, whose driver calls the method at the points given (`signoff sim build/ring_response/ring_response.toml ring_response --corner CORNER --at temp=T -j 1 --out build/ring_response/RUN`, uncommitted tree). Every block is its schematic, and the pump is not in this deck. The range column holds the least and the largest of the eight single steps.
+
+At tt and 27 C:
+
+| Band | vctrl (V) | f (GHz) | Gain (GHz/V) | Lag (ps) | Range of single steps (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 0 | 0.6 | 2.156 | 1.88 | 251 | 237 to 272 | 43.4 |
+| 0 | 0.9 | 2.590 | 1.05 | 213 | 188 to 229 | 38.9 |
+| 0 | 1.2 | 2.841 | 0.65 | 195 | 168 to 224 | 35.1 |
+| 7 | 0.6 | 0.949 | 1.20 | 320 | 275 to 344 | 31.0 |
+| 7 | 0.9 | 1.231 | 0.69 | 256 | 231 to 281 | 36.5 |
+| 7 | 1.2 | 1.395 | 0.43 | 232 | 202 to 253 | 37.6 |
+| 15 | 0.6 | 0.561 | 0.74 | 303 | 264 to 337 | 21.6 |
+| 15 | 0.9 | 0.737 | 0.43 | 266 | 235 to 310 | 19.9 |
+| 15 | 1.2 | 0.839 | 0.27 | 231 | 189 to 268 | 22.4 |
+
+The lag falls by about a quarter from 0.6 to 1.2 V in every band, where the bias branch carries more current, and changes much less with the band (213 to 266 ps at 0.9 V). Near the bottom of the control range it grows further:
+
+| Corner | Temp | Band | vctrl (V) | f (GHz) | Lag (ps) | Range of single steps (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 C | 0 | 0.45 | 1.839 | 231 | 222 to 251 |
+| tt, 1.8 V | 27 C | 7 | 0.45 | 0.752 | 345 | 293 to 373 |
+| ss_hot, 1.71 V | 125 C | 5 | 0.45 | 0.802 | 463 | 390 to 531 |
+| ss_hot, 1.71 V | 125 C | 15 | 0.45 | 0.363 | 398 | 250 to 568 |
+
+At the band whose frequency at 0.9 V lies nearest 1.2 GHz, and at the voltage where that band runs at 1.2 GHz (from the gain of the 10 mV step):
+
+| Corner | Temp | Band | Lock vctrl (V) | f (GHz) | Lag (ps) | Lag at 0.9 V (ps) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 8 | 0.965 | 1.198 | 211 | 219 |
+| tt, 1.8 V | 27 C | 7 | 0.856 | 1.198 | 259 | 256 |
+| tt, 1.8 V | 125 C | 8 | 0.980 | 1.198 | 305 | 316 |
+| ss_hot, 1.71 V | -40 C | 4 | 0.924 | 1.200 | 249 | 259 |
+| ss_hot, 1.71 V | 125 C | 5 | 0.970 | 1.198 | 351 | 361 |
+| ff_cold, 1.89 V | -40 C | 13 | 0.902 | 1.199 | 210 | 210 |
+| ff_cold, 1.89 V | 125 C | 12 | 0.935 | 1.200 | 283 | 288 |
+
+The ff_cold point at -40 C lies within 5 mV of 0.9 V, so its lag at 0.9 V stands for its lock. The lag at lock lies between 210 and 351 ps, and temperature moves it most.
+
+### Slow part
+
+The steps are fitted over about 10 ns, so a part of the response much slower than that is not in the lag. One run at tt, 27 C, band 7 and 0.9 V compared a single 10 mV step at 100 ns with the same deck without a step, over 600 ns (80 steps a cycle, 302 s of CPU, a second scratch command bench through build/ring_response/ring_slow.toml). The frequency step grew from 6.901 MHz to 6.940 MHz with a time constant of about 170 ns, which is that of the floor filter (xrfl and xcfl). The slow part is therefore 0.57% of the step. Integrated to its end, it would add about 1 ns to the lag, but as a first-order lag that would misstate the ring at the loop's frequencies, where the slow part costs under 0.13 degrees of phase from 2 to 5 MHz (0.16 degrees at most, near 0.9 MHz) and 0.6% of gain. It is left out of ring_lag_s.
+
+### What it means for the loop
+
+A lag L costs the loop 2 pi f_c L of phase at its crossover f_c. The lag at lock (210 to 351 ps) costs 0.15 to 0.25 degrees at 2 MHz and 0.38 to 0.63 degrees at 5 MHz, against 7.2 and 18 degrees for the half reference period (10 ns) that the sampling adds. Over the bands and voltages measured at tt and 27 C from 0.6 to 1.2 V the lag spans 195 to 320 ps, which is 0.35 to 0.58 degrees at 5 MHz. A band that locks near 0.45 V, where the crossover rises to 5 to 6.4 MHz (doc/notes/model_bench.md), sees up to 463 ps at ss_hot and 125 C, which is 1.07 degrees at 6.4 MHz against 0.81 degrees for the corner's 351 ps. One lag a corner, measured at the band and voltage where the loop locks at 1.2 GHz, therefore describes the ring within 0.3 degrees of phase at crossover at every point measured here. The ring's lag moves the phase margin by about a degree at most, so it cannot by itself make the whole transistor loop ring much more than the loop bench's settling run with the fitted ring.
+
 ## Design failures
 
 | Failure | Cause | Fix |
