@@ -67,12 +67,21 @@ def _number(word, line):
     return value
 
 
-def run_step(params, ratio_code, band, vstart, step, cycles, log_path):
-    """Run the model's phase step and return its errors and locked voltage."""
+def run_step(params, ratio_code, band, vstart, step, cycles, log_path, small=None):
+    """Run the model's phase step and return its errors and locked voltage.
+
+    small is an optional (step, cycle) pair: every reference edge from that
+    comparison on comes that much later.
+    """
     if not MODEL.exists():
         raise ModelError(f"{MODEL} is not built (make model)")
     command = [str(MODEL), "step", str(params), str(ratio_code), str(band),
                f"{vstart:.6f}", f"{step:.6e}", str(cycles)]
+    if small is not None:
+        small_step, small_cycle = small
+        if not 0 < small_cycle < cycles:
+            raise ModelError(f"the small step at cycle {small_cycle} lies outside the {cycles} cycles")
+        command += [f"{small_step:.6e}", str(int(small_cycle))]
     done = subprocess.run(command, capture_output=True, text=True, check=False)
     Path(log_path).write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:

@@ -204,6 +204,69 @@ def sequence_error(measured, model, step, settled):
     return float(np.max(difference) / step)
 
 
+def _sequence(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the {name} sequence is not a list of numbers") from None
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasureError(f"the {name} sequence is empty or not one list")
+    return values
+
+
+def small_step_response(errors, start, step, band=5e-12, mean_cycles=10, after=10):
+    """Response of an error sequence to a phase step at cycle start.
+
+    step is how much later every reference edge comes from cycle start on, so
+    a positive step makes the error fall there. The response is the error from
+    cycle start on less its mean over the last mean_cycles cycles. It settles
+    at the first cycle after which it stays within band, and at least `after`
+    cycles must follow that one. The overshoot is the largest excursion on the
+    far side of the mean from the first error after the step, or 0.
+    """
+    errors = _sequence(errors, "error")
+    if not step or not math.isfinite(step):
+        raise MeasureError("the small step must be finite and not zero")
+    if not 0 < start < len(errors) - mean_cycles:
+        raise MeasureError(f"the step at cycle {start} leaves too few of the {len(errors)} cycles after it")
+    tail = errors[start:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("the sequence after the step holds a slipped or missing cycle")
+    mean = float(np.mean(tail[-mean_cycles:]))
+    response = tail - mean
+    if response[0] * step >= 0 or abs(response[0]) < abs(step) / 2:
+        raise MeasureError(f"the first error after a {step * 1e12:+.1f} ps step lies "
+                           f"{response[0] * 1e12:+.1f} ps from the final mean")
+    settled = settle_index(response, band)
+    if settled + after >= len(response):
+        raise MeasureError(f"the error stays within {band * 1e12:.0f} ps of its mean from cycle "
+                           f"{start + settled} on, fewer than {after} cycles before the end")
+    far = -np.sign(response[0]) * response
+    return {"mean": mean, "response": response, "settled": settled,
+            "overshoot": float(max(0.0, np.max(far)) / abs(step))}
+
+
+def small_step_error(measured, model, start, step, band=5e-12, mean_cycles=10, after=10):
+    """Largest difference of the model's response to a phase step from the measured one, as a share of the step.
+
+    Each sequence is taken about its own mean over its last mean_cycles
+    cycles, and the cycles compared run from the step to the one at which the
+    measured response settles within band, that one included.
+    """
+    measured = _sequence(measured, "measured")
+    model = _sequence(model, "model")
+    if len(measured) != len(model):
+        raise MeasureError(f"the sequences hold {len(measured)} and {len(model)} cycles")
+    found = small_step_response(measured, start, step, band, mean_cycles, after)
+    tail = model[start:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("the model's sequence after the step holds a value that is not finite")
+    response = tail - np.mean(tail[-mean_cycles:])
+    compared = found["settled"] + 1
+    difference = np.abs(found["response"][:compared] - response[:compared])
+    return float(np.max(difference) / abs(step)), found
+
+
 def main(argv):
     """Print lock figures of a wrdata file holding v(ref) and v(fb)."""
     if len(argv) != 3:

@@ -57,6 +57,40 @@ class RingFit(unittest.TestCase):
             loop_standin.ring_divider(self.VOLTS, self.FREQS, 1.8, 24, 10e-12)
 
 
+class RingLag(unittest.TestCase):
+    VOLTS = [0.8, 0.9, 1.0]
+    FREQS = [1.19e9, 1.25e9, 1.31e9]
+
+    def cards(self, text):
+        return {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] not in "*+."}
+
+    def test_rc_product(self):
+        print("stand-in lag: a buffered RC of 260 ps drives the ring's control input")
+        cards = self.cards(loop_standin.ring_divider(self.VOLTS, self.FREQS, 1.8, 24, 500e-12, lag=260e-12))
+        self.assertEqual(cards["elag"][1:], ["lag_in", "vss", "vctrl", "vss", "1"])
+        self.assertEqual(cards["rlag"][1:3], ["lag_in", "ring_ctrl"])
+        self.assertEqual(cards["clag"][1:3], ["ring_ctrl", "vss"])
+        product = float(cards["rlag"][3]) * float(cards["clag"][3])
+        self.assertAlmostEqual(product / 260e-12, 1, delta=1e-6)
+        self.assertEqual(cards["aring"][1], "ring_ctrl")
+        # nothing but the buffer's input sits on vctrl
+        on_vctrl = [name for name, words in cards.items() if "vctrl" in words[1:-1]]
+        self.assertEqual(on_vctrl, ["elag"])
+
+    def test_zero_lag_is_unchanged(self):
+        print("stand-in lag: no lag leaves the netlist as it was")
+        plain = loop_standin.ring_divider(self.VOLTS, self.FREQS, 1.8, 24, 500e-12)
+        self.assertEqual(loop_standin.ring_divider(self.VOLTS, self.FREQS, 1.8, 24, 500e-12, lag=0.0), plain)
+        self.assertIn("aring vctrl ring loop_ring_osc", plain)
+        self.assertNotIn("elag", plain)
+
+    def test_negative_or_missing_lag_fails(self):
+        print("stand-in lag: a negative or NaN lag must fail")
+        for lag in (-1e-12, float("nan"), float("inf")):
+            with self.assertRaises(loop_standin.StandinError):
+                loop_standin.ring_divider(self.VOLTS, self.FREQS, 1.8, 24, 500e-12, lag=lag)
+
+
 class SettlingTop(unittest.TestCase):
     def test_top_of_the_project(self):
         print("settling top: ring, dividers and buffer replaced, the rest kept")
@@ -112,6 +146,26 @@ class ModelCall(unittest.TestCase):
         errors, vlock = self.call(f"cat {CASES / 'step_good.txt'}\n")
         self.assertEqual(len(errors), 4)
         self.assertEqual(vlock, 0.8025)
+
+    def test_small_step_arguments(self):
+        print("model call: the small step and its cycle follow the six arguments")
+        with tempfile.TemporaryDirectory() as folder:
+            program = Path(folder) / "txpll_model"
+            program.write_text(f"#!/bin/sh\necho \"$@\" > {folder}/args\ncat {CASES / 'step_good.txt'}\n")
+            program.chmod(0o755)
+            saved = loop_model.MODEL
+            loop_model.MODEL = program
+            try:
+                loop_model.run_step("params.txt", 4, 7, 0.887, 1e-9, 4, Path(folder) / "step.log",
+                                    small=(50e-12, 2))
+                words = (Path(folder) / "args").read_text().split()
+                with self.assertRaises(loop_model.ModelError):
+                    loop_model.run_step("params.txt", 4, 7, 0.887, 1e-9, 4, Path(folder) / "step.log",
+                                        small=(50e-12, 4))
+            finally:
+                loop_model.MODEL = saved
+        self.assertEqual(words[0], "step")
+        self.assertEqual(words[6:], ["4", "5.000000e-11", "2"])
 
     def test_failed_or_missing_program(self):
         print("model call: a program that fails, prints garbage or is missing must fail")
@@ -216,6 +270,137 @@ class Realign(unittest.TestCase):
         print("realign: no edges gives no alignment")
         self.assertIsNone(loop.realigned_edge([], 30e-9))
         self.assertIsNone(loop.realigned_edge([5e-9], 30e-9))
+
+
+class FloorSettled(unittest.TestCase):
+    """A ring that slows from 1.2018 to 1.2 GHz with a 0.15 us time constant, its floor gate
+    kicked from 0.760 to 0.762 V within 0.1 ns of the start and falling back."""
+
+    def record(self, stop=800e-9, tau=150e-9, step=20e-12, kick=2e-3):
+        time = np.arange(0, stop, step)
+        frequency = 1.2e9 * (1 + 1.5e-3 * np.exp(-time / tau))
+        cycles = np.cumsum(frequency) * step
+        ck = 0.9 + 0.9 * np.sin(2 * np.pi * cycles)
+        gate = 0.760 + kick * np.exp(-time / tau) * (1 - np.exp(-time / 20e-12))
+        return time, ck, gate
+
+    def test_settled_gate_and_frequencies(self):
+        print("floor settle: settled at 0.760 V, kicked by 2 mV, so later runs start at 0.758 V")
+        found = loop.floor_settled(*self.record(), 0.9)
+        self.assertAlmostEqual(found["gate"], 0.760, delta=20e-6)
+        # mean of 2 mV exp(-t / 0.15 us) over 0.5 to 2 ns
+        self.assertAlmostEqual(found["kick"], 1.983e-3, delta=5e-6)
+        self.assertAlmostEqual(found["start_gate"], 0.75803, delta=5e-6)
+        self.assertAlmostEqual(found["end_hz"] / 1.2e9, 1.0, delta=2e-5)
+        self.assertGreater(found["start_hz"], found["end_hz"] * 1.001)
+
+    def test_downward_kick(self):
+        print("floor settle: a kick downwards raises the start voltage by as much")
+        found = loop.floor_settled(*self.record(kick=-1e-3), 0.9)
+        self.assertAlmostEqual(found["start_gate"], 0.76099, delta=1e-5)
+
+    def test_still_drifting_fails(self):
+        print("floor settle: a ring still drifting at its end, or a run too short, must fail")
+        with self.assertRaises(loop.phase.MeasureError):
+            loop.floor_settled(*self.record(tau=600e-9), 0.9)
+        with self.assertRaises(loop.phase.MeasureError):
+            loop.floor_settled(*self.record(stop=250e-9), 0.9)
+
+    def test_stopped_ring_fails(self):
+        print("floor settle: a ring that stops must fail")
+        time, ck, gate = self.record()
+        ck[time > 500e-9] = 0.0
+        with self.assertRaises(loop.phase.MeasureError):
+            loop.floor_settled(time, ck, gate, 0.9)
+
+
+class ReferenceWave(unittest.TestCase):
+    def crossings(self, lines, level=0.9):
+        words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
+        points = np.array([float(w) for w in words]).reshape(-1, 2)
+        time, value = points[:, 0], points[:, 1]
+        rising = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+        return time[rising] + (level - value[rising]) * (time[rising + 1] - time[rising]) / (value[rising + 1] - value[rising])
+
+    def test_edges_move_from_the_step_on(self):
+        print("reference wave: edges every 20 ns, 50 ps later from cycle 3 on")
+        lines = loop.reference_wave(27e-9, 6, 1.8, 3, 50e-12)
+        self.assertEqual(lines[0], "vref refsrc 0 pwl(")
+        self.assertEqual(lines[-1], "+ )")
+        edges = self.crossings(lines)
+        expected = 27e-9 + 100e-12 + 20e-9 * np.arange(6) + np.array([0, 0, 0, 50e-12, 50e-12, 50e-12])
+        np.testing.assert_allclose(edges, expected, atol=1e-16)
+
+    def test_earlier_step(self):
+        print("reference wave: a negative step moves the edges earlier, only from its cycle on")
+        edges = self.crossings(loop.reference_wave(27e-9, 4, 1.8, 1, -50e-12))
+        np.testing.assert_allclose(np.diff(edges), [20e-9 - 50e-12, 20e-9, 20e-9], atol=1e-16)
+
+    def test_bad_placement_fails(self):
+        print("reference wave: a step outside the run, too large, or a late start must fail")
+        for delay, cycles, cycle, step in ((27e-9, 6, 0, 50e-12), (27e-9, 6, 6, 50e-12),
+                                           (27e-9, 6, 3, 9.8e-9), (-1e-9, 6, 3, 50e-12)):
+            with self.assertRaises(loop.phase.MeasureError):
+                loop.reference_wave(delay, cycles, 1.8, cycle, step)
+
+
+class DetectorGrid(unittest.TestCase):
+    def test_fine_points_about_the_static_phase(self):
+        print("detector grid: every 10 ps within 100 ps of a 43 ps static phase, coarse points outside")
+        grid = np.array(loop.detector_grid(43e-12, spacing=10e-12)) * 1e12
+        fine = grid[(grid >= -60) & (grid <= 140)]
+        np.testing.assert_allclose(fine, np.arange(-60, 141, 10), atol=1e-6)
+        np.testing.assert_allclose(grid[grid < -60], [-1200, -800, -500, -300, -150], atol=1e-6)
+        np.testing.assert_allclose(grid[grid > 140], [150, 300, 500], atol=1e-6)
+        self.assertIn(0.0, loop.detector_grid(43e-12, spacing=10e-12))
+
+    def test_twenty_picoseconds(self):
+        print("detector grid: every 20 ps, centred on the nearest multiple, a coarse point half a spacing from the end dropped")
+        grid = np.array(loop.detector_grid(43e-12, spacing=20e-12)) * 1e12
+        fine = grid[(grid >= -60) & (grid <= 140)]
+        np.testing.assert_allclose(fine, np.arange(-60, 141, 20), atol=1e-6)
+        np.testing.assert_allclose(grid[grid < -60], [-1200, -800, -500, -300, -150], atol=1e-6)
+        np.testing.assert_allclose(grid[grid > 140], [300, 500], atol=1e-6)
+
+    def test_either_sign_and_zero_kept(self):
+        print("detector grid: a negative static phase centres the fine points below zero, zero stays")
+        grid = np.array(loop.detector_grid(-27e-12, spacing=10e-12)) * 1e12
+        self.assertAlmostEqual(grid[grid > -150].min(), -130, places=6)
+        self.assertAlmostEqual(grid[grid < 150].max(), 70, places=6)
+        self.assertNotIn(-50.0, [round(g, 6) for g in grid if g < -130])
+        far = loop.detector_grid(0.6e-9)
+        self.assertIn(0.0, far)
+        self.assertEqual(len(far), len(set(far)))
+
+    def test_bad_static_phase_fails(self):
+        print("detector grid: a static phase that is not finite or beyond 1 ns must fail")
+        for static in (float("nan"), 2e-9, -2e-9):
+            with self.assertRaises(loop.phase.MeasureError):
+                loop.detector_grid(static)
+
+
+class SmallStepRun(unittest.TestCase):
+    """A 1 ns step that settles at cycle 4, lock at 40 ps, and the small step at cycle 50."""
+
+    SETTLING = [-1000e-12, -600e-12, -320e-12, -150e-12, -60e-12, -20e-12] + [40e-12] * 44
+    AFTER = [-50e-12, -30e-12, -12e-12, 0.0, 6e-12, 8e-12, 6e-12, 3e-12, 1e-12] + [0.0] * 41
+
+    def test_settled_run(self):
+        print("small step run: lock held before the step, the step read about its own mean")
+        errors = self.SETTLING + [40e-12 + e for e in self.AFTER]
+        found = loop.small_step_figures(errors, start=50)
+        self.assertEqual(found["settled"], 7)
+        self.assertAlmostEqual(found["overshoot"], 0.16, places=9)
+
+    def test_late_lock_fails(self):
+        print("small step run: a 1 ns step outside 100 ps at cycle 30, inside the window, must fail")
+        settling = list(self.SETTLING)
+        settling[30] = -120e-12
+        with self.assertRaises(loop.phase.MeasureError):
+            loop.small_step_figures(settling + [40e-12 + e for e in self.AFTER], start=50)
+        settling[30] = 40e-12
+        settling[29] = -120e-12
+        self.assertEqual(loop.small_step_figures(settling + [40e-12 + e for e in self.AFTER], start=50)["settled"], 7)
 
 
 if __name__ == "__main__":

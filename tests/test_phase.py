@@ -242,6 +242,92 @@ class Sequences(unittest.TestCase):
             phase.sequence_error([-1e-9], [-1e-9], 0.0, 0)
 
 
+class SmallStep(unittest.TestCase):
+    """A 50 ps step at cycle 30 on a lock at 40 ps: the response settles at cycle 37 and overshoots by 8 ps."""
+
+    START = 30
+    RESPONSE = np.array([-50, -30, -12, 0, 6, 8, 6, 3, 1, 0] + [0] * 12) * 1e-12
+
+    def sequence(self, response=None, mean=40e-12, step_sign=1):
+        response = self.RESPONSE if response is None else response
+        return np.concatenate((np.full(self.START, mean), mean + step_sign * response))
+
+    def test_known_response(self):
+        print("small step: settles at the first cycle after which it stays within 5 ps, overshoot 16%")
+        found = phase.small_step_response(self.sequence(), self.START, 50e-12)
+        self.assertAlmostEqual(found["mean"], 40e-12, places=18)
+        self.assertEqual(found["settled"], 7)
+        self.assertAlmostEqual(found["overshoot"], 0.16, places=9)
+        np.testing.assert_allclose(found["response"], self.RESPONSE, atol=1e-18)
+
+    def test_no_overshoot_reads_zero(self):
+        print("small step: a response that never crosses its mean has no overshoot")
+        response = np.array([-50, -30, -15, -8, -4, -2, -1] + [0] * 15) * 1e-12
+        self.assertEqual(phase.small_step_response(self.sequence(response), self.START, 50e-12)["overshoot"], 0.0)
+
+    def test_step_of_the_other_sign(self):
+        print("small step: an earlier reference gives the same settling and overshoot, mirrored")
+        found = phase.small_step_response(self.sequence(step_sign=-1), self.START, -50e-12)
+        self.assertEqual(found["settled"], 7)
+        self.assertAlmostEqual(found["overshoot"], 0.16, places=9)
+        share, _ = phase.small_step_error(self.sequence(step_sign=-1), self.sequence(self.RESPONSE / 2, step_sign=-1),
+                                          self.START, -50e-12)
+        self.assertAlmostEqual(share, 0.5, places=9)
+
+    def test_error_against_the_declared_sign_fails(self):
+        print("small step: an error that rises after a later reference must fail")
+        with self.assertRaises(phase.MeasureError):
+            phase.small_step_response(self.sequence(step_sign=-1), self.START, 50e-12)
+        with self.assertRaises(phase.MeasureError):
+            phase.small_step_response(self.sequence(self.RESPONSE / 10), self.START, 50e-12)
+
+    def test_halved_model_and_own_means(self):
+        print("small step: a halved model reads 50%, a model locked 7 ps off reads 0%")
+        measured = self.sequence()
+        share, found = phase.small_step_error(measured, self.sequence(self.RESPONSE / 2), self.START, 50e-12)
+        self.assertAlmostEqual(share, 0.5, places=9)
+        self.assertEqual(found["settled"], 7)
+        share, _ = phase.small_step_error(measured, self.sequence(mean=47e-12), self.START, 50e-12)
+        self.assertAlmostEqual(share, 0.0, places=9)
+
+    def test_worst_first_or_last_and_the_end_of_the_comparison(self):
+        print("small step: the worst cycle is found first or last, and cycles after the settled one are left out")
+        for first, last in ((20e-12, 10e-12), (10e-12, 20e-12)):
+            model = self.sequence()
+            model[self.START] += first
+            model[self.START + 7] += last
+            model[self.START + 9] += 45e-12
+            share, _ = phase.small_step_error(self.sequence(), model, self.START, 50e-12)
+            self.assertAlmostEqual(share, 0.4, places=9)
+
+    def test_never_settled_or_too_short_fails(self):
+        print("small step: a run that never settles within 5 ps, or settles too near its end, must fail")
+        ringing = np.array([-50, -30, -12] + [8, -8] * 10) * 1e-12
+        with self.assertRaises(phase.MeasureError):
+            phase.small_step_response(self.sequence(ringing), self.START, 50e-12)
+        late = np.array([-50, -45, -40, -35, -30, -25, -20, -16, -14, -12, -10, -9, -8, -7, -6, -6, -6]
+                        + [0] * 5) * 1e-12
+        self.assertEqual(phase.settle_index(late - np.mean(late[-10:]), 5e-12), 12)
+        with self.assertRaises(phase.MeasureError):
+            phase.small_step_response(self.sequence(late), self.START, 50e-12)
+
+    def test_missing_garbled_or_unequal_sequences_fail(self):
+        print("small step: empty, garbled, slipped, unequal or misplaced sequences must fail")
+        measured = self.sequence()
+        slipped = measured.copy()
+        slipped[self.START + 3] = float("nan")
+        cases = [([], []), (None, measured), (["a", "b"], measured), (measured, ["x"] * len(measured)),
+                 (slipped, measured), (measured, slipped), (measured, measured[:-1]), (measured[:-1], measured)]
+        for first, second in cases:
+            with self.assertRaises(phase.MeasureError):
+                phase.small_step_error(first, second, self.START, 50e-12)
+        for start in (0, len(measured) - 5, len(measured) + 3):
+            with self.assertRaises(phase.MeasureError):
+                phase.small_step_response(measured, start, 50e-12)
+        with self.assertRaises(phase.MeasureError):
+            phase.small_step_response(measured, self.START, 0.0)
+
+
 class Files(unittest.TestCase):
     def test_script_on_known_lag(self):
         print("phase.py: known lag of 250 ps through the command line")
