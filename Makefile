@@ -42,8 +42,9 @@ glitch-sweep:
 .PHONY: loop-whole
 
 # whole transistor loop at one corner, outside CI (make loop-whole CORNER=ss_hot)
-# The run takes about an hour of CPU at ss_hot and ff_cold, so it goes through a
-# configuration that includes the project's own and raises the bench time-out fourfold.
+# The run took 16 to 19 minutes of CPU at ss_hot and ff_cold on this machine and about
+# four times that on slower ones, so it goes through a configuration that includes the
+# project's own and raises the bench time-out fourfold.
 LOOP_TSTOP ?= 1.6e-6
 loop-whole:
 	@test -n "$(CORNER)" || { echo "loop-whole: give CORNER=tt, ss_hot or ff_cold" >&2; exit 2; }

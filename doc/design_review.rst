@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, rows R3-1 to R3-6 from a reading of the first landing's benches and figures, rows R4-1 to R4-5 from the drawn pump and its extraction, and rows R5-1 to R5-4 from the jitter estimate and the controller's flow. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Each finding below is a failing case worked through with numbers, with its fix and the test or run that covers it. Rows R2-1 to R2-5 come from a second reading of the plan and the specification, done without simulation. Rows DR-12 to DR-17 come from the review of the plan for the controller, the model and the corners, rows R3-1 to R3-6 from a reading of the first landing's benches and figures, rows R4-1 to R4-5 from the drawn pump and its extraction, rows R5-1 to R5-4 from the jitter estimate and the controller's flow, rows R6-1 to R6-15 from the review of the built specification, and rows DR-18 to DR-22 from the review of the plan for the work beyond it. The R6 and DR-18 to DR-22 rows are entered as their work is done. Where the covering test belongs to a part that is not built yet, the row says so, and the part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +197,34 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - bench gap
      - None in the bench. The count of 128 passes every case.
      - Listed in signoff/pending (logic_relock_phase).
+   * - R6-1
+     - The drawn pump's switches do not switch completely within a 265 ps request, so the detector's charge slope near lock is about twice Icp and the crossover at the band the search picks lies near 3.5 MHz at tt and up to 6 MHz at ff_cold, against a bandwidth near 2 MHz. The model took the slope at zero error, while the loop locks 18 to 43 ps away from it.
+     - a row cannot be met
+     - Measurement (this row's first half): the model bench runs the detector again at each voltage where the search locks, on five errors spread over -50 to +50 ps about the static phase, and the model takes its gain from that slope. The model bench prints detector_gain_ratio, margin_searched_deg, crossover_low_mhz, crossover_high_mhz, kvco_over_f_spread and icp_r_v at the searched bands. The design change is the next work item.
+     - Rows detector_gain, margin_searched and crossover_high (listed as missed in signoff/pending with their figures), crossover_low (met) and model_small_step (met).
+   * - R6-4
+     - The model counted the reference sampling as a delay of half a period, e^(-sT/2), which understated the margin by 9 to 21 degrees at the points checked, and the jitter bench's transfers inherited it.
+     - figures wrong
+     - The open loop, the margin and the closed-loop transfers come from the alias sum of the loop gain over the reference's harmonics, in closed form (model/README.md).
+     - The model's unit tests (the sum against the impulse-invariant z-transform within 1e-9 and a 100,000-term sum within 1e-5 at six offsets, with and without the ring's lag, the half-period delay lying outside that tolerance, and a margin computed independently), margin_searched and the stretch row phase_margin.
+   * - R6-5
+     - The shared kit notes lacked the SPICE_USERINIT_DIR trap for decks rerun by hand, and the plan review's DR-4 claimed that pump_leakage covers its slip.
+     - documents
+     - Both shared files were corrected outside the project.
+     - The rows shared_known_here_spiceinit and shared_design_review_dr4 are off the pending list.
+   * - R6-6
+     - The jitter estimate used the half-period delay and the detector's slope at zero error.
+     - figure at risk
+     - The jitter bench takes the sampled transfers, the detector's slope about the locked static phase and the ring's measured lag from vctrl.
+     - random_jitter at every corner (estimate), the phase noise plot and the datasheet's jitter budget.
+   * - R6-15
+     - A 1 ns step on the whole transistor top at ss_hot peaked at 381 ps and read 238 ps after 20 cycles, while the two-run form's settling run peaked at 294 ps and the model at 264 ps, so both described a better-damped loop than the transistors ran.
+     - figures wrong
+     - The ring's lag from vctrl was measured at every corner (0.21 to 0.35 ns at the 1.2 GHz lock, doc/notes/vco.md) and is carried in the model and the fitted ring, but it costs under 1 degree and does not explain the difference. The cause was the ring's floor gate filter: every run starts from a stopped ring, whose first edges kick floorgate 1.7 to 2.4 mV up, after which the ring slows by 0.12 to 0.14% over about 0.5 us. The loop bench now runs the ring for 0.8 us first and starts the floor gate of every later run where it settles (doc/notes/loop.md, The floor gate started unsettled). With it the whole loop peaks at 261 ps at ss_hot and 272 ps at ff_cold, and follows the settling run and the model.
+     - Recorded whole runs at ss_hot and ff_cold beside the settling run and the model (doc/notes/loop.md), model_agreement, and model_small_step on the settling run (also checked on the whole top at tt and ss_hot). The model bench's ring tables still start unsettled and are listed in signoff/pending.
+   * - DR-22
+     - With detector slopes of 0.79 and 1.24 over the searched bands, the one furthest from 1 by difference is 1.24, which passes, while 0.79 lies under the row's 0.8.
+     - figure wrong
+     - The model takes the worst by abs(ln ratio), which fails exactly at either limit.
+     - The model's unit tests (0.79 and 1.24, and 1.3 and 0.85, each in both orders, with NaN and an empty list failing) and the detector_gain row.
 

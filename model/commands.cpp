@@ -236,6 +236,18 @@ double run_holdover_case(const LoopParams& params, int ratio, const HoldoverCase
     return drift;
 }
 
+// Margin of a linearised loop, or the reason it has none on its own line
+bool margin_or_reason(const LoopGain& gain, Margin& margin, std::ostream& out)
+{
+    try {
+        margin = phase_margin(gain);
+    } catch (const std::exception& error) {
+        out << error.what() << "\n";
+        return false;
+    }
+    return true;
+}
+
 int parse_int(const std::string& text, const std::string& what)
 {
     std::size_t used = 0;
@@ -407,10 +419,7 @@ int command_margin(const LoopParams& params, std::ostream& out)
                 << format(gain.charge_slope_a * 1e6, 2) << " uA (" << format(detector_gain_ratio(params, vlock), 3)
                 << " Icp), ";
             Margin margin;
-            try {
-                margin = phase_margin(gain);
-            } catch (const std::exception& error) {
-                out << error.what() << "\n";
+            if (!margin_or_reason(gain, margin, out)) {
                 failed = true;
                 continue;
             }
@@ -473,10 +482,7 @@ int command_searched(const LoopParams& params, std::ostream& out)
             << " uA, ratio " << format(gain_ratio, 4) << ", static "
             << format(locked_static_phase(params, vlock) * 1e12, 1) << " ps, ";
         Margin margin;
-        try {
-            margin = phase_margin(gain);
-        } catch (const std::exception& error) {
-            out << error.what() << "\n";
+        if (!margin_or_reason(gain, margin, out)) {
             failed = true;
             continue;
         }

@@ -240,6 +240,26 @@ class ScriptTest(Scratch):
         self.assertIn("lock at 9.00 us", done.stderr)
         self.check_png(out)
 
+    def test_lock_draws_the_whole_run(self):
+        loop = self.folder / "loop"
+        shutil.copytree(CASES, loop)
+        (loop / "ten_phase.txt").rename(loop / "loop_phase.txt")
+        out = self.folder / "lock.png"
+        done = self.run_script("lock.py", loop, "--trace", CASES / "trace.csv", "--out", out)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("loop_phase.txt", done.stderr)
+        self.check_png(out)
+
+    def test_lock_without_transistor_run_fails(self):
+        loop = self.folder / "loop"
+        shutil.copytree(CASES, loop)
+        (loop / "ten_phase.txt").unlink()
+        out = self.folder / "lock.png"
+        done = self.run_script("lock.py", loop, "--trace", CASES / "trace.csv", "--out", out)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("no ten_phase.txt", done.stderr)
+        self.assertFalse(out.exists())
+
     def test_lock_without_trace_fails(self):
         out = self.folder / "lock.png"
         done = self.run_script("lock.py", CASES, "--trace", self.folder / "trace.csv", "--out", out)

@@ -14,9 +14,18 @@ REFERENCE_HZ = 50e6
 SETTLE_PS = 100
 
 
+def whole_or_ten(folder):
+    """The whole transistor run of the folder where there is one, else its ten cycles, with a legend label."""
+    folder = Path(folder)
+    if folder.is_dir() and any(folder.rglob("loop_phase.txt")):
+        return common.find_one(folder, "loop_phase.txt"), "whole transistor top"
+    return common.find_one(folder, "ten_phase.txt"), "ten cycles, whole transistor top"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the model's cold start beside the transistor settling run")
-    parser.add_argument("loop_run", help="two-run loop bench folder with settle_phase.txt, ten_phase.txt and model_settling_run.log")
+    parser.add_argument("loop_run", help="loop bench folder with settle_phase.txt, model_settling_run.log and either "
+                                         "loop_phase.txt (whole run) or ten_phase.txt (ten cycles)")
     parser.add_argument("--trace", required=True, help="cold-start trace written by txpll_model coldstart")
     parser.add_argument("--ratio", type=int, default=4, help="ratio code of the cold start to draw (4 is N = 24)")
     parser.add_argument("--until-us", type=float, default=15.0, help="end of the cold start's time axis")
@@ -36,13 +45,13 @@ def main():
     # Read the settling run and the model's step
     phase_path = common.find_one(args.loop_run, "settle_phase.txt")
     cycles, _, errors_ps, _ = common.read_phase(phase_path)
-    ten_path = common.find_one(args.loop_run, "ten_phase.txt")
-    ten_cycles, _, ten_ps, _ = common.read_phase(ten_path)
+    transistor_path, transistor_label = whole_or_ten(args.loop_run)
+    ten_cycles, _, ten_ps, _ = common.read_phase(transistor_path)
     step_path = common.find_one(args.loop_run, "model_settling_run.log")
     model_ps, vlock = common.read_step_log(step_path)
     common.log(f"{phase_path}: {len(cycles)} cycles, first error {errors_ps[0]:.1f} ps, "
                f"last {errors_ps[-1]:.1f} ps")
-    common.log(f"{ten_path}: {len(ten_cycles)} cycles, first error {ten_ps[0]:.1f} ps")
+    common.log(f"{transistor_path}: {len(ten_cycles)} cycles, first error {ten_ps[0]:.1f} ps")
     common.log(f"{step_path}: {len(model_ps)} cycles, model locks at {vlock:.4f} V")
     params_path = common.find_one(args.loop_run, "loop_params.txt")
     point = common.point_label(common.read_params(params_path), str(params_path))
@@ -73,12 +82,12 @@ def main():
     right.axhspan(-SETTLE_PS, SETTLE_PS, color="0.92", lw=0)
     right.plot(cycles, errors_ps, color="tab:blue", marker="o", ms=2.5, lw=0.8,
                label="settling run (transistor pfd, cpump, bias, lpf)")
-    right.plot(ten_cycles, ten_ps, color="tab:green", marker="s", ms=2.5, lw=0, label="ten cycles, whole transistor top")
+    right.plot(ten_cycles, ten_ps, color="tab:green", marker="s", ms=2.5, lw=0, label=transistor_label)
     count = min(len(model_ps), len(cycles))
     right.plot(np.arange(count), model_ps[:count], color="tab:red", lw=1, label="model, same step")
     right.set_xlabel("reference cycle", fontsize=8)
     right.set_ylabel("phase error t_fb - t_ref (ps)", fontsize=8)
-    right.set_title(f"1 ns phase step at N = 24, {point}", fontsize=9)
+    right.set_title(f"Phase steps at N = 24, {point}", fontsize=9)
     right.tick_params(labelsize=7)
     right.grid(True, lw=0.3)
     right.legend(fontsize=7, loc="lower right")

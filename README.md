@@ -39,7 +39,7 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit cdd458d with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml and for signoff/txpll.toml). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. doc/datasheet.md holds the same table.
+Rows of the model, loop and jitter benches come from `signoff sim` runs on commit 06dadcc, which brought the sampled loop model, the detector's gain about the locked static phase, the ring's lag and the loop bench's small step (doc/notes/model.md, doc/notes/loop.md and Random jitter below name each run). Every other figure comes from `.ci/run` on a clean clone of commit cdd458d with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml and for signoff/txpll.toml), and this change left those blocks and benches alone. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending. doc/datasheet.md holds the same table.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -51,13 +51,20 @@ Every figure below comes from `.ci/run` on a clean clone of commit cdd458d with 
 | power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
 | enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
 | cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
-| holdover | at most 2% | 1.356% (ff_cold, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| random_jitter | at most 10 ps | 6.05 ps (ss_hot), estimate | jitter bench, see Random jitter |
-| phase_margin (stretch) | at least 55 degrees | 4.17 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
-| lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
-| lock_corners | at most 150 ps | 50.27 ps (ss_hot) | loop bench, two-run form, settling runs |
-| model_agreement | at most 20% | 10.40% (ss_hot) | loop bench, model against the settling run and the ten transistor cycles |
-| static_phase_error (stretch) | at most 60 ps | 47.95 ps (ss_hot) | loop bench, settling run |
+| holdover | at most 2% | 1.292% (ss_hot, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 5.03 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 25.08 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 43.09 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
+| lock_corners | at most 150 ps | 50.28 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
+| model_agreement | at most 20% | 8.61% (tt) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
+| static_phase_error (stretch) | at most 60 ps | 47.83 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs elsewhere |
+| detector_gain | 0.8 to 1.25 | 2.420 (ss_hot, -40 C), not met | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
+| margin_searched | at least 55 degrees | 36.65 degrees (ss_hot, 125 C), not met | model bench, model, sampled loop at the band the search picks, every ratio |
+| crossover_low | at least 1.4 MHz | 2.775 MHz (tt and ff_cold, -40 C) | model bench, model, sampled loop at the searched bands |
+| crossover_high | at most 2.8 MHz | 6.116 MHz (ff_cold, 125 C), not met | model bench, model, sampled loop at the searched bands |
+| model_small_step | at most 20% | 4.07% (ff_cold) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
+| startup_bias, startup_vmid, startup_quiet | | not built | start-up bench from a ramping supply, planned |
+| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup | | not built | quarter-rate quadrature outputs, planned |
 | logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
 | flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
@@ -67,37 +74,39 @@ Every figure below comes from `.ci/run` on a clean clone of commit cdd458d with 
 | pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
 | limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
-| loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
-| loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+| loop_counts (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
+| loop_signs (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
 | flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
 | flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
 | flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
 
 The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 4 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.7 to 22.4% at all six points. signoff/pending lists each open item with its reason.
 
-The phase margin is the model's figure at the locked point, where the drawn pump's detector charge rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely, and the ring's gain spreads 11.5 times over the bands (doc/notes/model.md). The transistor loop settles within 100 ps in 0.38 to 0.44 us at the three corners. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
+The loop's dynamics miss their design at the bands that the search picks. The drawn pump's detector charge rises about twice as fast with phase error about the locked static phase as Icp alone would give, because a 265 ps request does not switch the drawn pump completely, so the sampled loop crosses over at 2.8 to 6.1 MHz with 36.7 to 47.0 degrees of margin (doc/notes/model.md). detector_gain, margin_searched and crossover_high are on the pending list, and the design change is the next piece of work. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 
 ### The closed loop
 
-The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form at tt, ss_hot and ff_cold. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's runs gives lock_phase_ps and static_phase_ps, and ten reference cycles of the whole transistor top give the count and sign checks and the model's second comparison.
+At tt the loop bench runs the whole transistor top for 46 reference cycles after a 1 ns phase step, which covers its settling and the window of 20 cycles, and takes lock_typical, the count and sign checks and the model's first comparison from it. At ss_hot and ff_cold the bench keeps the specification's two-run form, as the plan sets it for the CI time, with ten reference cycles of the whole transistor top for the count and sign checks. At every corner a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's runs (with the ring's measured lag from vctrl) gives the lock figures at ss_hot and ff_cold, and goes on to a 50 ps step of the reference at cycle 80, after 60 cycles of lock, for model_small_step. The ring's floor gate is started where it settles in every ring run of the bench (doc/notes/loop.md, The floor gate started unsettled). The figures come from `signoff sim signoff/txpll.toml loop --corner CORNER -j 1` on commit 06dadcc.
 
-| Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | bench CPU |
-|---|---|---|---|---|---|
-| tt | 33.34 | 32.74 | 0.38 | 10.01 | 682 s |
-| ss_hot | 50.27 | 47.95 | 0.44 | 10.40 | 635 s |
-| ff_cold | 23.99 | 23.37 | 0.44 | 6.67 | 752 s |
+| Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | small_step_error_pct | small_step_overshoot_pct | bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt, whole top | 43.09 | 36.09 | 0.38 | 8.61 | 2.48 | 29.82 | 744 s |
+| ss_hot | 50.28 | 47.83 | 0.44 | 6.88 | 3.47 | 36.84 | 357 s |
+| ff_cold | 23.84 | 23.50 | 0.46 | 3.78 | 4.07 | 24.03 | 448 s |
 
-The whole loop is the recorded target `make lock` (tt) and `make loop-whole CORNER=...`. Its last recorded runs (tt 71.94 ps, ss_hot 45.64 ps, ff_cold 30.74 ps) were made on the schematic pump with the earlier follower, C2 of 3.0 pF and the ring's first floor path, and were not repeated since. doc/notes/loop.md compares the two forms cycle by cycle.
+`make loop-whole CORNER=ss_hot` and `CORNER=ff_cold` run the whole transistor top for 80 cycles outside CI. On commit 06dadcc they gave lock_phase_ps of 34.08 and 21.19 ps, and the model followed them within 3.45% and 3.80% of the 1 ns step (937 and 1142 s of bench CPU). doc/notes/loop.md gives their error sequences beside the settling runs' and the model's.
 
 ### Random jitter
 
-The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the loop model's transfer functions with the parameters measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from the same CI run (estimates, schematic blocks and the extracted pump). `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 0babadb gave the same figures.
+The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the closed-loop transfers of the sampled loop, with the detector's slope about the locked static phase and the ring's lag measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 06dadcc (estimates, schematic blocks and the extracted pump).
 
-| Corner | Ring | Pump and bias | Filter resistor | Detector and dividers | Output buffer | Total | Ring's share of the variance |
-|---|---|---|---|---|---|---|---|
-| tt | 4.71 ps | 1.57 ps | 0.78 ps | 0.73 ps | 0.15 ps | 5.08 ps | 85.9% |
-| ss_hot | 5.55 ps | 1.66 ps | 0.86 ps | 1.50 ps | 0.22 ps | 6.05 ps | 84.3% |
-| ff_cold | 4.13 ps | 1.59 ps | 0.76 ps | 0.44 ps | 0.11 ps | 4.52 ps | 83.7% |
+| Corner | Ring | Pump and bias | Filter resistor | Detector and dividers | Output buffer | Total | Ring's share of the variance | Crossover and margin at N = 24 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.13 ps | 1.34 ps | 0.65 ps | 0.64 ps | 0.15 ps | 4.44 ps | 86.6% | 3.36 MHz, 46.7 degrees |
+| ss_hot | 4.65 ps | 1.35 ps | 0.66 ps | 1.17 ps | 0.22 ps | 5.03 ps | 85.5% | 3.97 MHz, 37.1 degrees |
+| ff_cold | 3.72 ps | 1.41 ps | 0.65 ps | 0.39 ps | 0.11 ps | 4.05 ps | 84.3% | 2.94 MHz, 52.4 degrees |
+
+With the half-period delay that the model used before, the same bench gave 5.08, 6.05 and 4.52 ps (CI on cdd458d), because the delay overstated the ring's peaking near the crossover.
 
 The first runs of the bench found the ring at 11.96 to 14.22 ps, set by the flicker noise of its floor current (the plan review's DR-11 asks for exactly this measurement). The floor mirrors were enlarged and their gates filtered, and the controller's power-up wait was raised to 128 fb cycles so that the filtered floor current settles before the band search (doc/notes/vco.md).
 
@@ -109,11 +118,11 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 635 to 752 s | 3 |
-| model | 322 to 381 s | 6, and 6 more for the circuit fault |
+| loop | 357 to 744 s (whole top at tt) | 3 |
+| model | 225 to 269 s | 6, and 6 more for the circuit fault |
 | power | 581 s | 1 |
 | flow | 481 s | 1 (no corners) |
-| jitter | 194 to 218 s | 3 |
+| jitter | 130 to 158 s | 3 |
 | spur | 95 to 116 s | 6 |
 | div | 82 to 123 s | 6 |
 | pfd | 89 to 96 s | 6 |
@@ -124,7 +133,7 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 | logic | 30.3 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model, power, flow, jitter, spur and logic figures come from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2097 s of wall time on 8 cores and 11597 s (193.3 minutes) of summed CPU. The summed CPU is under the architecture's 200 minutes, and the wall time is over its aim of 30 minutes by about 5 minutes: the specification stage of signoff/txpll.toml took 1397 s and its two faults 583 s after it, because the circuit fault reruns the model bench at six points. CPU times move by 30 to 50% with the machine's load (13143 s for less work on 36fbb65). signoff/pending lists this.
+The loop, model and jitter figures come from the `signoff sim` runs on commit 06dadcc, the power, flow, spur and logic figures from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2097 s of wall time on 8 cores and 11597 s (193.3 minutes) of summed CPU. The summed CPU is under the architecture's 200 minutes, and the wall time is over its aim of 30 minutes by about 5 minutes: the specification stage of signoff/txpll.toml took 1397 s and its two faults 583 s after it, because the circuit fault reruns the model bench at six points. CPU times move by 30 to 50% with the machine's load (13143 s for less work on 36fbb65). signoff/pending lists this.
 
 ## Tools
 
@@ -146,8 +155,8 @@ make model-step PARAMS=model/params/tt.txt RATIO=4 BAND=7 VSTART=0.8866 STEP=1e-
 make model-coldstart PARAMS=model/params/tt.txt RATIO=2
 ```
 
-`model-step` prints the phase error and vctrl at every reference cycle after a phase step of STEP seconds, with the controller's outputs held as in a warm start, and `model-coldstart` prints a cold start from en at one ratio code (N = 2 (8 + RATIO)). `make model-params` measures the blocks at tt again and rewrites model/params/tt.txt.
+`model-step` prints the phase error and vctrl at every reference cycle after a phase step of STEP seconds, with the controller's outputs held as in a warm start, and `model-coldstart` prints a cold start from en at one ratio code (N = 2 (8 + RATIO)). `make model-params` measures the blocks at tt again and rewrites model/params/tt.txt. The file in the tree was written that way from the blocks of commit 5858d0f (extracted pump, the rest schematic), with the ring's lag and the detector's gain about the locked static phase.
 
-Runs outside CI are make targets: `make lock` and `make loop-whole CORNER=ss_hot` (the whole transistor loop), `make spur-crossing` (the spur at ff, 125 C and 1.71 V), `make layout-png` (the picture of the drawn pump), `make osc-crossing` (band 0 at the slow corner with the ring's wire loads doubled), `make osc-floor` (every band at zero control) and `make glitch-sweep` (the enable swept in 2 ps steps at the slow corner).
+Runs outside CI are make targets: `make lock` and `make loop-whole CORNER=ss_hot` (the whole transistor loop), `make spur-crossing` (the spur at ff, 125 C and 1.71 V), `make layout-png` (the picture of the drawn pump), `make osc-crossing` (band 0 at the slow corner with the ring's wire loads doubled), `make osc-floor` (every band at zero control), `make glitch-sweep` (the enable swept in 2 ps steps at the slow corner) and `make enable-edge CORNER=...` (the first comparison after the pump's enable, doc/notes/pump_enable.md).
 
 The datasheet, doc/datasheet.md, is the user's guide to the IP. The design notes for each block are in doc/notes/, the review of the plan is in doc/design_review.rst, and the controller's description is in doc/controller.md. The datasheet's plots are made by `make plots` from named bench runs (doc/plots/README.md).

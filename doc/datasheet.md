@@ -62,7 +62,7 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 | Preset voltage vmid | about vdd/2 |
 | Pulse limit while limit is high | at most 1 ns at every corner |
 
-The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. With the drawn pump the detector's charge rises about twice as fast with phase error as Icp alone would give, so the model's crossover at N = 24 is higher, 3.28 MHz with 36.7 degrees of margin at tt and 3.98 MHz with 24.2 degrees at ss_hot and 125 C (jitter bench, model, commit 0babadb and the CI run on cdd458d alike).
+The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. The detector compares the phases once a reference period, so the loop's margin and crossover are those of the sampled loop. The drawn pump's charge rises 1.7 to 2.4 times as fast with phase error about the locked static phase as Icp alone would give, because a 265 ps request does not switch it completely. At the bands that the search picks, the sampled loop therefore crosses over at 2.8 to 6.1 MHz with 36.7 to 47.0 degrees of margin over the six points, and at 3.4 to 3.7 MHz with 44.7 degrees at tt and 27 C (model bench, model, commit 06dadcc). These miss the bandwidth near 2 MHz and the 55 degrees that the loop is designed for, and a design change is planned (see Known limitations).
 
 C2 is larger than a margin-optimal value because the limited pulse after a missing reference edge lands on it. It keeps the holdover drift within 2% at the fast corner, at the cost of a lower phase margin (see Known limitations).
 
@@ -178,7 +178,7 @@ Taking en low stops the bias and the dividers and resets the controller's fb dom
 
 ## Results
 
-Every figure below comes from the CI run on commit cdd458d, in which both the drawn pump's configuration and the IP's configuration were signed off (SIGNOFF PASS). The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points.
+Rows of the model, loop and jitter benches come from `signoff sim` runs on commit 06dadcc, and every other figure from the CI run on commit cdd458d, whose blocks this change left alone. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are planned to be met by a design change.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -190,13 +190,20 @@ Every figure below comes from the CI run on commit cdd458d, in which both the dr
 | power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
 | enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
 | cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
-| holdover | at most 2% | 1.356% (ff_cold, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| random_jitter | at most 10 ps | 6.05 ps (ss_hot), estimate | jitter bench, see Random jitter |
-| phase_margin (stretch) | at least 55 degrees | 4.17 degrees (ss_hot, -40 C), not met | model bench, model, every band that can lock at every ratio |
-| lock_typical | at most 150 ps | 33.34 ps (tt) | loop bench, two-run form, settling run |
-| lock_corners | at most 150 ps | 50.27 ps (ss_hot) | loop bench, two-run form, settling runs |
-| model_agreement | at most 20% | 10.40% (ss_hot) | loop bench, model against the settling run and the ten transistor cycles |
-| static_phase_error (stretch) | at most 60 ps | 47.95 ps (ss_hot) | loop bench, settling run |
+| holdover | at most 2% | 1.292% (ss_hot, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 5.03 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 25.08 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 43.09 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
+| lock_corners | at most 150 ps | 50.28 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
+| model_agreement | at most 20% | 8.61% (tt) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
+| static_phase_error (stretch) | at most 60 ps | 47.83 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs elsewhere |
+| detector_gain | 0.8 to 1.25 | 2.420 (ss_hot, -40 C), not met | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
+| margin_searched | at least 55 degrees | 36.65 degrees (ss_hot, 125 C), not met | model bench, model, sampled loop at the band the search picks, every ratio |
+| crossover_low | at least 1.4 MHz | 2.775 MHz (tt and ff_cold, -40 C) | model bench, model, sampled loop at the searched bands |
+| crossover_high | at most 2.8 MHz | 6.116 MHz (ff_cold, 125 C), not met | model bench, model, sampled loop at the searched bands |
+| model_small_step | at most 20% | 4.07% (ff_cold) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
+| startup_bias, startup_vmid, startup_quiet | | not built | start-up bench from a ramping supply, planned |
+| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup | | not built | quarter-rate quadrature outputs, planned |
 | logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
 | flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
@@ -206,13 +213,13 @@ Every figure below comes from the CI run on commit cdd458d, in which both the dr
 | pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
 | limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
-| loop_counts (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
-| loop_signs (project row) | 0 | 0 | loop bench, ten cycles of the whole transistor top |
+| loop_counts (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
+| loop_signs (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
 | flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
 | flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
 | flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
 
-The closed loop at N = 24 settles within 100 ps in 0.38 to 0.44 us after a 1 ns phase step at the three corners (loop bench, same CI run). The whole transistor loop takes over 30 minutes of CPU at every corner, so the loop bench uses the specification's two-run form. A settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives the lock figures. Ten reference cycles of the whole transistor top give the count and sign checks.
+The closed loop at N = 24 settles within 100 ps in 0.38 to 0.46 us after a 1 ns phase step at the three corners, and overshoots a 50 ps step of the reference by 24 to 37% (loop bench, commit 06dadcc). At tt the lock figures come from the whole transistor top. At ss_hot and ff_cold a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives them, and ten reference cycles of the whole transistor top give the count and sign checks.
 
 The drawn pump is DRC clean in KLayout and Magic, matches its schematic in LVS and covers 10266 um2 (72 by 142.6 um).
 
@@ -222,14 +229,14 @@ Random jitter is integrated from 100 kHz to 25 MHz at 1.2 GHz and given at the w
 
 | Source | Budget (ps rms) | Estimate (ps rms) | Bench figure |
 |---|---|---|---|
-| ring | 6 | 5.55 | jitter.ring_ps |
-| pump and bias | 4 | 1.66 | jitter.pump_bias_ps |
-| filter resistor | 2 | 0.86 | jitter.filter_ps |
-| detector and dividers | 2 | 1.50 | jitter.detector_dividers_ps |
+| ring | 6 | 4.65 | jitter.ring_ps |
+| pump and bias | 4 | 1.35 | jitter.pump_bias_ps |
+| filter resistor | 2 | 0.66 | jitter.filter_ps |
+| detector and dividers | 2 | 1.17 | jitter.detector_dividers_ps |
 | output buffer | 1 | 0.22 | jitter.outbuf_ps |
-| total, root sum of squares | 7.8 | 6.05 | jitter.rj_rms_ps |
+| total, root sum of squares | 7.8 | 5.03 | jitter.rj_rms_ps |
 
-The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signoff sim signoff/txpll.toml jitter --corner ss_hot -j 1` on commit 0babadb (schematic blocks, extracted pump). At tt the total is 5.08 ps and at ff_cold 4.52 ps. The ring's share of the variance is 84.3% at ss_hot, where the loop crosses over at 3.98 MHz with 24.2 degrees of margin and lifts the ring's noise near 4 MHz. The free-running ring reaches -84.0 dBc/Hz at 1 MHz offset there, and most of it is the flicker noise of its floor current, which its filter reduces above about 1 MHz. The detector, dividers and output buffer are bounded by 2 sqrt(kT/C)/slew with C = 1 fF on every net that moves their edges, so their shares are upper bounds. The reference clock's own noise and supply noise are not included. The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
+The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signoff sim signoff/txpll.toml jitter --corner ss_hot -j 1` on commit 06dadcc (schematic blocks, extracted pump). At tt the total is 4.44 ps and at ff_cold 4.05 ps. The transfers are those of the sampled loop, with the detector's charge slope about the locked static phase (151.7 uA at ss_hot, 2.3 times Icp) and the ring's lag from vctrl (0.38 ns). The ring's share of the variance is 85.5% at ss_hot, where the loop crosses over at 3.97 MHz with 37.1 degrees of margin and lifts the ring's noise near 4 MHz. The free-running ring reaches -84.0 dBc/Hz at 1 MHz offset there, and most of it is the flicker noise of its floor current, which its filter reduces above about 1 MHz. The detector, dividers and output buffer are bounded by 2 sqrt(kT/C)/slew with C = 1 fF on every net that moves their edges, so their shares are upper bounds. The reference clock's own noise and supply noise are not included. The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
 
 ## Controller implementation
 
@@ -261,13 +268,13 @@ Every band's ring frequency against vctrl at tt (27 C), ss_hot (125 C) and ff_co
 
 ![Model cold start and transistor settling](lock_transient.png)
 
-On the left, the model's cold start at N = 24 from en, with the band steps of the search and the closing of the loop. On the right, the phase error at each reference cycle after a 1 ns phase step at tt, from the loop bench's settling run (transistor pfd, cpump, cpbias, cgmbias and lpf), from its ten cycles of the whole transistor top, and from the model on the same step. The grey band is the 100 ps settling window.
+On the left, the model's cold start at N = 24 from en, with the band steps of the search and the closing of the loop. On the right, the phase error at each reference cycle after a 1 ns phase step at tt, from the whole transistor top, from the loop bench's settling run (transistor pfd, cpump, cpbias, cgmbias and lpf with a fitted ring and dividers) and from the model on the same step. The settling run and the model go on to a 50 ps step of the reference at cycle 80. The grey band is the 100 ps settling window.
 
 ### Phase noise by source
 
 ![Output phase noise by source](phase_noise.png)
 
-Output phase noise L(f) of each source and their total at 1.2 GHz, from the jitter bench at ss_hot (125 C, 1.71 V). It is an estimate, made as described under Jitter budget.
+Output phase noise L(f) of each source and their total at 1.2 GHz, from the jitter bench at ss_hot (125 C, 1.71 V) on commit 06dadcc, with the sampled loop's transfers. It is an estimate, made as described under Jitter budget.
 
 ### Charge pump layout
 
@@ -277,7 +284,7 @@ The drawn pump, 72 by 142.6 um, with its devices in seven rows and the three MIM
 
 ## Known limitations
 
-- The phase margin, a stretch row, is 4.17 degrees at worst (ss_hot, -40 C, CI run on cdd458d) over every band that can lock at every ratio. The least margin comes from bands that reach the target only near 0.4 V. Over the bands, the ring's gain at the lock voltage spreads 11.5 times (0.21 to 2.42 GHz/V), while one filter holds 55 degrees over a loop gain spread of about three times. The drawn pump's detector charge also rises about twice as fast with phase error as Icp alone would give, because a 265 ps request does not switch the drawn pump completely. In a model bench run at that point before the ring's floor filter (commit f71e0d1), the bands that the search picks locked at 0.74 to 0.80 V, where the margin was 29.6 to 33.0 degrees (model).
+- The loop's dynamics miss their design at the bands that the search picks: the detector's charge slope about the locked static phase is 1.73 to 2.42 times Icp (row limit 0.8 to 1.25), the sampled margin 36.7 degrees at worst (limit 55) and the crossover up to 6.12 MHz (limit 2.8), all at ss_hot and ff_cold (model bench runs on commit 06dadcc, model). Icp R also spreads from 0.32 to 0.57 V over the corners, and at ff_cold the search runs out of slow bands at N = 16 to 20 and locks near 0.6 V. The phase margin over every band that can lock, a stretch row, is 25.1 degrees at worst. A faster switch drive in the pump, a pump current set across res_high_po, a band near vmid at every corner and a new filter are planned. The lock, holdover, jitter and model-agreement rows are met with the loop as it is.
 - Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. Band 0 still reaches 2.095 GHz at the slow corner, 125 C and 1.4 V with its wire loads doubled, against the 1.26 GHz needed (`make osc-crossing`, schematic).
 - The power figure holds the analog blocks only. The routed controller adds 0.94 mW at the slow view and 1.36 mW at the fast view at OpenSTA's default activity (flow bench), 0.59 to 0.70 mA against its budget of 0.5 mA, so the whole IP stays under 6.7 mW.
 - cgmbias draws about 129 uA against its budget of 40 uA, because the vmid divider alone draws 90 uA.

@@ -18,24 +18,26 @@ The band and lock voltage come from `ring_noise.locked_point`, which searches th
 
 - the filter's R, C1 and C2 from its admittance (`Blocks.lpf`)
 - the pump's UP and DN currents (`Blocks.pump`)
-- the detector and pump charge at phase errors of -40, -15, 0, 15 and 40 ps, and the reset pulse (`Blocks.detector`, vctrl held at the lock voltage)
+- the detector and pump charge at phase errors of -80 to +80 ps, the locked cycle and the reset pulse (`Blocks.detector`, vctrl held at the lock voltage)
+- the detector's charge slope over -50 to +50 ps about the locked static phase, from a second run on five errors about it (`Blocks.detector_gain`)
+- the ring's lag from vctrl to frequency in the locked band (`Blocks.ring_response`)
 
-These go into jitter_params.txt in the model's format, with the locked band given as three points 20 mV apart on a line of the measured gain, so that the model's slope at the lock voltage is that gain. The model's `transfer` call then gives the open loop
+These go into jitter_params.txt in the model's format, with the locked band given as three points 20 mV apart on a line of the measured gain, so that the model's slope at the lock voltage is that gain. The model's `transfer` call then gives the continuous open loop
 
-    G(s) = Kq Z(s) Kvco / (N s) exp(-s T/2)
+    L(s) = Kq Z(s) Kvco / (N s) / (1 + s lag)
 
-with Kq the least-squares charge slope within 60 ps of zero error (C per s of error), Z(s) the filter impedance at vctrl, Kvco in Hz/V, N = 24 and T = 20 ns. It is the open loop of the model's phase margin figure. The transfers to the output phase are:
+and the sampled loop Ld, the sum of L over the reference's harmonics (model/README.md). Kq is the charge slope about the locked static phase (C per s of error), Z(s) the filter impedance at vctrl, Kvco in Hz/V, N = 24 and lag the ring's lag. The transfers to the output phase, for sources whose aliases are not folded, are:
 
 | Source | Transfer | Unit of the source |
 |---|---|---|
-| ring | 1 / (1 + G) | rad of ring phase |
-| current into vctrl | Z(s) 2 pi Kvco / s / (1 + G) | A |
-| detector and divider timing | N G / (1 + G) | rad of reference phase, 2 pi fref t |
+| ring | 1 - L / (1 + Ld) | rad of ring phase |
+| current into vctrl | Z(s) 2 pi Kvco / (s (1 + s lag)) (1 - L / (1 + Ld)) | A |
+| detector and divider timing | N L / (1 + Ld) | rad of reference phase, 2 pi fref t |
 | output buffer | 1 | rad of output phase |
 
 ### Ring
 
-S_ring(f) is the one-sided spectrum of the free-running ring's excess phase at its output, thermal and flicker parts combined cyclostationarily by ring_noise. Its contribution is S_ring |1 / (1 + G)|^2.
+S_ring(f) is the one-sided spectrum of the free-running ring's excess phase at its output, thermal and flicker parts combined cyclostationarily by ring_noise. Its contribution is S_ring |1 - L / (1 + Ld)|^2.
 
 ### Pump and its bias
 
@@ -71,7 +73,7 @@ From the output's crossing at mid-rail the bench traces back through the flatten
 
 The factor 2 covers the channel noise of a switching gate beside kT/C. For a measured slew a smaller C gives the larger figure, and 1 fF is below the gate load of a minimum inverter in this kit (about 1.6 fF for 0.42 and 0.84 um at 0.15 um). The four path figures add in variance to one timing error of each reference cycle, and the output buffer's to one timing error of each output edge. Independent errors sigma at a rate f_e have the one-sided spectrum 2 sigma^2 / f_e, so
 
-    S_det = (2 pi fref)^2 2 sigma_ref^2 / fref |N G / (1 + G)|^2
+    S_det = (2 pi fref)^2 2 sigma_ref^2 / fref |N L / (1 + Ld)|^2
     S_out = (2 pi f0)^2 2 sigma_out^2 / f0
 
 ### Integration
@@ -101,25 +103,25 @@ The bench also prints the ring's own diagnostics from ring_noise (isf_rms_ps_per
 
 ## Results
 
-The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1 --out /work/scratch/lead/final/jitter_CORNER`, the three corners run side by side on one thread each, on commit 0babadb. The blocks are schematics with junction areas and wire loads, except the pump, which is its capacitance-only extraction. Every figure is an estimate from device noise, the ring's ISF, kT/C bounds and the model's transfers.
+The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1 --out build/doc/jitter_CORNER`, the three corners run side by side on one thread each, on commit 06dadcc, with the sampled loop. The blocks are schematics with junction areas and wire loads, except the pump, which is its capacitance-only extraction. Every figure is an estimate from device noise, the ring's ISF, kT/C bounds and the model's transfers.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | locked band, lock voltage | 7, 0.858 V | 4, 0.757 V | 13, 0.902 V |
-| ring gain (GHz/V) | 0.758 | 0.740 | 0.840 |
-| crossover (MHz), margin (deg) | 3.28, 36.7 | 3.98, 24.2 | 2.89, 43.6 |
-| reset pulse (ps), duty (%) | 266.0, 1.33 | 340.0, 1.70 | 211.9, 1.06 |
+| ring gain (GHz/V), ring lag (ns) | 0.758, 0.26 | 0.740, 0.38 | 0.840, 0.22 |
+| static phase (ps), detector slope (uA) | 31.0, 123.2 | 42.6, 151.7 | 23.7, 103.1 |
+| crossover (MHz), margin (deg), sampled | 3.36, 46.7 | 3.97, 37.1 | 2.94, 52.4 |
 | free-running ring at 1 MHz (dBc/Hz) | -86.0 | -84.0 | -87.6 |
-| ring_ps | 4.71 | 5.55 | 4.13 |
-| pump_bias_ps | 1.57 | 1.66 | 1.59 |
-| filter_ps | 0.78 | 0.86 | 0.76 |
-| detector_dividers_ps | 0.73 | 1.50 | 0.44 |
+| ring_ps | 4.13 | 4.65 | 3.72 |
+| pump_bias_ps | 1.34 | 1.35 | 1.41 |
+| filter_ps | 0.65 | 0.66 | 0.65 |
+| detector_dividers_ps | 0.64 | 1.17 | 0.39 |
 | outbuf_ps | 0.15 | 0.22 | 0.11 |
-| rj_rms_ps | 5.08 | 6.05 | 4.52 |
-| ring_share_pct (of the variance) | 85.9 | 84.3 | 83.7 |
-| bench_cpu_s | 237.6 | 232.0 | 274.1 |
+| rj_rms_ps | 4.44 | 5.03 | 4.05 |
+| ring_share_pct (of the variance) | 86.6 | 85.5 | 84.3 |
+| bench_cpu_s | 132.3 | 129.8 | 157.5 |
 
-The random_jitter row (at most 10 ps at the worst corner) is met at every corner, with 6.05 ps at ss_hot the worst. The ring's share is 5.55 ps there against the plan's 6 ps budget, and every other source is within its budget. The three runs shared the machine with five other benches, so their CPU reads about 40% above the 157 to 192 s that single runs took on the first floor path.
+The random_jitter row (at most 10 ps at the worst corner) is met at every corner, with 5.03 ps at ss_hot the worst. Every source is within its budget. The same bench with the half-period delay and the slope within 60 ps of zero error gave 5.08, 6.05 and 4.52 ps (CI on cdd458d), because the delay understated the margin (24.2 against 37.1 degrees at ss_hot) and so overstated the ring's peaking near the crossover.
 
 The first runs, on the vco's first floor path (commit 3a9e4dc's tree, uncommitted bench), gave 11.96 ps at tt, 14.22 ps at ss_hot and 9.68 ps at ff_cold, with the ring at -80.7, -79.3 and -82.8 dBc/Hz at 1 MHz and 97% of the variance. The next section says why.
 
@@ -127,19 +129,19 @@ The first runs, on the vco's first floor path (commit 3a9e4dc's tree, uncommitte
 
 - The reference clock's own noise, which the user supplies, and supply and substrate noise.
 - The reset path of the detector, which ends UP and DN together and so moves no net charge to first order.
-- Folding by the detector's sampling. The detector samples the phase error once a period, so ring and divider noise above 25 MHz is folded into the loop's input. The model takes the sampling as a delay of half a period, which is only a rough guide close to the Nyquist rate of 25 MHz.
+- Folding of the sources by the detector's sampling. The loop's own transfers are those of the sampled loop, but ring and divider noise above 25 MHz is also folded into the loop's input, and the transfers leave that folding out.
 
 ## Design failures and findings
 
 ### The ring's noise missed the row
 
-On the vco's first floor path the ring's free-running phase noise was -80.7 dBc/Hz at 1 MHz at tt, and 97% of the integrated variance came from the ring. At 1 MHz the flicker noise of the floor current (ifloor from cgmbias through a 1/0.3 diode and 16:1 mirrors into all three stages) made -81.2 dBc/Hz of that at tt, -79.9 of -79.3 at ss_hot and -83.3 of -82.8 at ff_cold, while the flicker of each of the ring's own stages was about -101 dBc/Hz. The loop's margin of 24 to 44 degrees lifts the ring's noise near crossover, where the squared ring transfer |1/(1+G)|^2 peaks near 4 MHz at 3.7 at tt, 6.0 at ss_hot and 2.7 at ff_cold.
+On the vco's first floor path the ring's free-running phase noise was -80.7 dBc/Hz at 1 MHz at tt, and 97% of the integrated variance came from the ring. At 1 MHz the flicker noise of the floor current (ifloor from cgmbias through a 1/0.3 diode and 16:1 mirrors into all three stages) made -81.2 dBc/Hz of that at tt, -79.9 of -79.3 at ss_hot and -83.3 of -82.8 at ff_cold, while the flicker of each of the ring's own stages was about -101 dBc/Hz. The loop's margin of 24 to 44 degrees, as the half-period delay gave it then, lifted the ring's noise near crossover, where the squared ring transfer peaked near 4 MHz at 3.7 at tt, 6.0 at ss_hot and 2.7 at ff_cold.
 
 The floor path now has four times the gate area at the same ratio and a 22 kohm and 5.3 pF low-pass on the mirror gates, whose time constant is set by start-up (doc/notes/vco.md). The ring at 1 MHz moved to -86.0, -84.0 and -87.6 dBc/Hz, and its share to 4.1 to 5.6 ps. The floor line still sets most of the ring's noise (at tt its flicker is -88.8 of the ring's -87.9 dBc/Hz of flicker at 1 MHz), so a longer power-up wait with a slower filter is the next step if the margin must grow. A 200 kohm filter gave -93.6 dBc/Hz at tt but took 6 to 8 us to settle.
 
 ### The charge slope is twice the pump current
 
-The least-squares charge slope within 60 ps of zero error is 122 uA at tt and 156 uA at ss_hot, while UP and DN are about 60 to 66 uA. The detector's netlist notes that a late request still rising at the clear clears early, which steepens the gain near zero error, and the measured slope shows how much. It moves the crossover to 2.8 to 3.6 MHz and the margin down to 27.5 degrees at ss_hot, which causes the peaking above. A lower margin raises the ring's share directly, so the charge slope near zero is worth bringing back towards the pump current. The model's margin figure uses the same fit, so it sees the same loop.
+The least-squares charge slope within 60 ps of zero error is 122 uA at tt and 156 uA at ss_hot, while UP and DN are about 60 to 66 uA. The detector's netlist notes that a late request still rising at the clear clears early, which steepens the gain near zero error, and the measured slope shows how much. It moves the crossover to 2.8 to 3.6 MHz and the margin down to 27.5 degrees at ss_hot, which causes the peaking above. A lower margin raises the ring's share directly, so the charge slope near zero is worth bringing back towards the pump current. The model's margin figure used the same fit then. Both now take the slope about the locked static phase, which is 2.0 to 2.3 times the pump current at the lock (2.05 at tt, 2.34 at ss_hot).
 
 ### Bench faults met while writing it
 

@@ -184,6 +184,8 @@ The earlier runs are `make loop-whole CORNER=ss_hot` and `make loop-whole CORNER
 | loop_cpu_s | 574.1 | 748.5 | 723.1 | 877.3 |
 | bench_cpu_s | 702.9 | 966.8 | 876.0 | 1191.0 |
 
+The make targets themselves, `make loop-whole CORNER=ss_hot` and `make loop-whole CORNER=ff_cold` on commit 06dadcc (run folders build/signoff/loop_whole_CORNER.sim.loop/), gave every figure of the settled-floor columns again: lock_phase_ps 34.08 and 21.19, static_phase_ps 33.00 and 21.03, settle_us 0.40 and 0.44, the model against the whole run 3.45% and 3.80% and against the settling run 6.87% and 2.57% of the 1 ns step, and the small step on the settling run 3.45% and 4.07% (bench_cpu_s 937.2 and 1141.8).
+
 ### Whole runs against the settling run and the model
 
 The table gives the error (ps) of the first 30 cycles of each whole run beside the settling run of the CI-form bench at the same corner and the model. The model column is `txpll_model step` on that settling run's loop_params.txt, from the voltage where its ring runs at 1.2 GHz, with the earlier whole run's own first error as the step (build/loop_dev/whole_compare.py, model).

@@ -9,14 +9,15 @@ The figures below come from the model alone, on tests/cases/model/typical.txt. T
 | Call | Result | Where the worst lies | CPU |
 |---|---|---|---|
 | `build/model/txpll_model check tests/cases/model/typical.txt` | check_failures = 0 | | under 0.01 s |
-| `build/model/txpll_model coldstart tests/cases/model/typical.txt` | cold_start_us = 7.760 | ratio code 2, band 9 at 0.838 V | 0.5 s |
-| `build/model/txpll_model holdover tests/cases/model/typical.txt` | holdover_drift_pct = 0.9974 | ratio code 3, outage of 1 us, return phase 7 | 10.3 s |
-| `build/model/txpll_model margin tests/cases/model/typical.txt` | phase_margin_min_deg = 32.51 | ratio code 1, band 4 at 0.407 V, ring gain 1.68 GHz/V | under 0.01 s |
+| `build/model/txpll_model coldstart tests/cases/model/typical.txt` | cold_start_us = 10.620 | ratio code 3, band 8 at 0.879 V | 0.2 s |
+| `build/model/txpll_model holdover tests/cases/model/typical.txt` | holdover_drift_pct = 0.8393 | ratio code 0, outage of 1 us, return phase 2 | 5.6 s |
+| `build/model/txpll_model margin tests/cases/model/typical.txt` | phase_margin_min_deg = 48.16 | ratio code 1, band 4 at 0.407 V | under 0.01 s |
+| `build/model/txpll_model searched tests/cases/model/typical.txt` | margin_searched_deg = 60.50, crossover 2.038 to 2.298 MHz | ratio code 2, band 9 | 0.2 s |
 | `build/model/txpll_model step tests/cases/model/typical.txt 4 7 0.8866 1e-9 60` | vlock_v = 0.88592 | | under 0.01 s |
 
-The search picks band 13, 11, 9, 7 and 7 at ratio codes 0 to 4 in the cold start. At those bands the margin lies between 51.5 and 54.7 degrees. The least margin comes from bands that reach the target only near the bottom of the control range, where the ring gain is two to three times its value near 0.9 V. The stretch limit of 55 degrees is therefore not met with these figures, neither at the searched bands nor over every usable band.
+The case has no ring lag and a detector slope of 1.07 times Icp, which a pump that switches short requests completely would give. The search picks band 13, 11, 9, 8 and 7 at ratio codes 0 to 4, where the sampled margin lies between 60.5 and 60.9 degrees. The least margin over every usable band comes from bands that reach the target only near the bottom of the control range, where the ring gain is two to three times its value near 0.9 V.
 
-In holdover a plain stop moves the ring by 0.64% (ratio code 0) to 0.84% (ratio code 3), through the one limited DN pulse. A return costs up to 1.00%. It cost 1.39% before the reacquire state paced the pump, because the loop closed with an error of up to one ck2 cycle and several pulses in a row were cut to the limited width.
+In holdover the worst case is a return after an outage of 1 us (0.84%). A return cost 1.39% on an earlier version of this case, before the reacquire state paced the pump, because the loop closed with an error of up to one ck2 cycle and several pulses in a row were cut to the limited width.
 
 In the step at band 7 and N = 24 the first error is -1000 ps, the error is within 100 ps after 24 reference cycles (0.48 us), and it then decays slowly with R C1.
 
@@ -27,12 +28,12 @@ model/params/tt.txt is written by `make model-params` from the model bench at tt
 | Call | Result | Where the worst lies | CPU |
 |---|---|---|---|
 | `build/model/txpll_model check model/params/tt.txt` | check_failures = 0 | | under 0.01 s |
-| `build/model/txpll_model coldstart model/params/tt.txt` | cold_start_us = 7.780 | ratio code 2, band 9 at 0.840 V | 0.5 s |
-| `build/model/txpll_model holdover model/params/tt.txt` | holdover_drift_pct = 1.1270 | ratio code 3, outage of 1 us, return phase 3 | 9.7 s |
-| `build/model/txpll_model margin model/params/tt.txt` | phase_margin_min_deg = 30.25 | ratio code 1, band 4 at 0.407 V, ring gain 1.63 GHz/V | under 0.01 s |
-| `make model-step CYCLES=30` | vlock_v = 0.88915 | | under 0.01 s |
+| `build/model/txpll_model coldstart model/params/tt.txt` | cold_start_us = 10.140 | ratio code 3, band 8 at 0.857 V | 0.3 s |
+| `build/model/txpll_model holdover model/params/tt.txt` | holdover_drift_pct = 0.8633 | ratio code 4, outage of 1 us, return phase 4, second loss | 7.7 s |
+| `build/model/txpll_model margin model/params/tt.txt` | phase_margin_min_deg = 29.21 | ratio code 0, band 6 | under 0.01 s |
+| `build/model/txpll_model searched model/params/tt.txt` | margin_searched_deg = 44.67, crossover 3.384 to 3.720 MHz, detector gain 2.05 | ratio code 2, band 9 at 0.821 V | 0.3 s |
 
-At the bands that the search picks (13, 11, 9, 7 and 7) the margin lies between 49.9 and 54.1 degrees.
+At the bands that the search picks (13, 11, 9, 8 and 7) the sampled margin lies between 44.7 and 46.6 degrees. The file was regenerated with the sampled model, the ring's lag and the detector's gain about the static phase, from the blocks as they stand in the commit that brought them (extracted pump, the rest schematic).
 
 ## Figures from the model bench's development runs
 
@@ -91,9 +92,27 @@ The return and the second loss now cost 0.15 to 0.21% above the plain stop, whic
 
 With attempt 3 in the tree, `signoff sim signoff/txpll.toml model -j 1 --corner ff_cold` gave holdover_drift_pct = 1.7476 at -40 C and 1.8501 at 125 C (model bench, schematic), so the row is met at ff_cold. That bench took 414 s and 338 s of CPU at the two points. At ss_hot and 125 C the same bench gave 1.4236 (275 s). tt and ss_hot at -40 C were not rerun through signoff, only through the holdover call on the development files.
 
+## The sampled loop at the searched bands
+
+The detector hands the filter one charge packet a reference period, so the model's margin, crossover and closed-loop transfers come from the alias sum of the loop gain (model/README.md). The detector's gain in them is its charge slope over -50 to +50 ps about the locked static phase, which the model bench measures at each voltage where the search locks, and the ring follows vctrl through its measured lag (0.21 to 0.35 ns, doc/notes/vco.md). The earlier figures in this note were made with a half-period delay and the slope at zero error, and understate the margin by 3 to 21 degrees.
+
+The figures below come from `signoff sim signoff/txpll.toml model --corner CORNER -j 2` at each corner, both temperatures, on commit 06dadcc, and the tt, 27 C line from `make model-params` on the same tree (model, extracted pump, the rest schematic).
+
+| Point | margin_searched_deg | crossover_low_mhz | crossover_high_mhz | detector_gain_ratio | kvco_over_f_spread | icp_r_v | static phase (ps) | phase_margin_min_deg |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 47.02 | 2.775 | 3.401 | 2.113 | 1.322 | 0.339 | 23.2 to 28.8 | 28.81 |
+| tt, 27 C | 44.67 | 3.384 | 3.720 | 2.051 | 1.141 | 0.423 | 31.0 to 32.0 | 29.21 |
+| tt, 125 C | 39.83 | 3.971 | 4.361 | 2.106 | 1.141 | 0.560 | 33.8 to 33.9 | 27.29 |
+| ss_hot, -40 C | 40.55 | 3.409 | 3.737 | 2.420 | 1.164 | 0.322 | 24.0 to 28.3 | 25.08 |
+| ss_hot, 125 C | 36.65 | 3.689 | 4.051 | 2.348 | 1.147 | 0.542 | 41.7 to 42.6 | 25.17 |
+| ff_cold, -40 C | 42.24 | 2.775 | 5.305 | 1.730 | 2.302 | 0.354 | 20.3 to 23.7 | 33.97 |
+| ff_cold, 125 C | 36.98 | 3.305 | 6.116 | 1.840 | 2.246 | 0.574 | 18.5 to 23.9 | 30.68 |
+
+The three factors of the loop gain show where the design change must act. The detector's slope is 1.7 to 2.4 times Icp, Icp R runs from 0.32 to 0.57 V, and Kvco/f over the searched bands spreads 1.14 to 1.32 times except at ff_cold, where the search runs out of slow bands at N = 16 to 20 and locks near 0.6 V (2.3 times). crossover_low is met at every point, and detector_gain, margin_searched and crossover_high are missed and listed in signoff/pending.
+
 ## Phase margin against the ring's gain spread
 
-The stretch row asks for 55 degrees in every band, and the model gives 4.77 degrees at ss_hot and -40 C (`signoff sim signoff/txpll.toml model --corner ss_hot --at temp=-40 -j 1` on commit f71e0d1, extracted pump, the rest schematic, 305 s of CPU). The least margin is always a band that locks near 0.4 V. In that run the ring's gain at the lock voltage runs from 0.21 GHz/V (ratio code 0, band 10 at 1.23 V) to 2.42 GHz/V (ratio code 4, band 0 at 0.44 V), a spread of 11.5 times, and the detector's charge slope near zero error is 97.9 uA against an Icp of 42 uA. One filter keeps 55 degrees only over a loop gain spread of about three times, so the row is out of reach with this ring. Three attempts were made on that run's parameter file with the margin call (model), each keeping every other parameter:
+The figures of this section were made with the half-period delay and the slope at zero error. The stretch row asks for 55 degrees in every band, and the model gives 4.77 degrees at ss_hot and -40 C (`signoff sim signoff/txpll.toml model --corner ss_hot --at temp=-40 -j 1` on commit f71e0d1, extracted pump, the rest schematic, 305 s of CPU). The least margin is always a band that locks near 0.4 V. In that run the ring's gain at the lock voltage runs from 0.21 GHz/V (ratio code 0, band 10 at 1.23 V) to 2.42 GHz/V (ratio code 4, band 0 at 0.44 V), a spread of 11.5 times, and the detector's charge slope near zero error is 97.9 uA against an Icp of 42 uA. One filter keeps 55 degrees only over a loop gain spread of about three times, so the row is out of reach with this ring. Three attempts were made on that run's parameter file with the margin call (model), each keeping every other parameter:
 
 | Attempt | Change | Least margin | Where | Margin at the band searched at N = 24 (band 3, 0.74 V) |
 |---|---|---|---|---|
@@ -124,4 +143,4 @@ In the step run the first fb edge ends a short count and sets dnreq while pump_e
 
 ### The detector slope turned negative
 
-The margin call first took the detector's slope from the two grid points nearest zero error. The model bench's charges near zero scatter by about 1 fC, and at tt and 125 C the point at 0.03 ps lay 0.2 fC below the point at -10 ps. The slope came out at -19.9 uA and the margin at -142.9 degrees, and at tt and -40 C a slope of 154 uA gave -5.2 degrees (margin call, model bench development runs, model). The slope is now a least-squares line through the points within 60 ps of zero, which gives 87.6 and 55.5 uA at those points. A test holds it with a scattered point at zero.
+The margin call first took the detector's slope from the two grid points nearest zero error. The model bench's charges near zero scatter by about 1 fC, and at tt and 125 C the point at 0.03 ps lay 0.2 fC below the point at -10 ps. The slope came out at -19.9 uA and the margin at -142.9 degrees, and at tt and -40 C a slope of 154 uA gave -5.2 degrees (margin call, model bench development runs, model). The slope then became a least-squares line through the points within 60 ps of zero, which gave 87.6 and 55.5 uA at those points. It has since been replaced by the slope about the locked static phase, measured on a grid of its own at each lock voltage.

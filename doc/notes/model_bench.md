@@ -28,13 +28,19 @@ Once the ring runs, its pfet bias line and floor node move away from their opera
 
 The bands run from the slowest. Each point's step is 1/55 of the period of the next slower band at the same voltage, and band 15 chains up its voltages from a first run at 0.4 V. A point with under 45 steps of its own period is run again. A ring that stops, a band that does not speed up with vctrl, and a band that is not slower than the one below it fail the bench.
 
+### Ring lag and detector gain
+
+The ring's lag from vctrl to frequency is measured once a point, in the band that runs at 1.2 GHz nearest 0.9 V, at the voltage where it does (`Blocks.ring_response`: eight 10 mV steps of an ideal vctrl source, the lag being the phase lost against an instant step over the frequency step, doc/notes/vco.md). It enters the file as ring_lag_s.
+
+The detector's gain for the linear figures is its charge slope about the static phase at which the loop locks, not at zero error. The bench first writes params_coarse.txt with the slope fitted to the coarse table at 0.9 V, runs the model's cold start on it to find the band and vctrl at which each ratio code locks, and runs the detector again at each of those voltages (those within 15 mV of each other share one run at their mean). Each run holds vctrl there and steps five errors at -50, -25, 0, 25 and 50 ps about the coarse static phase, and the static phase is the zero of the charge between the points around it. A static phase that lands more than 5 ps from the grid's centre is run once more about itself. The slope is the least-squares line through the five points (`Blocks.detector_gain`, `locked_gain`). The file takes the voltages, slopes and static phases as pfd_gain_vctrl_v, pfd_gain_slope_a and pfd_gain_static_s, and the model interpolates slope over Icp between them.
+
 ## Parameter file
 
 The bench writes $SIGNOFF_DIR/params.txt in the loop parameter format, one parameter a line in SI units. When you need the typical parameter file again, `make model-params` runs the bench at tt and 27 C through `signoff sim` and copies the file to model/params/tt.txt, whose first line names that command. The loop bench takes its filter, pump and detector figures from the same functions at its own locked voltage.
 
 ## Model calls
 
-The bench then runs `build/model/txpll_model` with `check`, `coldstart`, `holdover` and `margin` on the file. Each call's output is kept in model_COMMAND.log beside it. The bench prints cold_start_us, holdover_drift_pct and phase_margin_min_deg as the model prints them, the block figures below, measure_cpu_s (the measurements alone) and bench_cpu_s (the bench and its children).
+The bench then runs `build/model/txpll_model` with `check`, `coldstart`, `holdover`, `margin` and `searched` on the file. Each call's output is kept in model_COMMAND.log beside it, and the first cold start's in model_coldstart_coarse.log. The bench prints cold_start_us, holdover_drift_pct, phase_margin_min_deg, margin_searched_deg, crossover_low_mhz, crossover_high_mhz, detector_gain_ratio, kvco_over_f_spread and icp_r_v as the model prints them (model/README.md defines them), the block figures below, measure_cpu_s (the measurements alone) and bench_cpu_s (the bench and its children).
 
 | Figure | Meaning |
 |---|---|
@@ -47,6 +53,8 @@ The bench then runs `build/model/txpll_model` with `check`, `coldstart`, `holdov
 | div_delay_ps | mean divider delay |
 | band0_ghz_14, band15_ghz_04 | band 0 at 1.4 V and band 15 at 0.4 V |
 | vmid_v, preset_r_kohm | preset voltage and path resistance |
+| ring_lag_ns | the ring's lag from vctrl to frequency at the 1.2 GHz lock |
+| static_phase_min_ps, static_phase_max_ps | least and greatest static phase over the searched lock voltages |
 
 You can run one point with
 
@@ -60,7 +68,7 @@ You run the tests of the measurements with `python3 -m unittest tests/test_block
 
 ## CPU
 
-The budget is 8 minutes of CPU a point, model included. In the runs below the ring took 169 to 266 s, the detector 63 to 90 s, the dividers 53 to 67 s, the pump 4 to 10 s and the model about 10 s. The most was 413.9 s in all, at ff_cold and -40 C, where the ring runs fastest. All were measured on the shared machine with other simulations running.
+The budget is 8 minutes of CPU a point, model included. On commit 06dadcc the bench took 225 to 269 s a point, of which the ring lag took about 20 to 40 s and the detector gain runs 25 to 40 s each (two to four a point). The runs below are older. In the runs below the ring took 169 to 266 s, the detector 63 to 90 s, the dividers 53 to 67 s, the pump 4 to 10 s and the model about 10 s. The most was 413.9 s in all, at ff_cold and -40 C, where the ring runs fastest. All were measured on the shared machine with other simulations running.
 
 ## Results
 

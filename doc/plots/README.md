@@ -25,7 +25,7 @@ Each bench takes about 7 minutes of CPU. A folder must hold exactly one params.t
 
 ## Lock transient
 
-The right half reads settle_phase.txt (the settling run), ten_phase.txt (the ten cycles of the whole transistor top), model_settling_run.log (the model's step) and loop_params.txt from the run folder of the loop bench in its two-run form. The left half reads the trace that `txpll_model coldstart` writes when TXPLL_COLDSTART_TRACE names a file, and draws the ratio code given with `--ratio` (4, N = 24, by default):
+The right half reads settle_phase.txt (the settling run), model_settling_run.log (the model's step) and loop_params.txt from the run folder of the loop bench, and the whole transistor run, loop_phase.txt, where the bench ran one (tt), or else its ten cycles of the whole transistor top, ten_phase.txt. The left half reads the trace that `txpll_model coldstart` writes when TXPLL_COLDSTART_TRACE names a file, and draws the ratio code given with `--ratio` (4, N = 24, by default):
 
 ```
 signoff sim signoff/txpll.toml loop --corner tt -j 1 --out RUNS/loop_tt
