@@ -39,7 +39,7 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Rows of the model, loop and jitter benches come from `signoff sim` runs on commit 06dadcc, which brought the sampled loop model, the detector's gain about the locked static phase, the ring's lag and the loop bench's small step (doc/notes/model.md, doc/notes/loop.md and Random jitter below name each run). Every other figure comes from `.ci/run` on a clean clone of commit cdd458d with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml and for signoff/txpll.toml), and this change left those blocks and benches alone. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending. doc/datasheet.md holds the same table.
+Every figure below comes from `.ci/run` on a clean clone of commit 4088ab8 with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml, SIGNOFF OPEN for signoff/txpll.toml with only the rows on the pending list failing). The model, loop and jitter figures are the same as those of the `signoff sim` runs on commit 06dadcc that doc/notes/model.md, doc/notes/loop.md and Random jitter below name, and the others the same as in the CI run on cdd458d. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending. doc/datasheet.md holds the same table.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -80,7 +80,7 @@ Rows of the model, loop and jitter benches come from `signoff sim` runs on commi
 | flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
 | flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
 
-The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 4 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.7 to 22.4% at all six points. signoff/pending lists each open item with its reason.
+The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 6 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.5 to 21.4% at all six points. signoff/pending lists each open item with its reason.
 
 The loop's dynamics miss their design at the bands that the search picks. The drawn pump's detector charge rises about twice as fast with phase error about the locked static phase as Icp alone would give, because a 265 ps request does not switch the drawn pump completely, so the sampled loop crosses over at 2.8 to 6.1 MHz with 36.7 to 47.0 degrees of margin (doc/notes/model.md). detector_gain, margin_searched and crossover_high are on the pending list, and the design change is the next piece of work. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 
@@ -133,7 +133,7 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 | logic | 30.3 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model and jitter figures come from the `signoff sim` runs on commit 06dadcc, the power, flow, spur and logic figures from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In that run .ci/run took 2097 s of wall time on 8 cores and 11597 s (193.3 minutes) of summed CPU. The summed CPU is under the architecture's 200 minutes, and the wall time is over its aim of 30 minutes by about 5 minutes: the specification stage of signoff/txpll.toml took 1397 s and its two faults 583 s after it, because the circuit fault reruns the model bench at six points. CPU times move by 30 to 50% with the machine's load (13143 s for less work on 36fbb65). signoff/pending lists this.
+The loop, model and jitter figures come from the `signoff sim` runs on commit 06dadcc, the power, flow, spur and logic figures from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In the CI run on commit 4088ab8 .ci/run took 1354 s of wall time on 8 cores and 6248 s (104 minutes) of summed CPU, within the architecture's aim of 30 minutes and 240 CPU-minutes. The specification stage of signoff/txpll.toml took 912 s, with the tt loop bench at 591 s, and its two faults 386 s. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took, so on those the tt loop bench would take about 2600 to 3100 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
 
 ## Tools
 

@@ -179,23 +179,23 @@ The cold start and ratio cases look for a search by its band steps under preset,
 
 ### Results
 
-Model, typical corner, parameters model/params/tt.txt, the logic bench in CI on commit cdd458d (power-up count 128, lock samples retimed to the rise of fb): 39 cases, 0 failures, reset_unknowns 0.
+Model, typical corner, parameters model/params/tt.txt as regenerated for the sampled model (ring lag and detector gain included), the logic bench in CI on commit 4088ab8 (power-up count 128, lock samples retimed to the rise of fb): 39 cases, 0 failures, reset_unknowns 0.
 
 | Case group | Result |
 |---|---|
-| cold starts | lock 10.1 to 12.3 us after en, bands 13, 11, 9, 8 and 7 for N = 16 to 24, vctrl 0.84 to 0.89 V |
-| WARM starts | closed 0.2 us after the reference, lock 3.4 us after en (12.8 us with the reference 10 us late) |
-| late reference | lock 10.3 us after the reference at band 9 |
-| 20 us outages | relock 2.9 to 3.7 us after the return, ring within -0.90% and +0.47% |
-| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.4 us after the return, ring within -0.92% and +0.58% |
-| second loss after a return | ring within -0.85% and +0.12% |
-| pump pacing after a return | 2 windows, closed 57 and 80 fb cycles after the return, ring within -0.85% and +0.12% |
-| loss during acquisition | lock 23.2 us after the return, after a timeout and a second search |
-| band 14 WARM start at N = 24 | lock at band 7 after 25.2 us |
-| calibration failures | cal_fail at 71.1 us (slow ring) and 22.4 us (fast ring) |
-| ratio written during the search | lock at band 7, 9.1 to 12.5 us after the write |
+| cold starts | lock 10.1 to 12.2 us after en, bands 12, 11, 9, 8 and 7 for N = 16 to 24, vctrl 0.79 to 0.86 V |
+| WARM starts | closed 0.2 us after the reference, lock 3.3 us after en (13.2 us with the reference 10 us late) |
+| late reference | lock 10.1 us after the reference at band 9 |
+| 20 us outages | relock 2.9 to 3.6 us after the return, ring within -0.69% and +0.36% |
+| missing edges, dropouts and the 1 us stop | relock 2.7 to 3.4 us after the return, ring within -0.60% and +0.33% |
+| second loss after a return | ring within -0.48% and +0.06% |
+| pump pacing after a return | 1 window each, closed 26 and 47 fb cycles after the return, ring within -0.67% and +0.07% |
+| loss during acquisition | lock 23.3 us after the return, after a timeout and a second search |
+| band 14 WARM start at N = 24 | lock at band 7 after 25.3 us |
+| calibration failures | cal_fail at 69.0 us (slow ring) and 22.6 us (fast ring) |
+| ratio written during the search | lock at band 7, 9.1 to 12.2 us after the write |
 
-The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it in its first runs, and 30.3 s with the build in the CI run above.
+The bench builds its own Verilated controller and model objects in build/logic, apart from build/model, because signoff runs it beside the model and loop benches. It took 44 s of CPU with that build and 6.6 s without it in its first runs, and 15.6 s with the build in the CI run above.
 
 ## Reset test
 
@@ -207,7 +207,7 @@ The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two contro
 
 ## Fault
 
-tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state). With the retimed lock sample it fails 14 of 39 (`signoff sim signoff/txpll.toml logic -j 1` on a patched copy of the uncommitted tree), with the same six among them. With the power-up count of 128 it fails 4 of 39 (cold_start_r1, cold_start_r4, offset_plus_0.5pct and override_band0_n24; logic bench built on a patched copy of the tree at commit 359e4ab with the count changed, model/params/tt.txt).
+tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire state as well. A reference edge that lags fb by more than half a period during acquisition is then taken for a missing edge, and the loop drops into holdover. Applied to a copy of the project and run with `make -s logic-bench` on model/params/tt.txt, it failed 15 of 39 cases, among them cold_start_r0, r1, r2 and r4, offset_plus_0.5pct and override_band0_n24 (run with the paced reacquire state). With the retimed lock sample it fails 14 of 39 (`signoff sim signoff/txpll.toml logic -j 1` on a patched copy of the uncommitted tree), with the same six among them. With the power-up count of 128 it fails 4 of 39 (cold_start_r1, cold_start_r4, offset_plus_0.5pct and override_band0_n24; logic bench built on a patched copy of the tree at commit 359e4ab with the count changed, model/params/tt.txt). With model/params/tt.txt regenerated for the sampled model it fails 6 of 39 (cold_start_r0, cold_start_r1, cold_start_r4, offset_plus_0.5pct, override_band15_n16 and override_band0_n24; the fault run of the CI run on commit 4088ab8).
 
 ## Design failures
 

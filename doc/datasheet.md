@@ -178,7 +178,7 @@ Taking en low stops the bias and the dividers and resets the controller's fb dom
 
 ## Results
 
-Rows of the model, loop and jitter benches come from `signoff sim` runs on commit 06dadcc, and every other figure from the CI run on commit cdd458d, whose blocks this change left alone. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are planned to be met by a design change.
+Every figure below comes from the CI run on commit 4088ab8. The model, loop and jitter figures are the same as those of the `signoff sim` runs on commit 06dadcc, and the others the same as in the CI run on commit cdd458d. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are planned to be met by a design change.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
