@@ -41,22 +41,33 @@ void Filter::voltages_after(double dt, double current_a, bool preset, double& vc
     }
 
     // With preset two real poles settle towards vmid plus the current times the path
+    PresetModes modes = preset_modes(current_a);
+    double e1 = std::exp(modes.l1 * dt), e2 = std::exp(modes.l2 * dt);
+    double span = modes.l1 - modes.l2;
+    double m11 = ((modes.a11 - modes.l2) * e1 - (modes.a11 - modes.l1) * e2) / span;
+    double m12 = modes.a12 * (e1 - e2) / span;
+    double m21 = modes.a21 * (e1 - e2) / span;
+    double m22 = ((modes.a22 - modes.l2) * e1 - (modes.a22 - modes.l1) * e2) / span;
+    vctrl_v = modes.settled + m11 * modes.y1 + m12 * modes.y2;
+    vzero_v = modes.settled + m21 * modes.y1 + m22 * modes.y2;
+}
+
+Filter::PresetModes Filter::preset_modes(double current_a) const
+{
+    PresetModes modes;
     double g = 1 / preset_r_, gr = 1 / r_;
-    double a11 = -(gr + g) / c2_, a12 = gr / c2_;
-    double a21 = gr / c1_, a22 = -gr / c1_;
-    double settled = vmid_ + current_a * preset_r_;
-    double y1 = vctrl_ - settled, y2 = vzero_ - settled;
-    double half = (a11 + a22) / 2;
-    double root = std::sqrt(half * half - (a11 * a22 - a12 * a21));
-    double l1 = half + root, l2 = half - root;
-    double e1 = std::exp(l1 * dt), e2 = std::exp(l2 * dt);
-    double span = l1 - l2;
-    double m11 = ((a11 - l2) * e1 - (a11 - l1) * e2) / span;
-    double m12 = a12 * (e1 - e2) / span;
-    double m21 = a21 * (e1 - e2) / span;
-    double m22 = ((a22 - l2) * e1 - (a22 - l1) * e2) / span;
-    vctrl_v = settled + m11 * y1 + m12 * y2;
-    vzero_v = settled + m21 * y1 + m22 * y2;
+    modes.a11 = -(gr + g) / c2_;
+    modes.a12 = gr / c2_;
+    modes.a21 = gr / c1_;
+    modes.a22 = -gr / c1_;
+    modes.settled = vmid_ + current_a * preset_r_;
+    modes.y1 = vctrl_ - modes.settled;
+    modes.y2 = vzero_ - modes.settled;
+    double half = (modes.a11 + modes.a22) / 2;
+    double root = std::sqrt(half * half - (modes.a11 * modes.a22 - modes.a12 * modes.a21));
+    modes.l1 = half + root;
+    modes.l2 = half - root;
+    return modes;
 }
 
 Waveform Filter::waveform(double current_a, bool preset) const
@@ -75,21 +86,14 @@ Waveform Filter::waveform(double current_a, bool preset) const
     }
 
     // Same poles as voltages_after, each with its share of both starting voltages
-    double g = 1 / preset_r_, gr = 1 / r_;
-    double a11 = -(gr + g) / c2_, a12 = gr / c2_;
-    double a21 = gr / c1_, a22 = -gr / c1_;
-    double settled = vmid_ + current_a * preset_r_;
-    double y1 = vctrl_ - settled, y2 = vzero_ - settled;
-    double half = (a11 + a22) / 2;
-    double root = std::sqrt(half * half - (a11 * a22 - a12 * a21));
-    double l1 = half + root, l2 = half - root;
-    double span = l1 - l2;
-    wave.offset = settled;
+    PresetModes modes = preset_modes(current_a);
+    double span = modes.l1 - modes.l2;
+    wave.offset = modes.settled;
     wave.terms = 2;
-    wave.amplitude[0] = ((a11 - l2) * y1 + a12 * y2) / span;
-    wave.amplitude[1] = (-(a11 - l1) * y1 - a12 * y2) / span;
-    wave.rate[0] = l1;
-    wave.rate[1] = l2;
+    wave.amplitude[0] = ((modes.a11 - modes.l2) * modes.y1 + modes.a12 * modes.y2) / span;
+    wave.amplitude[1] = (-(modes.a11 - modes.l1) * modes.y1 - modes.a12 * modes.y2) / span;
+    wave.rate[0] = modes.l1;
+    wave.rate[1] = modes.l2;
     return wave;
 }
 

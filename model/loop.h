@@ -46,6 +46,14 @@ public:
     Waveform waveform(double current_a, bool preset) const;
 
 private:
+    // State matrix, settled point, offsets from it and poles of the filter with preset on
+    struct PresetModes {
+        double a11 = 0, a12 = 0, a21 = 0, a22 = 0;
+        double settled = 0, y1 = 0, y2 = 0;
+        double l1 = 0, l2 = 0;
+    };
+    PresetModes preset_modes(double current_a) const;
+
     double r_ = 0, c1_ = 0, c2_ = 0, preset_r_ = 0, vmid_ = 0;
     double vctrl_ = 0, vzero_ = 0;
 };
