@@ -590,7 +590,8 @@ def main():
     # Measure the loop's blocks at the lock voltage
     filter_rc = measure.lpf()
     pump = measure.pump([vlock])
-    # The locked cycle at vlock completes the model's pump group
+
+    # Add the locked cycle at vlock, which completes the model's pump group
     detector = measure.detector(DETECTOR_ERRORS, cycle_voltages=[vlock], hold_volts=vlock, missing_edge=False)
     fraction = duty(detector["reset"])
     log(f"filter {filter_rc[0]:.0f} ohm, {filter_rc[1] * 1e12:.2f} pF, {filter_rc[2] * 1e12:.3f} pF; "

@@ -166,7 +166,7 @@ The versions of the bench on the way there gave these figures. Each row is a set
 | floor gate started at its operating point | floorop_CORNER | 2.42, 4.08, 6.65 | 12.35, 8.60, 7.13 | 84.83, 50.45, 23.88 | 786, 511, 589 |
 | floor gate started settled, as the bench is now | CORNER | 2.48, 3.47, 4.07 | 8.61, 6.88, 3.78 | 43.09, 50.28, 23.84 | 714, 378, 489 |
 
-A rerun at ss_hot after the last edits of bench/loop.py (`--out build/loop_dev/final_ss_hot`) gave every figure the same, with bench_cpu_s of 341.7 s. Each group of three figures in the table is tt, ss_hot and ff_cold. The tt_dev1 run came from a development driver (build/loop_dev/dev_loop.py) that left the ring's lag out of the stand-in before the stand-in took it. The runs differ in CPU mostly through the load of the machine.
+A rerun at ss_hot after the last edits of bench/loop.py (`--out build/loop_dev/final_ss_hot`) gave every figure the same, with bench_cpu_s of 341.7 s. So did `signoff sim signoff/txpll.toml loop --corner CORNER -j 1 --out build/doc/loop_CORNER` on commit 06dadcc at all three corners (bench_cpu_s 744.5, 357.4 and 447.9 s), and the loop bench of the CI run on commit 4088ab8 (591.3, 327.9 and 426.8 s). Each group of three figures in the table is tt, ss_hot and ff_cold. The tt_dev1 run came from a development driver (build/loop_dev/dev_loop.py) that left the ring's lag out of the stand-in before the stand-in took it. The runs differ in CPU mostly through the load of the machine.
 
 ### Whole transistor loop
 

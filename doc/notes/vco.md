@@ -287,7 +287,7 @@ The steps are fitted over about 10 ns, so a part of the response much slower tha
 
 ### What it means for the loop
 
-A lag L costs the loop 2 pi f_c L of phase at its crossover f_c. The lag at lock (210 to 351 ps) costs 0.15 to 0.25 degrees at 2 MHz and 0.38 to 0.63 degrees at 5 MHz, against 7.2 and 18 degrees for the half reference period (10 ns) that the sampling adds. Over the bands and voltages measured at tt and 27 C from 0.6 to 1.2 V the lag spans 195 to 320 ps, which is 0.35 to 0.58 degrees at 5 MHz. A band that locks near 0.45 V, where the crossover rises to 5 to 6.4 MHz (doc/notes/model_bench.md), sees up to 463 ps at ss_hot and 125 C, which is 1.07 degrees at 6.4 MHz against 0.81 degrees for the corner's 351 ps. One lag a corner, measured at the band and voltage where the loop locks at 1.2 GHz, therefore describes the ring within 0.3 degrees of phase at crossover at every point measured here. The ring's lag moves the phase margin by about a degree at most, so it cannot by itself make the whole transistor loop ring much more than the loop bench's settling run with the fitted ring.
+A lag L costs the loop 2 pi f_c L of phase at its crossover f_c. The lag at lock (210 to 351 ps) costs 0.15 to 0.25 degrees at 2 MHz and 0.38 to 0.63 degrees at 5 MHz. For scale, a delay of half a reference period (10 ns), the form in which the model once took the sampling, would cost 7.2 and 18 degrees there. Over the bands and voltages measured at tt and 27 C from 0.6 to 1.2 V the lag spans 195 to 320 ps, which is 0.35 to 0.58 degrees at 5 MHz. A band that locks near 0.45 V, where the crossover rises to 5 to 6.4 MHz (doc/notes/model_bench.md), sees up to 463 ps at ss_hot and 125 C, which is 1.07 degrees at 6.4 MHz against 0.81 degrees for the corner's 351 ps. One lag a corner, measured at the band and voltage where the loop locks at 1.2 GHz, therefore describes the ring within 0.3 degrees of phase at crossover at every point measured here. The ring's lag moves the phase margin by about a degree at most, so it cannot by itself make the whole transistor loop ring much more than the loop bench's settling run with the fitted ring.
 
 ## Design failures
 
