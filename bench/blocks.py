@@ -897,9 +897,13 @@ class Blocks:
             result[code] = divider_figures(time, *signals, self.level, enrise, DIV_PERIODS)
         return result
 
+    # Filter with its preset off and vmid held, for decks without the pump
+    def filter_alone(self):
+        return ["xlpf vctrl vss vdd filter_vmid vdd vss lpf", f"vfilter_vmid filter_vmid 0 {self.level}"]
+
     def lpf(self):
         """R, C1 and C2 of the filter at this corner, from its admittance at 0.9 V."""
-        body = "\n".join([self.supplies(), "vac vctrl 0 dc 0.9 ac 1", "xlpf vctrl vdd vss lpf"])
+        body = "\n".join([self.supplies(), "vac vctrl 0 dc 0.9 ac 1", *self.filter_alone()])
         control = ["ac dec 10 1k 10g",
                    "let yre = real(-i(vac))", "let yim = imag(-i(vac))",
                    "wrdata lpf.dat yre yim"]

@@ -238,7 +238,7 @@ class Experiment(blocks.Blocks):
         load = None
         if run["load"] == "filter":
             load = ["* loop filter and the top's wire on vctrl, started at the locked voltage",
-                    "xlpf vctrl vdd vss lpf",
+                    "xlpf vctrl preset presetb vmid vdd vss lpf",
                     "cw_vctrl vctrl vss 12f",
                     f".ic v(vctrl)={self.vctrl:.5f} v(xlpf.nz)={self.vctrl:.5f}"]
         text = self.detector_deck(run["ref_edges"], run["fb_edges"], 1.0, hold, fine, load=load)

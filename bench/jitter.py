@@ -440,7 +440,7 @@ class Jitter:
         return self.noise("pump_noise", body, [("on", state(1, 1)), ("idle", state(0, 0)), ("up", state(1, 0))])
 
     def filter_noise(self, vlock):
-        body = "\n".join([self.measure.supplies(), f"vhold vctrl 0 dc {vlock:.6f} ac 1", "xlpf vctrl vdd vss lpf"])
+        body = "\n".join([self.measure.supplies(), f"vhold vctrl 0 dc {vlock:.6f} ac 1", *self.measure.filter_alone()])
         log("filter noise")
         return self.noise("filter_noise", body, [("held", [])])["held"]
 

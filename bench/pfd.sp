@@ -73,7 +73,7 @@ vpreb presetb 0 {vdd}
 xbias en iref ifloor vmid vdd vss cgmbias
 xrep en iref biasp biasn vdd vss cpbias
 xpump up upb dn dnb pump_en preset presetb biasp biasn vmid vctrl vdd vss cpump
-xfilter vctrl vdd vss lpf
+xfilter vctrl preset presetb vmid vdd vss lpf
 
 * Load ifloor with a diode-connected nfet like the ring's floor input.
 xfloor ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

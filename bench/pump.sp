@@ -55,6 +55,11 @@ xprebp preset presetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xdut up upb dn dnb pump_en preset presetb biasp biasn vmid vctrl vdd_pump 0 cpump
 vhold vctrl 0 dc {vheld}
 
+* filter on the held vctrl
+* Its C1 preset switch leaks into C1's node, and that current reaches vhold
+* through R, so the sweeps count it with the pump's own.
+xfilter vctrl preset presetb vmid vdd_pump 0 lpf
+
 .control
 set num_threads=1
 set wr_singlescale

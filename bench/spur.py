@@ -308,7 +308,7 @@ class Spur:
         edges = [blocks.PFD_FIRST_EDGE + k * PERIOD for k in range(cycles)]
         fb_planned = [edge + offset for edge in edges]
         load = ["* the filter, started at the locked voltage",
-                "xlpf vctrl vdd vss lpf",
+                "xlpf vctrl preset presetb vmid vdd vss lpf",
                 "* the ring's control input, unpowered so that the ring does not run",
                 "xvco vctrl vss vss vss vss vss ring_ck vss vss vco",
                 "cw_vctrl vctrl vss 12f",

@@ -7,7 +7,7 @@
 xpfd refclk fb limit upreq dnreq up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pump_en preset presetb biasp biasn vmid vctrl vdd vss cpump
 xcpbias en iref biasp biasn vdd vss cpbias
-xlpf vctrl vdd vss lpf
+xlpf vctrl preset presetb vmid vdd vss lpf
 
 * oscillator and dividers
 xvco vctrl ifloor b0 b1 b2 b3 ck vdd vss vco

@@ -241,7 +241,7 @@ class Decks(unittest.TestCase):
             text = self.experiment(folder).deck(enable_edge.plan("first", -50e-12, 40e-12))
         self.assertIn("xcp up upb dn dnb pump_en preset presetb biasp biasn vmid vcp vdd vss cpump", text)
         self.assertIn("vsense vcp vctrl 0", text)
-        self.assertIn("xlpf vctrl vdd vss lpf", text)
+        self.assertIn("xlpf vctrl preset presetb vmid vdd vss lpf", text)
         self.assertIn(".ic v(vctrl)=0.88800 v(xlpf.nz)=0.88800", text)
         self.assertRegex(text, r"vpen pump_en 0 pwl\(0 0 2\.494e-08 0 2\.499e-08 1\.8\)")
         self.assertNotIn("vhold", text)
