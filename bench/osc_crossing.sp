@@ -61,6 +61,8 @@ cx_c2_1 xvco.c2_1 vss 0.6f
 cx_c2_2 xvco.c2_2 vss 1.2f
 cx_c2_3 xvco.c2_3 vss 2.4f
 cx_vbp xvco.vbp vss 5f
+cx_vbn xvco.vbn vss 5f
+cx_vbi xvco.vbi vss 2f
 cx_q0 xvco.q0 vss 1f
 cx_q xvco.q vss 1f
 cx_ck ck vss 5f

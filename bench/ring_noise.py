@@ -45,8 +45,8 @@ QUIET_BEFORE = 0.02e-12
 # Device noise
 NOISE_PER_DECADE = 4
 WHITE_HZ = 2e8
-BIAS_NODES = ("xvco.vbp", "ifloor")
-BIAS_STEP = {"xvco.vbp": 2e-6, "ifloor": 0.5e-6}
+BIAS_NODES = ("xvco.vbp", "xvco.vbn", "ifloor")
+BIAS_STEP = {"xvco.vbp": 2e-6, "xvco.vbn": 2e-6, "ifloor": 0.5e-6}
 BIAS_STEPS = 55
 NOISE_CELLS = {"xvco": "vco", "xbias": "cgmbias"}
 

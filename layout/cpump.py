@@ -322,44 +322,42 @@ def draw_mim(chip, x0, y0, side):
     return tab_x, x0 + side / 2
 
 
-# logic, switch drivers first to keep their gate wires short: name, drain, gate, source, width
+# logic: name, drain, gate, source, width
+# The DN drivers stand at the left above MN2 and MN6 and the UP drivers in the
+# middle above MP2 and MP6. Each n device stands below the p device of the
+# same place, with its stubs on lower tracks, so that the two never meet.
 LOGIC_P = [
-    ("np2pa", "np2_m", "ug", "vdd", 7.56),
-    ("np2pb", "gp2", "gp6", "np2_m", 7.56),
-    ("np6pa", "np6_m", "ugb", "vdd", 7.56),
-    ("np6pb", "gp6", "gp2", "np6_m", 7.56),
-    ("nn2pa", "gn2", "dgb", "vdd", 2.52),
-    ("nn2pb", "gn2", "gn6", "vdd", 2.52),
-    ("nn6pa", "gn6", "dg", "vdd", 2.52),
-    ("nn6pb", "gn6", "gn2", "vdd", 2.52),
-    ("enp", "penb", "pump_en", "vdd", 2.52),
-    ("ugpa", "ug_m", "upb", "vdd", 7.56),
-    ("ugpb", "ug", "penb", "ug_m", 7.56),
-    ("ugbpa", "ugb", "up", "vdd", 2.52),
-    ("ugbpb", "ugb", "pump_en", "vdd", 2.52),
-    ("dgpa", "dg_m", "dnb", "vdd", 3.78),
-    ("dgpb", "dg", "penb", "dg_m", 3.78),
-    ("dgbpa", "dgb", "dn", "vdd", 2.52),
+    ("gn2p", "gn2", "dgb", "vdd", 5.04),
+    ("gn6p", "gn6", "dg", "vdd", 5.04),
+    ("dgbpa", "dgb", "dn", "vdd", 5.04),
     ("dgbpb", "dgb", "pump_en", "vdd", 2.52),
+    ("dgpa", "dg", "dnb", "dg_m", 5.04),
+    ("dgpb_1", "dg_m", "penb", "vdd", 5.04),
+    ("dgpb_2", "dg_m", "penb", "vdd", 5.04),
+    ("gp2pa", "gp2", "ua", "vdd", 2.52),
+    ("gp2pb", "gp2", "pump_en", "vdd", 2.52),
+    ("gp6pa", "gp6", "ub", "gp6_m", 5.04),
+    ("gp6pb_1", "gp6_m", "penb", "vdd", 5.04),
+    ("gp6pb_2", "gp6_m", "penb", "vdd", 5.04),
+    ("uap", "ua", "upb", "vdd", 5.04),
+    ("ubp", "ub", "up", "vdd", 5.04),
+    ("enp", "penb", "pump_en", "vdd", 2.52),
 ]
 LOGIC_N = [
-    ("np2na", "gp2", "ug", "vss", 1.26),
-    ("np2nb", "gp2", "gp6", "vss", 1.26),
-    ("np6na", "gp6", "ugb", "vss", 1.26),
-    ("np6nb", "gp6", "gp2", "vss", 1.26),
-    ("nn2na", "gn2", "dgb", "nn2_m", 2.52),
-    ("nn2nb", "nn2_m", "gn6", "vss", 2.52),
-    ("nn6na", "gn6", "dg", "nn6_m", 2.52),
-    ("nn6nb", "nn6_m", "gn2", "vss", 2.52),
-    ("enn", "penb", "pump_en", "vss", 1.26),
-    ("ugna", "ug", "upb", "vss", 1.26),
-    ("ugnb", "ug", "penb", "vss", 1.26),
-    ("ugbna", "ugb", "up", "ugb_m", 2.52),
-    ("ugbnb", "ugb_m", "pump_en", "vss", 2.52),
-    ("dgna", "dg", "dnb", "vss", 1.26),
-    ("dgnb", "dg", "penb", "vss", 1.26),
+    ("gn2n", "gn2", "dgb", "vss", 2.52),
+    ("gn6n", "gn6", "dg", "vss", 2.52),
     ("dgbna", "dgb", "dn", "dgb_m", 2.52),
-    ("dgbnb", "dgb_m", "pump_en", "vss", 2.52),
+    ("dgbnb", "dgb_m", "pump_en", "vss", 5.04),
+    ("dgna", "dg", "dnb", "vss", 2.52),
+    ("dgnb", "dg", "penb", "vss", 1.26),
+    ("enn", "penb", "pump_en", "vss", 1.26),
+    ("gp2na", "gp2", "ua", "gp2_m", 5.04),
+    ("gp2nb_1", "gp2_m", "pump_en", "vss", 5.04),
+    ("gp6na", "gp6", "ub", "vss", 2.52),
+    ("gp6nb", "gp6", "penb", "vss", 2.52),
+    ("gp2nb_2", "gp2_m", "pump_en", "vss", 5.04),
+    ("uan", "ua", "upb", "vss", 2.52),
+    ("ubn", "ub", "up", "vss", 2.52),
 ]
 
 
@@ -390,10 +388,11 @@ def build_rows():
                  Device("mn6", "nfet", SWITCH_N, "vdump", "gn6", "nc")]
                 + units("mn1", SOURCE_UNITS, "nfet", SINK_UNIT, "nc", "biasn", "vss")
                 + [Resistor("rc", CASCODE_RESISTOR, "cgate", "vdump")])
-    analog_p = ([Device("tp", "pfet", PRESET_P, "vctrl", "presetb", "vmid"),
-                 Device("mp2", "pfet", SWITCH_P, "vctrl", "gp2", "pc"),
-                 Device("mp6", "pfet", SWITCH_P, "vdump", "gp6", "pc")]
-                + units("mp1", SOURCE_UNITS, "pfet", SOURCE_UNIT, "pc", "biasp", "vdd"))
+    # MP2 and MP6 at the right end, below the UP drivers
+    analog_p = ([Device("tp", "pfet", PRESET_P, "vctrl", "presetb", "vmid")]
+                + units("mp1", SOURCE_UNITS, "pfet", SOURCE_UNIT, "pc", "biasp", "vdd")
+                + [Device("mp2", "pfet", SWITCH_P, "vctrl", "gp2", "pc"),
+                   Device("mp6", "pfet", SWITCH_P, "vdump", "gp6", "pc")])
     return [
         (Row("sinks", "nfet", sinks, "up"), "sink"),
         (Row("natives", "nvt", natives, "up"), "follower"),
@@ -416,9 +415,12 @@ CHANNELS = {
                                  "vctrl", "cgate", "vdump", "presetb", "biasn", "gp6", "biasp", "gp2",
                                  "shield_pc", SPACE, "pc", SPACE, "vdd"],
                       shields={"shield_nc": "nc", "shield_pc": "pc"}),
-    "logic": Channel("logic", ["vss", "ugb_m", "dgb_m", "nn2_m", "nn6_m", "upb", "dnb", "up", "dn", "ug",
-                               "dg", "pump_en", "ugb", "dgb", "gp2", "gn6", "penb", "gp6", "gn2", "ug_m",
-                               "np2_m", "np6_m", "dg_m", "vdd"]),
+    # The UP and DN nets keep to their own groups, apart from each other and
+    # from their complements, with a static net between groups. Side by side,
+    # an UP edge slowed a DN edge only when the two came apart, which cut the
+    # detector's gain near zero error by 12%.
+    "logic": Channel("logic", ["vss", "up", "ua", "gp6", "gp2_m", "upb", "ub", "gp2", "pump_en", "dgb_m",
+                               "dn", "dg", "gn2", "penb", "dnb", "dgb", "gn6", "dg_m", "gp6_m", "vdd"]),
 }
 
 PORTS = ["up", "upb", "dn", "dnb", "pump_en", "preset", "presetb", "biasp", "biasn", "vmid",
@@ -426,8 +428,8 @@ PORTS = ["up", "upb", "dn", "dnb", "pump_en", "preset", "presetb", "biasp", "bia
 
 # met4 risers between channels, x of each
 RISERS = {
-    "vdd": [2.0], "vctrl": [4.0], "cgate": [5.0], "gp2": [6.0], "fsrc": [8.0], "gp6": [9.6], "gn2": [11.6],
-    "biasp": [14.0], "gn6": [16.0], "vss": [28.0, 54.0], "biasn": [40.0], "vdump": [62.5],
+    "vdd": [2.0], "gn2": [3.0], "vctrl": [4.0], "cgate": [5.0], "gn6": [6.0], "fsrc": [8.0], "biasp": [14.0],
+    "gp2": [23.5], "gp6": [26.0], "vss": [28.0, 54.0], "biasn": [40.0], "vdump": [62.5],
 }
 
 # MIM corners: top net, bottom net, side, x

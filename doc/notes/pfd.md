@@ -1,6 +1,6 @@
 # Phase-frequency detector
 
-The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip-flops hold the requests, one NAND clears them both, and a pulse limiter sits between each request and its pump output. It contains 112 transistors, two poly resistors, two MIM capacitors and estimated wire loads.
+The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip-flops hold the requests, one NAND clears them both, and a pulse limiter sits between each request and its pump output. It contains 120 transistors, two poly resistors, two MIM capacitors and estimated wire loads.
 
 ## Pins
 
@@ -19,17 +19,19 @@ The detector (ip/pfd.spice) is a tri-state NAND design. Two resettable NAND flip
 
 Each flip-flop is the six-NAND edge-triggered form with its data input tied high. A rising clock edge pulls the set NAND low, which sets the request latch. The request then holds until clrb falls, whatever the clock does afterwards. This matters because the controller samples dnreq at the falling edge of fb. While the clock stays high after a clear, the block latch keeps the set NAND high, so one clock edge can set the flip-flop only once.
 
-The reset NAND drives clrb directly from the two internal requests. No delay line is added, because the loop through the reset NAND, the set NAND and the request latch is already about three gate delays long. With the output stages, that loop keeps up and dn high together for 217 to 346 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by only about 1.6 times between ff at 1.89 V and ss at 1.71 V, both at -40 C, which the 150 to 400 ps window accepts.
+The reset NAND takes each internal request through two inverters (up_rdb, up_rd and dn_rdb, dn_rd) and drives clrb into both flip-flops. The buffers keep the NAND's Miller kick off up_req and dn_req, which drive the output stages, and they lengthen the loop through the reset NAND, the set NAND and the request latch by two gate delays. The set NAND's pfet on clrb is 4 um, so that the rise of setb, which ends the request, is short. With the output stages, the loop keeps up and dn high together for 225 to 384 ps, so the pump always switches fully and there is no dead zone. The gate delays of this kit spread by about 1.7 times between ff at -40 C and ss at 125 C, which the 150 to 400 ps window accepts.
+
+The later request must have settled when its clear arrives. A request still on its way to the rail clears a few picoseconds early, and a clear that slows the later request's own edge delays its start, so the net width grows faster than the phase error near zero, where both requests arrive together. With the buffers the net width stays within 1.3 ps of the phase error from -50 to +50 ps at every corner (linearity_ps below).
 
 The internal request of each side drives its own request port through two small inverters. The 10 fF of controller wire on upreq and dnreq therefore never moves the reset pulse.
 
 ### Pulse limit
 
-The kawbypass-txpll architecture (section Charge pump) asks that, while limit is high, no pump pulse lasts longer than 1 ns at any corner, and that no pulse is cut short in normal lock. A gate-delay line cannot do both, so each side has an RC timer. When the request rises, a small inverter discharges 21 fF of MIM through 25 kohm of res_high_po. A threshold inverter detects the slow edge, and its output clears the keep NAND while limit is high. The gate NAND then ends the pump pulse, and the request itself stays high for the controller. When the request falls, the same resistor recharges the timer within a few nanoseconds.
+The kawbypass-txpll architecture (section Charge pump) asks that, while limit is high, no pump pulse lasts longer than 1 ns at any corner, and that no pulse is cut short in normal lock. A gate-delay line cannot do both, so each side has an RC timer. When the request has passed the two reset buffers, a small inverter discharges 21 fF of MIM through 22 kohm of res_high_po. Because the timer starts after the buffers, the limited pulse grows with the buffer delay at every corner, as the reset pulse does. A threshold inverter detects the slow edge, and its output clears the keep NAND while limit is high. The gate NAND then ends the pump pulse, and the request itself stays high for the controller. When the request falls, the same resistor recharges the timer within a few nanoseconds.
 
 The RC alone varies by 0.72 to 1.38 times over the three corners and both temperatures, as the poly resistor, its temperature coefficient and the MIM capacitor move together. The threshold pfet is low-Vt, because the trip point of a standard-Vt inverter falls from 0.90 V to 0.71 V at ss and -40 C (see failure 3 below).
 
-While limit is low, up follows the internal up request through the gate NAND and the same stages as dn. The true output passes a transmission gate in place of the first inverter of the complement path, and a 1.7 um pfet in that inverter keeps the crossings of up and upb, and of dn and dnb, within 10 ps of each other at both edges.
+While limit is low, up follows the internal up request through the gate NAND and the same stages as dn. The true output passes a transmission gate in place of the first inverter of the complement path, and a 2.5 um pfet in that inverter keeps the crossings of up and upb, and of dn and dnb, within 10 ps of each other at both edges.
 
 ## Testbench
 
@@ -54,33 +56,37 @@ Run it at one corner with
 signoff sim signoff/txpll.toml pfd --corner tt -j 1 --out build/signoff/pfd-tt --at temp=-40,125
 ```
 
-Each point took 89 to 96 s of CPU in the runs below (see Run time). The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
+Each point took 89 to 96 s of CPU in the runs of the earlier detector (see Run time). The present detector takes the same 26,377 time points a point. The tests of the post script run with `python3 -m unittest tests/test_pfd_post.py`, and their waveforms are written by tests/cases/pfd/make_cases.py.
 
 ## Results
 
-All figures below come from the pfd testbench on the schematic, with the pump load as described, at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C with `signoff sim signoff/txpll.toml pfd --corner CORNER --schematic -j 1`, using the 131 ns schedule above. The pump in these runs is its schematic.
+All figures below come from the pfd testbench with the extracted pump and the filter (vctrl held), at the three corners of the limits (tt at 1.80 V, ss_hot at 1.71 V with high res and cap, ff_cold at 1.89 V with low res and cap), each run at -40 and 125 C with `signoff sim signoff/txpll.toml pfd --corner CORNER -j 1 --out build/pumpwork/final/pfd_CORNER`, using the 131 ns schedule above. The bias cells were those of the working tree during the change, so the charge follows a flatter pump current than before.
 
 | Corner, temperature | reset_ps | limited_pulse_ns | unlimited_pulse_ns | missing_edge_charge_fc | supply_ua |
 |---|---|---|---|---|---|
-| tt, -40 C | 266.1 | 0.605 | 20.27 | -31.0 | 29.1 |
-| tt, 125 C | 279.1 | 0.627 | 20.28 | -49.4 | 34.6 |
-| ss_hot, -40 C | 345.9 | 0.799 | 20.35 | -34.2 | 27.0 |
-| ss_hot, 125 C | 343.7 | 0.790 | 20.34 | -53.7 | 29.9 |
-| ff_cold, -40 C | 217.4 | 0.469 | 20.22 | -29.4 | 31.3 |
-| ff_cold, 125 C | 235.2 | 0.499 | 20.24 | -46.6 | 45.5 |
+| tt, -40 C | 281.4 | 0.628 | 20.28 | -39.6 | 38.8 |
+| tt, 125 C | 308.8 | 0.663 | 20.31 | -38.6 | 45.5 |
+| ss_hot, -40 C | 366.5 | 0.831 | 20.36 | -45.8 | 36.6 |
+| ss_hot, 125 C | 383.9 | 0.835 | 20.38 | -43.0 | 40.5 |
+| ff_cold, -40 C | 224.8 | 0.488 | 20.22 | -36.0 | 41.5 |
+| ff_cold, 125 C | 254.5 | 0.529 | 20.25 | -35.6 | 57.9 |
 
-The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and its margin over the longest pulse of a locked cycle is given under Pulse limit margin below. The charge follows the pump's DN current, which is about 50 uA at tt and -40 C and 80 uA at tt and 125 C in this testbench.
+The reset pulse stays within 150 to 400 ps at every point. The limited pulse stays below 1 ns, and its margin over the longest pulse of a locked cycle is given under Pulse limit margin below.
 
 | Corner, temperature | net_m50_ps | net_m10_ps | net_zero_ps | net_p10_ps | net_p50_ps | deadzone_ps | linearity_ps |
 |---|---|---|---|---|---|---|---|
-| tt, -40 C | -52.6 | -10.38 | 0.44 | 11.40 | 54.8 | 0 | 4.4 |
-| tt, 125 C | -54.2 | -10.88 | 0.32 | 11.59 | 55.9 | 0 | 5.6 |
-| ss_hot, -40 C | -52.4 | -10.10 | 0.78 | 11.80 | 55.3 | 0 | 4.5 |
-| ss_hot, 125 C | -54.3 | -10.76 | 0.40 | 11.66 | 56.1 | 0 | 5.7 |
-| ff_cold, -40 C | -52.4 | -10.56 | 0.30 | 11.30 | 54.3 | 0 | 4.0 |
-| ff_cold, 125 C | -53.8 | -10.98 | 0.28 | 11.64 | 55.6 | 0 | 5.4 |
+| tt, -40 C | -50.20 | -9.70 | 0.48 | 10.66 | 50.98 | 0 | 0.68 |
+| tt, 125 C | -50.90 | -10.01 | 0.30 | 10.61 | 51.39 | 0 | 1.20 |
+| ss_hot, -40 C | -49.99 | -9.52 | 0.69 | 10.90 | 51.26 | 0 | 0.68 |
+| ss_hot, 125 C | -50.83 | -9.91 | 0.42 | 10.76 | 51.61 | 0 | 1.25 |
+| ff_cold, -40 C | -50.35 | -9.84 | 0.32 | 10.47 | 50.78 | 0 | 0.67 |
+| ff_cold, 125 C | -50.97 | -10.16 | 0.19 | 10.53 | 51.19 | 0 | 1.17 |
 
-The transfer has no dead zone. Its slope is 1.07 to 1.13 ps of net width per ps of phase error, and its offset at zero error is under 1 ps (see failure 5).
+The transfer has no dead zone. Its slope over -50 to +50 ps is 1.011 to 1.024 ps of net width per ps of phase error, against 1.07 to 1.13 before the reset buffers, and its offset at zero error is under 1 ps.
+
+### The longer reset pulse
+
+Against the detector without the reset buffers, the reset pulse is 7 ps (ff_cold, -40 C) to 40 ps (ss_hot, 125 C) longer. The extra overlap carries Iup - Idn, at most 7 uA at vctrl 1.4 V and 1 to 3 uA near 0.9 V, so it adds at most 0.3 fC to a locked cycle, about 2 ps of static phase near lock and 5 ps at the edge of the control range. The reference spur stays at -78.7 to -96.1 dBc (doc/notes/cpump.md, Rows on the drawn pump). The timer tracks the buffers, so the pulse limit's margin grows at every corner instead of shrinking (next section), and the limited pulse grows by 19 to 45 ps. In a scratch configuration with the committed bias cells (build/pumpwork/var.toml), where the pump current is the same as before, the missing-edge charge moved by under 0.6% at every point (-29.3 to -54.0 fC against -29.4 to -53.7 fC).
 
 ### Run time
 
@@ -122,32 +128,30 @@ The limit must never cut a pulse of a locked cycle, or the loop gain would chang
 
 A limit that cut a locked pulse would make that pulse as long as the limited one, and margin_ps would read 0. The post script fails when a pulse is missing, doubled or cut by its window, when the waveform is short or garbled, and when the longer pulse of cycle 1 or 2 is on the wrong side. Its tests run with `python3 -m unittest tests/test_limit_post.py`, and their waveforms are written by tests/cases/limit/make_cases.py.
 
-Nominal figures, schematic, `signoff sim signoff/txpll.toml limit --corner CORNER --at temp=-40,125 --samples 0 -j 1`:
+Nominal figures with the extracted pump, `signoff sim build/pumpwork/var.toml limit --corner CORNER --at temp=T --samples 0 -j 1` (runs in build/pumpwork/runs/lim_L4_v18_CORNER_T, a scratch configuration with the committed bias cells and the present detector and pump):
 
 | Corner, temperature | up_locked_ps | dn_locked_ps | up_limited_ps | dn_limited_ps | margin_ps |
 |---|---|---|---|---|---|
-| tt, -40 C | 417.4 | 415.0 | 604.2 | 603.9 | 186.8 |
-| tt, 125 C | 429.1 | 427.6 | 628.4 | 627.1 | 199.3 |
-| ss_hot, -40 C | 497.4 | 495.4 | 801.8 | 800.6 | 304.4 |
-| ss_hot, 125 C | 492.6 | 490.9 | 791.1 | 790.0 | 298.6 |
-| ff_cold, -40 C | 367.2 | 365.2 | 470.3 | 469.7 | 103.1 |
-| ff_cold, 125 C | 385.6 | 384.6 | 499.5 | 498.3 | 113.7 |
+| tt, -40 C | 434.1 | 430.2 | 627.7 | 629.6 | 193.6 |
+| tt, 125 C | 460.9 | 456.9 | 663.5 | 665.5 | 202.6 |
+| ss_hot, -40 C | 516.3 | 512.8 | 827.7 | 830.0 | 311.4 |
+| ss_hot, 125 C | 535.0 | 530.7 | 835.0 | 837.0 | 300.0 |
+| ff_cold, -40 C | 379.4 | 377.1 | 490.0 | 491.7 | 110.7 |
+| ff_cold, 125 C | 406.0 | 403.0 | 528.8 | 531.1 | 122.8 |
 
-The worst nominal margin is 103 ps at ff_cold and -40 C. With a 10 ps step limit the same point reads 101.0 ps, so the step limit costs about 2 ps there.
+The worst nominal margin is 110.7 ps at ff_cold and -40 C, against 103.1 ps before the reset buffers. The locked pulses grew with the reset pulse, and the limited pulses grew more, because the timer starts after the same buffers and its resistor went from 25 to 22 kohm to take back part of the gain.
 
-The project row limit_margin runs the testbench at tt (27 C) with 10 fixed-seed mismatch samples and holds margin_ps to at least 100 ps in every sample. The bound is set from the worst corner. The nominal margin at tt and 27 C is 189.9 ps, so a sample that keeps 100 ps has lost at most 90 ps to mismatch, and that loss still fits inside the 101 to 103 ps that ff_cold at -40 C has nominally. The same mismatch should move the fast corner's pulses by less, because its limited pulse is only 0.77 times as long as at tt. The row therefore fails before the mismatch seen at tt could cut a locked pulse at the worst corner. No mismatch run was made at ff_cold.
+The project row limit_margin runs the testbench at tt (27 C) with 10 fixed-seed mismatch samples and holds margin_ps to at least 100 ps in every sample. The bound is set from the worst corner. The nominal margin at tt and 27 C is 194.2 ps (build/pumpwork/final/limit_tt_nominal), so a sample that keeps 100 ps has lost at most 94 ps to mismatch, and that loss still fits inside the 111 ps that ff_cold at -40 C has nominally. The same mismatch should move the fast corner's pulses by less, because its limited pulse is only 0.77 times as long as at tt. The row therefore fails before the mismatch seen at tt could cut a locked pulse at the worst corner.
 
-Mismatch results, schematic, `signoff sim signoff/txpll.toml limit --corner tt -j 1` (10 samples, 194 s of CPU in all):
+Mismatch results, `signoff sim signoff/txpll.toml limit --corner CORNER -j 1 --out build/pumpwork/final/limit_CORNER` (10 samples, extracted pump):
 
-| Figure | Lowest | Highest | Standard deviation |
-|---|---|---|---|
-| up_locked_ps | 416.6 | 428.0 | 3.7 |
-| dn_locked_ps | 414.8 | 425.9 | 3.8 |
-| up_limited_ps | 592.3 | 636.7 | 14.6 |
-| dn_limited_ps | 580.4 | 638.8 | 19.3 |
-| margin_ps | 161.1 | 204.4 | 12.9 |
+| Corner | margin_ps lowest | margin_ps highest | margin_ps standard deviation | up_limited_ps | dn_limited_ps |
+|---|---|---|---|---|---|
+| tt, 27 C | 171.6 | 202.3 | 10.0 | 619.2 to 665.6 | 617.2 to 666.5 |
+| ss_hot, 125 C | 265.2 | 311.0 | 14.2 | 808.6 to 871.1 | 802.5 to 873.7 |
+| ff_cold, -40 C | 94.9 | 117.4 | 7.3 | 473.3 to 507.9 | 474.3 to 508.1 |
 
-The lowest sample keeps 161 ps, 61 ps above the bound, and its loss of 29 ps against the nominal 189.9 ps is well inside the worst corner's 103 ps. The spread comes from the timer path of each side (the RC, the threshold inverter and the keep NAND), because the locked pulses, which share every other stage, move by only a few picoseconds. An earlier scratch run with a 10 ps step limit at tt and -40 and 125 C (10 samples each) gave margins of 162.4 to 212.6 ps with standard deviations of 12.3 and 13.8 ps.
+At tt the lowest sample keeps 171.6 ps, 71.6 ps above the bound, against 161.1 ps before the reset buffers. Its loss of 23 ps against the nominal 194.2 ps is well inside the worst corner's 111 ps. The ff_cold samples show what the row guards against: with a standard deviation of 7.3 ps, two of ten fall below 100 ps there, and the lowest keeps 94.9 ps, so no locked pulse is cut. The spread comes from the timer path of each side (the RC, the threshold inverter and the keep NAND), because the locked pulses, which share every other stage, move by only a few picoseconds.
 
 ## Design failures
 
@@ -157,3 +161,6 @@ The lowest sample keeps 161 ps, 61 ps above the bound, and its loss of 29 ps aga
 4. The request ports first came from the complement latch node, which falls late and only on the early side. At zero phase error neither upreq nor dnreq crossed vdd/2 (pfd testbench, tt, -40 C, schematic). The ports are now buffered from the internal request and carry the whole request pulse.
 5. A request that arrives late has not settled at the rail when the clear arrives, so it clears a few picoseconds early. The gain near zero phase error was 1.11 (pfd testbench, tt, -40 C, schematic). Wider pfets in the request latch and a strong clrb pfet in its complement NAND brought it to 1.08. The rest is left in, because it steepens the transfer and adds no dead zone. The loop model takes the measured net widths.
 6. With a 1.3 um pfet in the first complement inverter, up rose 13 to 15 ps before upb fell (pfd testbench, tt and ss_hot at -40 C, ff_cold at 125 C, schematic). A 1.7 um pfet brings both edges within 10 ps.
+7. The detector's net width grew 1.125 ps per ps of phase error near zero once the pump switched completely (scratch copy of the model bench's detector deck, tt, 27 C, schematic pump with its drawn wiring as capacitors). That is failure 5 again, and it set most of the detector's gain above Icp. At +50 ps the net width came out 7.4 ps over the error, 2.2 ps of it from the set NAND, 0.3 ps from the request latch, 3.2 ps from the gate NAND and 1.7 ps from the output stage, and the reset NAND's Miller kick, which only the later request meets, delayed its start. A capacitor on clrb that lengthened the reset pulse by 70 ps brought the slope to 1.04, and a 4 um pfet on clrb in the set NAND, which shortened it by 49 ps, raised it to 1.24, so the settling time before the clear sets the error. The reset NAND now takes each request through two inverters, which keep the kick off the request nodes and add two gate delays, and the output stages are 1.5 times wider. The slope is 1.011 to 1.024 in the testbench.
+8. With the buffers alone the reset pulse reached 432 to 444 ps at ss_hot (scratch copy of the detector deck), over the 400 ps of the plan. The 4 um pfet on clrb in the set NAND shortens the loop again, and the buffers were widened to 1.26 and 2.52 um pfets, which gives 225 to 384 ps in the testbench.
+9. The longer reset pulse left the pulse limit's nominal margin at ff_cold and -40 C at 94.1 ps, against 103.1 ps before (limit testbench, extracted pump). The timer's driver now takes its input from the second reset buffer, so that the limited pulse grows with the buffer delay, which raised that margin to 152.6 ps and the limited pulse at ss_hot and 125 C to 0.905 ns. The timer resistor went from 25 to 22 kohm, which leaves 110.7 ps and 0.835 ns.

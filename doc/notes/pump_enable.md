@@ -111,3 +111,9 @@ The model already starts a pulse that is enabled during its request at the enabl
 The mean of the two steps lies within 7 ps of both at each corner, so one figure a corner would do, measured by a run like the first run here. The model does not need it for the small step after lock.
 
 The real controller raises pump_en on an edge of fb, so the same advance can occur in silicon, once each time the loop is closed. Because pump_en can then only follow the fb edge, the advance is at most the detector's output delay, which adds up to 16 fC at tt and 24 fC at ss_hot to that comparison, less than one comparison of the 1 ns step carries. This was not simulated.
+
+## The switch nodes
+
+The experiment found pc 382 to 386 mV above vctrl and nc 112 to 143 mV below it before every comparison. That is the drop of the idle bypass switch at Icp, not a failure of the bypass. Idle, pc sits at vdump plus the drop of MP6, and when MP2 takes over it sits at vctrl plus the drop of MP2, the same device at the same current. The node therefore moves only by the vdump offset at a switch-over, and the drop never reaches the filter. On the redrawn pump a DC sweep gives steps of at most 17 mV over 0.6 to 1.2 V at every corner, while the idle offsets run from +112 to +721 mV on pc and -19 to -452 mV on nc (doc/notes/cpump.md, Static phase).
+
+The figures of the sections above were measured with the earlier switch drive, whose cross-coupled gates did not switch a 265 ps request completely. The DN switch's path from pump_en is now the same two gates as its path from dn (the dgb NAND and the gn2 inverter), so the advance at the enable should still equal the detector's output delay, but the experiment has not been run again.

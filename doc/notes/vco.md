@@ -1,13 +1,13 @@
 # Ring oscillator (vco)
 
-The oscillator is a three-stage current-starved inverter ring. Each stage has a pfet and an nfet starving device, and its output node carries a binary bank of MIM capacitors that the band code switches to ground. The control voltage drives the gates of the nfet starving devices directly, and a quarter-size copy of the nfet side sets the pfet starving devices through a diode-connected pfet. A mirrored floor current runs in parallel with the nfet starving devices, so the ring runs at every band with vctrl at 0 V. A minimum inverter senses one ring node, and two tapered inverters restore it to the full-swing clock ck.
+The oscillator is a three-stage current-starved inverter ring. Each stage has a pfet and an nfet starving device, and its output node carries a binary bank of MIM capacitors that the band code switches to ground. The starving devices are mirrors of one bias current, which a voltage-to-current converter makes from vctrl. A native device follows vctrl and its source resistor turns the voltage into a current close to linear in vctrl, and a fixed current is added to it. The stage current is therefore about g (vctrl - V0) with V0 near -0.3 V, and the ring's relative gain Kvco/f is close to 1/(vctrl - V0), which changes slowly with the lock voltage. The fixed current falls with temperature, which makes up for the ring's weaker inverters when hot. A minimum inverter senses one ring node, and two tapered inverters restore it to the full-swing clock ck.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | vctrl | in | control voltage, 0.4 to 1.4 V in lock; gates only, no DC current |
-| ifloor | in | floor current sourced into the pin by cgmbias (7.2 to 14.8 uA over the corners), taken by a diode-connected nfet |
+| ifloor | in | floor current sourced into the pin by cgmbias (7.2 to 14.8 uA over the corners), taken by a diode-connected nfet; a quarter of it reaches the bias current |
 | b0, b1, b2, b3 | in | band code; a high bit adds 1, 2, 4 or 8 capacitor units to each stage, so code 0 is the fastest band |
 | ck | out | full-swing clock to div2 and outbuf |
 | vdd, vss | supply | |
@@ -16,31 +16,109 @@ The oscillator is a three-stage current-starved inverter ring. Each stage has a 
 
 | Device | Type | W/L (um) | Purpose |
 |---|---|---|---|
-| mps0..2 | pfet_01v8 | 48/0.3, 16 fingers | pfet starving device |
-| mpi0..2 | pfet_01v8 | 24/0.15, 6 fingers | inverter |
-| mni0..2 | nfet_01v8 | 12/0.15, 4 fingers | inverter |
-| mns0..2 | nfet_03v3_nvt | 16/0.8, 4 fingers | nfet starving device, gate on vctrl |
-| mnf0..2 | nfet_01v8 | 32/0.6, 4 fingers | floor mirror, 16 times the diode (160 uA) |
-| mfd | nfet_01v8 | 2/0.6 | floor diode |
-| rfl | res_xhigh_po | 0.69 x 7 (about 22 kohm) | floor gate filter resistor |
-| cfl | nfet_01v8 | 180/4, 36 fingers (about 5.3 pF) | floor gate filter capacitor, a MOS capacitor to vss |
-| mbv, mbf, mbp | nvt, nfet, pfet | 4/0.8, 8/0.6, 12/0.3 | pfet bias branch, a quarter of one stage |
+| mcv | nfet_03v3_nvt | 16/0.8, 4 fingers | control device, gate on vctrl, drain on vbi |
+| rc | res_high_po | 0.69 x 7.5 (about 4.1 kohm) | control resistor, about 140 uA at 0.9 V at tt |
+| rdt, mvd | res_xhigh_po, nfet_01v8 | 0.69 x 80, 40/1 | about 5 uA into a diode in weak inversion, whose Vgs (vfix, about 0.6 V) falls by about 0.65 mV/K |
+| cfx | nfet_01v8 | 40/4, 8 fingers (about 1.2 pF) | MOS capacitor on vfix |
+| mfx | nfet_03v3_nvt | 4/0.8 | fixed-current device, gate on vfix, drain on vbi |
+| rf | res_generic_nd | 0.5 x 12 (about 2.9 kohm) | fixed-current resistor, n+ diffusion (TC1 1.4e-3/K) |
+| mfd, rfl, cfl | nfet_01v8, res_xhigh_po, nfet_01v8 | 2/0.6, 0.69 x 7, 180/4 | floor diode on ifloor and its gate filter (floorgate) |
+| mbf | nfet_01v8 | 1/1.2 | floor copy into vbi, a quarter of ifloor |
+| mbi, mpc | pfet_01v8_lvt | 32/0.5, 4 fingers | diode on vbi and its copy into vbn, 1 to 1 |
+| mbn | nfet_01v8 | 8/0.3, 2 fingers | diode on vbn, a sixth of a stage's nfet starving device |
+| mnc | nfet_01v8 | 12/0.3, 2 fingers | copy from vbn into vbp, 1.5 times the diode |
+| mbp | pfet_01v8 | 12/0.3, 4 fingers | diode on vbp, a quarter of a stage's pfet starving device |
+| mps0..2 | pfet_01v8 | 48/0.3, 16 fingers | pfet starving device, gate on vbp |
+| mpi0..2 | pfet_01v8 | 48/0.15, 12 fingers | inverter |
+| mni0..2 | nfet_01v8 | 24/0.15, 8 fingers | inverter |
+| mns0..2 | nfet_01v8 | 48/0.3, 8 fingers | nfet starving device, gate on vbn |
 | msw*_0..3 | nfet_01v8 | 0.6, 1.2, 2.4, 4.8 /0.15 | band switches |
-| xc* | cap_mim_m3_1 | 2.3 x 2.3 (about 12 fF) | 15 units a stage, 45 in all |
+| xc* | cap_mim_m3_1 | 3.1 x 3.1 (about 21 fF) | 15 units a stage, 45 in all |
 | mrp/mrn0..2 | pfet/nfet_01v8 | 1/0.15, 0.5/0.15 | restorer input on r1, dummies on r2 and r0 |
 | mr2, mr3 | pfet/nfet_01v8 | 2/1, 6/3 | restorer |
 
-The cell holds 41 transistors, a MOS capacitor, a resistor and 45 MIM units. The wire loads are named capacitors (cw_*): 4 fF on each ring node, 1 fF on each starved rail, 0.3 fF per unit on the switched plates, 5 fF on vbp and on ck. Junction areas follow a 0.29 um end diffusion and a 0.28 um shared diffusion.
+The cell holds 44 transistors, two MOS capacitors, four resistors and 45 MIM units. The wire loads are named capacitors (cw_*): 4 fF on each ring node, 1 fF on each starved rail, 0.3 fF per unit on the switched plates, 5 fF on vbp, vbn and ck, and 2 fF on vbi. Junction areas follow a 0.29 um end diffusion and a 0.28 um shared diffusion.
 
-The starving devices are the only devices that set the current, so they take the longer lengths for flicker noise: 0.3 um (twice the minimum) for the pfets, 0.6 um for the floor mirror and its diode, and 0.8 um for the native devices, whose models are binned only up to 0.9 um. The inverters stay at the minimum length for speed. No lvt device is used.
+At 0.9 V at tt and 27 C the converter carries about 210 uA (140 uA of control current and 68 uA of fixed current, from an operating point of the cell with the real cgmbias, build/ringwork/opcheck.py). The nfet diode carries the same current and the pfet diode 1.5 times it, so each starving device can carry about 1.3 mA while its stage switches. At vctrl = 0 V the converter still carries about 37% of its current at 0.9 V.
 
-### Why a native starving device
+### Why a voltage-to-current converter
 
-The gain that the loop filter expects is about 0.6 f per volt near 1 GHz. With nfet_01v8 starving devices (threshold about 0.65 V at L = 0.3 um) the ring does not respond to vctrl below 0.7 V, and the whole gain is packed into 0.7 to 1.1 V. An lvt device moves the dead region down to 0.6 V only, and its gain at 0.9 V spread from 0.28 to 1.23 per volt over the corners. The native nfet_03v3_nvt has its threshold near 0 V, so it conducts over the whole control range, and the ring saturates gently towards 1.4 V as the inverters, not the starving devices, start to set the delay. Its relative gain at 0.9 V stays between 0.35 and 0.72 per volt over every band, corner and temperature (0.40 to 0.62 at tt).
+The earlier ring had native starving devices with their gates on vctrl (the section Earlier ring below). Their current follows roughly the square of vctrl less the threshold, and the inverters take over the delay towards 1.4 V, so f(vctrl) was strongly concave. Kvco/f fell from 0.87 to 0.62 per volt over 0.76 to 0.88 V at ss_hot and -40 C, and ran from 0.5 per volt (ff_cold, 125 C) to 0.8 per volt (ss_hot, -40 C) at vmid. Because the search locks up to one band step below vmid, the loop saw Kvco/f spread 2.3 times over every ratio and corner, against about 1.3 times that the loop's crossover window allows.
+
+The source resistor of the control device makes the control current nearly linear in vctrl (it rises by about 0.67/R per volt, because the native's body effect raises its Vgs with its source). Starving devices cannot carry that resistor themselves, because the drop across it would come off the ring's swing. The conversion is therefore made once, in a branch with the full supply, and mirrored into the stages. The control device's drain sits on the lvt diode (vbi), which is at 1.05 V at 0.9 V at tt and 27 C and at 0.82 V at ss, 1.71 V and -40 C. The control device therefore stays saturated up to about 1.2 V, and at ss and -40 C up to about 1.1 V, above which the gain falls. A standard pfet diode would sit near 0.5 V.
+
+### Fixed current
+
+The fixed current moves V0 below zero, which flattens Kvco/f, and it keeps a bias current in the ring at vctrl = 0 V without the floor. Its size was set by Kvco/f at the lock voltage, near 0.6 per volt. At the stage currents used here the ring's frequency rises more slowly than its current (about as the power 0.6 to 0.9), and more slowly when hot and in the fast bands, where the inverters' own delay weighs more. With a fixed current made from a resistor alone, Kvco/f at 125 C was about a fifth lower than at -40 C. The fixed current is therefore made to fall with temperature. Its gate voltage is the Vgs of a diode in weak inversion, the native follower takes off a Vgs that hardly moves with temperature, and the remaining 0.2 to 0.3 V sits across an n+ diffusion resistor whose resistance rises by about a quarter from -40 to 125 C. At tt the fixed current falls from 81 to 60 uA from -40 to 125 C, and the ratio of fixed to control current at 0.9 V from 0.58 to 0.42. The control resistor (res_high_po) rises by 8% over the same range, and the diffusion resistor moves by under 2% between the resistor corners. The fixed current does not depend on vdd.
 
 ### Floor current
 
-The floor mirror carries 160 uA a stage (40 uA in the pfet bias branch) from the 10 uA at ifloor. At vctrl = 0 V the floor and the native devices' leakage kept every band running at 0.14 GHz or more at every corner on the earlier bench, which had an ideal 10 uA floor. With vctrl in the control range the floor is a fixed part of the stage current, which lowers the relative gain to the target and makes the 0.4 V band edge depend mostly on ifloor. cgmbias delivers 7.2 uA at ss and -40 C and up to 14.8 uA at ff, 125 C and 1.89 V (Bias note, section cgmbias), so the low band edge moves with it. The osc bench therefore feeds ifloor from the real cgmbias. The mirror gates (floorgate) sit behind a low-pass filter, which is described under Floor-current noise below.
+The floor path of the earlier ring is kept (diode, 22 kohm and 5.3 pF filter on floorgate), but its copy into the converter is only a quarter of ifloor, about 2.5 uA or under 2% of the bias current at vmid. cgmbias delivers 7.2 to 14.8 uA over the corners, and a larger share would move V0 with it. The ring no longer needs the floor to start, because the fixed current runs it at vctrl = 0 V.
+
+### Band bank
+
+The unit capacitor is 3.1 x 3.1 um (about 21 fF), against 2.3 x 2.3 um in the earlier ring. The ring's frequency at a given band and vctrl spreads about 1.7 times from ss_hot at -40 C to ff_cold at 125 C (the resistors move by 15% and the MIM capacitors by 11.5%, both in the direction of the corner), so the bank must reach from above 1.26 GHz at vmid at ss_hot to under 0.8 GHz at vmid at ff_cold. The binary bank's steps at vmid are largest between codes 0 and 1 (5 to 13% in frequency over the six points) and smallest between codes 14 and 15 (about 5%).
+
+## Gain at the lock voltage
+
+The loop's gain carries Kvco/f at the lock voltage, so this figure is measured for every ratio at the band that the search picks. At each point every band is timed at 0.45 to 1.35 V in 0.05 V steps through `Blocks.ring` (bench/blocks.py), which has the real cgmbias and cpbias, div2, outbuf and the top's wire loads. ln f(vctrl) is taken through a cubic of the four nearest points, and its slope is Kvco/f. Two band rules are applied for N = 16 to 24:
+
+- search: the largest code whose frequency at vmid (vdd/2) is at least N x 50 MHz, which is the rule of rtl/txpll_seq.sv, so the loop locks at or below vmid,
+- nearest: the band whose lock voltage lies nearest vmid.
+
+The runs were made through a scratch configuration, build/ringwork/ringwork.toml, that includes signoff/txpll.toml and adds a command bench (build/ringwork/driver.py, with the rules in build/ringwork/rules.py and their tests in build/ringwork/tests/test_rules.py). The command was `signoff sim build/ringwork/ringwork.toml ringwork --corner CORNER --at temp=-40,125 -j 1 --out build/ringwork/final_CORNER`, on the schematic ring and an uncommitted tree with the bias helper's edit of ip/cgmbias.spice. A point took 429 to 614 s of CPU. build/ringwork/summary.py joins the six points.
+
+| Corner | Temp | N | Search: band | lock (V) | Kvco/f (1/V) | Nearest: band | lock (V) | Kvco/f (1/V) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 16 | 7 | 0.861 | 0.608 | 7 | 0.861 | 0.608 |
+| tt, 1.8 V | -40 C | 18 | 5 | 0.765 | 0.668 | 6 | 0.921 | 0.576 |
+| tt, 1.8 V | -40 C | 20 | 4 | 0.777 | 0.635 | 5 | 0.937 | 0.563 |
+| tt, 1.8 V | -40 C | 22 | 3 | 0.742 | 0.666 | 4 | 0.936 | 0.559 |
+| tt, 1.8 V | -40 C | 24 | 3 | 0.883 | 0.573 | 3 | 0.883 | 0.573 |
+| tt, 1.8 V | 125 C | 16 | 9 | 0.884 | 0.577 | 9 | 0.884 | 0.577 |
+| tt, 1.8 V | 125 C | 18 | 7 | 0.806 | 0.638 | 8 | 0.964 | 0.539 |
+| tt, 1.8 V | 125 C | 20 | 6 | 0.842 | 0.591 | 6 | 0.842 | 0.591 |
+| tt, 1.8 V | 125 C | 22 | 5 | 0.828 | 0.603 | 5 | 0.828 | 0.603 |
+| tt, 1.8 V | 125 C | 24 | 4 | 0.820 | 0.591 | 5 | 0.975 | 0.543 |
+| ss_hot, 1.71 V | -40 C | 16 | 3 | 0.700 | 0.699 | 4 | 0.909 | 0.563 |
+| ss_hot, 1.71 V | -40 C | 18 | 2 | 0.690 | 0.700 | 3 | 0.881 | 0.597 |
+| ss_hot, 1.71 V | -40 C | 20 | 2 | 0.854 | 0.587 | 2 | 0.854 | 0.587 |
+| ss_hot, 1.71 V | -40 C | 22 | 1 | 0.757 | 0.635 | 1 | 0.757 | 0.635 |
+| ss_hot, 1.71 V | -40 C | 24 | 0 | 0.688 | 0.623 | 1 | 0.905 | 0.532 |
+| ss_hot, 1.71 V | 125 C | 16 | 5 | 0.679 | 0.697 | 6 | 0.864 | 0.589 |
+| ss_hot, 1.71 V | 125 C | 18 | 4 | 0.702 | 0.688 | 5 | 0.858 | 0.620 |
+| ss_hot, 1.71 V | 125 C | 20 | 3 | 0.642 | 0.743 | 4 | 0.868 | 0.594 |
+| ss_hot, 1.71 V | 125 C | 22 | 3 | 0.783 | 0.622 | 3 | 0.783 | 0.622 |
+| ss_hot, 1.71 V | 125 C | 24 | 2 | 0.778 | 0.585 | 2 | 0.778 | 0.585 |
+| ff_cold, 1.89 V | -40 C | 16 | 12 | 0.876 | 0.615 | 13 | 0.967 | 0.549 |
+| ff_cold, 1.89 V | -40 C | 18 | 10 | 0.871 | 0.608 | 11 | 0.974 | 0.560 |
+| ff_cold, 1.89 V | -40 C | 20 | 9 | 0.939 | 0.565 | 9 | 0.939 | 0.565 |
+| ff_cold, 1.89 V | -40 C | 22 | 7 | 0.857 | 0.615 | 8 | 0.989 | 0.544 |
+| ff_cold, 1.89 V | -40 C | 24 | 6 | 0.873 | 0.607 | 7 | 1.007 | 0.547 |
+| ff_cold, 1.89 V | 125 C | 16 | 13 | 0.865 | 0.586 | 14 | 0.962 | 0.529 |
+| ff_cold, 1.89 V | 125 C | 18 | 11 | 0.870 | 0.581 | 12 | 0.981 | 0.530 |
+| ff_cold, 1.89 V | 125 C | 20 | 9 | 0.834 | 0.593 | 10 | 0.950 | 0.554 |
+| ff_cold, 1.89 V | 125 C | 22 | 8 | 0.880 | 0.586 | 9 | 0.999 | 0.531 |
+| ff_cold, 1.89 V | 125 C | 24 | 7 | 0.894 | 0.585 | 7 | 0.894 | 0.585 |
+
+With the search rule Kvco/f lies between 0.565 and 0.743 per volt over the 30 pairs, a spread of 1.315 times, and every lock voltage lies between 0.642 and 0.939 V. With the nearest rule it lies between 0.529 and 0.635 per volt, a spread of 1.200 times, at 0.757 to 1.007 V. The earlier ring spread 2.3 times under the search rule. The search rule's largest figures come from the fast bands at ss_hot, where a band step is about 11% and the lock falls up to 0.21 V below vmid (band 3 at 0.642 V at 125 C and N = 20). The slowest band runs at 0.715 and 0.755 GHz at vmid at ff_cold (-40 and 125 C), and band 0 at 1.319 GHz at vmid at ss_hot and -40 C.
+
+### Supply and lag
+
+The same runs time the ring at the band nearest vmid for 1.2 GHz, with the ring on a supply of its own, and take the mean current over 20 cycles. This includes the restorer's charge into div2, outbuf and the ck route.
+
+| Corner | Temp | Band | vctrl (V) | Supply at 1.2 GHz (mA) |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 3 | 0.883 | 2.01 |
+| tt, 1.8 V | 125 C | 5 | 0.975 | 2.41 |
+| ss_hot, 1.71 V | -40 C | 1 | 0.906 | 1.62 |
+| ss_hot, 1.71 V | 125 C | 2 | 0.778 | 1.74 |
+| ff_cold, 1.89 V | -40 C | 7 | 1.008 | 2.73 |
+| ff_cold, 1.89 V | 125 C | 7 | 0.894 | 2.92 |
+
+This is over the ring's budget of 2 mA at tt and ff_cold, against 1.1 to 1.8 mA for the earlier ring. The inverters are twice as wide as before and the bias branches carry about 0.7 mA at vmid.
+
+The lag from vctrl to frequency was measured with `Blocks.ring_response` at the band whose frequency at 0.9 V lies nearest 1.2 GHz at tt (`RING_POINTS=lock signoff sim build/ringwork/lag.toml ringlag --corner tt -j 1 --out build/ringwork/lag_tt`, 85 s of CPU). Band 4 ran at 1.158 GHz at 0.9 V, and at its lock voltage of 0.965 V the lag is 688 ps (679 to 700 ps over the eight steps), against 259 ps for the earlier ring. Both halves of each stage now follow vctrl through mirrors (vbi and vbn for the nfet half, and vbp after them for the pfet half). A lag of 688 ps costs 0.69 degrees of phase at 2.8 MHz.
 
 ## Bench
 
@@ -64,7 +142,22 @@ Each point takes 33 transients of about 570 steps and one of 2,000. That is 81 t
 
 ## Results
 
-Schematic with junction areas and wire loads and the filtered floor, osc bench with the real cgmbias, uncommitted tree. Each point was run on its own with the command above and `--at temp=-40` or `--at temp=125`, and its CPU time (children included) is that of the command. The first floor path gave the figures in brackets.
+Schematic ring with junction areas and wire loads, osc bench with the real cgmbias, uncommitted tree with the bias helper's edit of ip/cgmbias.spice in it. Each corner was run with `signoff sim signoff/txpll.toml osc --corner CORNER -j 1 --at temp=-40,125 --out build/ringwork/osc_CORNER`. The CPU time of these runs was not recorded.
+
+| Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) |
+|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 0.339 | 2.039 | 48.1 |
+| tt, 1.8 V | 125 C | 0.393 | 2.113 | 55.6 |
+| ss_hot, 1.71 V | -40 C | 0.235 | 1.534 | 40.7 |
+| ss_hot, 1.71 V | 125 C | 0.294 | 1.712 | 39.5 |
+| ff_cold, 1.89 V | -40 C | 0.480 | 2.664 | 61.3 |
+| ff_cold, 1.89 V | 125 C | 0.519 | 2.557 | 62.5 |
+
+Every band row is met at every point, with at most 0.8 GHz, at least 1.2 GHz and at least 5% as the limits. The top of the range is lower than in the earlier ring (2.348 GHz at ss_hot and 125 C), because the gain above about 1.1 V is small and the starving current is set by the converter rather than by the devices' own speed. The least band_high is now at ss_hot and -40 C.
+
+### Earlier ring
+
+The earlier ring (native starving devices on vctrl), schematic with junction areas and wire loads and the filtered floor, osc bench with the real cgmbias, uncommitted tree. Each point was run on its own with the command above and `--at temp=-40` or `--at temp=125`, and its CPU time (children included) is that of the command. The first floor path gave the figures in brackets.
 
 | Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) | CPU a point (s) |
 |---|---|---|---|---|---|
@@ -77,7 +170,7 @@ Schematic with junction areas and wire loads and the filtered floor, osc bench w
 
 Every band row is met at every point. The specification's limits are at most 0.8 GHz, at least 1.2 GHz and at least 5%. The table was made with the 200 kohm floor filter. The filter carries no DC current, so the band rows do not depend on it. The point at ss_hot and 125 C, run again with the 22 kohm filter, gave 0.3368 GHz, 2.3485 GHz and 49.49% (77 s of CPU), against 0.3370 GHz, 2.3485 GHz and 49.48% before. In CI on commit cdd458d, with the 22 kohm filter, the osc bench gave every figure of the table to the digits shown, except the overlap at ff_cold and 125 C (78.9% against 78.8%).
 
-### Change from the ideal floor
+### Change from the ideal floor (earlier ring)
 
 The earlier bench fed ifloor from an ideal 10 uA source. The real floor moves the figures as follows (new against old, same corners and temperatures).
 
@@ -92,7 +185,7 @@ The earlier bench fed ifloor from an ideal 10 uA source. The real floor moves th
 
 These comparisons were made with the first floor path. The floor sets most of the stage current at 0.4 V, so the low band edge follows ifloor, and the band top at 1.4 V moves by under 3%. The least overlap moves in both directions because a faster low edge of band k shrinks its seam. The smallest margin was then the overlap at ss_hot and 125 C (54.2% against 5%), and it is 49.5% with the filtered floor.
 
-### Gain, from the earlier bench
+### Gain, from the earlier bench (earlier ring)
 
 The figures below were measured by the earlier form of the bench, with the ideal 10 uA floor and ten control voltages from 0 to 1.4 V. The current bench does not measure them, and the loop takes its ring gain from its own runs with the real bias.
 
@@ -137,9 +230,9 @@ The ring's wire loads are a floorplan estimate, so band 0 was run once outside C
 make osc-crossing
 ```
 
-With the filtered floor it gave 2.095 GHz (schematic, uncommitted tree) against the 1.26 GHz that the band plan needs at the slow corner, so the case is met. The same point with the estimated loads gives 2.348 GHz on the osc bench, so doubling the wire loads costs about 11%. The run took 11 s of CPU. The first floor path gave 2.024 GHz.
+The ring with the converter gave 1.603 GHz (schematic, uncommitted tree, build/osc_crossing/run) against the 1.26 GHz that the band plan needs at the slow corner, so the case is met. The same point with the estimated loads gives 1.712 GHz on the osc bench, so doubling the wire loads costs about 6%. The deck doubles vbn and vbi as well. Note that an extracted ring at 0.8 of its schematic would leave band 0 at ss_hot and -40 C at about 1.23 GHz at 1.4 V, under 1.26 GHz. The earlier ring gave 2.095 GHz with the filtered floor (2.348 GHz with the estimated loads, 11 s of CPU) and 2.024 GHz with the first floor path.
 
-### Start at zero control
+### Start at zero control (earlier ring)
 
 The osc bench times only 0.4 and 1.4 V, so the start of every band on the floor current alone is checked by a separate run outside CI. It runs all 16 bands at vctrl = 0 V with the real cgmbias, at each corner at -40 and 125 C, and is made with
 
@@ -160,7 +253,10 @@ Every band ran at every point (schematic). The slowest band (15) gave the follow
 
 The least frequency fell from 0.143 GHz with the ideal floor to 0.109 GHz at ss and -40 C, where cgmbias gives 7.2 uA. The six points took 485 s of CPU. These runs were made with the first floor path (1/0.3 diode, 16/0.3 mirrors) and have not been repeated with the filtered floor.
 
-## Floor-current noise
+## Floor-current noise (earlier ring)
+
+This section and the next describe the earlier ring, whose floor mirrors carried 160 uA a stage. The floor now reaches the ring only through a 2.5 uA copy into the converter.
+
 
 A noise current at ifloor is copied into all three stages at once, so it moves every delay in the same direction and is not averaged down by the ring's ISF the way the noise of one node is. In the first floor path the diode (1/0.3) and the gates of the floor mirrors (16/0.3) and of mbf sat directly on ifloor, and this line set the ring's phase noise. At tt and 1 MHz it gave -80.1 dBc/Hz, against -93.7 dBc/Hz for the rest of the ring (Ring phase noise, section First floor path). A `.noise` run of cgmbias into the diode alone (tt, 27 C, deck run by hand) showed where the noise on ifloor comes from at 1 MHz. The diode gave 81% of the noise power, nearly all of it flicker, and cgmbias gave the other 19%, mostly from its core (xmn1, xmpa, xrs) through the ifloor mirror. A larger diode alone can therefore remove at most about 7 dB.
 
@@ -228,7 +324,9 @@ The 22 kohm filter brings the floor mirror current within 2% by 1.05 us at the s
 
 Every ring bench starts from an operating point with one ring node held (`.ic`) and times the ring within a few tens of ns. When the ring starts, its switching moves floorgate through the mirrors' gate-drain capacitance, and the charge then leaves only through the filter. In the ring deck at tt, band 7 and 0.852 V, floorgate rose from its operating point of 0.7631 V to 0.7650 V within 2 ns with the chosen filter, and to 0.7681 V with 75 kohm and 1.7 pF. Over 2 to 12 ns the ring then ran 0.24% and 0.62% faster than with floorgate held at 0.7631 V (runs made by hand, 15 ps steps). The 200 kohm filter gave the same 2 mV and 0.25%. The charge decays with the filter's time constant, so a ring that runs for longer than about 1 us does not see it. The 0.24% moves the lock voltage by about 4 mV and the band edges by a similar fraction.
 
-## Response to the control voltage
+## Response to the control voltage (earlier ring)
+
+The measurement below and its tables were made on the earlier ring, whose nfet starving devices sat on vctrl. The figure for the ring with the converter is under Supply and lag above.
 
 The nfet starving devices sit on vctrl, so their half of the stage current follows it at once. The pfet half follows through the bias branch: vctrl drives mbv into the diode mbp on vbp, and vbp drives the gates of the three 48/0.3 pfet starving devices. The ring therefore reaches a new frequency a little after vctrl moves. The loop model and the fitted ring of the loop bench carry this as a first-order lag (ring_lag_s), the phase that the ring loses against an instant response divided by the frequency step, which is the integral of 1 - (f - f0)/(f1 - f0) from the step on.
 
@@ -299,13 +397,20 @@ A lag L costs the loop 2 pi f_c L of phase at its crossover f_c. The lag at lock
 | Ring phase noise -80.7 dBc/Hz at 1 MHz at tt, 13 dB above the rest of the ring | the floor diode's flicker (1/0.3) and cgmbias's noise reached all three floor mirrors at once, unfiltered | diode and mirrors at twice the width and length, and a 200 kohm and 6 pF filter on the mirror gates (-93.6 dBc/Hz at tt) |
 | Floor current within 1% only 5.8 to 7.9 us after en, while the band search started about 0.7 us after en | the 200 kohm and 6 pF filter (1.25 us) and the square law of the mirrors | filter cut to 22 kohm (0.17 us at tt), floor within 2% by 1.05 us, and a power-up count of 128 fb cycles in the controller. The ring alone rose to -86.0 dBc/Hz at 1 MHz at tt |
 | Bench took 6 minutes a point | each point ran 20 periods of the point before, at 50 steps of it, and ten control voltages a band | runs sized from a bounding period, at most 9.5 periods, and only the two control voltages that the band rows use (about 2 minutes a point) |
+| Kvco/f at the lock voltage spread 2.3 times over every ratio, corner and temperature | native starving devices on vctrl gave a strongly concave f(vctrl), and the search locks up to a band step below vmid | voltage-to-current converter with a source resistor and a fixed current, mirrored into both starving devices (1.315 times under the search rule) |
+| Converter out of saturation above 0.7 to 0.9 V, Kvco/f 0.2 to 0.5 per volt | the control device's drain on a standard pfet diode at 0.4 to 0.45 V | lvt pfet diode (vbi) at 0.8 to 1.3 V, with the standard pfet starving devices on a second diode (vbp) |
+| Ring frequency spread 2.1 times at a given band and vctrl | the lvt copy (L = 0.35) and the nfet copy into vbp saw drain voltages up to 0.6 V apart, so their gain moved by 14% and 8% with the corner | lvt pair at L = 0.5 and the fixed current made to fall with temperature (1.7 times) |
+| Kvco/f at 125 C a fifth lower than at -40 C | the inverters are weaker when hot, so the frequency follows the stage current less closely | fixed current from a weak-inversion diode's Vgs across an n+ diffusion resistor, falling by a quarter from -40 to 125 C |
+| Band 3 switching the stage current instead of capacitors (b3 on an extra vbn diode) | the ring's frequency rises only about as the power 0.6 of its current at light load, so an extra diode of 6 or 9 um against 8 um left band 8 faster than band 7 | dropped, and the binary bank kept with a 3.1 um unit |
+| Slowest band at 0.84 to 1.2 GHz at vmid at ff_cold | unit capacitor too small for the 1.7 times spread of the ring over the corners | unit of 3.1 x 3.1 um (0.715 and 0.755 GHz at vmid at ff_cold) |
 
 ## Open items
 
-- An extracted ring runs at 0.45 to 0.8 of its schematic. At 0.45, band 0 at ss and 125 C would fall from 2.25 to about 1.0 GHz, under the 1.26 GHz needed, so the top of the range must be checked on the extracted layout before the ring is drawn. Doubled wire loads alone cost about 10% (crossing run above).
-- The osc bench no longer times the ring at vctrl = 0 V, so the start of every band on the floor current alone is shown only by the recorded run of `make osc-floor` above, not in CI.
-- The gain at 1.2 GHz (earlier bench) reaches 0.8 GHz/V at the fast corner, above the 0.7 GHz/V aimed for. The filter must be sized with the measured spread.
-- The ifloor line sets the ring's noise again at 1 MHz with the 22 kohm filter. A quieter floor needs a source with less noise or a filter that is switched to a long time constant once the floor has settled, and neither has been tried.
-- The ring benches see the ring 0.24% fast at tt, because the ring's start moves floorgate and the runs are much shorter than the filter's time constant (Ring start in the benches).
-- `make osc-floor` has not been run with the filtered floor.
-- The start-up was measured at band 8 with vctrl held at vmid. The controller's own start, with its trial bands and the pump, has not been simulated at transistor level.
+- Under the search rule Kvco/f spreads 1.315 times over the 30 pairs, over the 1.3 aimed for, with the largest figures in the fast bands at ss_hot. The nearest-vmid rule gives 1.200 times, so the controller's search could end on the nearer bracketing band.
+- The ring's supply at 1.2 GHz is 1.62 to 2.92 mA, over its budget of 2 mA at tt and ff_cold.
+- The lag from vctrl to frequency is 688 ps at tt, against 210 to 351 ps for the earlier ring, and has been measured at tt and 27 C only.
+- The ring's phase noise has not been measured with the converter. bench/ring_noise.py holds vbp and ifloor as the shared bias lines, so the noise of vbi, vbn and vfix, which reaches all three stages at once, would be counted node by node rather than as one line. vfix has only cfx (about 1.2 pF) against the diode's small-signal resistance, so the diode's noise is barely filtered at 1 MHz.
+- band_high is 1.534 GHz at ss_hot and -40 C. An extracted ring at 0.8 of its schematic would give about 1.23 GHz there, and at 0.45 well under 1.26 GHz, so the top of the range must be checked on the extracted layout before the ring is drawn.
+- `make osc-floor` has not been run on the ring with the converter. The converter carries 37% of its vmid current at vctrl = 0 V, but the start of every band there is not shown.
+- The ring benches see the ring 0.24% fast at tt, because the ring's start moves floorgate and the runs are much shorter than the filter's time constant (Ring start in the benches). With the floor now under 2% of the bias current this is smaller, but it has not been measured again.
+- The start-up was measured on the earlier ring at band 8 with vctrl held at vmid. vfix settles through cfx and the diode, and the controller's own start has not been simulated at transistor level.
