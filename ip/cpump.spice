@@ -50,7 +50,7 @@ xgn2n gn2 dgb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 
 xgn6p gn6 dg vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xgn6n gn6 dg vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* UP source MP1, six cpbias units for 60 uA
+* UP source MP1, six cpbias units, 78 uA at typical
 * W/L=12 keeps Vdsat near 0.16 V, so MP1 stays saturated at vctrl 1.4 V and
 * vdd 1.71 V. L=0.5 trades output resistance against the drain capacitance on pc.
 xmp1_1 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -60,7 +60,7 @@ xmp1_4 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 xmp1_5 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmp1_6 pc biasp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* DN source MN1, six cpbias units for 60 uA
+* DN source MN1, six cpbias units, 78 uA at typical
 * Vdsat near 0.15 V leaves margin at vctrl 0.4 V, L=1 for output resistance
 xmn1_1 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn1_2 nc biasn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -2,7 +2,7 @@
 
 .subckt lpf vctrl preset presetb vmid vdd vss
 
-* series resistor, 7.3 kohm with 60 uA of Icp for a crossover near 2 MHz
+* series resistor, 7.3 kohm, Icp R near 0.59 V for a crossover near 2 MHz
 xr1 vctrl nz vss sky130_fd_pr__res_high_po w=0.69 l=14.4
 
 * C1, 36 units of 30 x 30 um for 64.8 pF, zero near 0.34 MHz

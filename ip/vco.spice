@@ -40,10 +40,12 @@ xmbf vbi floorgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=
 xmbi vbi vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72
 * lvt copy into vbn, 1 to 1
 xmpc vbn vbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72
-* nfet diode, 8/0.3: a sixth of one stage's nfet starving device
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
-* nfet copy into vbp, 12/0.3: 1.5 times the diode, so both halves of a stage carry the same current
-xmnc vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
+* native diode, 8/0.8: a sixth of one stage's nfet starving device. A native at
+* L=0.8 has far less flicker noise than an 8/0.3 nfet, whose noise the mirror
+* carried six times into every stage.
+xmbn vbn vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.8 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16
+* native copy into vbp, 12/0.8: 1.5 times the diode, so both halves of a stage carry the same current
+xmnc vbp vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=12 l=0.8 nf=2 ad=1.68 as=3.48 pd=12.56 ps=25.16
 * pfet diode, 12/0.3: a quarter of one stage's pfet starving device
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 nf=4 ad=1.68 as=2.58 pd=13.12 ps=19.72
 
@@ -55,8 +57,8 @@ xmps0 sp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 p
 xmpi0 r1 r0 sp0 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=7.92 pd=51.36 ps=59.96
 * inverter nfet, 24/0.15
 xmni0 r1 r0 sn0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.36 as=4.26 pd=26.24 ps=32.84
-* nfet starving device, 48/0.3: twice the minimum length for flicker noise
-xmns0 sn0 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.72 as=8.52 pd=50.24 ps=62.84
+* native starving device, 48/0.8: the diode's device, for an exact ratio
+xmns0 sn0 vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.8 nf=12 ad=6.72 as=8.52 pd=50.24 ps=62.84
 
 * band capacitors on r1, 1, 2, 4 and 8 units
 xc0_0_0 r1 c0_0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -88,7 +90,7 @@ xmrn0 q0 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xmps1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 pd=52.48 ps=59.08
 xmpi1 r2 r1 sp1 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=7.92 pd=51.36 ps=59.96
 xmni1 r2 r1 sn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.36 as=4.26 pd=26.24 ps=32.84
-xmns1 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.72 as=8.52 pd=50.24 ps=62.84
+xmns1 sn1 vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.8 nf=12 ad=6.72 as=8.52 pd=50.24 ps=62.84
 
 * band capacitors on r2, 1, 2, 4 and 8 units
 xc1_0_0 r2 c1_0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -119,7 +121,7 @@ xmrn1 q1 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xmps2 sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 pd=52.48 ps=59.08
 xmpi2 r0 r2 sp2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=7.92 pd=51.36 ps=59.96
 xmni2 r0 r2 sn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.36 as=4.26 pd=26.24 ps=32.84
-xmns2 sn2 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.3 nf=8 ad=6.72 as=8.52 pd=50.24 ps=62.84
+xmns2 sn2 vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.8 nf=12 ad=6.72 as=8.52 pd=50.24 ps=62.84
 
 * band capacitors on r0, 1, 2, 4 and 8 units
 xc2_0_0 r0 c2_0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1

@@ -4,9 +4,13 @@ The loop is closed around the transistor blocks of ip/txpll.spice at N = 24 (rat
 
 ## Loop filter
 
-The filter is sized from the ring's measured gain, not from the plan's first guess. At tt the osc bench gives 0.63 to 0.72 GHz/V at 1.2 GHz (band 7, vctrl near 0.89 V), and the loop bench's own measurement in the same band gives 0.70 GHz/V. With Kvco/N near 29 MHz/V, Icp = 60 uA and R = 7.0 kohm, the crossover fc = Icp R (Kvco/N) / 2 pi is 1.96 MHz. C1 = 45 pF puts the zero at 0.5 MHz and C2 = 3.0 pF puts the pole near 8 MHz, which gives about 62 degrees at the crossover. C2 was later raised to 4.9 pF (pole near 5 MHz) for the holdover row, see Holdover and C2 below.
+The filter (ip/lpf.spice) is R = 7.3 kohm (res_high_po) in series with C1 = 64.8 pF, and C2 = 3.0 pF across vctrl, both cap_mim_m3_1. A second preset gate ties C1's node to vmid while preset is high.
 
-Over the corners the pump current runs from 42 to 89 uA and the ring gain from 0.57 to 0.84 GHz/V (pump and osc benches, schematic), so the crossover moves from about 1.1 to 4.2 MHz. The fast end is a little beyond the factor of 2 for which the plan keeps 56 degrees. The phase_margin row checks this with the model.
+The loop gain is g = (detector slope / Icp) x (Icp R) x (Kvco/f at the lock voltage), and the sampled crossover is close to 7.5 MHz times g with this filter. The pump's reference is a current set across a res_high_po of the filter's own kind, so Icp R holds near 0.59 V at every corner (bias.md), the detector's slope is within 2% of Icp (cpump.md), and the ring's Kvco/f at the searched lock is 0.37 to 0.51 per volt (vco.md). The crossover therefore stays within 1.4 to 2.8 MHz over every ratio, corner and temperature with room at both ends. With b = 1 + C1/C2 near 22, the filter alone gives about 68 degrees at the geometric middle of that window and the sampled loop keeps at least 60 degrees at the band the search picks.
+
+C2 is not made smaller for margin, because the first comparisons after the reference returns from an outage land on it. With the same gain, C2 at 2.2 pF raised the model's holdover figure to 1.9% at ss_hot and 125 C, against 1.6% at 3.0 pF (holdover call on parameter files scaled from the model bench runs on commit 06dadcc, model).
+
+The preset must bring vctrl within 20 mV of vmid 3 us after a 1 us supply ramp. Through R alone the preset would settle C1 with (Rp + R) C1, about 1 us at ss and -40 C, where the vmid divider and the preset gate give Rp of about 8 kohm. The gate on C1's node settles it with Rp C1 instead, about 0.55 us there, and C2 settles through the pump's own preset gate. The gate's leakage reaches vctrl through R, so the pump bench, which holds the filter on its held vctrl, counts it with the pump's own (0.0914 nA at worst against 2 nA, pump bench on the working tree with this filter, extracted pump). The model presets vctrl only, through the path resistance measured at the pump, so its preset of C1 is slower than the circuit's.
 
 ## Testbench
 
@@ -273,7 +277,9 @@ The model follows the whole transistor loop after the small step within 10% of t
 
 The model's first corrections are weaker than the transistors'. Against the settling runs of the CI-form bench its error lags by up to 86 ps at tt and 69 ps at ss_hot (both at cycle 5) and 26 ps at ff_cold (cycle 6), which sets model_error_pct at tt and ss_hot. The first comparison after the pump is enabled is investigated in doc/notes/pump_enable.md. The small step, which comes after 80 cycles with the pump enabled, agrees within 2.5 to 4.1% of the step at every corner, so the model's detector table, ring, ring lag and divider delay describe the settled loop.
 
-## Holdover and C2
+## Holdover and C2 (earlier filter)
+
+The figures of this section belong to the earlier filter (C1 45 pF, C2 3.0 to 4.9 pF) with the earlier pump, bias and ring.
 
 With the drawn pump, the model bench gave holdover_drift_pct = 2.0108 at ff_cold and 125 C (extracted pump) and 2.0031 at ff_cold and -40 C (schematic pump with the same sizing), against the specification's 2%. The plain stop costs 1.54 to 1.70% there, because the limited missing-edge pulse (45 fC at 125 C) lands on C2. Changing the reacquire pacing did not help reliably: 16 cycles of coasting gave 1.94% and 64 cycles 2.34% at the worst point (holdover call on the same six parameter files, model). Raising C2 in the parameter files by 20% gave 1.87% at worst and by 35% gave 1.58%, with the least phase margin 1 to 2 degrees lower (holdover and margin calls, model). With C2 at 4.05 pF in the circuit, the model bench at ff_cold and -40 C (`signoff sim signoff/txpll.toml model --corner ff_cold -j 1`, extracted pump) cut the plain stop to 1.13% but gave 1.92% in one case where the reference is lost again during the return (ratio code 0, outage of 1 us, return phase 4). The second loss adds a second limited pulse of the same sign, and whether it meets the first one's recovery depends on the case's timing, so the figure jumps between cases. Scaling that run's C2 by 1.1, 1.2 and 1.3 in its parameter file gave 1.26, 1.18 and 1.05%, and scaling the six earlier parameter files to 4.9 pF gave 1.05 to 1.43% at every one. C2 is now 4.9 pF, and the pole moves from 8 to about 5 MHz. The least phase margin of the model falls by 3 to 6 degrees at the schematic points (23.7 to 26.3 degrees at ff_cold). The loop and model benches in CI give the figures with it.
 

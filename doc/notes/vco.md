@@ -25,13 +25,13 @@ The oscillator is a three-stage current-starved inverter ring. Each stage has a 
 | mfd, rfl, cfl | nfet_01v8, res_xhigh_po, nfet_01v8 | 2/0.6, 0.69 x 7, 180/4 | floor diode on ifloor and its gate filter (floorgate) |
 | mbf | nfet_01v8 | 1/1.2 | floor copy into vbi, a quarter of ifloor |
 | mbi, mpc | pfet_01v8_lvt | 32/0.5, 4 fingers | diode on vbi and its copy into vbn, 1 to 1 |
-| mbn | nfet_01v8 | 8/0.3, 2 fingers | diode on vbn, a sixth of a stage's nfet starving device |
-| mnc | nfet_01v8 | 12/0.3, 2 fingers | copy from vbn into vbp, 1.5 times the diode |
+| mbn | nfet_03v3_nvt | 8/0.8, 2 fingers | diode on vbn, a sixth of a stage's nfet starving device |
+| mnc | nfet_03v3_nvt | 12/0.8, 2 fingers | copy from vbn into vbp, 1.5 times the diode |
 | mbp | pfet_01v8 | 12/0.3, 4 fingers | diode on vbp, a quarter of a stage's pfet starving device |
 | mps0..2 | pfet_01v8 | 48/0.3, 16 fingers | pfet starving device, gate on vbp |
 | mpi0..2 | pfet_01v8 | 48/0.15, 12 fingers | inverter |
 | mni0..2 | nfet_01v8 | 24/0.15, 8 fingers | inverter |
-| mns0..2 | nfet_01v8 | 48/0.3, 8 fingers | nfet starving device, gate on vbn |
+| mns0..2 | nfet_03v3_nvt | 48/0.8, 12 fingers | nfet starving device, gate on vbn |
 | msw*_0..3 | nfet_01v8 | 0.6, 1.2, 2.4, 4.8 /0.15 | band switches |
 | xc* | cap_mim_m3_1 | 3.1 x 3.1 (about 21 fF) | 15 units a stage, 45 in all |
 | mrp/mrn0..2 | pfet/nfet_01v8 | 1/0.15, 0.5/0.15 | restorer input on r1, dummies on r2 and r0 |
