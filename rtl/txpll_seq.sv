@@ -74,7 +74,7 @@ module txpll_seq (
     logic       step_up, step_down;
     logic [1:0] pace;
     logic [5:0] coast_count;
-    logic       lag_now, coast_lag, crossed, pace_hold;
+    logic       lag_now, coast_lag, crossed, pace_hold, coast_locked;
 
     // Sample the requests at mid-count
     // The gate is this single flop, so pump_en falls half a cycle after a missing edge.
@@ -148,8 +148,8 @@ module txpll_seq (
                     else if (aligned)   next_state = Reacquire;
                     else if (timed_out) next_state = retried ? Failed : PowerUp;
                 Reacquire:
-                    if (gate || !ref_present) next_state = Holdover;
-                    else if (lock_reached)    next_state = Locked;
+                    if (gate || !ref_present)                      next_state = Holdover;
+                    else if (lock_reached && pace == PaceClosed)   next_state = Locked;
                     else if (timed_out)       next_state = retried ? Failed : PowerUp;
                 Failed: ;
                 default: next_state = PowerUp;
@@ -282,7 +282,8 @@ module txpll_seq (
                      || (!ref_present && (next_state == PowerUp || next_state == WaitRef
                                           || next_state == Search));
             cal_fail <= next_state == Failed;
-            counting <= next_state == Acquire || next_state == Locked || next_state == Reacquire;
+            counting <= (next_state == Acquire || next_state == Locked || next_state == Reacquire)
+                     && !coast_locked;
             armed    <= next_state == Locked || next_state == Reacquire;
         end
     end
@@ -297,12 +298,18 @@ module txpll_seq (
 
     assign crossed = lag_now != coast_lag;
 
+    // Restart the lock count when a coasting ring reaches it
+    assign coast_locked = state == Reacquire && pace == PaceCoast && lock_reached;
+
     // Pace the pump after a return
     // A limited pulse carries a fixed charge, so a run of them builds up on C1 while the
     // alignment residue of up to one ck2 cycle closes. One pulse is let through and the
     // pump then coasts until the error changes sign, with one more pulse after every 32
     // cycles of coasting, before the loop is closed on every cycle. An error that grows
-    // out of the lock window while coasting closes the loop at once.
+    // out of the lock window while coasting closes the loop at once. Lock is declared
+    // only with the loop closed. A ring that drifts too little to cross while it coasts
+    // closes the loop when its samples reach lock, and its count then starts again, so
+    // that lock follows a full count with the loop closed.
     always_ff @(posedge fb or negedge reset_n) begin
         if (!reset_n) begin
             pace        <= PaceFirst;
@@ -323,7 +330,8 @@ module txpll_seq (
                         coast_lag   <= lag_now;
                     end
                 PaceCoast:
-                    if (crossed || window_up || window_dn)        pace <= PaceClosed;
+                    if (crossed || window_up || window_dn
+                        || lock_reached)                          pace <= PaceClosed;
                     else if (coast_count == 6'(CoastCycles - 1)) pace <= PaceFirst;
                     else                                          coast_count <= coast_count + 6'd1;
                 default: ;

@@ -51,6 +51,41 @@ class CaseLines(unittest.TestCase):
             run.parse_cases("")
 
 
+class ListedMisses(unittest.TestCase):
+    VERDICTS = {"override_band15_n16": False, "cold_start_r0": False, "missing_edge": True}
+
+    def test_listed_failure_left_out(self):
+        misses = run.read_misses("# comment\noverride_band15_n16 band 15 is too slow here\n")
+        self.assertEqual(run.count_failures(self.VERDICTS, misses), 1)
+
+    def test_other_failure_left_out(self):
+        misses = run.read_misses("cold_start_r0 a reason\n")
+        self.assertEqual(run.count_failures(self.VERDICTS, misses), 1)
+
+    def test_no_list(self):
+        self.assertEqual(run.count_failures(self.VERDICTS, {}), 2)
+
+    def test_listed_case_passes(self):
+        with self.assertRaises(run.BenchError):
+            run.count_failures(self.VERDICTS, {"missing_edge": "a reason"})
+
+    def test_listed_case_not_run(self):
+        with self.assertRaises(run.BenchError):
+            run.count_failures(self.VERDICTS, {"no_such_case": "a reason"})
+
+    def test_name_without_reason(self):
+        with self.assertRaises(run.BenchError):
+            run.read_misses("override_band15_n16\n")
+
+    def test_garbled_name(self):
+        with self.assertRaises(run.BenchError):
+            run.read_misses("override/band15: a reason\n")
+
+    def test_listed_twice(self):
+        with self.assertRaises(run.BenchError):
+            run.read_misses("cold_start_r0 one\ncold_start_r0 two\n")
+
+
 class ResetLines(unittest.TestCase):
     def test_known_count(self):
         self.assertEqual(run.parse_reset(read("reset_good.txt")), 2)

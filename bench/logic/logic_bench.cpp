@@ -307,6 +307,15 @@ bool band_reaches(const LoopParams& params, int band, int ratio_code, double sca
         && scale * params.ring_frequency(band, kRailHigh) >= target;
 }
 
+// Slowest band that reaches the ratio's target in these parameters, or band 0
+int slowest_reaching(const LoopParams& params, int ratio_code)
+{
+    for (int band = kBands - 1; band > 0; --band)
+        if (band_reaches(params, band, ratio_code))
+            return band;
+    return 0;
+}
+
 bool any_band_reaches(const LoopParams& params, int ratio_code, double scale)
 {
     for (int band = 0; band < kBands; ++band)
@@ -1043,6 +1052,7 @@ int main(int argc, char** argv)
         list.push_back([&, code] { case_refused_ratio(params, code); });
     list.push_back([&] { case_register_limits(params); });
     list.push_back([&] { case_override(params, 0, 15, true, "override_band15_n16"); });
+    list.push_back([&] { case_override(params, 0, slowest_reaching(params, 0), true, "override_slowest_n16"); });
     list.push_back([&] { case_override(params, 4, 0, false, "override_band0_n24"); });
 
     // Run every case, each on a fresh controller and loop

@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build" / "logic"
 BENCH = BUILD / "logic_bench"
 PARAMS = ROOT / "model" / "params" / "tt.txt"
+MISSES = ROOT / "bench" / "logic" / "listed_misses.txt"
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|FAIL)\b")
+CASE_NAME = re.compile(r"[A-Za-z0-9_.]+")
 FIGURE_LINE = re.compile(r"^(cases|failures) = (\d+)$")
 RESET_LINE = re.compile(r"^reset: unknown output bits (\d+) over (\d+) samples$")
 
@@ -54,6 +56,32 @@ def parse_cases(text):
     return verdicts, totals["cases"], totals["failures"]
 
 
+def read_misses(text):
+    """Listed misses, one case name and its reason a line, # for comments"""
+    misses = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2 or not CASE_NAME.fullmatch(parts[0]):
+            raise BenchError(f"listed misses, line {number}: give a case name and its reason")
+        if parts[0] in misses:
+            raise BenchError(f"listed misses, line {number}: {parts[0]} listed twice")
+        misses[parts[0]] = parts[1]
+    return misses
+
+
+def count_failures(verdicts, misses):
+    """Failures that are not listed misses. A listed case must be run and must still fail."""
+    for name in misses:
+        if name not in verdicts:
+            raise BenchError(f"listed miss {name} is not a case of the bench")
+        if verdicts[name]:
+            raise BenchError(f"listed miss {name} passes, so take it off the list")
+    return sum(1 for name, passed in verdicts.items() if not passed and name not in misses)
+
+
 def parse_reset(text):
     """Count of output bits that the reset test saw unknown"""
     found = [RESET_LINE.match(line) for line in text.splitlines()]
@@ -93,10 +121,20 @@ def main():
         # Build the Verilator bench around the model
         run(["make", "-s", str(BENCH.relative_to(ROOT))], "build")
 
-        # Cases
-        output = run([str(BENCH), str(params)], "cases", echo=True)
-        _, cases, failures = parse_cases(output)
-        log(f"{cases} cases, {failures} failed")
+        # Cases, with the bench's own totals kept out of the figures
+        misses = read_misses(MISSES.read_text()) if MISSES.is_file() else {}
+        output = run([str(BENCH), str(params)], "cases")
+        for line in output.splitlines():
+            if not FIGURE_LINE.match(line):
+                print(line, flush=True)
+        verdicts, cases, failures = parse_cases(output)
+        unlisted = count_failures(verdicts, misses)
+        log(f"{cases} cases, {failures} failed, {failures - unlisted} of them listed misses")
+        for name, reason in misses.items():
+            print(f"listed miss {name}: {reason}", flush=True)
+        print(f"cases = {cases}")
+        print(f"listed_misses = {len(misses)}")
+        print(f"failures = {unlisted}", flush=True)
 
         # Reset test in Icarus from an all-unknown start
         BUILD.mkdir(parents=True, exist_ok=True)

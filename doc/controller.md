@@ -102,7 +102,7 @@ In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with o
 
 The returning reference can land anywhere in the fb period, so the pump is not enabled at once. In the align state the controller changes the count for single fb periods through the ratio output, one ck2 cycle at a time, until both lock samples pass twice in a row. It lengthens the count when fb is early and shortens it when fb is late. At ratio code 0 only lengthening is possible and at code 4 only shortening, and the detector then wraps the error through a whole period, so alignment still ends within one count of steps. After each step the next three samples are skipped, because they predate the step whether divn takes a new code for the count in progress or for the next one. Two would be enough without the extra cycle of the lock sample. The loop is then closed in the reacquire state with limit high and the gate armed, until lock is declared again. A single missing edge therefore returns to a first pump window within about 12 reference cycles, and a real outage keeps the pump idle until the reference is back.
 
-Alignment leaves an error of up to one ck2 cycle (2.5 ns at N = 16 and 0.8 GHz), and every pulse is cut to the limited width, so each one carries the same charge whatever the error. Pumped on every cycle, about ten such pulses are needed, and their charge builds up on C1. At ff_cold the ring was 2.4% off by the time the error had closed. The reacquire state therefore paces the pump. It lets one window through, from one mid-count to the next, so that the window holds exactly one reference edge. The pump then coasts while the charge already on C1 moves the phase. The controller samples upreq at every rising edge of fb, which is high only when the reference came first, and uses each sample one cycle later to give a metastable flop a whole cycle. Near zero error the sample can go either way, which at worst closes the loop a little early. When the sign differs from the one at the last window, the error has passed zero and the pump is enabled on every cycle from the next mid-count on. After 32 cycles of coasting with no change of sign another single window is let through. An error can grow while the pump coasts, because the charge of the missing-edge pulse or leakage in a long outage leaves the ring off frequency, so the loop is also closed on every cycle as soon as a lock sample fails. The gate stays armed throughout, and a pump that coasts counts towards lock as before.
+Alignment leaves an error of up to one ck2 cycle (2.5 ns at N = 16 and 0.8 GHz), and every pulse is cut to the limited width, so each one carries the same charge whatever the error. Pumped on every cycle, about ten such pulses are needed, and their charge builds up on C1. At ff_cold the ring was 2.4% off by the time the error had closed. The reacquire state therefore paces the pump. It lets one window through, from one mid-count to the next, so that the window holds exactly one reference edge. The pump then coasts while the charge already on C1 moves the phase. The controller samples upreq at every rising edge of fb, which is high only when the reference came first, and uses each sample one cycle later to give a metastable flop a whole cycle. Near zero error the sample can go either way, which at worst closes the loop a little early. When the sign differs from the one at the last window, the error has passed zero and the pump is enabled on every cycle from the next mid-count on. After 32 cycles of coasting with no change of sign another single window is let through. An error can grow while the pump coasts, because the charge of the missing-edge pulse or leakage in a long outage leaves the ring off frequency, so the loop is also closed on every cycle as soon as a lock sample fails. The gate stays armed throughout, and a pump that coasts counts towards lock. Lock is declared only with the loop closed, though. When the samples reach the lock count while the pump coasts, the loop is closed on every cycle and the count starts again, so lock follows a full count with the loop closed.
 
 ## Timeouts and calibration failure
 
@@ -174,10 +174,13 @@ The model's filter has no rails, so the bench stands in for the pump's headroom.
 | refused_ratio_5 to 7 | CTRL writes with ratio 5 to 7 and every other field changed are refused whole, lock and ratio unchanged |
 | register_limits | BAND at 0 and 15 and with its upper bits set, CTRL with its upper bits set, writes to STATUS and address 3, the STATUS word in lock, WARM and override set in lock, enable cleared and set again |
 | override_band15_n16, override_band0_n24 | band override at a band that locks and at one that cannot, with no search and cal_fail after two closings |
+| override_slowest_n16 | band override at the slowest band that reaches N = 16 in the parameters (band 10 in model/params/tt.txt of this release), which must lock with no search |
 
 The cold start and ratio cases look for a search by its band steps under preset, so they do not depend on STATUS. The ring's frequency in the outage cases is the model's span, sampled at every event and at least once a nanosecond, so it includes the proportional step of each pump pulse.
 
 ### Results
+
+bench/logic/listed_misses.txt lists cases that fail and stay in the bench, each with its reason. The runner prints them, leaves them out of the failures figure, and stops with an error if a listed case passes or is no longer run. override_band15_n16 is listed, because band 15 no longer reaches 0.8 GHz at tt after the band bank was widened for ff_cold (it runs at 0.607 GHz at 1.4 V in model/params/tt.txt). On commit 216488e's parameters with the controller of this release, `python3 bench/logic/run.py` gives 40 cases, 1 failed, which is the listed miss, failures 0 and reset_unknowns 0. The patch of tests/faults/fault_logic.patch, applied to a copy of the same tree, fails 6 cases besides the listed miss (cold_start_r2, offset_plus_0.5pct, ratio_during_search_b3, ratio_during_search_b0, override_slowest_n16 and override_band0_n24).
 
 Model, typical corner, parameters model/params/tt.txt as regenerated for the sampled model (ring lag and detector gain included), the logic bench in CI on commit 4088ab8 (power-up count 128, lock samples retimed to the rise of fb): 39 cases, 0 failures, reset_unknowns 0.
 
@@ -254,3 +257,4 @@ tests/faults/fault_logic.patch arms the loss-of-reference gate in the acquire st
    | ss_hot, -40 C (model bench, base) | 0.678 | 0.953 |
    | model/params/tt.txt | 1.127 | 1.127 |
    | tests/cases/model/typical.txt | 0.997 | 1.005 |
+5. Lock was declared with the pump coasting. With the loop of this release (a linear detector and a ring that drifts about 0.1% in a 5 us outage at tt), the ring stayed inside the lock window through four single-cycle windows, and the controller declared lock 156 fb cycles after the return without ever closing the loop. The case reacquire_pacing_phase0.70 failed (pump not held on from the closing to lock, logic bench on the parameters of commit 216488e). Requiring only the closed loop for the move to the locked state left the closing one cycle ahead of lock. The reacquire state now closes the loop when a coasting ring reaches the lock count and starts the count again, and the case passes with 4 windows and the loop closed 156 cycles after the return.
