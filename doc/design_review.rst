@@ -200,8 +200,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6-1
      - The drawn pump's switches do not switch completely within a 265 ps request, so the detector's charge slope near lock is about twice Icp and the crossover at the band the search picks lies near 3.5 MHz at tt and up to 6 MHz at ff_cold, against a bandwidth near 2 MHz. The model took the slope at zero error, while the loop locks 18 to 43 ps away from it.
      - a row cannot be met
-     - Measurement (this row's first half): the model bench runs the detector again at each voltage where the search locks, on five errors spread over -50 to +50 ps about the static phase, and the model takes its gain from that slope. The model bench prints detector_gain_ratio, margin_searched_deg, crossover_low_mhz, crossover_high_mhz, kvco_over_f_spread and icp_r_v at the searched bands. The design change is the next work item.
-     - Rows detector_gain, margin_searched and crossover_high (listed as missed in signoff/pending with their figures), crossover_low (met) and model_small_step (met).
+     - Measurement (this row's first half): the model bench runs the detector again at each voltage where the search locks, on five errors spread over -50 to +50 ps about the static phase, and the model takes its gain from that slope. The model bench prints detector_gain_ratio, margin_searched_deg, crossover_low_mhz, crossover_high_mhz, kvco_over_f_spread and icp_r_v at the searched bands.
+     - Rows detector_gain, margin_searched, crossover_low, crossover_high and model_small_step, met on the design entered as R6-1 (design).
+   * - R6-1 (design)
+     - The same finding, second half: with the detector's slope about twice Icp, Icp R spreading 1.79 times and Kvco/f at the searched lock spreading 2.3 times, the crossover ran from 2.8 to 6.1 MHz and the margin fell to 36.7 degrees at the band the search picks.
+     - a row cannot be met
+     - Each switch gate of the pump has one gate of its own, sized to switch completely well inside the reset pulse with the drawn wiring, and the detector's requests reach its reset through two inverters, with the pulse timer started after them so that it tracks the longer reset (doc/notes/cpump.md, pfd.md). The pump was redrawn and signoff/cpump.toml passes. The ring's stage current comes from a degenerated voltage-to-current converter with a fixed current that falls with temperature, mirrored through natives, and a larger band unit (doc/notes/vco.md). The slope about the locked static phase is 0.993 to 1.023 times the mean pump current, and the sampled loop crosses over at 1.646 to 2.571 MHz with at least 59.69 degrees at the searched bands over every ratio and the six points (model bench on commit 216488e, extracted pump, model).
+     - Rows detector_gain, margin_searched, crossover_low, crossover_high and model_small_step, with the factors printed by the model bench (detector_gain_ratio, icp_r_v, kvco_over_f_spread).
+   * - R6-2
+     - C2 at 4.9 pF for the missing-edge pulse put b = 1 + C1/C2 at 10.2, which caps the filter's margin at 55.4 degrees before any sampling lag.
+     - a row cannot be met
+     - C1 64.8 pF, C2 3.0 pF and R 7.3 kohm (b near 22). The detector's gain near Icp and the ring's lower Kvco/f cut the missing-edge step and the outage's first comparisons, so holdover stays at 1.01% at worst with the smaller C2 (model bench on commit 216488e, model).
+     - margin_searched and holdover, with limit_margin and pulse_limit still met.
+   * - R6-3
+     - Icp R ran from 0.32 V at ss_hot and -40 C to 0.57 V at ff_cold and 125 C, because the pump's reference was the PTAT current of the constant-gm core and R is poly.
+     - a row cannot be met
+     - The pump's reference current is Vbe / (19 Ru) + Vt ln(8) / (2 Ru) from a bandgap-style loop with the kit's pnp, with every Ru a res_high_po of the filter resistor's width (doc/notes/bias.md). Icp R is 0.568 to 0.595 V over the six points (model bench on commit 216488e).
+     - icp_r_v printed by the model bench at every point, and the crossover rows.
    * - R6-4
      - The model counted the reference sampling as a delay of half a period, e^(-sT/2), which understated the margin by 9 to 21 degrees at the points checked, and the jitter bench's transfers inherited it.
      - figures wrong
@@ -222,6 +237,16 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - figures wrong
      - The ring's lag from vctrl was measured at every corner (0.21 to 0.35 ns at the 1.2 GHz lock, doc/notes/vco.md) and is carried in the model and the fitted ring, but it costs under 1 degree and does not explain the difference. The cause was the ring's floor gate filter: every run starts from a stopped ring, whose first edges kick floorgate 1.7 to 2.4 mV up, after which the ring slows by 0.12 to 0.14% over about 0.5 us. The loop bench now runs the ring for 0.8 us first and starts the floor gate of every later run where it settles (doc/notes/loop.md, The floor gate started unsettled). With it the whole loop peaks at 261 ps at ss_hot and 272 ps at ff_cold, and follows the settling run and the model.
      - Recorded whole runs at ss_hot and ff_cold beside the settling run and the model (doc/notes/loop.md), model_agreement, and model_small_step on the settling run (also checked on the whole top at tt and ss_hot). The model bench's ring tables still start unsettled and are listed in signoff/pending.
+   * - DR-18
+     - The plan allowed the detector 1.56 times, Icp R about 1.3 times and Kvco/f at the lock 1.4 to 1.6 times, about 3.4 times in all, while the crossover window and 55 degrees hold about 2.1 times.
+     - plan
+     - The factors were built to multiply to under 2: the detector 0.993 to 1.023 times Icp, Icp R within 0.568 to 0.595 V, and Kvco/f at the searched lock 0.372 to 0.631 per volt, 1.14 to 1.43 times within a point (model bench on commit 216488e). The search itself was left as it is, ending on the slowest band still fast enough at vmid, because the ring's flatter gain serves without it (the nearest-band rule gave 1.53 times over the same ring tables, osc runs in doc/notes/vco.md).
+     - crossover_low, crossover_high, margin_searched and the printed factors.
+   * - DR-19
+     - C1 near 100 pF through 7 kohm and the preset path gives (Rp + R) C1 of about 1.24 us, which leaves vctrl 53 mV from vmid 3 us after a 1 us ramp at ss_hot and 125 C against 20 mV, and a shorter limited pulse has almost no room.
+     - plan
+     - C1 is 64.8 pF and the filter has its own preset gate on C1's node, so C1 settles with Rp C1 (about 0.55 us at ss and -40 C) and not through R. The gate copies the pump's preset gate, and the pump bench holds the filter on its held vctrl so that its leakage counts in the sweeps (0.0914 nA at worst against 2 nA). The limited pulse was not shortened. Its timer now starts after the reset buffers, and limit_margin rose (171.6 ps at worst over ten samples at tt).
+     - startup_vmid, not built yet and listed in signoff/pending; pump_leakage, holdover, limit_margin and pulse_limit.
    * - DR-22
      - With detector slopes of 0.79 and 1.24 over the searched bands, the one furthest from 1 by difference is 1.24, which passes, while 0.79 lies under the row's 0.8.
      - figure wrong

@@ -27,11 +27,11 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 | pfd | ip/pfd.spice | tri-state NAND detector with a reset delay, raw requests, and pump pulses cut to at most 1 ns while limit is high |
 | cpump | ip/cpump.spice, layout/cpump.py | current-bypass pump, matched level-shift dump follower on vctrl, preset switch to vmid; drawn, and simulated from its extraction in every bench |
 | cpbias | ip/cpbias.spice | replica current bias with no op-amp |
-| lpf | ip/lpf.spice | second-order passive filter of res_high_po and cap_mim_m3_1 |
-| vco | ip/vco.spice | three-stage current-starved ring with a 4-bit MIM band bank and a level restorer |
+| lpf | ip/lpf.spice | second-order passive filter of res_high_po and cap_mim_m3_1, with a preset gate on C1's node |
+| vco | ip/vco.spice | three-stage current-starved ring whose stage current comes from a degenerated voltage-to-current converter, with a 4-bit MIM band bank and a level restorer |
 | div2 | ip/div2.spice | TSPC divide-by-2 |
 | divn | ip/divn.spice | programmable counter of 8 to 12 with early and late strobes |
-| cgmbias | ip/cgmbias.spice | constant-gm bias with start-up, floor current and vmid |
+| cgmbias | ip/cgmbias.spice | constant-gm bias with start-up, floor current and vmid, and the pump's reference current from a bandgap-style sum across res_high_po |
 | outbuf | ip/outbuf.spice | retimed, latch-based glitch-free enable and differential driver, cleared while en is low |
 | txpll | ip/txpll.spice | the top, joining the blocks |
 | txpll_ctrl | rtl/ | power-up sequencer, band search, lock detector, loss-of-reference gate, holdover, registers (doc/controller.md) |
@@ -39,74 +39,74 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's devices. 
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 4088ab8 with an empty HOME (exit 0, SIGNOFF PASS for signoff/cpump.toml, SIGNOFF OPEN for signoff/txpll.toml with only the rows on the pending list failing). The model, loop and jitter figures are the same as those of the `signoff sim` runs on commit 06dadcc that doc/notes/model.md, doc/notes/loop.md and Random jitter below name, and the others the same as in the CI run on cdd458d. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending. doc/datasheet.md holds the same table.
+Every figure below comes from `signoff sim` runs of the design of commit 216488e, whose circuits this release carries unchanged: the model bench at six points, the loop and jitter benches at three corners, the osc, pump and spur benches at six points and the power bench (build runs named in doc/notes), and the controller's rows from runs on commit e320cf4, which changed the reacquire state. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending. doc/datasheet.md holds the same table.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_low | at most 0.8 GHz | 0.600 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
-| band_high | at least 1.2 GHz | 2.348 GHz (ss_hot, 125 C) | osc bench |
-| band_overlap | at least 5% | 49.5% (ss_hot, 125 C) | osc bench |
-| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump; the same in signoff/cpump.toml's cpleak bench |
-| reference_spur | at most -32 dBc | -73.24 dBc (ss_hot, 125 C) | spur bench, first harmonic |
-| power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
-| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
-| cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
-| holdover | at most 2% | 1.292% (ss_hot, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| random_jitter | at most 10 ps | 5.03 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
-| phase_margin (stretch) | at least 55 degrees | 25.08 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
-| lock_typical | at most 150 ps | 43.09 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
-| lock_corners | at most 150 ps | 50.28 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
-| model_agreement | at most 20% | 8.61% (tt) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
-| static_phase_error (stretch) | at most 60 ps | 47.83 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs elsewhere |
-| detector_gain | 0.8 to 1.25 | 2.420 (ss_hot, -40 C), not met | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
-| margin_searched | at least 55 degrees | 36.65 degrees (ss_hot, 125 C), not met | model bench, model, sampled loop at the band the search picks, every ratio |
-| crossover_low | at least 1.4 MHz | 2.775 MHz (tt and ff_cold, -40 C) | model bench, model, sampled loop at the searched bands |
-| crossover_high | at most 2.8 MHz | 6.116 MHz (ff_cold, 125 C), not met | model bench, model, sampled loop at the searched bands |
-| model_small_step | at most 20% | 4.07% (ff_cold) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
-| startup_bias, startup_vmid, startup_quiet | | not built | start-up bench from a ramping supply, planned |
-| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup | | not built | quarter-rate quadrature outputs, planned |
-| logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
+| band_low | at most 0.8 GHz | 0.607 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 1.490 GHz (ss_hot, -40 C) | osc bench; band 0 at ss_hot, 125 C and 1.4 V with doubled ring wire loads 1.497 GHz (`make osc-crossing`) |
+| band_overlap | at least 5% | 20.7% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0914 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump, with the filter's C1 preset gate on the held vctrl |
+| reference_spur | at most -32 dBc | -85.65 dBc (ss_hot, -40 C) | spur bench, first harmonic |
+| power | at most 20 mW | 7.138 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds about 1 mW, flow bench) |
+| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench (ss_hot on commit e320cf4; the block is unchanged since commit 4088ab8) |
+| cold_start | at most 25 us | 17.28 us (ss_hot, -40 C) | model bench, model |
+| holdover | at most 2% | 1.007% (ss_hot, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 7.02 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 53.52 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 70.87 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
+| lock_corners | at most 150 ps | 70.87 ps (tt) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
+| model_agreement | at most 20% | 3.81% (ss_hot) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
+| static_phase_error (stretch) | at most 60 ps | 33.66 ps (tt) | loop bench, whole transistor top at tt, settling runs elsewhere |
+| detector_gain | 0.8 to 1.25 | 1.0229 (ss_hot, 125 C) | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
+| margin_searched | at least 55 degrees | 59.69 degrees (ss_hot, -40 C) | model bench, model, sampled loop at the band the search picks, every ratio |
+| crossover_low | at least 1.4 MHz | 1.646 MHz (ss_hot, 125 C) | model bench, model, sampled loop at the searched bands |
+| crossover_high | at most 2.8 MHz | 2.571 MHz (ss_hot, -40 C) | model bench, model, sampled loop at the searched bands |
+| model_small_step | at most 20% | 2.69% (ss_hot) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
+| startup_bias, startup_vmid, startup_quiet |  | not built | start-up bench from a ramping supply, planned |
+| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup |  | not built | quarter-rate quadrature outputs, planned |
+| logic_bench | 0 failures | 0 of 40 cases, and 1 listed miss (override_band15_n16) | logic bench, controller in the model at tt (commit e320cf4) |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
-| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
-| flow_setup_slack | at least 0 ns | 0.1363 ns (slow view) | flow bench, slow and fast views, 5% derate |
-| flow_hold_slack | at least 0 ns | 0.1258 ns (fast view) | flow bench, slow and fast views, 5% derate |
-| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
-| pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
+| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller (commit e320cf4) |
+| flow_setup_slack | at least 0 ns | 0.1267 ns (slow view) | flow bench, slow and fast views, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.1028 ns (fast view) | flow bench, slow and fast views, 5% derate |
+| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency (ss_hot on commit e320cf4) |
+| pulse_limit (project row) | at most 1.0 ns | 0.835 ns (ss_hot, 125 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
-| limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
+| limit_margin (project row) | at least 100 ps | 171.55 ps (worst of 10 mismatch samples, tt) | limit bench |
 | loop_counts (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
 | loop_signs (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
-| flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
-| flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
-| flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
+| flow_search_setup (project row) | at least 0 ns | 0.5792 ns (typical view) | flow bench, typical and fast views at the search's fastest fb plus 10% |
+| flow_search_hold (project row) | at least 0 ns | 0.1114 ns | flow bench, typical and fast views at the search rate |
+| flow_search_setup_slow (project row) | at least 0 ns | 0.1267 ns (slow view) | flow bench, slow view at the search rate |
 
 The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 6 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.5 to 21.4% at all six points. signoff/pending lists each open item with its reason.
 
-The loop's dynamics miss their design at the bands that the search picks. The drawn pump's detector charge rises about twice as fast with phase error about the locked static phase as Icp alone would give, because a 265 ps request does not switch the drawn pump completely, so the sampled loop crosses over at 2.8 to 6.1 MHz with 36.7 to 47.0 degrees of margin (doc/notes/model.md). detector_gain, margin_searched and crossover_high are on the pending list, and the design change is the next piece of work. doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
+At the bands that the search picks, over every ratio and the six points, the detector's charge slope about the locked static phase is 0.993 to 1.023 times Icp, Icp R is 0.568 to 0.595 V and Kvco/f at the lock is 0.372 to 0.631 per volt, so the sampled loop crosses over at 1.646 to 2.571 MHz with at least 59.69 degrees of margin (doc/notes/loop.md, Loop filter). doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 
 ### The closed loop
 
-At tt the loop bench runs the whole transistor top for 46 reference cycles after a 1 ns phase step, which covers its settling and the window of 20 cycles, and takes lock_typical, the count and sign checks and the model's first comparison from it. At ss_hot and ff_cold the bench keeps the specification's two-run form, as the plan sets it for the CI time, with ten reference cycles of the whole transistor top for the count and sign checks. At every corner a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's runs (with the ring's measured lag from vctrl) gives the lock figures at ss_hot and ff_cold, and goes on to a 50 ps step of the reference at cycle 80, after 60 cycles of lock, for model_small_step. The ring's floor gate is started where it settles in every ring run of the bench (doc/notes/loop.md, The floor gate started unsettled). The figures come from `signoff sim signoff/txpll.toml loop --corner CORNER -j 1` on commit 06dadcc.
+At tt the loop bench runs the whole transistor top for 46 reference cycles after a 1 ns phase step, which covers its settling and the window of 20 cycles, and takes lock_typical, the count and sign checks and the model's first comparison from it. At ss_hot and ff_cold the bench keeps the specification's two-run form, as the plan sets it for the CI time, with ten reference cycles of the whole transistor top for the count and sign checks. At every corner a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf and a ring and dividers fitted to that corner's runs (with the ring's measured lag from vctrl) gives the lock figures at ss_hot and ff_cold, and goes on to a 50 ps step of the reference at cycle 80, after 60 cycles of lock, for model_small_step. The ring's floor gate is started where it settles in every ring run of the bench (doc/notes/loop.md, The floor gate started unsettled). The figures come from `signoff sim signoff/txpll.toml loop --corner CORNER -j 1` on commit 216488e.
 
 | Corner | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | small_step_error_pct | small_step_overshoot_pct | bench CPU |
 |---|---|---|---|---|---|---|---|
-| tt, whole top | 43.09 | 36.09 | 0.38 | 8.61 | 2.48 | 29.82 | 744 s |
-| ss_hot | 50.28 | 47.83 | 0.44 | 6.88 | 3.47 | 36.84 | 357 s |
-| ff_cold | 23.84 | 23.50 | 0.46 | 3.78 | 4.07 | 24.03 | 448 s |
+| tt, whole top | 70.87 | 33.66 | 0.42 | 3.07 | 2.35 | 14.42 | 828 s |
+| ss_hot | 11.68 | 4.06 | 0.44 | 3.81 | 2.69 | 17.14 | 489 s |
+| ff_cold | 10.54 | 8.63 | 0.42 | 2.51 | 2.25 | 15.97 | 576 s |
 
-`make loop-whole CORNER=ss_hot` and `CORNER=ff_cold` run the whole transistor top for 80 cycles outside CI. On commit 06dadcc they gave lock_phase_ps of 34.08 and 21.19 ps, and the model followed them within 3.45% and 3.80% of the 1 ns step (937 and 1142 s of bench CPU). doc/notes/loop.md gives their error sequences beside the settling runs' and the model's.
+`make loop-whole CORNER=ss_hot` and `CORNER=ff_cold` run the whole transistor top for 80 cycles outside CI. On commit 216488e they gave lock_phase_ps of 30.65 ps at ss_hot and 13.68 ps at ff_cold, with static phases of 28.46 and 11.15 ps, and the model followed them within 3.81% and 2.51% of the 1 ns step (1032 and 1218 s of bench CPU). The whole top's static phase is 28.46 ps at ss_hot against 4.06 ps for the settling run, and 11.15 against 8.63 ps at ff_cold. The settling runs' ring and dividers are fitted behavioural blocks. doc/notes/loop.md gives the error sequences of the earlier runs.
 
 ### Random jitter
 
-The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the closed-loop transfers of the sampled loop, with the detector's slope about the locked static phase and the ring's lag measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 06dadcc (estimates, schematic blocks and the extracted pump).
+The jitter bench estimates the random jitter from 100 kHz to 25 MHz at 1.2 GHz at each corner. ngspice has no periodic noise analysis, so the figure is an estimate: `.noise` of every block at its locked bias point, the ring's impulse sensitivity function from 36 charge kicks in one transient, and the closed-loop transfers of the sampled loop, with the detector's slope about the locked static phase and the ring's lag measured at that corner. doc/notes/jitter.md and doc/notes/jitter_ring.md describe it. The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1` on commit 216488e (estimates, schematic blocks and the extracted pump).
 
 | Corner | Ring | Pump and bias | Filter resistor | Detector and dividers | Output buffer | Total | Ring's share of the variance | Crossover and margin at N = 24 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.13 ps | 1.34 ps | 0.65 ps | 0.64 ps | 0.15 ps | 4.44 ps | 86.6% | 3.36 MHz, 46.7 degrees |
-| ss_hot | 4.65 ps | 1.35 ps | 0.66 ps | 1.17 ps | 0.22 ps | 5.03 ps | 85.5% | 3.97 MHz, 37.1 degrees |
-| ff_cold | 3.72 ps | 1.41 ps | 0.65 ps | 0.39 ps | 0.11 ps | 4.05 ps | 84.3% | 2.94 MHz, 52.4 degrees |
+| tt | 5.85 ps | 2.15 ps | 0.71 ps | 0.45 ps | 0.15 ps | 6.29 ps | 86.4% | 2.12 MHz, 63.8 degrees |
+| ss_hot | 6.54 ps | 2.34 ps | 0.76 ps | 0.62 ps | 0.22 ps | 7.02 ps | 86.9% | 1.61 MHz, 64.2 degrees |
+| ff_cold | 4.98 ps | 1.78 ps | 0.55 ps | 0.31 ps | 0.11 ps | 5.33 ps | 87.4% | 2.01 MHz, 64.6 degrees |
 
-With the half-period delay that the model used before, the same bench gave 5.08, 6.05 and 4.52 ps (CI on cdd458d), because the delay overstated the ring's peaking near the crossover.
+The earlier loop (detector slope about twice Icp, native starving devices on vctrl) gave 4.44, 5.03 and 4.05 ps on commit 06dadcc. The ring of this release carries its stage current through a mirror from a voltage-to-current converter, and that line's noise reaches all three stages at once, so the ring's share rose although the loop's margin is larger.
 
 The first runs of the bench found the ring at 11.96 to 14.22 ps, set by the flicker noise of its floor current (the plan review's DR-11 asks for exactly this measurement). The floor mirrors were enlarged and their gates filtered, and the controller's power-up wait was raised to 128 fb cycles so that the filtered floor current settles before the band search (doc/notes/vco.md).
 
@@ -118,22 +118,22 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 
 | Bench | CPU a point | Points |
 |---|---|---|
-| loop | 357 to 744 s (whole top at tt) | 3 |
-| model | 225 to 269 s | 6, and 6 more for the circuit fault |
-| power | 581 s | 1 |
-| flow | 481 s | 1 (no corners) |
-| jitter | 130 to 158 s | 3 |
-| spur | 95 to 116 s | 6 |
+| loop | 489 to 828 s (whole top at tt) | 3 |
+| model | 295 to 353 s | 6, and 6 more for the circuit fault |
+| power | 230 s | 1 |
+| flow | 242 s | 1 (no corners) |
+| jitter | 175 to 195 s | 3 |
+| spur | 52 to 57 s | 6 |
 | div | 82 to 123 s | 6 |
 | pfd | 89 to 96 s | 6 |
 | osc | 77 to 127 s | 6 |
 | pump | about 61 s (a scratch run of its deck at all twelve points, schematic pump) | 12 |
 | glitch | about 63 s | 6 |
 | limit | about 19 s | 10 mismatch samples |
-| logic | 30.3 s with its build | 1, and 1 more for the logic fault |
+| logic | 2.6 s with a built bench, about 30 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model and jitter figures come from the `signoff sim` runs on commit 06dadcc, the power, flow, spur and logic figures from the CI run on cdd458d, and the other block benches' from the `signoff sim` runs named in their notes. In the CI run on commit 4088ab8 .ci/run took 1354 s of wall time on 8 cores and 6248 s (104 minutes) of summed CPU, within the architecture's aim of 30 minutes and 240 CPU-minutes. The specification stage of signoff/txpll.toml took 912 s, with the tt loop bench at 591 s, and its two faults 386 s. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took, so on those the tt loop bench would take about 2600 to 3100 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
+The loop, model, jitter, power and spur figures come from the `signoff sim` runs on commit 216488e, the flow and logic figures from those on commit e320cf4, and the other block benches' from the runs named in their notes. In the CI run on commit 4088ab8 .ci/run took 1354 s of wall time on 8 cores and 6248 s (104 minutes) of summed CPU, within the architecture's aim of 30 minutes and 240 CPU-minutes. The specification stage of signoff/txpll.toml took 912 s, with the tt loop bench at 591 s, and its two faults 386 s. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took, so on those the tt loop bench would take about 2600 to 3100 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
 
 ## Tools
 

@@ -29,11 +29,11 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 | pfd | tri-state NAND detector with a reset delay, raw requests, and pump pulses cut to at most 1 ns while limit is high |
 | cpump | current-bypass pump, matched level-shift dump follower on vctrl, preset switch to vmid, drawn in layout |
 | cpbias | replica current bias with no op-amp |
-| lpf | second-order passive filter of res_high_po and cap_mim_m3_1 |
-| vco | three-stage current-starved ring with a 4-bit MIM band bank and a level restorer |
+| lpf | second-order passive filter of res_high_po and cap_mim_m3_1, with a preset gate on C1's node |
+| vco | three-stage current-starved ring whose stage current comes from a degenerated voltage-to-current converter, with a 4-bit MIM band bank and a level restorer |
 | div2 | TSPC divide-by-2 |
 | divn | programmable counter of 8 to 12 with early and late strobes |
-| cgmbias | constant-gm bias with start-up, floor current and vmid |
+| cgmbias | constant-gm bias with start-up, floor current and vmid, and the pump's reference current from a bandgap-style sum across res_high_po |
 | outbuf | retimed, latch-based glitch-free enable and differential driver, cleared while en is low |
 | txpll_ctrl | power-up sequencer, band search, lock detector, loss-of-reference gate, holdover, registers |
 
@@ -53,18 +53,20 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 
 | Quantity | Design value |
 |---|---|
-| Pump current Icp, up and down | 60 uA at typical, 42 to 90 uA at vctrl 0.9 V over the six points (model bench, CI run on cdd458d, extracted pump) |
-| R | 7.0 kohm, res_high_po |
-| C1 | 45 pF, cap_mim_m3_1 (zero near 0.5 MHz) |
-| C2 | 4.9 pF, cap_mim_m3_1 (pole near 5 MHz) |
-| Ring gain at 1.2 GHz in the searched band | 0.74 to 0.84 GHz/V over the corners (jitter bench's locked point, CI run on cdd458d, schematic) |
+| Pump current Icp, up and down | about 79 uA at typical, 67 to 95 uA at the searched locks over the six points, set by a reference current across res_high_po |
+| R | 7.3 kohm, res_high_po |
+| C1 | 64.8 pF, cap_mim_m3_1 (zero near 0.34 MHz), with a preset gate to vmid |
+| C2 | 3.0 pF, cap_mim_m3_1 |
+| Icp R | 0.568 to 0.595 V over the six points |
+| Detector slope about the locked static phase | 0.993 to 1.023 times Icp |
+| Ring gain Kvco/f at the searched lock | 0.372 to 0.631 per volt |
 | Control range | 0.4 to 1.4 V |
 | Preset voltage vmid | about vdd/2 |
 | Pulse limit while limit is high | at most 1 ns at every corner |
 
-The crossover is designed as Icp R (Kvco/N) / 2 pi, 1.96 MHz at typical. The detector compares the phases once a reference period, so the loop's margin and crossover are those of the sampled loop. The drawn pump's charge rises 1.7 to 2.4 times as fast with phase error about the locked static phase as Icp alone would give, because a 265 ps request does not switch it completely. At the bands that the search picks, the sampled loop therefore crosses over at 2.8 to 6.1 MHz with 36.7 to 47.0 degrees of margin over the six points, and at 3.4 to 3.7 MHz with 44.7 degrees at tt and 27 C (model bench, model, commit 06dadcc). These miss the bandwidth near 2 MHz and the 55 degrees that the loop is designed for, and a design change is planned (see Known limitations).
+The loop gain is the product of the detector's slope over Icp, Icp R and the ring's Kvco/f at the lock voltage, and the sampled crossover is close to 7.5 MHz times that product with this filter. Each factor is held by design: the pump's switches switch completely within the reset pulse, the pump's reference is a temperature-flat voltage across a resistor of the filter resistor's kind, and the ring's stage current is close to linear in vctrl. The detector compares the phases once a reference period, so the crossover and the margin are those of the sampled loop. At the band the search picks, over every ratio and the six points, the loop crosses over at 1.646 to 2.571 MHz with at least 59.69 degrees of margin (model bench runs on commit 216488e, extracted pump, model).
 
-C2 is larger than a margin-optimal value because the limited pulse after a missing reference edge lands on it. It keeps the holdover drift within 2% at the fast corner, at the cost of a lower phase margin (see Known limitations).
+The first comparisons after the reference returns from an outage land on C2, which is why C2 is not made smaller for margin. The preset ties both vctrl and C1's node to vmid, so the filter settles in about 0.55 us at ss and -40 C instead of about 1 us through R.
 
 ## Pins
 
@@ -78,7 +80,7 @@ C2 is larger than a margin-optimal value because the limited pulse after a missi
 | b3, b2, b1, b0 | in | band code from the controller, code 0 is the fastest band |
 | r2, r1, r0 | in | ratio code from the controller, N = 2 (8 + code) |
 | pump_en | in | high lets detector requests reach the pump |
-| preset | in | high ties vctrl to vmid |
+| preset | in | high ties vctrl and the filter's C1 node to vmid |
 | presetb | in | complement of preset |
 | limit | in | high cuts every pump pulse to about 1 ns |
 | upreq, dnreq | out | raw detector requests to the controller |
@@ -152,7 +154,7 @@ The search starts at band 1000 and sets the bits from b3 down. For each bit it w
 
 ### Lock
 
-upreq is sampled on early and dnreq on late, so a sample passes only when the phase error is within one ck2 cycle. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock. In the model the cold start reaches within 100 ppm of the target in 12.22 us at worst (row cold_start, ss_hot at 125 C).
+upreq is sampled on early and dnreq on late, so a sample passes only when the phase error is within one ck2 cycle. Lock is declared after 128 consecutive passing samples, which bounds the frequency error to about 0.07%, and lost when 4 of the last 16 samples fail. limit follows lock. In the model the cold start reaches within 100 ppm of the target in 17.28 us at worst (row cold_start, ss_hot at -40 C).
 
 ### WARM start and band override
 
@@ -162,7 +164,7 @@ With warm set, the start after a reset, or after enable is set, skips the power-
 
 The loss-of-reference gate is armed in the locked and reacquire states. It samples dnreq at the falling edge of fb. When dnreq is still high there, the reference edge is missing, and the gate clears pump_en half a feedback cycle after that edge. While limit is high the detector cuts the pulse of the missing edge to about 1 ns. The controller then enters holdover, raises lor and freezes the band. In holdover pump_en and preset are both low, so vctrl floats on C1 and C2 with only the pump's idle current, and the ring stays within 2% of its locked frequency for 20 us (row holdover).
 
-Holdover ends about 8 reference cycles after the reference returns. The controller first aligns fb to the reference by changing the count for single fb periods, one ck2 cycle at a time. It then lets single pump windows through until the sign of the phase error changes, and enables the pump on every cycle from there, with limit high until lock is declared again. A single missing edge returns to a first pump window within about 12 reference cycles. Note that a reference lost during acquisition, before the gate is armed, is seen only when ref_present falls after 64 fb cycles, and the return then usually needs the lock timeout and a second search.
+Holdover ends about 8 reference cycles after the reference returns. The controller first aligns fb to the reference by changing the count for single fb periods, one ck2 cycle at a time. It then lets single pump windows through until the sign of the phase error changes, and enables the pump on every cycle from there, with limit high until lock is declared again. Lock is declared only with the pump enabled on every cycle, so a ring that stays within the lock window while single windows pass has its loop closed and its lock count started again. A single missing edge returns to a first pump window within about 12 reference cycles. Note that a reference lost during acquisition, before the gate is armed, is seen only when ref_present falls after 64 fb cycles, and the return then usually needs the lock timeout and a second search.
 
 ### Calibration failure
 
@@ -178,50 +180,50 @@ Taking en low stops the bias and the dividers and resets the controller's fb dom
 
 ## Results
 
-Every figure below comes from the CI run on commit 4088ab8. The model, loop and jitter figures are the same as those of the `signoff sim` runs on commit 06dadcc, and the others the same as in the CI run on commit cdd458d. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, and the random jitter is an estimate. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are planned to be met by a design change.
+Every figure below comes from `signoff sim` runs of the design of commit 216488e, whose circuits this release carries unchanged: the model bench at six points, the loop and jitter benches at three corners, the osc, pump and spur benches at six points and the power bench (build runs named in doc/notes), and the controller's rows from runs on commit e320cf4, which changed the reacquire state. The pump is simulated from its extracted layout in every bench, and every other block from its schematic with junction areas and estimated wire loads. Figures marked model come from the loop model on parameters that the model bench measured in the same run, random jitter is an estimate, and the flow rows come from the controller's routed and extracted layout. The worst over tt, ss_hot and ff_cold at -40 and 125 C is given, unless a row names fewer points. Rows marked not met are on the pending list, signoff/pending.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| band_low | at most 0.8 GHz | 0.600 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
-| band_high | at least 1.2 GHz | 2.348 GHz (ss_hot, 125 C) | osc bench |
-| band_overlap | at least 5% | 49.5% (ss_hot, 125 C) | osc bench |
-| pump_leakage | at most 2 nA | 0.0657 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump; the same in signoff/cpump.toml's cpleak bench |
-| reference_spur | at most -32 dBc | -73.24 dBc (ss_hot, 125 C) | spur bench, first harmonic |
-| power | at most 20 mW | 5.290 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds 0.94 to 1.36 mW, flow bench) |
-| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench |
-| cold_start | at most 25 us | 12.22 us (ss_hot, 125 C) | model bench, model |
-| holdover | at most 2% | 1.292% (ss_hot, 125 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
-| random_jitter | at most 10 ps | 5.03 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
-| phase_margin (stretch) | at least 55 degrees | 25.08 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
-| lock_typical | at most 150 ps | 43.09 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
-| lock_corners | at most 150 ps | 50.28 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
-| model_agreement | at most 20% | 8.61% (tt) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
-| static_phase_error (stretch) | at most 60 ps | 47.83 ps (ss_hot) | loop bench, whole transistor top at tt, settling runs elsewhere |
-| detector_gain | 0.8 to 1.25 | 2.420 (ss_hot, -40 C), not met | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
-| margin_searched | at least 55 degrees | 36.65 degrees (ss_hot, 125 C), not met | model bench, model, sampled loop at the band the search picks, every ratio |
-| crossover_low | at least 1.4 MHz | 2.775 MHz (tt and ff_cold, -40 C) | model bench, model, sampled loop at the searched bands |
-| crossover_high | at most 2.8 MHz | 6.116 MHz (ff_cold, 125 C), not met | model bench, model, sampled loop at the searched bands |
-| model_small_step | at most 20% | 4.07% (ff_cold) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
-| startup_bias, startup_vmid, startup_quiet | | not built | start-up bench from a ramping supply, planned |
-| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup | | not built | quarter-rate quadrature outputs, planned |
-| logic_bench | 0 failures | 0 of 39 cases | logic bench, controller in the model at tt |
+| band_low | at most 0.8 GHz | 0.607 GHz (ff_cold, 125 C) | osc bench, real cgmbias floor |
+| band_high | at least 1.2 GHz | 1.490 GHz (ss_hot, -40 C) | osc bench; band 0 at ss_hot, 125 C and 1.4 V with doubled ring wire loads 1.497 GHz (`make osc-crossing`) |
+| band_overlap | at least 5% | 20.7% (ss_hot, 125 C) | osc bench |
+| pump_leakage | at most 2 nA | 0.0914 nA (ss_hot, 125 C, 1.71 V) | pump bench, 12 points, extracted pump, with the filter's C1 preset gate on the held vctrl |
+| reference_spur | at most -32 dBc | -85.65 dBc (ss_hot, -40 C) | spur bench, first harmonic |
+| power | at most 20 mW | 7.138 mW (tt) | power bench, whole IP in lock at 1.2 GHz over 25 reference cycles, analog blocks only (the routed controller adds about 1 mW, flow bench) |
+| enable_glitch | at least 40% | 48.99% (ss_hot, 125 C) | glitch bench (ss_hot on commit e320cf4; the block is unchanged since commit 4088ab8) |
+| cold_start | at most 25 us | 17.28 us (ss_hot, -40 C) | model bench, model |
+| holdover | at most 2% | 1.007% (ss_hot, -40 C) | model bench, model, worst over every ratio, stopping phase, outage and return phase |
+| random_jitter | at most 10 ps | 7.02 ps (ss_hot), estimate | jitter bench, sampled loop, see Random jitter |
+| phase_margin (stretch) | at least 55 degrees | 53.52 degrees (ss_hot, -40 C), not met | model bench, model, sampled loop, every band that can lock at every ratio |
+| lock_typical | at most 150 ps | 70.87 ps (tt) | loop bench, whole transistor top, last 20 of 46 cycles |
+| lock_corners | at most 150 ps | 70.87 ps (tt) | loop bench, whole transistor top at tt, settling runs at ss_hot and ff_cold (cycles 60 to 79) |
+| model_agreement | at most 20% | 3.81% (ss_hot) | loop bench, model against the whole run and the settling run at tt, and against the settling run and the ten transistor cycles elsewhere |
+| static_phase_error (stretch) | at most 60 ps | 33.66 ps (tt) | loop bench, whole transistor top at tt, settling runs elsewhere |
+| detector_gain | 0.8 to 1.25 | 1.0229 (ss_hot, 125 C) | model bench, extracted pump, slope over -50 to +50 ps about the locked static phase at the searched bands |
+| margin_searched | at least 55 degrees | 59.69 degrees (ss_hot, -40 C) | model bench, model, sampled loop at the band the search picks, every ratio |
+| crossover_low | at least 1.4 MHz | 1.646 MHz (ss_hot, 125 C) | model bench, model, sampled loop at the searched bands |
+| crossover_high | at most 2.8 MHz | 2.571 MHz (ss_hot, -40 C) | model bench, model, sampled loop at the searched bands |
+| model_small_step | at most 20% | 2.69% (ss_hot) | loop bench, model against the settling run after a 50 ps reference step at cycle 80 |
+| startup_bias, startup_vmid, startup_quiet |  | not built | start-up bench from a ramping supply, planned |
+| quad_phase, quad_phase_mismatch, quad_duty, quad_glitch, quad_order, quad_powerup |  | not built | quarter-rate quadrature outputs, planned |
+| logic_bench | 0 failures | 0 of 40 cases, and 1 listed miss (override_band15_n16) | logic bench, controller in the model at tt (commit e320cf4) |
 | logic_reset | 0 unknown bits | 0 | logic bench, Icarus reset test |
-| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller |
-| flow_setup_slack | at least 0 ns | 0.1363 ns (slow view) | flow bench, slow and fast views, 5% derate |
-| flow_hold_slack | at least 0 ns | 0.1258 ns (fast view) | flow bench, slow and fast views, 5% derate |
-| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency |
-| pulse_limit (project row) | at most 1.0 ns | 0.795 ns (ss_hot, -40 C) | pfd bench |
+| flow_violations | 0 | 0 (0 DRC, 0 antenna) | flow bench, routed controller (commit e320cf4) |
+| flow_setup_slack | at least 0 ns | 0.1267 ns (slow view) | flow bench, slow and fast views, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.1028 ns (fast view) | flow bench, slow and fast views, 5% derate |
+| divider_ratios (project row) | 0 errors | 0 over 10 fb periods a point | div bench, at the top ring frequency (ss_hot on commit e320cf4) |
+| pulse_limit (project row) | at most 1.0 ns | 0.835 ns (ss_hot, 125 C) | pfd bench |
 | enable_powerup (project row) | 0 edges | 0 | glitch bench, en rising with oe low |
-| limit_margin (project row) | at least 100 ps | 160.7 ps (worst of 10 mismatch samples, tt) | limit bench |
+| limit_margin (project row) | at least 100 ps | 171.55 ps (worst of 10 mismatch samples, tt) | limit bench |
 | loop_counts (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
 | loop_signs (project row) | 0 | 0 | loop bench, whole transistor top at tt, ten cycles of it at ss_hot and ff_cold |
-| flow_search_setup (project row) | at least 0 ns | 0.5848 ns (typical view at 77.44 MHz) | flow bench, typical and fast views at the search's fastest fb plus 10% |
-| flow_search_hold (project row) | at least 0 ns | 0.1315 ns | flow bench, typical and fast views at the search rate |
-| flow_search_setup_slow (project row) | at least 0 ns | 0.1363 ns (slow view at 57.31 MHz) | flow bench, slow view at the search rate |
+| flow_search_setup (project row) | at least 0 ns | 0.5792 ns (typical view) | flow bench, typical and fast views at the search's fastest fb plus 10% |
+| flow_search_hold (project row) | at least 0 ns | 0.1114 ns | flow bench, typical and fast views at the search rate |
+| flow_search_setup_slow (project row) | at least 0 ns | 0.1267 ns (slow view) | flow bench, slow view at the search rate |
 
-The closed loop at N = 24 settles within 100 ps in 0.38 to 0.46 us after a 1 ns phase step at the three corners, and overshoots a 50 ps step of the reference by 24 to 37% (loop bench, commit 06dadcc). At tt the lock figures come from the whole transistor top. At ss_hot and ff_cold a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives them, and ten reference cycles of the whole transistor top give the count and sign checks.
+The closed loop at N = 24 settles within 100 ps in 0.42 to 0.44 us after a 1 ns phase step at the three corners, and overshoots a 50 ps step of the reference by 14 to 17% (loop bench, commit 216488e). At tt the lock figures come from the whole transistor top. At ss_hot and ff_cold a settling run with the transistor pfd, cpump, cpbias, cgmbias and lpf, and with a ring and dividers fitted to that corner's runs, gives them, and ten reference cycles of the whole transistor top give the count and sign checks.
 
-The drawn pump is DRC clean in KLayout and Magic, matches its schematic in LVS and covers 10266 um2 (72 by 142.6 um).
+The drawn pump is DRC clean in KLayout and Magic, matches its schematic in LVS (signoff/cpump.toml) and covers 10035 um2 (72 by 139.4 um).
 
 ## Jitter budget
 
@@ -229,27 +231,27 @@ Random jitter is integrated from 100 kHz to 25 MHz at 1.2 GHz and given at the w
 
 | Source | Budget (ps rms) | Estimate (ps rms) | Bench figure |
 |---|---|---|---|
-| ring | 6 | 4.65 | jitter.ring_ps |
-| pump and bias | 4 | 1.35 | jitter.pump_bias_ps |
-| filter resistor | 2 | 0.66 | jitter.filter_ps |
-| detector and dividers | 2 | 1.17 | jitter.detector_dividers_ps |
+| ring | 6 | 6.54 | jitter.ring_ps |
+| pump and bias | 4 | 2.34 | jitter.pump_bias_ps |
+| filter resistor | 2 | 0.76 | jitter.filter_ps |
+| detector and dividers | 2 | 0.62 | jitter.detector_dividers_ps |
 | output buffer | 1 | 0.22 | jitter.outbuf_ps |
-| total, root sum of squares | 7.8 | 5.03 | jitter.rj_rms_ps |
+| total, root sum of squares | 7.8 | 7.02 | jitter.rj_rms_ps |
 
-The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signoff sim signoff/txpll.toml jitter --corner ss_hot -j 1` on commit 06dadcc (schematic blocks, extracted pump). At tt the total is 4.44 ps and at ff_cold 4.05 ps. The transfers are those of the sampled loop, with the detector's charge slope about the locked static phase (151.7 uA at ss_hot, 2.3 times Icp) and the ring's lag from vctrl (0.38 ns). The ring's share of the variance is 85.5% at ss_hot, where the loop crosses over at 3.97 MHz with 37.1 degrees of margin and lifts the ring's noise near 4 MHz. The free-running ring reaches -84.0 dBc/Hz at 1 MHz offset there, and most of it is the flicker noise of its floor current, which its filter reduces above about 1 MHz. The detector, dividers and output buffer are bounded by 2 sqrt(kT/C)/slew with C = 1 fF on every net that moves their edges, so their shares are upper bounds. The reference clock's own noise and supply noise are not included. The limit is 10 ps rms. The phase noise of each source is plotted under Plots.
+The estimates are those of the worst corner, ss_hot (125 C, 1.71 V), from `signoff sim signoff/txpll.toml jitter --corner ss_hot -j 1` on commit 216488e (schematic blocks, extracted pump). At tt the total is 6.29 ps. The ring's share is over its budget of 6 ps, and the total is within its budget and the limit of 10 ps rms. The transfers are those of the sampled loop, with the detector's charge slope about the locked static phase (68.8 uA at ss_hot, within 2% of Icp) and the ring's lag from vctrl (1.19 ns). The loop crosses over at 1.61 MHz with 64.2 degrees of margin at the jitter bench's lock at ss_hot. The ring's share of the variance is 86.9% there. The free-running ring reaches -89.6 dBc/Hz at 1 MHz offset. Most of it enters on vbn, the line that carries the converter's current into the three stages (-94.7 dBc/Hz thermal and -94.3 dBc/Hz flicker from that line alone). The detector, dividers and output buffer are bounded by 2 sqrt(kT/C)/slew with C = 1 fF on every net that moves their edges, so their shares are upper bounds. The reference clock's own noise and supply noise are not included. The phase noise of each source is plotted under Plots.
 
 ## Controller implementation
 
-The controller goes through the PDK's stock OpenROAD flow on sky130hd, routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate, from the same CI run. fb is timed with the shortest half cycles that it has in lock (18.889 ns), and again at the fastest rate it reaches in the band search (band 8 at vmid, N = 16) plus 10%. The flow's own `make lvs` fails as installed and is not run. You must release rst_n on a rising edge of refclk, because the register block takes it with no synchroniser.
+The controller goes through the PDK's stock OpenROAD flow on sky130hd, routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate (`signoff sim signoff/txpll.toml flow -j 1` on commit e320cf4). The cell count, area and power below are those of the CI run on commit 4088ab8, before the reacquire change. fb is timed with the shortest half cycles that it has in lock (18.889 ns), and again at the fastest rate it reaches in the band search (band 8 at vmid, N = 16) plus 10%. The flow's own `make lvs` fails as installed and is not run. You must release rst_n on a rising edge of refclk, because the register block takes it with no synchroniser.
 
 | Figure | Limit | Result |
 |---|---|---|
 | route_violations | 0 | 0 (0 DRC, 0 antenna) |
-| setup_slack_ns | at least 0 | 0.1363 (slow view; 0.7485 at the fast view) |
-| hold_slack_ns | at least 0 | 0.1258 (fast view; 0.3831 at the slow view) |
-| search_setup_slack_ns, typical and fast views at the search rate | at least 0 | 0.5848 (typical view, fb at 77.44 MHz) |
-| search_hold_slack_ns | at least 0 | 0.1315 |
-| search_setup_slack_slow_ns, slow view at 57.31 MHz | at least 0 | 0.1363 |
+| setup_slack_ns | at least 0 | 0.1267 (slow view) |
+| hold_slack_ns | at least 0 | 0.1028 (fast view) |
+| search_setup_slack_ns, typical and fast views at the search rate | at least 0 | 0.5792 (typical view) |
+| search_hold_slack_ns | at least 0 | 0.1114 |
+| search_setup_slack_slow_ns, slow view at the search rate | at least 0 | 0.1267 |
 | cell_count | | 1152 (tap cells included, fillers left out) |
 | area_um2 | | 10391 |
 | power_mw | | 1.36 at the fast view, 0.938 at the slow view, OpenSTA's default activity |
@@ -274,20 +276,20 @@ On the left, the model's cold start at N = 24 from en, with the band steps of th
 
 ![Output phase noise by source](phase_noise.png)
 
-Output phase noise L(f) of each source and their total at 1.2 GHz, from the jitter bench at ss_hot (125 C, 1.71 V) on commit 06dadcc, with the sampled loop's transfers. It is an estimate, made as described under Jitter budget.
+Output phase noise L(f) of each source and their total at 1.2 GHz, from the jitter bench at ss_hot (125 C, 1.71 V) on commit 216488e, with the sampled loop's transfers. It is an estimate, made as described under Jitter budget.
 
 ### Charge pump layout
 
 ![Charge pump layout](cpump_layout.png)
 
-The drawn pump, 72 by 142.6 um, with its devices in seven rows and the three MIM capacitors along the top.
+The drawn pump, 72 by 139.4 um, with its devices in seven rows and the three MIM capacitors along the top.
 
 ## Known limitations
 
-- The loop's dynamics miss their design at the bands that the search picks: the detector's charge slope about the locked static phase is 1.73 to 2.42 times Icp (row limit 0.8 to 1.25), the sampled margin 36.7 degrees at worst (limit 55) and the crossover up to 6.12 MHz (limit 2.8), all at ss_hot and ff_cold (model bench runs on commit 06dadcc, model). Icp R also spreads from 0.32 to 0.57 V over the corners, and at ff_cold the search runs out of slow bands at N = 16 to 20 and locks near 0.6 V. The phase margin over every band that can lock, a stretch row, is 25.1 degrees at worst. A faster switch drive in the pump, a pump current set across res_high_po, a band near vmid at every corner and a new filter are planned. The lock, holdover, jitter and model-agreement rows are met with the loop as it is.
-- Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. Band 0 still reaches 2.095 GHz at the slow corner, 125 C and 1.4 V with its wire loads doubled, against the 1.26 GHz needed (`make osc-crossing`, schematic).
+- The phase margin over every band that can lock at every ratio, a stretch row, is 53.5 degrees at ss_hot and -40 C, at fast bands that lock near 0.5 V. At the band the search picks the margin is at least 59.7 degrees (model bench runs on commit 216488e, model).
+- Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. The highest band edge at 1.4 V is 1.490 GHz at ss_hot and -40 C (osc bench on commit 216488e), so at 0.8 of its schematic the ring would fall just under the 1.2 GHz needed there. The ring's converter leaves saturation above about 1.1 V at ss and -40 C, which limits the top of the range.
 - The power figure holds the analog blocks only. The routed controller adds 0.94 mW at the slow view and 1.36 mW at the fast view at OpenSTA's default activity (flow bench), 0.59 to 0.70 mA against its budget of 0.5 mA, so the whole IP stays under 6.7 mW.
-- cgmbias draws about 129 uA against its budget of 40 uA, because the vmid divider alone draws 90 uA.
+- cgmbias drew 132 to 187 uA against its budget of 40 uA with its reference's output at 6.5 units, and the 8.5 units of this release add about 3 uA more. The vmid divider alone draws 90 uA, and the pump's reference adds an amplifier and two resistor chains. The pump, at Icp near 79 uA, and the ring, at 1.6 to 2.9 mA, also draw more than their budgets of 250 uA and 2 mA. The power row is met.
 - The output is a single 0.8 to 1.2 GHz clock. Quadrature outputs of 0.4 to 0.6 GHz for quarter-rate lanes are planned and not built.
 - The controller has no presetb output, and the analog macro takes presetb as a pin. You must drive it from preset through an inverter.
 - Some cases of the controller's bench place their events at fixed times, and three of them fail when the power-up count is changed to 96, 160 or 256 cycles. The design's count of 128 passes every case.

@@ -7,7 +7,7 @@ cgmbias holds two references and the preset voltage. A beta-multiplier (constant
 | Pin | Direction | Function |
 |---|---|---|
 | en | in | high turns the bias on, low turns every current off |
-| iref | out | 10.3 uA at tt, 27 C, sourced into cpbias, inversely with the res_high_po corner |
+| iref | out | 13.5 uA at tt, 27 C, sourced into cpbias, inversely with the res_high_po corner |
 | ifloor | out | 10 uA at tt, 27 C, sourced into the vco floor pin, rising with temperature |
 | vmid | out | vdd/2, about 5 kohm source resistance |
 | vdd, vss | supply | |
@@ -24,7 +24,7 @@ The reference is a current-mode bandgap. Two equal pfet mirror branches feed the
 
     I = Vbe / (19 Ru) + Vt ln(8) / (2 Ru)
 
-where Ru is one unit. Vbe falls by about 1.8 mV/K at 4 to 5 uA, and with 19 units against 2 the rise of the ln(8) Vt term cancels it over -40 to 125 C. Every unit is sky130_fd_pr__res_high_po, w=0.69 l=13.8, as wide as the filter resistor (w=0.69 l=14.4 in ip/lpf.spice). iref times R is then a voltage times the ratio of two resistors of the same kind, and the kit gives that ratio as 1.0401 to 1.0404 at the six points. The output copy is 6.5 mirror units against 6 in a branch, for 10.3 uA at tt, 27 C and about 61 uA of Icp.
+where Ru is one unit. Vbe falls by about 1.8 mV/K at 4 to 5 uA, and with 19 units against 2 the rise of the ln(8) Vt term cancels it over -40 to 125 C. Every unit is sky130_fd_pr__res_high_po, w=0.69 l=13.8, as wide as the filter resistor (w=0.69 l=14.4 in ip/lpf.spice). iref times R is then a voltage times the ratio of two resistors of the same kind, and the kit gives that ratio as 1.0401 to 1.0404 at the six points. The output copy is 8.5 mirror units against 6 in a branch, for about 13.5 uA at tt, 27 C and about 79 uA of Icp. It was 6.5 units (10.3 uA) until the ring's Kvco/f at the lock fell to about 0.44 per volt (vco.md), and the pump's current was raised to keep the crossover near 2 MHz.
 
 | Device | Type | Size | Reason |
 |---|---|---|---|
@@ -57,7 +57,7 @@ en low clamps pb to vdd and bn to ground, pg to vdd and amp to ground, and opens
 | Pin | Direction | Function |
 |---|---|---|
 | en | in | low pulls biasp to vdd and biasn to ground |
-| iref | in | 10 uA from cgmbias, onto a diode-connected DN source unit |
+| iref | in | 13.5 uA at tt from cgmbias, onto a diode-connected DN source unit |
 | biasp, biasn | out | gate voltages of MP1 and MN1 in cpump |
 | vdd, vss | supply | |
 
@@ -66,6 +66,8 @@ iref lands on one DN source unit (nfet_01v8 3/1), so MN1 in the pump (six units)
 biasp and biasn reach the pump through 19 kohm res_high_po resistors. No dc current flows in them, and with the 1 pF decoupling in cpump they filter bias noise above about 8 MHz. The replica branch draws 10 uA from the cell's own supply at typical, and iref is drawn from the supply of cgmbias.
 
 ## Figures
+
+The tables below were measured with the output at 6.5 units. At 8.5 units Icp R is 0.568 to 0.595 V over the six points (mean about 0.583 V, within -2.6% and +2.0% of it) and the pump carries 67 to 95 uA at the searched locks (model bench runs on commit 216488e, extracted pump). The ratio of the figures at 8.5 units to those below is 1.29 to 1.31, so the shape of the spread is unchanged.
 
 The pump is simulated from its extracted layout and every other block from its schematic. The pump rows come from `signoff sim signoff/txpll.toml pump --corner CORNER -j 1 --at temp=-40,125` at tt, ss_hot and ff_cold, and from the same command at tt with `--at vdd=1.8` added. R is the filter resistor (w=0.69 l=14.4) at the same point from the kit's model, in a scratch deck run through a scratch configuration that includes signoff/txpll.toml, and it equals the model bench's filter_r_kohm at every corner. Icp is (Iup + Idn) / 2 at vctrl 0.9 V. The tree was commit 8cbf3fd with this cgmbias.
 

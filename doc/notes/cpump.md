@@ -2,7 +2,7 @@
 
 The pump is the current-bypass pump of Moon, "A Low-Jitter Phase-Locked Loop Based on a Charge Pump Using a Current-Bypass Technique" (Section III, sizing of Eq. 4), with one change: the bypass currents return into a dump node (vdump) and not into vctrl. The sources MP1 (biasp) and MN1 (biasn) stay on. While a request is active its main switch (MP2 or MN2) steers the source current into vctrl, and otherwise the equal bypass switch (MP6 or MN6) steers it into vdump. A matched level shift of three equal native nfet_03v3_nvt devices holds vdump at vctrl with no loop: a follower with its gate on vctrl drops one gate-source voltage to a common source node, and a diode-connected twin fed from biasp lifts vdump back by the same voltage. The follower takes no current from vctrl, so it cannot pull the filter to a rail at power-up.
 
-Icp is 60 uA, set by cpbias from the 10 uA iref of cgmbias (see bias.md).
+Icp is about 79 uA at tt and 27 C (67 to 95 uA at the searched locks over the six points), set by cpbias from the 13.5 uA iref of cgmbias (see bias.md). The pump was sized and its detector gain measured at 60 uA, with iref at 10 uA, and the model bench repeats the gain at the higher current.
 
 ## Pins
 
@@ -109,6 +109,8 @@ The estimate drives up and dn with the bench's 50 ps edges, not the detector's, 
 Icp follows the bias current over the corners, from 52 uA (ss_hot, 125 C, 1.71 V) to 74 uA (ff_cold, -40 C, 1.89 V) at vctrl 0.9 V. The pump draws 193 to 270 uA over the twelve points.
 
 ## Detector gain
+
+The table of this section was measured with Icp near 60 uA. At about 79 uA (commit 216488e) the model bench gives 0.993 to 1.023 times the mean pump current about the locked static phase at every searched lock over the six points (extracted pump).
 
 The detector's charge slope about its locked static phase sets the loop gain, so it must follow the pump current. It is measured by `Blocks.detector_gain` of bench/blocks.py, the model bench's measurement, with the transistor detector, the extracted pump and the real bias, and with vctrl held. The slope is a straight line through five cycles at -50 to +50 ps about the static phase, and the ratio divides it by the mean of Iup and Idn from `Blocks.pump` at the same voltage. The design target is 0.92 to 1.08, inside the detector_gain row's 0.8 to 1.25.
 

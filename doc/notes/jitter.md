@@ -103,6 +103,8 @@ The bench also prints the ring's own diagnostics from ring_noise (isf_rms_ps_per
 
 ## Results
 
+On commit 216488e (`signoff sim signoff/txpll.toml jitter --corner CORNER -j 1 --out build/doc2/jitter_CORNER`, estimates, 175 to 195 s of CPU a corner) the totals are 6.29 ps at tt, 7.02 ps at ss_hot and 5.33 ps at ff_cold. The ring gives 5.85, 6.54 and 4.98 ps and 86 to 87% of the variance, the pump and bias 2.15, 2.34 and 1.78 ps, and the filter resistor 0.71, 0.76 and 0.55 ps. The loop crosses over at 2.12, 1.61 and 2.01 MHz with 63.8 to 64.6 degrees at the bench's lock, the detector's slope is within 0.4% of Icp there, and the ring's lag is 0.70 to 1.19 ns. Most of the ring's noise now enters on vbn, the line that carries the converter's current into the three stages (doc/notes/vco.md). The figures below belong to the earlier design.
+
 The figures below come from `signoff sim signoff/txpll.toml jitter --corner CORNER -j 1 --out build/doc/jitter_CORNER`, the three corners run side by side on one thread each, on commit 06dadcc, with the sampled loop. The blocks are schematics with junction areas and wire loads, except the pump, which is its capacitance-only extraction. Every figure is an estimate from device noise, the ring's ISF, kT/C bounds and the model's transfers.
 
 | Figure | tt | ss_hot | ff_cold |

@@ -117,6 +117,20 @@ The first `make loop-whole` runs at ss_hot and ff_cold included ip/txpll.spice f
 
 Every figure here comes from the schematic blocks with the pump's extraction, with the blocks of ip/ as they stood when each run started, on a machine shared with other runs. Figures marked model come from the loop model on the parameters that the same run measured.
 
+### Linear detector, flat ring and new filter (commit 216488e)
+
+`signoff sim signoff/txpll.toml loop --corner CORNER -j 1 --out build/doc2/loop_CORNER`, three corners at once, and `make loop-whole CORNER=ss_hot` and `CORNER=ff_cold` for 80 cycles of the whole transistor top.
+
+| Run | lock_phase_ps | static_phase_ps | settle_us | model_error_pct | small_step_error_pct | small_step_overshoot_pct | bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt, whole top, 46 cycles | 70.87 | 33.66 | 0.42 | 3.07 | 2.35 | 14.42 | 828 s |
+| ss_hot, settling run | 11.68 | 4.06 | 0.44 | 3.81 | 2.69 | 17.14 | 489 s |
+| ff_cold, settling run | 10.54 | 8.63 | 0.42 | 2.51 | 2.25 | 15.97 | 576 s |
+| ss_hot, whole top, 80 cycles | 30.65 | 28.46 | | 3.81 | | | 1032 s |
+| ff_cold, whole top, 80 cycles | 13.68 | 11.15 | | 2.51 | | | 1218 s |
+
+A 1 ns step now overshoots to about 130 ps at tt and a 50 ps step by 14 to 17%, against 30 to 37% on commit 06dadcc, because the margin at the lock is near 64 degrees. The whole top's static phase is 28.46 ps at ss_hot against 4.06 ps for the settling run, and 11.15 against 8.63 ps at ff_cold. The settling runs differ from the whole top in their fitted behavioural ring and dividers, and the lock figure at tt, from the whole top, holds the larger static phase. The model follows every run within 3.81% of the step.
+
 ### Bench as CI runs it
 
 One run a corner, three at once: `signoff sim signoff/txpll.toml loop --corner CORNER -j 1 --out build/loop_dev/CORNER`. The whole top runs at tt and the ten cycles at the other corners.

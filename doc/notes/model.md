@@ -94,6 +94,19 @@ With attempt 3 in the tree, `signoff sim signoff/txpll.toml model -j 1 --corner 
 
 ## The sampled loop at the searched bands
 
+On the design of commit 216488e (linear detector, pump reference across res_high_po, converter ring, filter of 7.3 kohm, 64.8 pF and 3.0 pF), the model bench (`signoff sim signoff/txpll.toml model --corner CORNER -j 1 --out build/lead/m2_CORNER`, both temperatures) gives, over the five ratios at each point:
+
+| Corner | Temp | detector_gain_ratio | icp_r_v | Kvco/f (1/V) | kvco_over_f_spread | crossover (MHz) | margin_searched_deg | holdover_drift_pct | cold_start_us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 0.996 to 0.999 | 0.578 to 0.582 | 0.444 to 0.547 | 1.23 | 1.943 to 2.345 | 63.19 | 0.867 | 12.50 |
+| tt | 125 C | 1.004 to 1.011 | 0.588 to 0.590 | 0.399 to 0.460 | 1.15 | 1.792 to 2.024 | 63.77 | 0.671 | 12.56 |
+| ss_hot | -40 C | 1.006 to 1.016 | 0.568 to 0.575 | 0.442 to 0.631 | 1.43 | 1.905 to 2.571 | 59.69 | 1.007 | 17.28 |
+| ss_hot | 125 C | 1.009 to 1.023 | 0.578 to 0.584 | 0.372 to 0.525 | 1.41 | 1.646 to 2.198 | 60.77 | 0.774 | 14.72 |
+| ff_cold | -40 C | 0.993 to 0.999 | 0.586 to 0.587 | 0.427 to 0.488 | 1.14 | 1.939 to 2.177 | 64.47 | 0.743 | 10.52 |
+| ff_cold | 125 C | 1.001 to 1.006 | 0.592 to 0.595 | 0.376 to 0.444 | 1.18 | 1.742 to 2.012 | 64.56 | 0.625 | 10.34 |
+
+The stretch row phase_margin, over every band that can lock at every ratio, is 53.52 degrees at ss_hot and -40 C and 58.89 to 61.87 degrees elsewhere. The older figures below belong to the earlier design.
+
 The detector hands the filter one charge packet a reference period, so the model's margin, crossover and closed-loop transfers come from the alias sum of the loop gain (model/README.md). The detector's gain in them is its charge slope over -50 to +50 ps about the locked static phase, which the model bench measures at each voltage where the search locks, and the ring follows vctrl through its measured lag (0.21 to 0.35 ns, doc/notes/vco.md). The earlier figures in this note were made with a half-period delay and the slope at zero error, and understate the margin by 3 to 21 degrees.
 
 The figures below come from `signoff sim signoff/txpll.toml model --corner CORNER -j 2` at each corner, both temperatures, on commit 06dadcc, and the tt, 27 C line from `make model-params` on the same tree (model, extracted pump, the rest schematic).

@@ -48,6 +48,8 @@ Trap runs at 20 steps a ring cycle (41.7 ps), against the 50 that the kit needs 
 
 ## Results at tt
 
+On commit 216488e (`signoff sim signoff/txpll.toml power -j 1 --out build/doc2/power`, 230 s of CPU) the analog blocks draw 7.138 mW at tt: vco 4.084 mW, outbuf 1.819 mW, cpump 0.574 mW, cgmbias 0.286 mW, div2 0.146 mW, divn 0.131 mW, pfd 0.074 mW and cpbias 0.024 mW. The vco's share rose from 2.47 mW with the ring's converter and wider inverters, and cpump's and cgmbias's with the pump's reference. The figures below belong to the earlier design.
+
 The figures below come from `signoff sim signoff/txpll.toml power --corner tt` on commit 752ef16, at tt, 27 C and 1.8 V. cpump was simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas and estimated wire loads. The budgets are those of the plan's block table.
 
 | Block | Budget (mA) | Budget (mW) | Measured (mW) | Measured (uA) | Share of total |

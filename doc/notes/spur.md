@@ -63,6 +63,8 @@ and the measurement tests with `python3 -m unittest tests/test_spur.py`. Their v
 
 ## Results
 
+On commit 216488e (`signoff sim signoff/txpll.toml spur --corner CORNER -j 1 --out build/doc2/spur_CORNER`, 52 to 57 s of CPU a point) the first harmonic lies at -89.66 dBc at worst at tt (-40 C), -85.65 dBc at ss_hot (-40 C) and -90.85 dBc at ff_cold (125 C), against -32 dBc. The worst point is about 12 dB lower than in the CI run on commit 4088ab8 (-73.24 dBc at ss_hot, 125 C). The figures below belong to the earlier design.
+
 All figures are schematic, from `signoff sim signoff/txpll.toml spur --corner CORNER -j 2` on the pump with the cascoded dump follower (commit 7df756e), one corner after the other with both temperatures at once. The spectrum of the balanced pattern is nearly flat from 50 to 250 MHz, as for a short spike of charge at the reference edge, so the first harmonic gives the largest sideband at every point.
 
 | Corner | Temp | Vdd | Band | vlock | Kvco | Static offset | Ripple charge | V1 | ref_spur_dbc | CPU |

@@ -66,46 +66,46 @@ The loop's gain carries Kvco/f at the lock voltage, so this figure is measured f
 - search: the largest code whose frequency at vmid (vdd/2) is at least N x 50 MHz, which is the rule of rtl/txpll_seq.sv, so the loop locks at or below vmid,
 - nearest: the band whose lock voltage lies nearest vmid.
 
-The runs were made through a scratch configuration, build/ringwork/ringwork.toml, that includes signoff/txpll.toml and adds a command bench (build/ringwork/driver.py, with the rules in build/ringwork/rules.py and their tests in build/ringwork/tests/test_rules.py). The command was `signoff sim build/ringwork/ringwork.toml ringwork --corner CORNER --at temp=-40,125 -j 1 --out build/ringwork/final_CORNER`, on the schematic ring and an uncommitted tree with the bias helper's edit of ip/cgmbias.spice. A point took 429 to 614 s of CPU. build/ringwork/summary.py joins the six points.
+The runs were made through a scratch configuration, build/ringwork/ringwork.toml, that includes signoff/txpll.toml and adds a command bench (build/ringwork/driver.py, with the rules in build/ringwork/rules.py and their tests in build/ringwork/tests/test_rules.py). The table below was made with `signoff sim build/ringwork/ringwork.toml ringwork --corner CORNER --at temp=TEMP -j 1 --out build/ringwork/n1_CORNER_TEMP` on the ring of commit 216488e (natives in the nfet mirror) with the bias of commit 4647ddb, schematic ring. A point took 429 to 614 s of CPU on the ring before the natives. build/ringwork/summary.py joins the six points.
 
 | Corner | Temp | N | Search: band | lock (V) | Kvco/f (1/V) | Nearest: band | lock (V) | Kvco/f (1/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | -40 C | 16 | 7 | 0.861 | 0.608 | 7 | 0.861 | 0.608 |
-| tt, 1.8 V | -40 C | 18 | 5 | 0.765 | 0.668 | 6 | 0.921 | 0.576 |
-| tt, 1.8 V | -40 C | 20 | 4 | 0.777 | 0.635 | 5 | 0.937 | 0.563 |
-| tt, 1.8 V | -40 C | 22 | 3 | 0.742 | 0.666 | 4 | 0.936 | 0.559 |
-| tt, 1.8 V | -40 C | 24 | 3 | 0.883 | 0.573 | 3 | 0.883 | 0.573 |
-| tt, 1.8 V | 125 C | 16 | 9 | 0.884 | 0.577 | 9 | 0.884 | 0.577 |
-| tt, 1.8 V | 125 C | 18 | 7 | 0.806 | 0.638 | 8 | 0.964 | 0.539 |
-| tt, 1.8 V | 125 C | 20 | 6 | 0.842 | 0.591 | 6 | 0.842 | 0.591 |
-| tt, 1.8 V | 125 C | 22 | 5 | 0.828 | 0.603 | 5 | 0.828 | 0.603 |
-| tt, 1.8 V | 125 C | 24 | 4 | 0.820 | 0.591 | 5 | 0.975 | 0.543 |
-| ss_hot, 1.71 V | -40 C | 16 | 3 | 0.700 | 0.699 | 4 | 0.909 | 0.563 |
-| ss_hot, 1.71 V | -40 C | 18 | 2 | 0.690 | 0.700 | 3 | 0.881 | 0.597 |
-| ss_hot, 1.71 V | -40 C | 20 | 2 | 0.854 | 0.587 | 2 | 0.854 | 0.587 |
-| ss_hot, 1.71 V | -40 C | 22 | 1 | 0.757 | 0.635 | 1 | 0.757 | 0.635 |
-| ss_hot, 1.71 V | -40 C | 24 | 0 | 0.688 | 0.623 | 1 | 0.905 | 0.532 |
-| ss_hot, 1.71 V | 125 C | 16 | 5 | 0.679 | 0.697 | 6 | 0.864 | 0.589 |
-| ss_hot, 1.71 V | 125 C | 18 | 4 | 0.702 | 0.688 | 5 | 0.858 | 0.620 |
-| ss_hot, 1.71 V | 125 C | 20 | 3 | 0.642 | 0.743 | 4 | 0.868 | 0.594 |
-| ss_hot, 1.71 V | 125 C | 22 | 3 | 0.783 | 0.622 | 3 | 0.783 | 0.622 |
-| ss_hot, 1.71 V | 125 C | 24 | 2 | 0.778 | 0.585 | 2 | 0.778 | 0.585 |
-| ff_cold, 1.89 V | -40 C | 16 | 12 | 0.876 | 0.615 | 13 | 0.967 | 0.549 |
-| ff_cold, 1.89 V | -40 C | 18 | 10 | 0.871 | 0.608 | 11 | 0.974 | 0.560 |
-| ff_cold, 1.89 V | -40 C | 20 | 9 | 0.939 | 0.565 | 9 | 0.939 | 0.565 |
-| ff_cold, 1.89 V | -40 C | 22 | 7 | 0.857 | 0.615 | 8 | 0.989 | 0.544 |
-| ff_cold, 1.89 V | -40 C | 24 | 6 | 0.873 | 0.607 | 7 | 1.007 | 0.547 |
-| ff_cold, 1.89 V | 125 C | 16 | 13 | 0.865 | 0.586 | 14 | 0.962 | 0.529 |
-| ff_cold, 1.89 V | 125 C | 18 | 11 | 0.870 | 0.581 | 12 | 0.981 | 0.530 |
-| ff_cold, 1.89 V | 125 C | 20 | 9 | 0.834 | 0.593 | 10 | 0.950 | 0.554 |
-| ff_cold, 1.89 V | 125 C | 22 | 8 | 0.880 | 0.586 | 9 | 0.999 | 0.531 |
-| ff_cold, 1.89 V | 125 C | 24 | 7 | 0.894 | 0.585 | 7 | 0.894 | 0.585 |
+| tt, 1.8 V | -40 C | 16 | 7 | 0.759 | 0.502 | 8 | 0.939 | 0.407 |
+| tt, 1.8 V | -40 C | 18 | 6 | 0.835 | 0.464 | 6 | 0.835 | 0.464 |
+| tt, 1.8 V | -40 C | 20 | 5 | 0.858 | 0.453 | 5 | 0.858 | 0.453 |
+| tt, 1.8 V | -40 C | 22 | 4 | 0.862 | 0.462 | 4 | 0.862 | 0.462 |
+| tt, 1.8 V | -40 C | 24 | 3 | 0.801 | 0.478 | 3 | 0.801 | 0.478 |
+| tt, 1.8 V | 125 C | 16 | 9 | 0.828 | 0.398 | 9 | 0.828 | 0.398 |
+| tt, 1.8 V | 125 C | 18 | 7 | 0.728 | 0.463 | 8 | 0.951 | 0.350 |
+| tt, 1.8 V | 125 C | 20 | 6 | 0.782 | 0.426 | 7 | 0.995 | 0.337 |
+| tt, 1.8 V | 125 C | 22 | 5 | 0.770 | 0.427 | 5 | 0.770 | 0.427 |
+| tt, 1.8 V | 125 C | 24 | 4 | 0.767 | 0.426 | 5 | 0.995 | 0.344 |
+| ss_hot, 1.71 V | -40 C | 16 | 3 | 0.619 | 0.512 | 4 | 0.879 | 0.382 |
+| ss_hot, 1.71 V | -40 C | 18 | 3 | 0.847 | 0.446 | 3 | 0.847 | 0.446 |
+| ss_hot, 1.71 V | -40 C | 20 | 2 | 0.815 | 0.443 | 2 | 0.815 | 0.443 |
+| ss_hot, 1.71 V | -40 C | 22 | 1 | 0.697 | 0.506 | 1 | 0.697 | 0.506 |
+| ss_hot, 1.71 V | -40 C | 24 | 0 | 0.615 | 0.514 | 1 | 0.891 | 0.385 |
+| ss_hot, 1.71 V | 125 C | 16 | 5 | 0.630 | 0.505 | 6 | 0.898 | 0.347 |
+| ss_hot, 1.71 V | 125 C | 18 | 4 | 0.670 | 0.473 | 5 | 0.899 | 0.369 |
+| ss_hot, 1.71 V | 125 C | 20 | 3 | 0.601 | 0.513 | 4 | 0.927 | 0.343 |
+| ss_hot, 1.71 V | 125 C | 22 | 3 | 0.810 | 0.389 | 3 | 0.810 | 0.389 |
+| ss_hot, 1.71 V | 125 C | 24 | 2 | 0.810 | 0.372 | 2 | 0.810 | 0.372 |
+| ff_cold, 1.89 V | -40 C | 16 | 13 | 0.841 | 0.465 | 14 | 0.958 | 0.419 |
+| ff_cold, 1.89 V | -40 C | 18 | 11 | 0.852 | 0.470 | 12 | 0.988 | 0.409 |
+| ff_cold, 1.89 V | -40 C | 20 | 9 | 0.813 | 0.488 | 10 | 0.957 | 0.409 |
+| ff_cold, 1.89 V | -40 C | 22 | 8 | 0.876 | 0.456 | 8 | 0.876 | 0.456 |
+| ff_cold, 1.89 V | -40 C | 24 | 7 | 0.902 | 0.449 | 7 | 0.902 | 0.449 |
+| ff_cold, 1.89 V | 125 C | 16 | 14 | 0.862 | 0.377 | 15 | 0.996 | 0.330 |
+| ff_cold, 1.89 V | 125 C | 18 | 12 | 0.891 | 0.378 | 12 | 0.891 | 0.378 |
+| ff_cold, 1.89 V | 125 C | 20 | 10 | 0.850 | 0.401 | 11 | 1.013 | 0.340 |
+| ff_cold, 1.89 V | 125 C | 22 | 9 | 0.922 | 0.374 | 9 | 0.922 | 0.374 |
+| ff_cold, 1.89 V | 125 C | 24 | 7 | 0.781 | 0.441 | 8 | 0.980 | 0.354 |
 
-With the search rule Kvco/f lies between 0.565 and 0.743 per volt over the 30 pairs, a spread of 1.315 times, and every lock voltage lies between 0.642 and 0.939 V. With the nearest rule it lies between 0.529 and 0.635 per volt, a spread of 1.200 times, at 0.757 to 1.007 V. The earlier ring spread 2.3 times under the search rule. The search rule's largest figures come from the fast bands at ss_hot, where a band step is about 11% and the lock falls up to 0.21 V below vmid (band 3 at 0.642 V at 125 C and N = 20). The slowest band runs at 0.715 and 0.755 GHz at vmid at ff_cold (-40 and 125 C), and band 0 at 1.319 GHz at vmid at ss_hot and -40 C.
+With the search rule Kvco/f lies between 0.372 and 0.514 per volt over the 30 pairs, a spread of 1.384 times, and every lock voltage lies between 0.601 and 0.922 V. With the nearest rule it lies between 0.330 and 0.506 per volt, a spread of 1.532 times, so the controller's search was left as it is. The earlier ring spread 2.3 times under the search rule. Before the nfet mirror moved to natives (the failure below) the same runs gave 0.565 to 0.743 per volt (1.315 times) under the search rule. The natives lowered Kvco/f by about a quarter (the cause was not isolated), so the pump's reference was raised to keep the crossover near 2 MHz (bias.md). The model bench, which times the ring at five voltages and runs the controller's own search, gives 0.372 to 0.631 per volt at the searched locks on commit 216488e, and the largest figures belong to fast bands that lock near 0.53 to 0.62 V at ss_hot and -40 C. The slowest band runs at 0.759 and 0.786 GHz at vmid at ff_cold (-40 and 125 C), and band 0 at 1.335 GHz at vmid at ss_hot and -40 C.
 
 ### Supply and lag
 
-The same runs time the ring at the band nearest vmid for 1.2 GHz, with the ring on a supply of its own, and take the mean current over 20 cycles. This includes the restorer's charge into div2, outbuf and the ck route.
+These figures were measured before the nfet mirror moved to natives. The same runs time the ring at the band nearest vmid for 1.2 GHz, with the ring on a supply of its own, and take the mean current over 20 cycles. This includes the restorer's charge into div2, outbuf and the ck route.
 
 | Corner | Temp | Band | vctrl (V) | Supply at 1.2 GHz (mA) |
 |---|---|---|---|---|
@@ -142,18 +142,18 @@ Each point takes 33 transients of about 570 steps and one of 2,000. That is 81 t
 
 ## Results
 
-Schematic ring with junction areas and wire loads, osc bench with the real cgmbias, uncommitted tree with the bias helper's edit of ip/cgmbias.spice in it. Each corner was run with `signoff sim signoff/txpll.toml osc --corner CORNER -j 1 --at temp=-40,125 --out build/ringwork/osc_CORNER`. The CPU time of these runs was not recorded.
+Schematic ring with junction areas and wire loads, osc bench with the real cgmbias, commit 216488e (`signoff sim signoff/txpll.toml osc --corner CORNER -j 1 --out build/doc2/osc_tt` at tt, and build/lead/o2_CORNER at the other two corners, the same circuits).
 
 | Corner | Temp | band_low (GHz) | band_high (GHz) | overlap_min (%) |
 |---|---|---|---|---|
-| tt, 1.8 V | -40 C | 0.339 | 2.039 | 48.1 |
-| tt, 1.8 V | 125 C | 0.393 | 2.113 | 55.6 |
-| ss_hot, 1.71 V | -40 C | 0.235 | 1.534 | 40.7 |
-| ss_hot, 1.71 V | 125 C | 0.294 | 1.712 | 39.5 |
-| ff_cold, 1.89 V | -40 C | 0.480 | 2.664 | 61.3 |
-| ff_cold, 1.89 V | 125 C | 0.519 | 2.557 | 62.5 |
+| tt, 1.8 V | -40 C | 0.387 | 2.002 | 35.5 |
+| tt, 1.8 V | 125 C | 0.447 | 1.994 | 29.1 |
+| ss_hot, 1.71 V | -40 C | 0.265 | 1.490 | 24.3 |
+| ss_hot, 1.71 V | 125 C | 0.326 | 1.596 | 20.7 |
+| ff_cold, 1.89 V | -40 C | 0.558 | 2.643 | 43.6 |
+| ff_cold, 1.89 V | 125 C | 0.607 | 2.457 | 36.0 |
 
-Every band row is met at every point, with at most 0.8 GHz, at least 1.2 GHz and at least 5% as the limits. The top of the range is lower than in the earlier ring (2.348 GHz at ss_hot and 125 C), because the gain above about 1.1 V is small and the starving current is set by the converter rather than by the devices' own speed. The least band_high is now at ss_hot and -40 C.
+Every band row is met at every point, with at most 0.8 GHz, at least 1.2 GHz and at least 5% as the limits. The top of the range is lower than in the earlier ring (2.348 GHz at ss_hot and 125 C), because the converter leaves saturation above about 1.1 V at ss and -40 C and the gain there is small. The least band_high is at ss_hot and -40 C. Before the nfet mirror moved to natives the same bench gave 1.534 GHz there (build/ringwork/osc_CORNER). `make osc-crossing` gives 1.497 GHz for band 0 at ss_hot, 125 C and 1.4 V with the ring's wire loads doubled, against 1.26 GHz (commit 216488e, schematic), and gave 1.603 GHz before the natives. `make osc-floor` runs every band at vctrl = 0 V with the real floor at the six points, and the slowest runs at 0.201 GHz (ss_hot, -40 C), 0.289 and 0.336 GHz at tt and 0.410 and 0.456 GHz at ff_cold (-40 and 125 C), so the ring starts in every band from a control voltage at ground.
 
 ### Earlier ring
 
@@ -403,14 +403,13 @@ A lag L costs the loop 2 pi f_c L of phase at its crossover f_c. The lag at lock
 | Kvco/f at 125 C a fifth lower than at -40 C | the inverters are weaker when hot, so the frequency follows the stage current less closely | fixed current from a weak-inversion diode's Vgs across an n+ diffusion resistor, falling by a quarter from -40 to 125 C |
 | Band 3 switching the stage current instead of capacitors (b3 on an extra vbn diode) | the ring's frequency rises only about as the power 0.6 of its current at light load, so an extra diode of 6 or 9 um against 8 um left band 8 faster than band 7 | dropped, and the binary bank kept with a 3.1 um unit |
 | Slowest band at 0.84 to 1.2 GHz at vmid at ff_cold | unit capacitor too small for the 1.7 times spread of the ring over the corners | unit of 3.1 x 3.1 um (0.715 and 0.755 GHz at vmid at ff_cold) |
+| Random jitter 21.6 ps at tt, 23.6 ps at ss_hot and 20.2 ps at ff_cold against 10 ps (jitter bench, estimate), ring at -76.5 dBc/Hz at 1 MHz at tt against -86.0 for the earlier ring | the flicker noise of the nfet diode on vbn (8/0.3) and of its copy into vbp (12/0.3), which the mirrors carry six and four times into all three stages at once (-77.1 dBc/Hz from the vbn line alone) | the nfet diode, its copy and the nfet starving devices as natives at L = 0.8 (8/0.8, 12/0.8, 48/0.8), ratios unchanged: 7.24, 8.02 and 6.25 ps at tt, ss_hot and ff_cold (jitter bench, estimate). Longer nfet_01v8 devices at the same ratio gave 13.0 to 16.4 ps, and longer starving devices changed the band spacing (band_high 3.07 GHz at L = 0.9), and halving the mirror gain with twice the converter current gave 18.2 ps |
 
 ## Open items
 
-- Under the search rule Kvco/f spreads 1.315 times over the 30 pairs, over the 1.3 aimed for, with the largest figures in the fast bands at ss_hot. The nearest-vmid rule gives 1.200 times, so the controller's search could end on the nearer bracketing band.
-- The ring's supply at 1.2 GHz is 1.62 to 2.92 mA, over its budget of 2 mA at tt and ff_cold.
-- The lag from vctrl to frequency is 688 ps at tt, against 210 to 351 ps for the earlier ring, and has been measured at tt and 27 C only.
-- The ring's phase noise has not been measured with the converter. bench/ring_noise.py holds vbp and ifloor as the shared bias lines, so the noise of vbi, vbn and vfix, which reaches all three stages at once, would be counted node by node rather than as one line. vfix has only cfx (about 1.2 pF) against the diode's small-signal resistance, so the diode's noise is barely filtered at 1 MHz.
-- band_high is 1.534 GHz at ss_hot and -40 C. An extracted ring at 0.8 of its schematic would give about 1.23 GHz there, and at 0.45 well under 1.26 GHz, so the top of the range must be checked on the extracted layout before the ring is drawn.
-- `make osc-floor` has not been run on the ring with the converter. The converter carries 37% of its vmid current at vctrl = 0 V, but the start of every band there is not shown.
-- The ring benches see the ring 0.24% fast at tt, because the ring's start moves floorgate and the runs are much shorter than the filter's time constant (Ring start in the benches). With the floor now under 2% of the bias current this is smaller, but it has not been measured again.
+- Under the search rule Kvco/f spreads 1.384 times over the 30 pairs (0.372 to 0.514 per volt, osc runs of the converter ring with natives). The model bench's own search gives 1.14 to 1.43 times within a point and 0.372 to 0.631 per volt over all, and the loop meets its crossover window with it.
+- The ring's supply at 1.2 GHz was 1.62 to 2.92 mA before the natives, over its budget of 2 mA at tt and ff_cold, and it has not been measured by itself since. The power row (7.138 mW for the analog blocks at tt) holds it.
+- The lag from vctrl to frequency is 0.70 to 1.19 ns at the jitter bench's locks (commit 216488e), against 0.21 to 0.35 ns for the earlier ring, and the model and the loop bench carry it.
+- band_high is 1.490 GHz at ss_hot and -40 C. An extracted ring at 0.8 of its schematic would give about 1.19 GHz there, just under 1.2 GHz, so the top of the range must be checked on the extracted layout before the ring is drawn (signoff/pending, band_high_extraction_margin).
+- The ring benches see the ring slightly fast, because the ring's start moves floorgate and the runs are much shorter than the filter's time constant (Ring start in the benches). With the floor now under 2% of the bias current this is smaller, but it has not been measured again.
 - The start-up was measured on the earlier ring at band 8 with vctrl held at vmid. vfix settles through cfx and the diode, and the controller's own start has not been simulated at transistor level.
