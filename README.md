@@ -133,7 +133,7 @@ The controller goes through OpenROAD-flow-scripts as installed on sky130hd (flow
 | logic | 2.6 s with a built bench, about 30 s with its build | 1, and 1 more for the logic fault |
 | cpleak (signoff/cpump.toml) | about 15 s (`signoff sim signoff/cpump.toml cpleak`, with the extraction) | 12, and 12 more for each of its two faults |
 
-The loop, model, jitter, power and spur figures come from the `signoff sim` runs on commit 216488e, the flow and logic figures from those on commit e320cf4, and the other block benches' from the runs named in their notes. In the CI run on commit 4088ab8 .ci/run took 1354 s of wall time on 8 cores and 6248 s (104 minutes) of summed CPU, within the architecture's aim of 30 minutes and 240 CPU-minutes. The specification stage of signoff/txpll.toml took 912 s, with the tt loop bench at 591 s, and its two faults 386 s. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took, so on those the tt loop bench would take about 2600 to 3100 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
+The loop, model, jitter, power and spur figures come from the `signoff sim` runs on commit 216488e, the flow and logic figures from those on commit e320cf4, and the other block benches' from the runs named in their notes. In the CI run on commit 3852dd0 .ci/run took 2121 s of wall time on 8 cores and 9522 s (159 minutes) of summed CPU. The summed CPU is within the architecture's 240 CPU-minutes, but the wall time misses its aim of 30 minutes, and the miss is on the pending list (ci_wall_time). The specification stage of signoff/txpll.toml took 1359 s and its two faults 670 s, against 912 s and 386 s on commit 4088ab8: the pump's reference adds 36 transistors, 40 resistors and 9 pnps to every deck that holds cgmbias, the ring's converter and wider stages lengthen every ring run, and the circuit fault reruns the model bench at six points. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took, so on those the tt loop bench, 925 s of CPU in that CI run, would take about 4000 to 4800 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
 
 ## Tools
 
