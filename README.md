@@ -80,7 +80,7 @@ Every figure below comes from `signoff sim` runs of the design of commit 216488e
 | flow_search_hold (project row) | at least 0 ns | 0.1114 ns | flow bench, typical and fast views at the search rate |
 | flow_search_setup_slow (project row) | at least 0 ns | 0.1267 ns (slow view) | flow bench, slow view at the search rate |
 
-The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (83 devices, 13 ports), covers 10266 um2 with 660 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction. Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the DN main switch gated from the raw request) fails pump_leakage at every point. In signoff/txpll.toml the logic fault fails 6 of the 39 logic cases and the circuit fault in the detector's limit moves holdover to 6.5 to 21.4% at all six points. signoff/pending lists each open item with its reason.
+The drawn pump (signoff/cpump.toml) is DRC clean in KLayout and Magic, matches its schematic in LVS (78 devices, 13 ports), covers 10035 um2 with 611 fF of extracted wiring, and holds pump_leakage at 0.0657 nA on its extraction (pump helper's runs on the tree committed as 4647ddb, and the CI run on commit 3852dd0 for the verdict). Its layout fault (a bypass switch drawn at half width) fails LVS, and its circuit fault (the gn2 inverter fed from dnb, so that the DN main switch follows the raw request) fails pump_leakage at every point. In signoff/txpll.toml both faults were caught in the CI run on commit 3852dd0. The logic fault fails 6 of the 40 logic cases besides the listed miss (a patched copy of commit e320cf4), and the circuit fault in the detector's limit moves holdover over its 2%. signoff/pending lists each open item with its reason.
 
 At the bands that the search picks, over every ratio and the six points, the detector's charge slope about the locked static phase is 0.993 to 1.023 times Icp, Icp R is 0.568 to 0.595 V and Kvco/f at the lock is 0.372 to 0.631 per volt, so the sampled loop crosses over at 1.646 to 2.571 MHz with at least 59.69 degrees of margin (doc/notes/loop.md, Loop filter). doc/notes/cpump.md compares every row that the pump touches on the schematic and on the extraction.
 

@@ -288,7 +288,7 @@ The drawn pump, 72 by 139.4 um, with its devices in seven rows and the three MIM
 
 - The phase margin over every band that can lock at every ratio, a stretch row, is 53.5 degrees at ss_hot and -40 C, at fast bands that lock near 0.5 V. At the band the search picks the margin is at least 59.7 degrees (model bench runs on commit 216488e, model).
 - Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. The highest band edge at 1.4 V is 1.490 GHz at ss_hot and -40 C (osc bench on commit 216488e), so at 0.8 of its schematic the ring would fall just under the 1.2 GHz needed there. The ring's converter leaves saturation above about 1.1 V at ss and -40 C, which limits the top of the range.
-- The power figure holds the analog blocks only. The routed controller adds 0.94 mW at the slow view and 1.36 mW at the fast view at OpenSTA's default activity (flow bench), 0.59 to 0.70 mA against its budget of 0.5 mA, so the whole IP stays under 6.7 mW.
+- The power figure holds the analog blocks only. The routed controller adds 0.94 mW at the slow view and 1.36 mW at the fast view at OpenSTA's default activity (flow bench), 0.59 to 0.70 mA against its budget of 0.5 mA, so the whole IP stays under about 8.5 mW.
 - cgmbias drew 132 to 187 uA against its budget of 40 uA with its reference's output at 6.5 units, and the 8.5 units of this release add about 3 uA more. The vmid divider alone draws 90 uA, and the pump's reference adds an amplifier and two resistor chains. The pump, at Icp near 79 uA, and the ring, at 1.6 to 2.9 mA, also draw more than their budgets of 250 uA and 2 mA. The power row is met.
 - The output is a single 0.8 to 1.2 GHz clock. Quadrature outputs of 0.4 to 0.6 GHz for quarter-rate lanes are planned and not built.
 - The controller has no presetb output, and the analog macro takes presetb as a pin. You must drive it from preset through an inverter.
