@@ -51,7 +51,8 @@ xdivn dbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * the filter resistor, so iref times the filter resistance holds over process,
 * temperature and supply. The ratio 19 to 2 makes the sum flat in temperature.
 
-* core mirror
+* core mirror, 6 x 4/2 a branch: L=2 for matching and flicker, and W/L of 12
+* keeps pg at 0.46 V or more at ss, -40 C, 1.71 V, so the driver stays saturated
 xmra1 va pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmra2 va pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmra3 va pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,7 +86,7 @@ xmrd1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xmrd2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrd3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pnp pair, 1 to 8
+* pnp pair, 1 to 8: Vt ln(8) across the ptat resistor, with the kit's one pnp size
 xq1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_1 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_2 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -96,11 +97,11 @@ xq2_6 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_7 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8 vss vss qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ptat resistor
+* ptat resistor, 2 units as wide as the filter resistor
 xrp1 vb rp1 vss sky130_fd_pr__res_high_po w=0.69 l=13.8
 xrp2 rp1 qe vss sky130_fd_pr__res_high_po w=0.69 l=13.8
 
-* vbe resistors
+* vbe resistors, 19 units on each side, which cancel Vbe's fall with temperature
 xra1 va ra1 vss sky130_fd_pr__res_high_po w=0.69 l=13.8
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.69 l=13.8
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.69 l=13.8

@@ -29,6 +29,7 @@ xrf nx vss vss sky130_fd_pr__res_generic_nd w=0.5 l=12
 xmfd ifloor ifloor vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Floor gate filter. It keeps the noise of the diode and of cgmbias off the
 * floor copy, above a corner near 0.9 MHz.
+* filter resistor, 0.69 x 7 (about 22 kohm), and MOS capacitor, 180/4 (about 5.3 pF), kept from the earlier ring
 xrfl ifloor floorgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=7
 xcfl vss floorgate vss vss sky130_fd_pr__nfet_01v8 w=180 l=4 nf=36 ad=25.2 as=26.7 pd=190.1 ps=200.7
 * floor copy, 1/1.2: a quarter of the diode (2.5 uA), under 2% of the current at vmid, because ifloor
@@ -55,12 +56,13 @@ xmps0 sp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=16 ad=6.72 as=7.62 p
 * inverter pfet, 48/0.15: twice the nfet for a symmetric swing, and strong against the starving
 * current, so the frequency follows the current closely
 xmpi0 r1 r0 sp0 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.72 as=7.92 pd=51.36 ps=59.96
-* inverter nfet, 24/0.15
+* inverter nfet, 24/0.15: half the pfet, strong against the starving current like it
 xmni0 r1 r0 sn0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.36 as=4.26 pd=26.24 ps=32.84
 * native starving device, 48/0.8: the diode's device, for an exact ratio
 xmns0 sn0 vbn vss vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.8 nf=12 ad=6.72 as=8.52 pd=50.24 ps=62.84
 
-* band capacitors on r1, 1, 2, 4 and 8 units
+* band capacitors on r1, 1, 2, 4 and 8 units of 3.1 x 3.1 um (about 21 fF), so the
+* slowest band lies under 0.8 GHz at vmid at ff_cold
 xc0_0_0 r1 c0_0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 * band switches scale with their units (0.6, 1.2, 2.4, 4.8 um) so each branch has the same time constant
 xmsw0_0 c0_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -29,8 +29,8 @@ where Ru is one unit. Vbe falls by about 1.8 mV/K at 4 to 5 uA, and with 19 unit
 | Device | Type | Size | Reason |
 |---|---|---|---|
 | xmra1-6, xmrb1-6 | pfet_01v8 | 6 x 4/2 a branch | 9.5 uA a branch at tt, 27 C. L=2 for matching and flicker, and W/L of 12 keeps pg at 0.46 V or more at ss, -40 C, 1.71 V, so the driver below it stays saturated. |
-| xmro1-7 | pfet_01v8 | 6 x 4/2 and 2/2 | 6.5/6 of a branch into cpbias, whose diode holds the drain at 0.6 to 0.9 V, close to va |
-| xmrd1-3 | pfet_01v8 | 3 x 4/2 | mirror diode at half a branch current, so the pole of pg and its 22 gates stays near 10 MHz |
+| xmro1-9 | pfet_01v8 | 8 x 4/2 and 2/2 | 8.5/6 of a branch into cpbias, whose diode holds the drain at 0.6 to 0.9 V, close to va |
+| xmrd1-3 | pfet_01v8 | 3 x 4/2 | mirror diode at half a branch current, so the pole of pg and its 24 gates stays near 10 MHz |
 | xq1, xq2_1-8 | pnp_05v5_W3p40L3p40 | 1 and 8 | the larger pnp, whose knee current (0.39 mA) and emitter resistance stay out of the ln(8) Vt at 4 uA |
 | xrp1-2 | res_high_po | 2 units | ptat term |
 | xra1-19, xrb1-19 | res_high_po | 19 units a branch | Vbe term, 19 to 2 for a flat sum |
