@@ -140,24 +140,28 @@ logic-bench:
 
 # The bench builds its own copy of the model, because signoff starts it beside the
 # model and loop benches, and two builds in build/model at once would collide.
-LOGIC_VL := build/logic/vl
-LOGIC_OBJECTS := $(patsubst model/%.cpp,build/logic/%.o,$(MODEL_LIBS)) build/logic/verilated_controller.o
+# LOGIC_POWER_UP builds it with another power-up count, in a folder of its own.
+LOGIC_POWER_UP ?= 128
+LOGIC_DIR ?= build/logic
+LOGIC_VL := $(LOGIC_DIR)/vl
+LOGIC_OBJECTS := $(patsubst model/%.cpp,$(LOGIC_DIR)/%.o,$(MODEL_LIBS)) $(LOGIC_DIR)/verilated_controller.o
 
 $(LOGIC_VL)/Vtxpll_ctrl__ALL.a: $(wildcard rtl/*.sv)
 	mkdir -p $(LOGIC_VL)
-	$(VERILATOR) --cc --build -j 1 --top-module txpll_ctrl --prefix Vtxpll_ctrl -Mdir $(LOGIC_VL) rtl/*.sv
+	$(VERILATOR) --cc --build -j 1 --top-module txpll_ctrl --prefix Vtxpll_ctrl -Mdir $(LOGIC_VL) \
+		-GPowerUpCycles=$(LOGIC_POWER_UP) rtl/*.sv
 
-build/logic/verilated_controller.o: model/verilated_controller.cpp model/controller.h $(LOGIC_VL)/Vtxpll_ctrl__ALL.a
+$(LOGIC_DIR)/verilated_controller.o: model/verilated_controller.cpp model/controller.h $(LOGIC_VL)/Vtxpll_ctrl__ALL.a
 	$(MODEL_CXX) -isystem $(LOGIC_VL) -isystem $(MODEL_VL_ROOT)/include -isystem $(MODEL_VL_ROOT)/include/vltstd \
 		-c $< -o $@
 
-build/logic/%.o: model/%.cpp $(wildcard model/*.h)
-	mkdir -p build/logic
+$(LOGIC_DIR)/%.o: model/%.cpp $(wildcard model/*.h)
+	mkdir -p $(LOGIC_DIR)
 	$(MODEL_CXX) -c $< -o $@
 
-build/logic/logic_bench: bench/logic/logic_bench.cpp $(LOGIC_OBJECTS) $(wildcard model/*.h)
-	$(MODEL_CXX) -Imodel $< $(LOGIC_OBJECTS) $(LOGIC_VL)/Vtxpll_ctrl__ALL.a $(LOGIC_VL)/libverilated.a \
-		-lpthread -o $@
+$(LOGIC_DIR)/logic_bench: bench/logic/logic_bench.cpp $(LOGIC_OBJECTS) $(wildcard model/*.h)
+	$(MODEL_CXX) -Imodel -DLOGIC_POWER_UP=$(LOGIC_POWER_UP) $< $(LOGIC_OBJECTS) $(LOGIC_VL)/Vtxpll_ctrl__ALL.a \
+		$(LOGIC_VL)/libverilated.a -lpthread -o $@
 
 .PHONY: model-bench model-params
 

@@ -7,22 +7,24 @@ module txpll_lockdet (
     input  logic late,
     input  logic upreq,
     input  logic dnreq,
+    input  logic [2:0] ratio_code,
     input  logic counting,
     input  logic in_lock,
     output logic window_up,
     output logic window_dn,
+    output logic settled,
     output logic lock_reached,
     output logic lock_lost
 );
 
-    localparam int LockSamples = 128;
-    localparam int LossWindow  = 16;
-    localparam int LossFails   = 4;
+    localparam int SettledSamples = 128;
+    localparam int LossWindow     = 16;
+    localparam int LossFails      = 4;
 
     logic                  early_up, late_dn;
     logic                  pair_up, pair_dn;
     logic                  fail;
-    logic [6:0]            passes;
+    logic [8:0]            passes, last_pass;
     logic [LossWindow-2:0] history;
     logic [LossWindow-1:0] recent;
     logic [4:0]            recent_fails;
@@ -64,14 +66,28 @@ module txpll_lockdet (
 
     assign fail = window_up | window_dn;
 
-    // Count consecutive passes
-    always_ff @(posedge fb or negedge reset_n) begin
-        if (!reset_n)                  passes <= 7'd0;
-        else if (!counting || fail)    passes <= 7'd0;
-        else if (passes != 7'd127)     passes <= passes + 7'd1;
+    // Scale the lock count with the ratio
+    // A ring off by e slips e T_ref a sample through the window of two ck2 cycles,
+    // 4 T_ref / N wide, so K samples bound e to 4 / (N (K - 1)), 0.065% at every N.
+    always_comb begin
+        case (ratio_code)
+            3'd0:    last_pass = 9'd383;
+            3'd1:    last_pass = 9'd341;
+            3'd2:    last_pass = 9'd307;
+            3'd3:    last_pass = 9'd279;
+            default: last_pass = 9'd255;
+        endcase
     end
 
-    assign lock_reached = counting && !fail && (passes == 7'(LockSamples - 1));
+    // Count consecutive passes
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n)                 passes <= 9'd0;
+        else if (!counting || fail)   passes <= 9'd0;
+        else if (passes < last_pass)  passes <= passes + 9'd1;
+    end
+
+    assign lock_reached = counting && !fail && (passes == last_pass);
+    assign settled      = counting && !fail && (passes >= 9'(SettledSamples - 1));
 
     // Keep the last sixteen results while locked
     always_ff @(posedge fb or negedge reset_n) begin

@@ -1,6 +1,8 @@
 // Loop sequencer
 
-module txpll_seq (
+module txpll_seq #(
+    parameter int PowerUpCycles = 128
+) (
     input  logic       fb,
     input  logic       reset_n,
 
@@ -12,12 +14,15 @@ module txpll_seq (
     input  logic       config_override,
     input  logic [3:0] config_band,
     input  logic       ratio_changed,
+    input  logic       restart,
+    input  logic [1:0] clear_seen,
 
     input  logic       ref_present,
     input  logic       upreq,
     input  logic       dnreq,
     input  logic       window_up,
     input  logic       window_dn,
+    input  logic       settled,
     input  logic       lock_reached,
     input  logic       lock_lost,
 
@@ -31,7 +36,8 @@ module txpll_seq (
     output logic       lor,
     output logic       cal_fail,
     output logic       counting,
-    output logic       ref_clear
+    output logic       ref_clear,
+    output logic [1:0] seen
 );
 
     localparam logic [3:0] Idle      = 4'd0;
@@ -45,36 +51,36 @@ module txpll_seq (
     localparam logic [3:0] Reacquire = 4'd8;
     localparam logic [3:0] Failed    = 4'd9;
 
-    // The ring's floor current settles through its filter within 1.3 us of en,
-    // and fb can run at 100 MHz before the search, so 128 cycles cover it.
-    localparam int PowerUpCycles = 128;
     localparam int SettleCycles  = 8;
     localparam int CountCycles   = 64;
-    localparam int TimeoutCycles = 512;
     localparam int CoastCycles   = 32;
+    localparam int PowerBits     = $clog2(PowerUpCycles);
+
+    // Leave room to settle before the longest lock count, 384 samples
+    localparam int TimeoutCycles = 1024;
 
     localparam logic [1:0] PaceFirst  = 2'd0;
     localparam logic [1:0] PaceCoast  = 2'd1;
     localparam logic [1:0] PaceClosed = 2'd2;
 
     logic [3:0] next_state;
-    logic       warm_allowed, retried;
+    logic       warm_allowed, retried, locked_once, ref_was_present;
     logic       warm_start, power_done, search_done, timed_out, aligned;
     logic       pump_on, armed, gate;
     logic       mid_up, mid_dn;
 
-    logic [6:0] power_count;
+    logic [PowerBits-1:0] power_count;
     logic [1:0] search_bit;
     logic [6:0] search_count;
     logic [6:0] up_count, dn_count;
     logic [6:0] up_total, dn_total;
-    logic [8:0] timer;
+    logic [9:0] timer;
     logic [1:0] align_skip;
     logic       align_pass;
     logic       step_up, step_down;
     logic [1:0] pace;
     logic [5:0] coast_count;
-    logic       lag_now, coast_lag, crossed, pace_hold, coast_locked;
+    logic       lag_now, coast_lag, crossed, pace_hold;
 
     // Sample the requests at mid-count
     // The gate is this single flop, so pump_en falls half a cycle after a missing edge.
@@ -91,9 +97,9 @@ module txpll_seq (
     end
 
     assign warm_start  = config_warm && warm_allowed;
-    assign power_done  = (power_count == 7'(PowerUpCycles - 1));
+    assign power_done  = (power_count == PowerBits'(PowerUpCycles - 1));
     assign search_done = (search_count == 7'(SettleCycles + CountCycles - 1));
-    assign timed_out   = (timer == 9'(TimeoutCycles - 1));
+    assign timed_out   = (timer == 10'(TimeoutCycles - 1));
     assign up_total    = up_count + 7'(mid_up);
     assign dn_total    = dn_count + 7'(mid_dn);
 
@@ -121,6 +127,8 @@ module txpll_seq (
         next_state = state;
         if (config_valid && !config_enable) begin
             next_state = Idle;
+        end else if (restart) begin
+            next_state = PowerUp;
         end else if (ratio_changed && state != Idle && state != Failed) begin
             next_state = PowerUp;
         end else begin
@@ -128,14 +136,15 @@ module txpll_seq (
                 Idle:
                     if (config_valid && config_enable) next_state = PowerUp;
                 PowerUp:
-                    if (config_valid && (power_done || warm_start)) next_state = WaitRef;
+                    if (config_valid && power_done) next_state = WaitRef;
                 WaitRef:
                     if (ref_present) next_state = (warm_start || config_override) ? Acquire : Search;
                 Search:
                     if (!ref_present)                        next_state = WaitRef;
                     else if (search_done && search_bit == 0) next_state = Acquire;
+                // Before the first lock vctrl may have run towards a rail, so search again
                 Acquire:
-                    if (!ref_present)      next_state = Holdover;
+                    if (!ref_present)      next_state = locked_once ? Holdover : WaitRef;
                     else if (lock_reached) next_state = Locked;
                     else if (timed_out)    next_state = retried ? Failed : PowerUp;
                 Locked:
@@ -160,34 +169,40 @@ module txpll_seq (
     assign ref_clear = (next_state == Holdover) && (state != Holdover);
 
     // Update the state and restart flags
+    // Only a timeout of the closed loop counts as a retry. A timeout after a loss of
+    // reference keeps the count, and lock clears it once it has held a whole timeout.
     always_ff @(posedge fb or negedge reset_n) begin
         if (!reset_n) begin
             state        <= PowerUp;
             warm_allowed <= 1'b1;
             retried      <= 1'b0;
+            locked_once  <= 1'b0;
         end else begin
             state <= next_state;
-            if (next_state == Idle) begin
+            if (next_state == Idle || restart) begin
                 warm_allowed <= 1'b1;
                 retried      <= 1'b0;
+                locked_once  <= 1'b0;
             end else if (next_state == PowerUp && state != PowerUp && state != Idle) begin
                 // Every restart after the first start searches from preset
                 warm_allowed <= 1'b0;
-                if (timed_out && !ratio_changed) retried <= 1'b1;
-                else                             retried <= 1'b0;
+                locked_once  <= 1'b0;
+                if (ratio_changed)        retried <= 1'b0;
+                else if (state == Acquire) retried <= 1'b1;
             end else if (next_state == Acquire && state == WaitRef) begin
                 warm_allowed <= 1'b0;
             end else if (next_state == Locked) begin
-                retried <= 1'b0;
+                locked_once <= 1'b1;
+                if (state == Locked && timed_out) retried <= 1'b0;
             end
         end
     end
 
-    // Count the power-up cycles
+    // Count the power-up cycles, and hold the count until the first snapshot arrives
     always_ff @(posedge fb or negedge reset_n) begin
-        if (!reset_n)                            power_count <= 7'd0;
-        else if (state != PowerUp || power_done) power_count <= 7'd0;
-        else                                     power_count <= power_count + 7'd1;
+        if (!reset_n)                         power_count <= '0;
+        else if (state != PowerUp || restart) power_count <= '0;
+        else if (!power_done)                 power_count <= power_count + 1'b1;
     end
 
     // Search the band one bit at a time from b3 down
@@ -225,13 +240,28 @@ module txpll_seq (
         end
     end
 
-    // Time the lock
+    // Time the lock, and how long it has held
     always_ff @(posedge fb or negedge reset_n) begin
-        if (!reset_n)                                       timer <= 9'd0;
+        if (!reset_n)                                       timer <= 10'd0;
         else if ((next_state == Acquire && state != Acquire)
-              || (next_state == Align && state != Align))   timer <= 9'd0;
+              || (next_state == Align && state != Align)
+              || (next_state == Locked && state != Locked)) timer <= 10'd0;
         else if (state == Acquire || state == Align
-              || state == Reacquire)                        timer <= timer + 9'd1;
+              || state == Reacquire || state == Locked)     timer <= timer + 10'd1;
+    end
+
+    // Keep the losses of reference and of lock for STATUS until the host clears them
+    // A loss of lock here is a fall of lock that the host did not cause.
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            ref_was_present <= 1'b0;
+            seen            <= 2'b00;
+        end else begin
+            ref_was_present <= ref_present;
+            seen[0] <= (seen[0] & ~clear_seen[0]) | (ref_was_present & ~ref_present);
+            seen[1] <= (seen[1] & ~clear_seen[1])
+                     | (state == Locked && (next_state == Acquire || next_state == Holdover));
+        end
     end
 
     // Drive the ratio, stepped for single periods while aligning
@@ -282,8 +312,7 @@ module txpll_seq (
                      || (!ref_present && (next_state == PowerUp || next_state == WaitRef
                                           || next_state == Search));
             cal_fail <= next_state == Failed;
-            counting <= (next_state == Acquire || next_state == Locked || next_state == Reacquire)
-                     && !coast_locked;
+            counting <= next_state == Acquire || next_state == Locked || next_state == Reacquire;
             armed    <= next_state == Locked || next_state == Reacquire;
         end
     end
@@ -298,9 +327,6 @@ module txpll_seq (
 
     assign crossed = lag_now != coast_lag;
 
-    // Restart the lock count when a coasting ring reaches it
-    assign coast_locked = state == Reacquire && pace == PaceCoast && lock_reached;
-
     // Pace the pump after a return
     // A limited pulse carries a fixed charge, so a run of them builds up on C1 while the
     // alignment residue of up to one ck2 cycle closes. One pulse is let through and the
@@ -308,8 +334,8 @@ module txpll_seq (
     // cycles of coasting, before the loop is closed on every cycle. An error that grows
     // out of the lock window while coasting closes the loop at once. Lock is declared
     // only with the loop closed. A ring that drifts too little to cross while it coasts
-    // closes the loop when its samples reach lock, and its count then starts again, so
-    // that lock follows a full count with the loop closed.
+    // closes the loop after 128 passing samples, so that at least 128 of the lock count
+    // follow with the loop closed.
     always_ff @(posedge fb or negedge reset_n) begin
         if (!reset_n) begin
             pace        <= PaceFirst;
@@ -331,7 +357,7 @@ module txpll_seq (
                     end
                 PaceCoast:
                     if (crossed || window_up || window_dn
-                        || lock_reached)                          pace <= PaceClosed;
+                        || settled)                               pace <= PaceClosed;
                     else if (coast_count == 6'(CoastCycles - 1)) pace <= PaceFirst;
                     else                                          coast_count <= coast_count + 6'd1;
                 default: ;

@@ -86,6 +86,30 @@ class ListedMisses(unittest.TestCase):
             run.read_misses("cold_start_r0 one\ncold_start_r0 two\n")
 
 
+class PowerUpCount(unittest.TestCase):
+    def test_product_count_when_unset(self):
+        self.assertEqual(run.power_up_count(None), 128)
+
+    def test_known_counts(self):
+        self.assertEqual(run.power_up_count("64"), 64)
+        self.assertEqual(run.power_up_count("256\n"), 256)
+
+    def test_garbled_count(self):
+        for text in ("", "sixty", "6.4e1", "-64", "0x40"):
+            with self.assertRaises(run.BenchError, msg=text):
+                run.power_up_count(text)
+
+    def test_count_out_of_range(self):
+        for text in ("1", "4097"):
+            with self.assertRaises(run.BenchError, msg=text):
+                run.power_up_count(text)
+
+    def test_folders(self):
+        self.assertEqual(run.bench_folder(128), run.BUILD)
+        self.assertEqual(run.bench_folder(64), run.BUILD / "powerup64")
+        self.assertNotEqual(run.bench_folder(64), run.bench_folder(256))
+
+
 class ResetLines(unittest.TestCase):
     def test_known_count(self):
         self.assertEqual(run.parse_reset(read("reset_good.txt")), 2)

@@ -20,8 +20,28 @@ constexpr double kRefPeriod = 20e-9;
 constexpr double kFbHz = 1 / kRefPeriod;
 constexpr double kUs = 1e-6;
 
-// Power-up count and a whole search, in fb cycles
-constexpr long kStartEdges = 32 + 4 * 72;
+// The controller's counts, in fb cycles. The build sets the power-up count to
+// the value that it passes to the controller.
+#ifndef LOGIC_POWER_UP
+#define LOGIC_POWER_UP 128
+#endif
+constexpr long kPowerUpEdges = LOGIC_POWER_UP;
+constexpr long kSearchEdges = 4 * 72;
+constexpr long kStartEdges = kPowerUpEdges + kSearchEdges;
+constexpr long kTimeoutEdges = 1024;
+constexpr long kLockSamples[5] = {384, 342, 308, 280, 256};
+
+// Frequency error that the lock count bounds, 4 / (N (K - 1))
+double lock_bound(int ratio_code)
+{
+    return 4.0 / (2 * (8 + ratio_code) * (kLockSamples[ratio_code] - 1));
+}
+
+// Time for a relock after a return, 7.5 us and the lock count
+double relock_limit(int ratio_code)
+{
+    return 7.5 * kUs + kLockSamples[ratio_code] * kRefPeriod;
+}
 
 // The filter in the model has no rails, so the pump is cut where it runs out of
 // headroom in the transistor pump (0.3 V from either supply)
@@ -37,10 +57,15 @@ public:
 
     void attach(const Loop* loop) { loop_ = loop; }
 
+    // Keep the pump idle throughout, so that the ring runs free
+    void cut_always(bool cut) { cut_always_ = cut; }
+
     void evaluate(const ControllerInputs& inputs, double time_s) override
     {
         inner_.evaluate(inputs, time_s);
         outputs_ = inner_.outputs();
+        if (cut_always_)
+            outputs_.pump_en = false;
         if (loop_ == nullptr)
             return;
 
@@ -67,6 +92,7 @@ private:
     ControllerOutputs outputs_;
     bool leading_up_ = false, leading_down_ = false;
     bool cutting_ = false;
+    bool cut_always_ = false;
 };
 
 // Verdicts of every case so far
@@ -88,7 +114,10 @@ struct Watch {
     int search_starts = 0;
     int band_changes_in_preset = 0;
     double first_lock = -1, last_lock_rise = -1;
-    long first_lock_edge = -1;
+    long first_lock_edge = -1, lock_rise_edge = -1, longest_lock = 0;
+    long first_pump_edge = -1;
+    int ratio_changes_in_preset = 0;
+    unsigned band_at_ratio_change = 0;
     double first_cal_fail = -1;
     std::vector<double> fb_times;
     ControllerOutputs last;
@@ -108,6 +137,7 @@ public:
 
     Loop& loop() { return loop_; }
     Watch& watch() { return watch_; }
+    void cut_pump() { railed_.cut_always(true); }
     double now() const { return loop_.time(); }
     // The controller's own outputs, before the rails cut pump_en
     ControllerOutputs out() const { return rtl_.outputs(); }
@@ -132,6 +162,25 @@ public:
             loop_.run_until(std::min(end, loop_.time() + 0.1 * kUs));
         }
         return true;
+    }
+
+    // Run in steps of 2 ns until the condition holds; false at the limit
+    bool run_until_fine(const std::function<bool()>& done, double limit_s)
+    {
+        double end = loop_.time() + limit_s;
+        while (!done()) {
+            if (loop_.time() >= end)
+                return false;
+            loop_.run_until(std::min(end, loop_.time() + 2e-9));
+        }
+        return true;
+    }
+
+    // Run for a number of rising fb edges; false if fb stops
+    bool run_edges(long count)
+    {
+        long end = watch_.fb_edges + count;
+        return run_until_fine([this, end] { return watch_.fb_edges >= end; }, count * 100e-9);
     }
 
     // Write a register at the next reference edges
@@ -190,19 +239,29 @@ private:
             if (now.lock && !was.lock) {
                 w.lock_rises++;
                 w.last_lock_rise = time_s;
+                w.lock_rise_edge = w.fb_edges;
                 if (w.first_lock < 0) {
                     w.first_lock = time_s;
                     w.first_lock_edge = w.fb_edges;
                 }
             }
+            if (now.lock)
+                w.longest_lock = std::max(w.longest_lock, w.fb_edges - w.lock_rise_edge);
             if (!now.lock && was.lock)
                 w.lock_falls++;
             if (now.lor && !was.lor)
                 w.lor_rises++;
             if (now.preset && !was.preset)
                 w.preset_rises++;
-            if (now.pump_en && !was.pump_en)
+            if (now.pump_en && !was.pump_en) {
+                if (w.pump_rises == 0)
+                    w.first_pump_edge = w.fb_edges;
                 w.pump_rises++;
+            }
+            if (now.ratio != was.ratio && now.preset && was.preset) {
+                w.ratio_changes_in_preset++;
+                w.band_at_ratio_change = was.band;
+            }
             if (!now.pump_en && was.pump_en)
                 w.pump_falls++;
 
@@ -404,14 +463,23 @@ void case_warm(const LoopParams& params, const Locked& stored, bool late_referen
         loop.start_reference(c.now());
     }
     double reference_on = c.now();
+    long reference_edges = c.watch().fb_edges;
 
-    bool closed = c.run_until([&c] { return c.out().pump_en; }, 2 * kUs);
-    c.check(closed, "loop not closed within 2 us of the reference");
+    // Close after the power-up count, and within 2 us of a late reference
+    bool closed = c.run_until_fine([&c] { return c.out().pump_en; }, late_reference ? 2 * kUs : 20 * kUs);
+    c.check(closed, "loop not closed");
     if (closed) {
         double closing = c.now() - reference_on;
+        long cycles = c.watch().first_pump_edge;
         c.check(c.out().band == stored.band, "closed at band " + std::to_string(c.out().band));
         c.check(!c.out().preset, "preset high in the closed loop");
-        c.note("closed " + fixed(closing / kUs, 2) + " us after the reference");
+        c.check(cycles >= kPowerUpEdges, "closed " + std::to_string(cycles) + " fb cycles after en, before the "
+                + "power-up count");
+        if (!late_reference)
+            c.check(cycles - reference_edges <= kPowerUpEdges + 64, "closed " + std::to_string(cycles)
+                    + " fb cycles after en");
+        c.note("closed " + fixed(closing / kUs, 2) + " us and " + std::to_string(cycles - reference_edges)
+               + " fb cycles after the reference");
     }
     bool locked = wait_lock(c, 10 * kUs);
     c.check(locked, "no lock within 10 us of closing");
@@ -516,8 +584,8 @@ void case_outage(const LoopParams& params, int ratio_code, double outage_s, doub
         loop.start_reference(restart, first - restart);
     }
     bool relocked = c.run_until([&c, &w, lock_before] { return c.out().lock && w.lock_rises > lock_before; },
-                                10 * kUs);
-    c.check(relocked, "no lock within 10 us of the return");
+                                relock_limit(ratio_code));
+    c.check(relocked, "no lock within " + fixed(relock_limit(ratio_code) / kUs, 2) + " us of the return");
     if (relocked)
         c.run_for(2 * kUs);
     double low = (loop.frequency_min() / locked_hz - 1) * 100;
@@ -567,8 +635,8 @@ void case_second_loss(const LoopParams& params)
     double restart = c.now();
     loop.start_reference(restart, 0.8 * kRefPeriod);
     bool relocked = c.run_until([&c, &w, lock_before] { return c.out().lock && w.lock_rises > lock_before; },
-                                10 * kUs);
-    c.check(relocked, "no lock within 10 us of the second return");
+                                relock_limit(4));
+    c.check(relocked, "no lock within " + fixed(relock_limit(4) / kUs, 2) + " us of the second return");
     if (relocked) {
         c.run_for(2 * kUs);
         check_locked(c, 4, "2 us after relock");
@@ -603,14 +671,14 @@ void case_pacing(const LoopParams& params, double phase, const std::string& name
 
     // Note pump_en at every fb edge until lock
     std::vector<bool> pump;
-    while (c.now() < restart + 10 * kUs && !(c.out().lock && w.lock_rises > lock_before)) {
+    while (c.now() < restart + relock_limit(0) && !(c.out().lock && w.lock_rises > lock_before)) {
         long edges = w.fb_edges;
         loop.run_until(w.fb_times.back() + 1.5 * kRefPeriod);
         if (w.fb_edges > edges)
             pump.push_back(c.out().pump_en);
     }
     bool relocked = c.out().lock && w.lock_rises > lock_before;
-    c.check(relocked, "no lock within 10 us of the return");
+    c.check(relocked, "no lock within " + fixed(relock_limit(0) / kUs, 2) + " us of the return");
 
     // Split the record into single-cycle windows and the closed run that ends it
     std::vector<std::size_t> windows;
@@ -667,11 +735,14 @@ void case_loss_in_acquire(const LoopParams& params)
     c.check(!c.out().lock, "locked 0.3 us after closing");
     loop.stop_reference(c.now());
     c.run_for(5 * kUs);
-    c.check(c.out().lor && !c.out().pump_en && !c.out().preset, "not in holdover 5 us after the loss");
+    c.check(c.out().lor && !c.out().pump_en && c.out().preset, "not waiting for the reference at preset 5 us "
+            "after the loss");
+    int searches = w.search_starts;
     loop.start_reference(c.now(), 0.3 * kRefPeriod);
     double restart = c.now();
     bool locked = wait_lock(c, 40 * kUs);
     c.check(locked, "no lock within 40 us of the return");
+    c.check(w.search_starts > searches, "no search after the return");
     c.check(w.cal_fail_edges == 0, "cal_fail seen");
     if (locked) {
         c.run_for(2 * kUs);
@@ -745,16 +816,17 @@ void case_warm_unusable(const LoopParams& params)
     loop.set_en(true);
     double enabled = c.now();
     long edges = c.watch().fb_edges;
-    bool closed = c.run_until([&c] { return c.out().pump_en; }, 2 * kUs);
+    bool closed = c.run_until_fine([&c] { return c.out().pump_en; }, 20 * kUs);
     c.check(closed && c.out().band == 14, "warm start did not close at band 14");
-    bool locked = wait_lock(c, 60 * kUs);
+    c.check(c.watch().first_pump_edge - edges >= kPowerUpEdges, "warm start closed before the power-up count");
+    bool locked = wait_lock(c, 80 * kUs);
     Watch& w = c.watch();
-    c.check(locked, "no lock within 60 us");
+    c.check(locked, "no lock within 80 us");
     c.check(w.search_starts >= 1, "no search after the timeout");
     c.check(w.cal_fail_edges == 0, "cal_fail seen");
     if (locked) {
         c.check(c.out().band != 14, "locked at band 14");
-        c.check(w.first_lock_edge - edges > 512, "locked before the 512-cycle timeout");
+        c.check(w.first_lock_edge - edges > kPowerUpEdges + kTimeoutEdges, "locked before the timeout");
         c.run_for(2 * kUs);
         check_locked(c, 4, "2 us after lock");
         c.note("lock at band " + std::to_string(c.out().band) + " after " + fixed((w.first_lock - enabled) / kUs, 2)
@@ -774,8 +846,8 @@ void case_cal_fail(const LoopParams& params, double scale, const std::string& na
     start.ratio_code = ratio_code;
     power_on(c, start);
     Watch& w = c.watch();
-    bool failed = c.run_until([&c] { return c.out().cal_fail; }, 100 * kUs);
-    c.check(failed, "no cal_fail within 100 us");
+    bool failed = c.run_until([&c] { return c.out().cal_fail; }, 250 * kUs);
+    c.check(failed, "no cal_fail within 250 us");
     c.check(w.lock_rises == 0, "lock declared");
     c.check(w.pump_rises == 2, "loop closed " + std::to_string(w.pump_rises) + " times before cal_fail");
     c.check(w.search_starts == 2, std::to_string(w.search_starts) + " searches before cal_fail");
@@ -793,8 +865,9 @@ void case_cal_fail(const LoopParams& params, double scale, const std::string& na
     c.finish();
 }
 
-// Ring held at a rail a fraction off the target; lock must never be declared
-void case_offset(const LoopParams& params, int ratio_code, double offset, const std::string& name)
+// Ring held at a rail a fraction off the target, which must end in cal_fail with at
+// most the given number of brief locks, none held for a whole timeout
+void case_offset(const LoopParams& params, int ratio_code, double offset, const std::string& name, int max_locks = 0)
 {
     int n = 2 * (8 + ratio_code);
     double target = n / kRefPeriod;
@@ -808,7 +881,7 @@ void case_offset(const LoopParams& params, int ratio_code, double offset, const 
     start.ratio_code = ratio_code;
     power_on(c, start);
     Watch& w = c.watch();
-    double stop = c.now() + 100 * kUs;
+    double stop = c.now() + 250 * kUs;
     double error_sum = 0;
     long samples = 0;
     while (c.now() < stop && !c.out().cal_fail) {
@@ -823,15 +896,20 @@ void case_offset(const LoopParams& params, int ratio_code, double offset, const 
             samples++;
         }
     }
-    c.check(w.lock_rises == 0, "lock declared " + std::to_string(w.lock_rises) + " times");
-    c.check(c.out().cal_fail, "no cal_fail within 100 us");
+    c.check(w.lock_rises <= max_locks, "lock declared " + std::to_string(w.lock_rises) + " times");
+    c.check(w.longest_lock < kTimeoutEdges, "lock held " + std::to_string(w.longest_lock) + " fb cycles");
+    c.check(c.out().cal_fail, "no cal_fail within 250 us");
     c.check(samples > 0, "the ring never reached the rail");
     if (samples > 0)
-        c.note("ring off by " + fixed(error_sum / samples * 100, 3) + " % at the rail");
+        c.note("ring off by " + fixed(error_sum / samples * 100, 4) + " % at the rail, " + std::to_string(w.lock_rises)
+               + " locks, longest " + std::to_string(w.longest_lock) + " fb cycles, cal_fail at "
+               + fixed(w.first_cal_fail / kUs, 2) + " us");
     c.finish();
 }
 
 // Ratio written in the middle of search step k (3 = b3)
+// The step is found from STATUS's state and the band output's lowest set bit, the
+// bit on trial, so the write lands in that step at any power-up count.
 void case_ratio_in_search(const LoopParams& params, int bit)
 {
     Case c("ratio_during_search_b" + std::to_string(bit), params);
@@ -839,12 +917,21 @@ void case_ratio_in_search(const LoopParams& params, int bit)
     start.ratio_code = 0;
     power_on(c, start);
     Watch& w = c.watch();
-    long at = w.fb_edges + 32 + 72 * (3 - bit) + 36;
-    c.run_until([&w, at] { return w.fb_edges >= at; }, 20 * kUs);
+    unsigned trial = 1u << bit;
+    bool found = c.run_until_fine([&c, trial] {
+        unsigned state = (c.read(kRegStatus) >> 4) & 15u;
+        return state == 3 && c.out().preset && (c.out().band & (2 * trial - 1)) == trial;
+    }, 40 * kUs);
+    c.check(found, "search never tried b" + std::to_string(bit));
+    c.run_edges(24);
     c.check(c.out().preset && !c.out().pump_en, "not searching at the write");
     c.check(c.write(kRegCtrl, ctrl_word(4)), "CTRL write not taken");
     double written = c.now();
     long edges = w.fb_edges;
+    c.run_until([&w] { return w.ratio_changes_in_preset > 0; }, 1 * kUs);
+    unsigned landed = w.band_at_ratio_change;
+    c.check(w.ratio_changes_in_preset == 1 && (landed & (2 * trial - 1)) == trial,
+            "the write landed at band " + std::to_string(landed) + ", not in step b" + std::to_string(bit));
     bool closed = c.run_until([&c] { return c.out().pump_en; }, 40 * kUs);
     c.check(closed, "loop not closed after the write");
     if (closed)
@@ -979,8 +1066,9 @@ void case_override(const LoopParams& params, int ratio_code, int band, bool expe
     start.vctrl_v = params.vmid_v;
     power_on(c, start);
     Watch& w = c.watch();
-    bool closed = c.run_until([&c] { return c.out().pump_en; }, 5 * kUs);
+    bool closed = c.run_until_fine([&c] { return c.out().pump_en; }, 20 * kUs);
     c.check(closed && c.out().band == static_cast<unsigned>(band), "did not close at band " + std::to_string(band));
+    c.check(w.first_pump_edge >= kPowerUpEdges, "closed before the power-up count");
     if (expect_lock) {
         bool locked = wait_lock(c, 20 * kUs);
         c.check(locked, "no lock within 20 us");
@@ -989,12 +1077,247 @@ void case_override(const LoopParams& params, int ratio_code, int band, bool expe
             check_locked(c, ratio_code, "2 us after lock");
         }
     } else {
-        bool failed = c.run_until([&c] { return c.out().cal_fail; }, 100 * kUs);
-        c.check(failed, "no cal_fail within 100 us");
+        bool failed = c.run_until([&c] { return c.out().cal_fail; }, 250 * kUs);
+        c.check(failed, "no cal_fail within 250 us");
         c.check(w.lock_rises == 0, "lock declared");
         c.check(w.pump_rises == 2, "loop closed " + std::to_string(w.pump_rises) + " times");
     }
     c.check(w.search_starts == 0, "a search ran");
+    c.finish();
+}
+
+// The lock count against its bound. The bench keeps the pump idle so that the ring runs
+// free a fixed fraction off the target, and places the reference so that the phase error
+// enters the lock window at once. Under the bound lock must come in this first closing,
+// above it never before the timeout restarts the loop.
+void case_lock_window(const LoopParams& params, int ratio_code, double multiple)
+{
+    int n = 2 * (8 + ratio_code);
+    double target = n / kRefPeriod;
+    bool slow = ratio_code % 2 == 0;
+    double offset = (slow ? -1 : 1) * multiple * lock_bound(ratio_code);
+    bool expect_lock = multiple < 1;
+    int band = slowest_reaching(params, ratio_code);
+    Case c("lock_window_r" + std::to_string(ratio_code) + (slow ? "_slow_x" : "_fast_x") + fixed(multiple, 2), params);
+    c.check(band_reaches(params, band, ratio_code), "no band reaches the target in these parameters");
+    c.cut_pump();
+    Start start;
+    start.ratio_code = ratio_code;
+    start.band_override = true;
+    start.band = band;
+    start.vctrl_v = params.vmid_v;
+    power_on(c, start);
+    Loop& loop = c.loop();
+    Watch& w = c.watch();
+    auto trim = [&] { loop.set_ring_scale(target * (1 + offset) / params.ring_frequency(band, loop.vctrl())); };
+    bool closed = c.run_until_fine([&c] { return c.out().pump_en && !c.out().preset; }, 20 * kUs);
+    c.check(closed, "loop not closed");
+    if (!closed) {
+        c.finish();
+        return;
+    }
+    trim();
+
+    // Place the reference one ck2 cycle and 0.1 ns outside the window on the side it drifts in from
+    c.run_until_fine([&loop] { return loop.next_reference_edge() - loop.time() > 0.9 * kRefPeriod; }, kUs);
+    double period = loop.fb_period();
+    double fb_edge = loop.last_fb_edge() + period;
+    while (fb_edge < c.now() + 0.6 * kRefPeriod)
+        fb_edge += period;
+    double outside = 2 * period / n + 0.1e-9;
+    double wanted = slow ? -outside : outside;
+    double first = fb_edge - wanted;
+    loop.start_reference(c.now(), first - c.now());
+
+    // Correct the placing by the error that the detector then sees, since the divider's delay
+    // moves the edge that it compares
+    for (int round = 0; round < 2; ++round) {
+        c.run_edges(3);
+        c.run_until_fine([&loop] { return loop.next_reference_edge() - loop.time() > 0.9 * kRefPeriod; }, kUs);
+        double shift = loop.last_phase_error() - wanted;
+        first = loop.next_reference_edge() + shift;
+        loop.start_reference(c.now(), first - c.now());
+    }
+    long placed = w.fb_edges;
+    int preset_before = w.preset_rises;
+
+    double error_sum = 0;
+    long samples = 0;
+    while (!c.out().lock && w.preset_rises == preset_before && c.now() < first + 60 * kUs) {
+        c.run_for(0.1 * kUs);
+        trim();
+        error_sum += loop.ring_frequency() / target - 1;
+        samples++;
+    }
+    bool locked = c.out().lock;
+    c.check(locked || w.preset_rises > preset_before, "neither lock nor a restart within 60 us");
+    c.check(locked == expect_lock, expect_lock ? "no lock under the bound" : "lock declared over the bound");
+    std::string mean = samples > 0 ? fixed(error_sum / samples * 100, 4) : "none";
+    c.check(std::fabs(offset - error_sum / std::max(samples, 1L)) < 0.05 * std::fabs(offset),
+            "ring off by " + mean + " %, not the offset");
+    c.note("bound " + fixed(lock_bound(ratio_code) * 100, 4) + " %, ring off by " + mean + " %, "
+           + (locked ? "lock " : "restart ") + std::to_string(w.fb_edges - placed) + " fb cycles after the placing");
+    c.finish();
+}
+
+// Two 2 us reference dropouts while the loop first acquires, each 0.3 us after a
+// closing; each must return to preset and a new search, and end in lock (R6-8)
+void case_start_dropouts(const LoopParams& params)
+{
+    Case c("start_dropouts_r2", params);
+    Start start;
+    start.ratio_code = 2;
+    power_on(c, start);
+    Loop& loop = c.loop();
+    Watch& w = c.watch();
+    for (int dropout = 1; dropout <= 2; ++dropout) {
+        int pump_before = w.pump_rises;
+        bool closed = c.run_until_fine([&c, &w, pump_before] { return w.pump_rises > pump_before; }, 40 * kUs);
+        c.check(closed, "loop not closed before dropout " + std::to_string(dropout));
+        if (!closed)
+            break;
+        c.run_for(0.3 * kUs);
+        c.check(!c.out().lock, "locked 0.3 us after closing");
+        loop.stop_reference(c.now());
+        c.run_for(2 * kUs);
+        const ControllerOutputs& out = c.out();
+        c.check(out.preset && !out.pump_en && out.lor && !out.cal_fail,
+                "not waiting for the reference at preset at the end of dropout " + std::to_string(dropout));
+        int searches = w.search_starts;
+        loop.start_reference(c.now(), 0.3 * kRefPeriod);
+        c.run_until([&w, searches] { return w.search_starts > searches; }, 20 * kUs);
+        c.check(w.search_starts > searches, "no search after dropout " + std::to_string(dropout));
+    }
+    bool locked = wait_lock(c, 60 * kUs);
+    c.check(locked, "no lock after the dropouts");
+    c.check(w.cal_fail_edges == 0, "cal_fail seen");
+    if (locked) {
+        c.run_for(2 * kUs);
+        check_locked(c, 2, "2 us after lock");
+        c.note("lock at " + fixed(w.first_lock / kUs, 2) + " us, band " + std::to_string(c.out().band) + ", "
+               + std::to_string(w.search_starts) + " searches");
+    }
+    c.finish();
+}
+
+// enable cleared for a number of refclk cycles in lock, with new settings that act only
+// at a start (band override at another band); the loop must restart from power-up and
+// close at the new band with no search (R6-9)
+void case_enable_pulse(const LoopParams& params, int cycles)
+{
+    Case c("enable_low_" + std::to_string(cycles) + "_refclk", params);
+    Locked locked = cold_start(c, 2);
+    if (!locked.ok) {
+        c.finish();
+        return;
+    }
+    Loop& loop = c.loop();
+    Watch& w = c.watch();
+    int band = -1;
+    for (int candidate = kBands - 1; candidate >= 0 && band < 0; --candidate)
+        if (candidate != static_cast<int>(locked.band) && band_reaches(params, candidate, 2))
+            band = candidate;
+    c.check(band >= 0, "no second band reaches N = 20 in these parameters");
+    if (band < 0) {
+        c.finish();
+        return;
+    }
+    c.check(c.write(kRegBand, static_cast<std::uint16_t>(band)), "BAND write not taken");
+    int preset_before = w.preset_rises, pump_before = w.pump_rises, searches = w.search_starts;
+    int lock_before = w.lock_rises;
+
+    // Write one register a refclk edge: enable low, fillers to address 3, enable high
+    loop.write_register(kRegCtrl, ctrl_word(2, false, true, false));
+    for (int filler = 1; filler < cycles; ++filler)
+        loop.write_register(3, 0);
+    loop.write_register(kRegCtrl, ctrl_word(2, false, true, true));
+    c.check(c.run_until_fine([&loop] { return !loop.write_pending(); }, 2 * kUs), "writes not taken");
+    long written = w.fb_edges;
+
+    bool restarted = c.run_until([&w, preset_before] { return w.preset_rises > preset_before; }, 2 * kUs);
+    c.check(restarted, "no restart within 2 us of the enable pulse");
+    bool closed = c.run_until_fine([&w, pump_before] { return w.pump_rises > pump_before; }, 20 * kUs);
+    c.check(closed, "loop not closed again");
+    if (closed) {
+        c.check(c.out().band == static_cast<unsigned>(band), "closed at band " + std::to_string(c.out().band)
+                + ", not the new BAND " + std::to_string(band));
+        c.check(w.fb_edges - written >= kPowerUpEdges, "closed " + std::to_string(w.fb_edges - written)
+                + " fb cycles after the write, before the power-up count");
+    }
+    c.check(w.search_starts == searches, "a search ran");
+    bool relocked = c.run_until([&c, &w, lock_before] { return c.out().lock && w.lock_rises > lock_before; },
+                                40 * kUs);
+    c.check(relocked, "no lock after the restart");
+    if (relocked) {
+        c.run_for(2 * kUs);
+        check_locked(c, 2, "2 us after relock");
+        c.note("from band " + std::to_string(locked.band) + " to band " + std::to_string(band));
+    }
+    c.check(w.cal_fail_edges == 0, "cal_fail seen");
+    c.finish();
+}
+
+// STATUS through an outage: frozen while refclk is absent, the sticky losses of
+// reference and lock read after the return in every read, and cleared by writing 1s (R6-10)
+void case_status_outage(const LoopParams& params)
+{
+    Case c("status_outage", params);
+    Locked locked = cold_start(c, 4);
+    if (!locked.ok) {
+        c.finish();
+        return;
+    }
+    Loop& loop = c.loop();
+    Watch& w = c.watch();
+    const std::uint16_t lor_seen = 1u << 12, unlock_seen = 1u << 13;
+    std::uint16_t before = c.read(kRegStatus);
+    c.check((before & 0x300f) == 0x0009, "STATUS in lock read " + std::to_string(before));
+
+    loop.stop_reference(c.now());
+    bool frozen = true;
+    for (int step = 0; step < 50; ++step) {
+        c.run_for(0.2 * kUs);
+        frozen = frozen && c.read(kRegStatus) == before;
+    }
+    c.check(frozen, "STATUS changed while refclk was stopped");
+    c.check(c.out().lor && !c.out().lock, "lor low or lock high at the end of the outage");
+
+    int lock_before = w.lock_rises;
+    loop.start_reference(c.now(), 0.5 * kRefPeriod);
+    double restart = c.now();
+
+    // Check that every read from 1 us after the return shows both losses
+    c.run_for(1 * kUs);
+    int reads = 0, shown = 0;
+    while (reads < 200) {
+        std::uint16_t status = c.read(kRegStatus);
+        reads++;
+        if ((status & (lor_seen | unlock_seen)) == (lor_seen | unlock_seen))
+            shown++;
+        c.run_for(50e-9);
+    }
+    c.check(shown == reads, "losses shown in " + std::to_string(shown) + " of " + std::to_string(reads) + " reads");
+    bool relocked = c.run_until([&c, &w, lock_before] { return c.out().lock && w.lock_rises > lock_before; },
+                                relock_limit(4));
+    c.check(relocked, "no relock after the return");
+    c.run_for(1 * kUs);
+    std::uint16_t status = c.read(kRegStatus);
+    c.check((status & 0x300f) == (0x0009 | lor_seen | unlock_seen), "STATUS after relock read " + std::to_string(status));
+
+    // Clear one bit, then the other, and see that they stay clear
+    c.check(c.write(kRegStatus, lor_seen), "STATUS write not taken");
+    status = c.read(kRegStatus);
+    c.check((status & (lor_seen | unlock_seen)) == unlock_seen, "clearing bit 12 read " + std::to_string(status));
+    c.check(c.write(kRegStatus, unlock_seen), "STATUS write not taken");
+    c.check((c.read(kRegStatus) & (lor_seen | unlock_seen)) == 0, "clearing bit 13 left it set");
+    bool stayed = true;
+    for (int step = 0; step < 20; ++step) {
+        c.run_for(0.1 * kUs);
+        stayed = stayed && (c.read(kRegStatus) & 0x300f) == 0x0009;
+    }
+    c.check(stayed, "STATUS did not read lock with both losses cleared for 2 us");
+    c.check(c.read(kRegCtrl) == ctrl_word(4), "a STATUS write changed CTRL");
+    c.note("relock " + fixed((w.last_lock_rise - restart) / kUs, 2) + " us after the return");
     c.finish();
 }
 
@@ -1045,6 +1368,26 @@ int main(int argc, char** argv)
     list.push_back([&] { case_cal_fail(params, 3.0, "cal_fail_fast_ring", 0); });
     list.push_back([&] { case_offset(params, 4, -0.005, "offset_minus_0.5pct"); });
     list.push_back([&] { case_offset(params, 0, 0.005, "offset_plus_0.5pct"); });
+
+    // Offsets about the lock bound at every ratio, slow at even codes and fast at odd ones.
+    // Under it lock may rise briefly, at most once a search, above it never.
+    for (int code = 0; code <= 4; ++code)
+        for (double multiple : {1.2, 0.8}) {
+            bool slow = code % 2 == 0;
+            double offset = (slow ? -1 : 1) * multiple * lock_bound(code);
+            std::string name = "lock_bound_r" + std::to_string(code) + (slow ? "_slow_x" : "_fast_x")
+                + fixed(multiple, 1);
+            list.push_back([&, code, offset, name, multiple] {
+                case_offset(params, code, offset, name, multiple < 1 ? 2 : 0);
+            });
+        }
+    for (int code = 0; code <= 4; ++code)
+        for (double multiple : {0.85, 1.15})
+            list.push_back([&, code, multiple] { case_lock_window(params, code, multiple); });
+    list.push_back([&] { case_start_dropouts(params); });
+    for (int cycles : {1, 2, 4, 16})
+        list.push_back([&, cycles] { case_enable_pulse(params, cycles); });
+    list.push_back([&] { case_status_outage(params); });
     for (int bit = 3; bit >= 0; --bit)
         list.push_back([&, bit] { case_ratio_in_search(params, bit); });
     list.push_back([&] { case_ratio_in_lock(params); });

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BUILD = ROOT / "build" / "logic"
-BENCH = BUILD / "logic_bench"
+PRODUCT_POWER_UP = 128
 PARAMS = ROOT / "model" / "params" / "tt.txt"
 MISSES = ROOT / "bench" / "logic" / "listed_misses.txt"
 
@@ -94,6 +94,23 @@ def parse_reset(text):
     return unknown
 
 
+def power_up_count(text):
+    """Power-up count for the bench's build, the product's when not given"""
+    if text is None:
+        return PRODUCT_POWER_UP
+    if not re.fullmatch(r"[0-9]+", text.strip()):
+        raise BenchError(f"LOGIC_POWER_UP={text!r} is not a whole number")
+    count = int(text)
+    if count < 2 or count > 4096:
+        raise BenchError(f"LOGIC_POWER_UP={count} is outside 2 to 4096")
+    return count
+
+
+def bench_folder(count):
+    """Build folder of the bench, a folder of its own for a count other than the product's"""
+    return BUILD if count == PRODUCT_POWER_UP else BUILD / f"powerup{count}"
+
+
 def run(command, what, echo=False):
     """Output of a command, echoed line by line as it comes when asked"""
     log(f"{what}: {' '.join(str(part) for part in command)}")
@@ -117,13 +134,18 @@ def main():
     try:
         if not params.is_file():
             raise BenchError(f"no parameter file {params}")
+        count = power_up_count(os.environ.get("LOGIC_POWER_UP"))
+        folder = bench_folder(count)
+        bench = folder / "logic_bench"
+        log(f"power-up count {count}")
 
         # Build the Verilator bench around the model
-        run(["make", "-s", str(BENCH.relative_to(ROOT))], "build")
+        run(["make", "-s", f"LOGIC_POWER_UP={count}", f"LOGIC_DIR={folder.relative_to(ROOT)}",
+             str(bench.relative_to(ROOT))], "build")
 
         # Cases, with the bench's own totals kept out of the figures
         misses = read_misses(MISSES.read_text()) if MISSES.is_file() else {}
-        output = run([str(BENCH), str(params)], "cases")
+        output = run([str(bench), str(params)], "cases")
         for line in output.splitlines():
             if not FIGURE_LINE.match(line):
                 print(line, flush=True)
