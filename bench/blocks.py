@@ -2,19 +2,14 @@
 
 import math
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import phase  # noqa: E402
-import wrdata  # noqa: E402
-
-MeasureError = phase.MeasureError
+from benchlib import MeasureError, spice, wrdata  # noqa: E402
+from benchlib.waves import crossings, first_after, integral, last_before, one_pulse, overlap, pulses  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 50e6
@@ -60,7 +55,7 @@ def ring_frequency(time, ck, level, settle=RING_SETTLE, group=RING_GROUP):
     settling sequence (already settled, or noise), the last group stands.
     """
     time = np.asarray(time)
-    edges = phase.crossings(time, np.asarray(ck), level)
+    edges = crossings(time, np.asarray(ck), level)
     edges = edges[edges >= settle]
     if len(edges) < 3 * group + 1:
         raise MeasureError(f"only {len(edges)} ring edges after {settle * 1e9:g} ns, "
@@ -87,45 +82,6 @@ def check_bands(table, voltages):
                                        f"not slower than band {band} at {fast / 1e9:.3f} GHz")
 
 
-def pulses(time, value, level, start, stop):
-    """The (rise, fall) pairs of the high pulses of a signal inside start..stop."""
-    time = np.asarray(time)
-    value = np.asarray(value)
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"the waveform does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    if np.interp(start, time, value) > level or np.interp(stop, time, value) > level:
-        raise MeasureError(f"a pulse is cut by the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    inside = (time >= start) & (time <= stop)
-    rises = phase.crossings(time[inside], value[inside], level, rising=True)
-    falls = phase.crossings(time[inside], value[inside], level, rising=False)
-    if len(rises) != len(falls) or np.any(falls < rises):
-        raise MeasureError(f"edges do not pair up between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    return list(zip(rises, falls))
-
-
-def one_pulse(time, value, level, start, stop, name):
-    found = pulses(time, value, level, start, stop)
-    if len(found) != 1:
-        raise MeasureError(f"{name} has {len(found)} pulses between {start * 1e9:.2f} "
-                           f"and {stop * 1e9:.2f} ns, not one")
-    return found[0]
-
-
-def overlap(first, second):
-    """Time that both pulses are high, negative when they miss each other."""
-    return min(first[1], second[1]) - max(first[0], second[0])
-
-
-def integral(time, value, start, stop):
-    """Trapezoidal integral of value over start..stop."""
-    time = np.asarray(time)
-    if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"the waveform does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = np.interp(grid, time, value)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
-
-
 def dead_zone(errors, widths, zero=2e-12):
     """Phase error lost around zero, from the grid points nearest zero on either side.
 
@@ -144,20 +100,6 @@ def dead_zone(errors, widths, zero=2e-12):
     return max(0.0, (high - low) / 2 - step / 2)
 
 
-def first_after(edges, when):
-    later = edges[edges > when]
-    if len(later) == 0:
-        raise MeasureError(f"no edge after {when * 1e9:.3f} ns")
-    return float(later[0])
-
-
-def last_before(edges, when):
-    earlier = edges[edges < when]
-    if len(earlier) == 0:
-        raise MeasureError(f"no edge before {when * 1e9:.3f} ns")
-    return float(earlier[-1])
-
-
 def divider_figures(time, ck, ck2, fb, early, late, level, start, periods):
     """Ring cycles, strobe placement and delay over the first whole fb periods after start.
 
@@ -166,11 +108,11 @@ def divider_figures(time, ck, ck2, fb, early, late, level, start, periods):
     Early must rise one ck2 cycle before each fb edge and late one after it, within
     STROBE_TOLERANCE of that cycle, and each exactly once in a period.
     """
-    ck_edges = phase.crossings(time, ck, level)
-    ck2_edges = phase.crossings(time, ck2, level)
-    fb_edges = phase.crossings(time, fb, level)
-    early_edges = phase.crossings(time, early, level)
-    late_edges = phase.crossings(time, late, level)
+    ck_edges = crossings(time, ck, level)
+    ck2_edges = crossings(time, ck2, level)
+    fb_edges = crossings(time, fb, level)
+    early_edges = crossings(time, early, level)
+    late_edges = crossings(time, late, level)
     fb_edges = fb_edges[fb_edges > start]
     if len(fb_edges) < periods + 1:
         raise MeasureError(f"only {len(fb_edges)} fb edges after {start * 1e9:.2f} ns, "
@@ -375,27 +317,6 @@ def response_lags(times, frequencies, steps, settle, stop=None):
 
 # Parameter file
 
-WORD_PARAMS = ("corner",)
-
-
-def format_params(params, command):
-    """Text of a parameter file, its first line naming the command that wrote it."""
-    lines = [f"# Generated by {command}"]
-    for name, value in params.items():
-        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
-            raise MeasureError(f"bad parameter name {name!r}")
-        if name in WORD_PARAMS:
-            if not re.fullmatch(r"[A-Za-z0-9_]+", str(value)):
-                raise MeasureError(f"{name} must be one word")
-            lines.append(f"{name} {value}")
-            continue
-        values = [float(v) for v in np.atleast_1d(value)]
-        if not values or not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{name} holds no value or one that is not finite")
-        lines.append(name + " " + " ".join(f"{v:.9g}" for v in values))
-    return "\n".join(lines) + "\n"
-
-
 def parameters(corner, vdd, temp, ring=None, ring_voltages=None, pump=None, pump_voltages=None,
                detector=None, dividers=None, lpf=None, ring_lag=None, gain=None):
     """Loop parameters in the file's order, from the results of the measurements given.
@@ -452,52 +373,6 @@ def parameters(corner, vdd, temp, ring=None, ring_voltages=None, pump=None, pump
     return params
 
 
-def write_params(path, params, command):
-    Path(path).write_text(format_params(params, command))
-
-
-def read_params(path):
-    """Parameters of a file as lists of floats, with words kept for WORD_PARAMS."""
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise MeasureError(f"cannot read {path}: {err}") from err
-    params = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        name = words[0]
-        if name in params:
-            raise MeasureError(f"{path}:{number}: {name} is given twice")
-        if len(words) < 2:
-            raise MeasureError(f"{path}:{number}: {name} has no value")
-        if name in WORD_PARAMS:
-            params[name] = words[1]
-            continue
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {name} holds a value that is not a number") from None
-        if not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{number}: {name} holds a value that is not finite")
-        params[name] = values
-    return params
-
-
-# Simulation
-
-def run_ngspice(folder, name):
-    """Run NAME.sp in batch in folder into NAME.log, and return the exit status, the log and the CPU seconds."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(Path(folder) / f"{name}.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=out, stderr=subprocess.STDOUT, check=False)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return done.returncode, (Path(folder) / f"{name}.log").read_text(errors="replace"), spent
-
-
 class Blocks:
     """Runs the block decks through the sign-off header and netlist, one ngspice at a time."""
 
@@ -510,8 +385,7 @@ class Blocks:
         self.cpu = {}
 
     def run(self, name, body, control):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join([
+        deck = "\n".join([
             f"* {name}",
             f".include {self.header}",
             f".include {self.netlist}",
@@ -525,21 +399,14 @@ class Blocks:
             control,
             ".endc",
             ".end",
-            ""]))
-        status, text, spent = run_ngspice(self.folder, name)
-        self.cpu[name] = self.cpu.get(name, 0.0) + spent
+            ""])
+        text, spent = spice.run_counted(self.cpu, self.folder, name, deck)
         log(f"{name} took {spent:.1f} s of CPU")
-        if status != 0 or re.search(r"^\s*error|timestep too small|singular matrix", text, re.M | re.I):
-            raise MeasureError(f"ngspice failed on {name}, see {self.folder / (name + '.log')}")
         return text
 
     def read(self, name, vectors, scale="time"):
         """Scale and vectors of a wrdata table that this bench wrote."""
-        try:
-            table = wrdata.read(self.folder / name, vectors, scale=scale)
-        except wrdata.WrdataError as err:
-            raise MeasureError(str(err)) from err
-        return table[scale], [table[vector] for vector in vectors]
+        return wrdata.columns(self.folder / name, vectors, scale)
 
     def supplies(self):
         return f"vdd vdd 0 {self.vdd}\nvss vss 0 0"
@@ -656,7 +523,7 @@ class Blocks:
                  f"wrdata {tag}_pilot.dat v(ck)"]
         self.run(f"{tag}_pilot", deck, "\n".join(pilot))
         time, (ck,) = self.read(f"{tag}_pilot.dat", ["v(ck)"])
-        edges = phase.crossings(time, ck, self.level)
+        edges = crossings(time, ck, self.level)
         edges = edges[edges >= RESPONSE_PILOT_STOP / 4]
         if len(edges) < 2:
             raise MeasureError(f"the ring ran {len(edges)} cycles in its pilot run at band {band} and {volts:g} V")
@@ -682,7 +549,7 @@ class Blocks:
 
         # Time every cycle from the settled start
         time, (ck,) = self.read(f"{tag}.dat", ["v(ck)"])
-        edges = phase.crossings(time, ck, self.level)
+        edges = crossings(time, ck, self.level)
         edges = edges[edges >= RESPONSE_START]
         if len(edges) < 2 or time[-1] - edges[-1] > 3 * period:
             raise MeasureError(f"the ring stopped in its step run at band {band} and {volts:g} V")
@@ -971,8 +838,8 @@ def pump_figures(curves, voltages):
 
 def pulse_after(time, value, level, when, limit):
     """Rise and fall of the first high pulse that starts after `when`, ending before `limit`."""
-    rises = phase.crossings(time, value, level, rising=True)
-    falls = phase.crossings(time, value, level, rising=False)
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
     rise = first_after(rises, when)
     fall = first_after(falls, rise)
     if fall > limit:
@@ -986,8 +853,8 @@ def detector_figures(time, up, down, current, ref, fb, level, edges, plan):
     Phase errors are measured at the detector's inputs, t_fb - t_ref, so that the
     bench drivers add no skew to the transfer.
     """
-    ref_edges = phase.crossings(time, ref, level)
-    fb_edges = phase.crossings(time, fb, level)
+    ref_edges = crossings(time, ref, level)
+    fb_edges = crossings(time, fb, level)
     result = {"phase": [], "charge": [], "width": [], "cycle_volts": [], "cycle_charge": []}
     for k, (edge, (kind, error, volts)) in enumerate(zip(edges, plan)):
         start = edge - PFD_LEAD

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-import wrdata
+from benchlib import wrdata
 
 COLUMNS = ["time", "v(ck)", "v(ck2)", "v(en)", "v(r0)", "v(r1)", "v(r2)",
            "v(fb)", "v(early)", "v(late)", "v(vdd)"]

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import phase  # noqa: E402
-import wrdata  # noqa: E402
+from benchlib import waves, wrdata  # noqa: E402
 
 MeasureError = phase.MeasureError
 
@@ -90,8 +90,8 @@ def high_spans(time, value, level, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, value)
-    rises = list(phase.crossings(grid, values, level, rising=True))
-    falls = list(phase.crossings(grid, values, level, rising=False))
+    rises = list(waves.crossings(grid, values, level, rising=True))
+    falls = list(waves.crossings(grid, values, level, rising=False))
     if values[0] > level:
         rises.insert(0, start)
     if values[-1] > level:
@@ -115,7 +115,7 @@ def high_width(time, value, level, start, stop):
 
 
 def one_crossing(time, value, level, start, stop, name):
-    found = phase.crossings(time, value, level)
+    found = waves.crossings(time, value, level)
     found = found[(found > start) & (found < stop)]
     if len(found) != 1:
         raise MeasureError(f"{name} rises {len(found)} times between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, not once")
@@ -137,7 +137,7 @@ def cycle_figures(record, edge, level, held=False):
     t_fb = one_crossing(time, record["v(fb)"], level, start, stop, "fb")
     gn2, gp2 = record["v(xcp.gn2)"], record["v(xcp.gp2)"]
     result = {
-        "charge": blocks.integral(time, record["i(vsense)"], start, stop),
+        "charge": waves.integral(time, record["i(vsense)"], start, stop),
         "error": t_fb - t_ref,
         "dn_width": gated_width(time, record["v(dn)"], record["v(pump_en)"], level, start, stop),
         "up_width": gated_width(time, record["v(up)"], record["v(pump_en)"], level, start, stop),
@@ -163,11 +163,11 @@ def cycle_figures(record, edge, level, held=False):
 def enable_lead(record, level, fb_after):
     """Time from pump_en crossing level to the first fb edge after fb_after."""
     time = record["time"]
-    enables = phase.crossings(time, record["v(pump_en)"], level)
+    enables = waves.crossings(time, record["v(pump_en)"], level)
     if len(enables) != 1:
         raise MeasureError(f"pump_en rises {len(enables)} times, not once")
-    fb = phase.crossings(time, record["v(fb)"], level)
-    return blocks.first_after(fb, fb_after) - float(enables[0])
+    fb = waves.crossings(time, record["v(fb)"], level)
+    return waves.first_after(fb, fb_after) - float(enables[0])
 
 
 def split(charges):
@@ -283,7 +283,7 @@ def figures(record, run, level):
     held = run["load"] == "held"
     cycles = [cycle_figures(record, edge, level, held) for edge in run["measured"]]
     after = run["measured"][0] - WINDOW_LEAD
-    fb_edge = blocks.first_after(phase.crossings(time, record["v(fb)"], level), after)
+    fb_edge = waves.first_after(waves.crossings(time, record["v(fb)"], level), after)
     state = {vector: float(np.interp(fb_edge - 100e-12, time, record[vector])) for vector in PROBES + ["v(vctrl)"]}
     lead = enable_lead(record, level, after) if run["rise"] is not None else math.nan
     return {"cycles": cycles, "state": state, "lead": lead, "record": record}
@@ -291,8 +291,8 @@ def figures(record, run, level):
 
 def driver_delay(record, level, edges):
     """Mean delay from each planned source edge to the fb input's crossing."""
-    fb = phase.crossings(record["time"], record["v(fb)"], level)
-    return float(np.mean([blocks.first_after(fb, edge - 200e-12) - edge for edge in edges]))
+    fb = waves.crossings(record["time"], record["v(fb)"], level)
+    return float(np.mean([waves.first_after(fb, edge - 200e-12) - edge for edge in edges]))
 
 
 def cpu_seconds():

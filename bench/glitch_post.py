@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-import wrdata
+from benchlib import wrdata
+from benchlib.waves import crossings
 
 VECTORS = ["v(ck)", "v(oe)", "v(outp)", "v(outn)", "v(xdut.hold)", "i(vdut)", "v(vdd)", "v(en)", "v(vdd_dut)"]
 
@@ -39,17 +40,6 @@ def read_table(path):
 
 def integrate(value, time):
     return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
-
-
-def crossings(time, value, level, rising):
-    """Times where value crosses level in one direction, linearly interpolated."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def all_crossings(time, value, level):

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,12 +11,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import phase  # noqa: E402
 import ring_noise  # noqa: E402
+from benchlib import model_program, spice  # noqa: E402
+from benchlib.waves import crossings, first_after  # noqa: E402
+from benchlib.params import write_params  # noqa: E402
 
 MeasureError = blocks.MeasureError
 
-MODEL = blocks.ROOT / "build" / "model" / "txpll_model"
 FREF = blocks.FREF
 TARGET_HZ = 1.2e9
 RATIO_CODE = 4
@@ -209,8 +209,8 @@ def path_sigma(slews, temp_c):
 
 
 def edge_after(time, value, level, when, rising=True):
-    found = phase.crossings(np.asarray(time), np.asarray(value), level, rising)
-    return blocks.first_after(found, when)
+    found = crossings(np.asarray(time), np.asarray(value), level, rising)
+    return first_after(found, when)
 
 
 def shares(figures):
@@ -339,7 +339,6 @@ def parse_transfer(text, offsets):
     """Squared transfers at each offset, and the crossover and margin, from the
     model's transfer call."""
     rows = []
-    figures = {}
     pattern = re.compile(r"offset (\S+) reference (\S+) current (\S+) ring (\S+)$")
     for line in text.splitlines():
         found = pattern.match(line.strip())
@@ -348,16 +347,12 @@ def parse_transfer(text, offsets):
                 rows.append([float(word) for word in found.groups()])
             except ValueError:
                 raise MeasureError(f"cannot read the model line '{line}'") from None
-            continue
-        found = re.match(r"(crossover_hz|phase_margin_deg) = (\S+)$", line.strip())
-        if found:
-            try:
-                figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                raise MeasureError(f"cannot read the model line '{line}'") from None
+    printed = model_program.figures(text)
+    figures = {}
     for name in ("crossover_hz", "phase_margin_deg"):
-        if name not in figures or not math.isfinite(figures[name]):
+        if name not in printed:
             raise MeasureError(f"the model printed no {name}")
+        figures[name] = printed[name]
     offsets = np.asarray(offsets, dtype=float)
     if len(rows) != len(offsets):
         raise MeasureError(f"the model printed {len(rows)} offsets, not {len(offsets)}")
@@ -370,20 +365,12 @@ def parse_transfer(text, offsets):
 
 
 def run_model(params_path, band, vlock, offsets):
-    command = [str(MODEL), "transfer", str(params_path), str(RATIO_CODE), str(band), f"{vlock:.6f}"]
-    command += [f"{f:.9e}" for f in offsets]
-    try:
-        done = subprocess.run(command, capture_output=True, text=True, check=False)
-    except OSError as err:
-        raise MeasureError(f"cannot run the model: {err}") from None
-    if done.stderr:
-        print(done.stderr, end="", file=sys.stderr)
-    if done.returncode != 0:
-        raise MeasureError(f"the model's transfer call ended with status {done.returncode}")
-    for line in done.stdout.splitlines():
+    arguments = ["transfer", params_path, RATIO_CODE, band, f"{vlock:.6f}"] + [f"{f:.9e}" for f in offsets]
+    text = model_program.call(arguments, Path(params_path).parent / "model_transfer.log")
+    for line in text.splitlines():
         if line.startswith("transfer "):
             log(line)
-    return parse_transfer(done.stdout, offsets)
+    return parse_transfer(text, offsets)
 
 
 # Simulation
@@ -420,10 +407,7 @@ class Jitter:
             text = Path(path).read_text()
         except OSError as err:
             raise MeasureError(f"cannot read {path}: {err}") from None
-        found = re.search(r"i\(vhold\)\s*=\s*(\S+)", text)
-        if not found:
-            raise MeasureError(f"no operating current in {path}")
-        return float(found.group(1))
+        return spice.printed(text, ["i(vhold)"])["i(vhold)"]
 
     def pump_noise(self, vlock):
         """Noise current of the pump with its bias into vctrl, on (UP and DN both on,
@@ -617,7 +601,7 @@ def main():
                                ring_lag=response["lag_s"], gain={"vctrl": [vlock], "slope": [slope],
                                                                  "static": [static]})
     params_path = measure.folder / "jitter_params.txt"
-    blocks.write_params(params_path, params, "bench/jitter.py")
+    write_params(params_path, params, "bench/jitter.py")
     transfer = run_model(params_path, band, vlock, offsets)
     figure("crossover_mhz", transfer["crossover_hz"] / 1e6, 3)
     figure("phase_margin_deg", transfer["phase_margin_deg"], 2)

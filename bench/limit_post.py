@@ -6,8 +6,8 @@ import sys
 
 import numpy
 
-import wrdata
-from pfd_post import BenchError, one_pulse
+from benchlib import MeasureError, wrdata
+from pfd_post import one_pulse
 
 # Schedule of bench/limit.sp. Cycle k has its ref edge at FIRST_EDGE + k * PERIOD.
 FIRST_EDGE = 5e-9
@@ -39,14 +39,14 @@ def locked_widths(data, level, cycle, longer):
     widths = {name: width(data, name, level, cycle) for name in ("v(up)", "v(dn)")}
     shorter = "v(dn)" if longer == "v(up)" else "v(up)"
     if widths[longer] <= widths[shorter]:
-        raise BenchError(f"in cycle {cycle} {longer} is not longer than {shorter}, so the schedule is wrong")
+        raise MeasureError(f"in cycle {cycle} {longer} is not longer than {shorter}, so the schedule is wrong")
     return widths[longer]
 
 
 def figures(data):
     level = float(numpy.median(data["v(vdd)"])) / 2
     if not 0.5 < level < 1.5:
-        raise BenchError(f"supply of {2 * level:.3f} V is not plausible")
+        raise MeasureError(f"supply of {2 * level:.3f} V is not plausible")
 
     # Measure the longest locked pulse of each side
     print("limit_post measuring the locked pulses")
@@ -71,14 +71,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
-        try:
-            data = wrdata.read(os.path.join(folder, "limit.dat"), VECTORS, min_rows=10)
-        except wrdata.WrdataError as error:
-            raise BenchError(str(error)) from None
+            raise MeasureError("SIGNOFF_DIR is not set")
+        data = wrdata.read(os.path.join(folder, "limit.dat"), VECTORS, min_rows=10)
         print(f"limit_post read {len(data['time'])} time points")
         result = figures(data)
-    except BenchError as error:
+    except MeasureError as error:
         sys.exit(f"limit_post: {error}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

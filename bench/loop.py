@@ -14,6 +14,8 @@ import blocks  # noqa: E402
 import loop_model  # noqa: E402
 import loop_standin  # noqa: E402
 import phase  # noqa: E402
+from benchlib import spice, waves, wrdata  # noqa: E402
+from benchlib.params import write_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["pfd", "cpump", "cpbias", "lpf", "vco", "div2", "divn", "cgmbias", "outbuf"]
@@ -122,8 +124,7 @@ class Bench:
         self.cells.write_text(text)
 
     def run(self, name, body, control, extra=()):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join([
+        deck = "\n".join([
             f"* {name}",
             f".include {self.header}",
             f".include {self.cells}",
@@ -135,11 +136,8 @@ class Bench:
             control,
             ".endc",
             ".end",
-            ""]))
-        status, text, spent = blocks.run_ngspice(self.folder, name)
-        self.cpu[name] = self.cpu.get(name, 0.0) + spent
-        if status != 0 or re.search(r"^\s*error", text, re.M | re.I):
-            raise SystemExit(f"loop: ngspice failed on {name}, see {self.folder / (name + '.log')}")
+            ""])
+        text, spent = spice.run_counted(self.cpu, self.folder, name, deck)
         log(f"{name} took {spent:.0f} s of CPU")
         return text
 
@@ -185,7 +183,7 @@ class Bench:
         self.run("osc", "\n".join(lines), "\n".join(control))
         result = {}
         for index, (bits, volts) in enumerate(runs, start=1):
-            time, (ck,) = phase.read_wrdata(self.folder / f"osc_{index}.dat", ["v(ck)"])
+            time, (ck,) = wrdata.columns(self.folder / f"osc_{index}.dat", ["v(ck)"])
             result[(bits, volts)] = phase.frequency(time, ck, self.vdd / 2, skip=self.OSC_SKIP)
         return result
 
@@ -210,7 +208,7 @@ class Bench:
         control = "\n".join([f"tran {step:.4g} {FLOOR_RUN:.4g} 0 {step:.4g}",
                              f"wrdata floor.dat v(ck) v(xvco.{FLOOR_NODE})"])
         self.run("floor", "\n".join(lines), control)
-        time, (ck, gate) = phase.read_wrdata(self.folder / "floor.dat", ["v(ck)", f"v(xvco.{FLOOR_NODE})"])
+        time, (ck, gate) = wrdata.columns(self.folder / "floor.dat", ["v(ck)", f"v(xvco.{FLOOR_NODE})"])
         settled = floor_settled(time, ck, gate, self.vdd / 2)
         log(f"floor gate kicked {settled['kick'] * 1e3:+.2f} mV at the ring's start and settled at "
             f"{settled['gate']:.5f} V, the ring from {settled['start_hz'] / 1e9:.6f} to "
@@ -314,9 +312,9 @@ class Bench:
         control = "\n".join([f"tran {step:.4g} {periods * PERIOD} 0 {step:.4g}",
                              f"wrdata {name}.dat " + " ".join(vectors)])
         self.run(name, body, control, self.extra(cell))
-        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", vectors)
-        edges = phase.crossings(time, signals[0], self.vdd / 2)
-        ref_edges = phase.crossings(time, signals[1], self.vdd / 2)
+        time, signals = wrdata.columns(self.folder / f"{name}.dat", vectors)
+        edges = waves.crossings(time, signals[0], self.vdd / 2)
+        ref_edges = waves.crossings(time, signals[1], self.vdd / 2)
         if len(ref_edges) < 1:
             raise SystemExit("loop: the reference driver gave no edge")
         driver = float(ref_edges[0]) - probe
@@ -337,8 +335,8 @@ class Bench:
                 predicted = self.first_count(band, volts, name + "_start", step)
         delay = None
         if cell == "txpll":
-            ck_edges = phase.crossings(time, signals[2], self.vdd / 2)
-            ck2_edges = phase.crossings(time, signals[3], self.vdd / 2)
+            ck_edges = waves.crossings(time, signals[2], self.vdd / 2)
+            ck2_edges = waves.crossings(time, signals[3], self.vdd / 2)
             delay = phase.divider_delay(ck_edges, ck2_edges, edges[first:])
             log(f"divider delay {delay * 1e12:.1f} ps from the ring edge that launched ck2 to fb")
         log(f"reference driver delay {driver * 1e12:.1f} ps")
@@ -350,8 +348,8 @@ class Bench:
         body = self.top(band, volts, PERIOD * periods, 0)
         control = "\n".join([f"tran {step:.4g} {periods * PERIOD} 0 {step:.4g}", f"wrdata {name}.dat v(fb)"])
         self.run(name, body, control)
-        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", ["v(fb)"])
-        edge = first_whole_edge(phase.crossings(time, signals[0], self.vdd / 2))
+        time, signals = wrdata.columns(self.folder / f"{name}.dat", ["v(fb)"])
+        edge = first_whole_edge(waves.crossings(time, signals[0], self.vdd / 2))
         if edge is None:
             raise SystemExit(f"loop: no whole count in the first {periods} periods at {volts:.4f} V")
         log(f"{name}: first whole count at {volts:.4f} V ends at {edge * 1e9:.3f} ns")
@@ -377,13 +375,13 @@ class Bench:
         if small is not None:
             log(f"{name}: every reference edge from cycle {small_cycle} on comes {SMALL_STEP * 1e12:.0f} ps later")
         self.run(name, body, control, self.extra(cell))
-        time, signals = phase.read_wrdata(self.folder / f"{name}.dat", vectors)
+        time, signals = wrdata.columns(self.folder / f"{name}.dat", vectors)
         level = self.vdd / 2
         run = {"time": time, "vctrl": signals[2],
-               "ref": phase.crossings(time, signals[0], level),
-               "fb": phase.crossings(time, signals[1], level)}
+               "ref": waves.crossings(time, signals[0], level),
+               "fb": waves.crossings(time, signals[1], level)}
         if cell == "txpll":
-            run["ck"] = phase.crossings(time, signals[3], level)
+            run["ck"] = waves.crossings(time, signals[3], level)
         run["ref"] = run["ref"][run["ref"] < tstop - PERIOD / 4]
         run["errors"] = phase.phase_errors(run["ref"], run["fb"])
         with open(self.folder / f"{name}_phase.txt", "w") as out:
@@ -475,8 +473,7 @@ class Bench:
     # small-step comparison comes back as its reason, so the 1 ns figures still print.
     def model_comparison(self, band, ring, delay, lag, comparisons, vlock, static):
         params = self.folder / "loop_params.txt"
-        loop_model.write_params(params, self.model_fields(band, ring, delay, lag, vlock, static),
-                                "make -s loop-bench")
+        write_params(params, self.model_fields(band, ring, delay, lag, vlock, static), "make -s loop-bench")
         voltages = sorted(ring)
         vmodel = loop_standin.lock_voltage(voltages, [ring[v] for v in voltages], N * FREF)
         shares, model_vlock, small_error = [], None, "no run held the small step"
@@ -525,7 +522,7 @@ def floor_settled(time, ck, gate, level, window=FLOOR_WINDOW, drift=FLOOR_DRIFT,
     the first and last windows are returned as well.
     """
     time = np.asarray(time, dtype=float)
-    edges = phase.crossings(time, np.asarray(ck, dtype=float), level)
+    edges = waves.crossings(time, np.asarray(ck, dtype=float), level)
     end = float(time[-1])
     if end < 3 * window:
         raise phase.MeasureError(f"a ring run of {end * 1e9:.0f} ns is shorter than three windows")

@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "build" / "model" / "txpll_model"
+from benchlib import MeasureError, model_program  # noqa: E402
+from benchlib.params import write_params  # noqa: E402
 
 RING_VOLTAGES = [0.4, 0.65, 0.9, 1.15, 1.4]
 PUMP_VOLTAGES = [0.4, 0.9, 1.4]
@@ -40,65 +38,31 @@ MODEL_FIGURES = [
 
 COLDSTART_LINE = re.compile(r"^coldstart ratio (\d+) \(N = \d+\): band (\d+), vctrl (\S+) V, lock (\d+),")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
 def log(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
 
 
-def figures_of(text):
-    """Every `name = number` line of a model run, as {name: float}."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{name} is printed as {word!r}, not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise BenchError(f"{name} is printed as {word}")
-        if name in found:
-            raise BenchError(f"{name} is printed twice")
-        found[name] = value
-    return found
-
-
-def call_model(command, params, folder, program=MODEL, label=None):
+def call_model(command, params, folder, program=None, label=None):
     """One model call, returning what it printed. Its output goes to a log in folder."""
-    if not Path(program).is_file():
-        raise BenchError(f"{program} is missing, run make model")
-    done = subprocess.run([str(program), command, str(params)], capture_output=True, text=True, check=False)
-    (Path(folder) / f"model_{label or command}.log").write_text(done.stdout + done.stderr)
-    for line in done.stdout.splitlines():
+    text = model_program.call([command, params], Path(folder) / f"model_{label or command}.log", program)
+    for line in text.splitlines():
         log(f"{label or command}: {line}")
-    if done.returncode != 0:
-        for line in done.stderr.splitlines():
-            log(f"{label or command}: {line}")
-        raise BenchError(f"txpll_model {command} exited with {done.returncode}")
-    return done.stdout
+    return text
 
 
-def run_model(command, params, folder, program=MODEL):
+def run_model(command, params, folder, program=None):
     """One model call and its figures."""
-    return figures_of(call_model(command, params, folder, program))
+    return model_program.figures(call_model(command, params, folder, program))
 
 
-def model_figures(params, folder, program=MODEL):
+def model_figures(params, folder, program=None):
     """The figures of the model rows, each from its own call."""
     result = {}
     for command, figures in MODEL_FIGURES:
         found = run_model(command, params, folder, program)
         for figure in figures:
             if figure not in found:
-                raise BenchError(f"txpll_model {command} printed no {figure}")
+                raise MeasureError(f"txpll_model {command} printed no {figure}")
             result[figure] = found[figure]
     return result
 
@@ -111,22 +75,22 @@ def lock_points(text, ratios=RATIO_CODES):
             continue
         match = COLDSTART_LINE.match(line)
         if not match:
-            raise BenchError(f"cannot read the cold-start line '{line}'")
+            raise MeasureError(f"cannot read the cold-start line '{line}'")
         ratio, band, word, lock = match.groups()
         try:
             volts = float(word)
         except ValueError:
-            raise BenchError(f"the cold start of ratio {ratio} ends at vctrl {word!r}") from None
+            raise MeasureError(f"the cold start of ratio {ratio} ends at vctrl {word!r}") from None
         if not 0 < volts < 2:
-            raise BenchError(f"the cold start of ratio {ratio} ends at {volts} V")
+            raise MeasureError(f"the cold start of ratio {ratio} ends at {volts} V")
         if lock != "1":
-            raise BenchError(f"ratio {ratio} has not locked at the end of its cold start")
+            raise MeasureError(f"ratio {ratio} has not locked at the end of its cold start")
         if int(ratio) in found:
-            raise BenchError(f"ratio {ratio} is given twice")
+            raise MeasureError(f"ratio {ratio} is given twice")
         found[int(ratio)] = (int(band), volts)
     missing = [code for code in ratios if code not in found]
     if missing:
-        raise BenchError(f"no cold start for ratio {', '.join(str(code) for code in missing)}")
+        raise MeasureError(f"no cold start for ratio {', '.join(str(code) for code in missing)}")
     return found
 
 
@@ -152,7 +116,7 @@ def lag_point(ring, voltages, target=LAG_TARGET_HZ, middle=LAG_MIDDLE_V):
         if best is None or abs(volts - middle) < abs(best[1] - middle):
             best = (band, volts)
     if best is None:
-        raise BenchError(f"no band reaches {target / 1e9:g} GHz")
+        raise MeasureError(f"no band reaches {target / 1e9:g} GHz")
     return best
 
 
@@ -230,8 +194,8 @@ def main():
 
     # Find where the search locks at each ratio, and measure the detector there
     first = bench.folder / "params_coarse.txt"
-    blocks.write_params(first, params, f"bench/model.py at {params['corner']}, {params['temp_c']:g} C, "
-                                       "detector gain from the coarse table")
+    write_params(first, params, f"bench/model.py at {params['corner']}, {params['temp_c']:g} C, "
+                                "detector gain from the coarse table")
     points = lock_points(call_model("coldstart", first, bench.folder, label="coldstart_coarse"))
     gain = searched_gain(bench, points, found["coarse_static"])
     params = blocks.parameters(params["corner"], bench.vdd, params["temp_c"], ring=found["ring"],
@@ -241,10 +205,10 @@ def main():
 
     # Write the parameter file, and a copy where make model-params asks for one
     path = bench.folder / "params.txt"
-    blocks.write_params(path, params, f"bench/model.py at {params['corner']}, {params['temp_c']:g} C")
+    write_params(path, params, f"bench/model.py at {params['corner']}, {params['temp_c']:g} C")
     copy = os.environ.get("MODEL_PARAMS_OUT")
     if copy:
-        blocks.write_params(copy, params, "make model-params")
+        write_params(copy, params, "make model-params")
         log(f"parameters copied to {copy}")
 
     for name, value in summary(params):
@@ -262,6 +226,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.MeasureError, BenchError, KeyError) as err:
+    except (MeasureError, KeyError) as err:
         print(f"model: {err}", file=sys.stderr)
         sys.exit(1)

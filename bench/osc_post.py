@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-import wrdata
+from benchlib import wrdata
 
 TABLE = "osc_table.txt"
 BANDS = 16

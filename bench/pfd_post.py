@@ -6,7 +6,7 @@ import sys
 
 import numpy
 
-import wrdata
+from benchlib import MeasureError, waves, wrdata
 
 # Schedule of bench/pfd.sp. Cycle k has its ref edge at EDGES[k].
 EDGES = (5e-9, 20e-9, 40e-9, 60e-9, 67.5e-9, 75e-9, 82.5e-9, 90e-9, 100e-9, 105e-9, 125e-9)
@@ -28,59 +28,20 @@ SUPPLY_BEFORE = 5e-9
 VECTORS = ("v(vdd)", "v(up)", "v(dn)", "i(vhold)", "i(vpfd)")
 
 
-class BenchError(Exception):
-    pass
-
-
 def edge_time(cycle):
     return EDGES[cycle]
 
 
 def load(path):
-    try:
-        return wrdata.read(path, VECTORS, min_rows=10)
-    except wrdata.WrdataError as error:
-        raise BenchError(str(error)) from None
-
-
-def crossings(time, value, level, rising):
-    """Times where value crosses level, rising or falling, interpolated linearly."""
-    above = value > level
-    if rising:
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return wrdata.read(path, VECTORS, min_rows=10)
 
 
 def pulses(data, name, level, start, stop):
-    """The (rise, fall) pairs of a signal's high pulses inside start..stop."""
-    time, value = data["time"], data[name]
-    if time[0] > start or time[-1] < stop:
-        raise BenchError(f"the waveform does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    inside = (time >= start) & (time <= stop)
-    if numpy.interp(start, time, value) > level or numpy.interp(stop, time, value) > level:
-        raise BenchError(f"{name} is high at the edge of the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    window_time, window_value = time[inside], value[inside]
-    rises = crossings(window_time, window_value, level, True)
-    falls = crossings(window_time, window_value, level, False)
-    if len(rises) != len(falls) or numpy.any(falls < rises):
-        raise BenchError(f"{name} edges do not pair up between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return list(zip(rises, falls))
+    return waves.pulses(data["time"], data[name], level, start, stop, name)
 
 
 def one_pulse(data, name, level, start, stop):
-    found = pulses(data, name, level, start, stop)
-    if len(found) != 1:
-        raise BenchError(f"{name} has {len(found)} pulses between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, not one")
-    return found[0]
-
-
-def overlap(first, second):
-    """Time both pulses are high; negative when they miss each other."""
-    return min(first[1], second[1]) - max(first[0], second[0])
+    return waves.one_pulse(data["time"], data[name], level, start, stop, name)
 
 
 def net_width(data, level, cycle):
@@ -89,17 +50,12 @@ def net_width(data, level, cycle):
     up = pulses(data, "v(up)", level, start, stop)
     down = pulses(data, "v(dn)", level, start, stop)
     if not up or not down:
-        raise BenchError(f"cycle {cycle} lacks an up or a dn pulse")
+        raise MeasureError(f"cycle {cycle} lacks an up or a dn pulse")
     return sum(fall - rise for rise, fall in up) - sum(fall - rise for rise, fall in down)
 
 
 def integral(data, name, start, stop):
-    time = data["time"]
-    if time[0] > start or time[-1] < stop:
-        raise BenchError(f"the waveform does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    grid = numpy.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = numpy.interp(grid, time, data[name])
-    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(grid)) / 2)
+    return waves.integral(data["time"], data[name], start, stop)
 
 
 def deadzone(gain):
@@ -115,14 +71,14 @@ def linearity(gain):
 def figures(data):
     level = float(numpy.median(data["v(vdd)"])) / 2
     if not 0.5 < level < 1.5:
-        raise BenchError(f"supply of {2 * level:.3f} V is not plausible")
+        raise MeasureError(f"supply of {2 * level:.3f} V is not plausible")
     result = {}
 
     print("pfd_post measuring the reset pulse")
     start, stop = edge_time(RESET_CYCLE) - BEFORE, edge_time(RESET_CYCLE) + AFTER
     up = one_pulse(data, "v(up)", level, start, stop)
     down = one_pulse(data, "v(dn)", level, start, stop)
-    result["reset_ps"] = overlap(up, down) * 1e12
+    result["reset_ps"] = waves.overlap(up, down) * 1e12
 
     print("pfd_post measuring net widths against phase error")
     gain = {error: net_width(data, level, cycle) * 1e12 for error, cycle in GAIN_CYCLES.items()}
@@ -151,11 +107,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
-            raise BenchError("SIGNOFF_DIR is not set")
+            raise MeasureError("SIGNOFF_DIR is not set")
         data = load(os.path.join(folder, "pfd.dat"))
         print(f"pfd_post read {len(data['time'])} time points")
         result = figures(data)
-    except BenchError as error:
+    except MeasureError as error:
         sys.exit(f"pfd_post: {error}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

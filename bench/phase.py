@@ -7,32 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import wrdata  # noqa: E402
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_wrdata(path, names):
-    """Return time and one array per vector from a wrdata file of the vectors in names."""
-    try:
-        table = wrdata.read(path, names)
-    except wrdata.WrdataError as err:
-        raise MeasureError(str(err)) from err
-    return table["time"], [table[name] for name in names]
-
-
-def crossings(time, value, level, rising=True):
-    """Linearly interpolated times where value crosses level in one direction."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+from benchlib import MeasureError, wrdata  # noqa: E402
+from benchlib.waves import crossings  # noqa: E402
 
 
 def frequency(time, value, level, skip=0.0):
@@ -273,7 +249,7 @@ def main(argv):
         print("usage: phase.py FILE LEVEL", file=sys.stderr)
         return 2
     try:
-        time, (ref, fb) = read_wrdata(argv[1], ["v(ref)", "v(fb)"])
+        time, (ref, fb) = wrdata.columns(argv[1], ["v(ref)", "v(fb)"])
         level = float(argv[2])
         result = lock_figures(crossings(time, ref, level), crossings(time, fb, level))
     except (MeasureError, ValueError) as err:

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import phase  # noqa: E402
-import wrdata  # noqa: E402
+from benchlib import waves, wrdata  # noqa: E402
 
 TOP_NAME = "txpll"
 POWER_NAME = "txpll_power"
@@ -174,7 +174,7 @@ def window_power(time, current, volts, begin, end):
 
 def output_frequency(time, value, level, begin, end):
     """Mean frequency from the rising crossings inside [begin, end]."""
-    edges = phase.crossings(np.asarray(time), np.asarray(value), level)
+    edges = waves.crossings(np.asarray(time), np.asarray(value), level)
     edges = edges[(edges >= begin) & (edges <= end)]
     if len(edges) < 3:
         raise PowerError(f"only {len(edges)} output edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
@@ -290,9 +290,9 @@ class PowerBench(loop.Bench):
         control = "\n".join([f"tran {step:.4g} {OPEN_STOP:.4g} 0 {step:.4g}",
                              "wrdata power_open.dat v(xdut.ck) v(refclk)"])
         self.run("power_open", body, control)
-        time, (ck, ref) = phase.read_wrdata(self.folder / "power_open.dat", ["v(xdut.ck)", "v(refclk)"])
+        time, (ck, ref) = wrdata.columns(self.folder / "power_open.dat", ["v(xdut.ck)", "v(refclk)"])
         ring = phase.frequency(time, ck, self.vdd / 2, skip=OPEN_SKIP)
-        ref_edges = phase.crossings(time, ref, self.vdd / 2)
+        ref_edges = waves.crossings(time, ref, self.vdd / 2)
         if len(ref_edges) < 1:
             raise PowerError("the reference driver gave no edge")
         driver = float(ref_edges[0]) - PROBE
@@ -323,8 +323,8 @@ class PowerBench(loop.Bench):
         # check that the window started in lock and stayed there
         table = wrdata.read(path, ["v(refclk)", "v(fb)", "v(xdut.vctrl)"])
         level = self.vdd / 2
-        ref = phase.crossings(table["time"], table["v(refclk)"], level)
-        fb = phase.crossings(table["time"], table["v(fb)"], level)
+        ref = waves.crossings(table["time"], table["v(refclk)"], level)
+        fb = waves.crossings(table["time"], table["v(fb)"], level)
         ref = ref[(ref >= first_edge - PERIOD / 4) & (ref <= end)]
         errors = phase.phase_errors(ref, fb)
         if np.any(np.isnan(errors)):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-import wrdata
+from benchlib import wrdata
 
 # Current into the filter node (vctrl) is positive throughout. The deck holds
 # vctrl with vhold, whose positive terminal takes exactly that current.

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import phase  # noqa: E402
+from benchlib import spice, waves  # noqa: E402
 
 MeasureError = blocks.MeasureError
 
@@ -111,10 +111,7 @@ def crossing(volts, freqs, target):
 
 def print_value(text, name):
     """Value of an ngspice print line NAME = value."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M | re.I)
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} values of {name} in the log, not one")
-    return float(found[0])
+    return spice.printed(text, [name])[name]
 
 
 def locked_point(bench, target_hz=TARGET_HZ):
@@ -203,8 +200,8 @@ def edge_times(time, signals, level):
     """Rising and falling crossings of each signal, as one list of arrays."""
     found = []
     for value in signals:
-        found.append(phase.crossings(time, value, level, rising=True))
-        found.append(phase.crossings(time, value, level, rising=False))
+        found.append(waves.crossings(time, value, level, rising=True))
+        found.append(waves.crossings(time, value, level, rising=False))
     return found
 
 

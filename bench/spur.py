@@ -10,8 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import phase  # noqa: E402
-import wrdata  # noqa: E402
+from benchlib import waves, wrdata  # noqa: E402
 
 MeasureError = blocks.MeasureError
 
@@ -85,7 +84,7 @@ def period_means(time, value, start, periods, period=PERIOD):
     """Mean of value over each of `periods` whole periods from start."""
     time, value = check_wave(time, value)
     covered(time, start, periods, period)
-    return np.array([blocks.integral(time, value, start + k * period, start + (k + 1) * period) / period
+    return np.array([waves.integral(time, value, start + k * period, start + (k + 1) * period) / period
                      for k in range(int(periods))])
 
 
@@ -328,8 +327,8 @@ class Spur:
         time, (vctrl, node, ref, fb) = read_table(self.measure.folder / f"{name}.dat", PATTERN_VECTORS)
 
         # Offset as the detector's inputs see it
-        ref_edges = phase.crossings(time, ref, self.measure.level)
-        fb_edges = phase.crossings(time, fb, self.measure.level)
+        ref_edges = waves.crossings(time, ref, self.measure.level)
+        fb_edges = waves.crossings(time, fb, self.measure.level)
         if len(ref_edges) != cycles or len(fb_edges) != cycles:
             raise MeasureError(f"{name}: {len(ref_edges)} reference and {len(fb_edges)} fb edges, "
                                f"{cycles} planned")

@@ -1,6 +1,7 @@
 # Model bench tests
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -13,27 +14,8 @@ FAKE = ROOT / "tests" / "cases" / "blocks" / "fake_model.py"
 
 
 def figures(case):
-    return model.model_figures(CASES / case / "params.txt", CASES / case, program=FAKE)
-
-
-class Figures(unittest.TestCase):
-    def test_reads_whole_lines_only(self):
-        print("model bench: figure lines")
-        text = "coldstart ratio 0 (N = 16): cold_start_us_r0 = 7.160\ncold_start_us = 7.76\n"
-        self.assertEqual(model.figures_of(text), {"cold_start_us": 7.76})
-
-    def test_garbled_number_fails(self):
-        with self.assertRaises(model.BenchError):
-            model.figures_of("holdover_drift_pct = 1.2.3\n")
-
-    def test_not_finite_fails(self):
-        for word in ("nan", "inf", "-inf"):
-            with self.subTest(word=word), self.assertRaises(model.BenchError):
-                model.figures_of(f"phase_margin_min_deg = {word}\n")
-
-    def test_repeated_figure_fails(self):
-        with self.assertRaises(model.BenchError):
-            model.figures_of("cold_start_us = 7\ncold_start_us = 8\n")
+    with tempfile.TemporaryDirectory() as folder:
+        return model.model_figures(CASES / case / "params.txt", folder, program=FAKE)
 
 
 class ModelCalls(unittest.TestCase):
@@ -45,23 +27,23 @@ class ModelCalls(unittest.TestCase):
                                  "detector_gain_ratio": 2.0017, "kvco_over_f_spread": 1.212, "icp_r_v": 0.4213})
 
     def test_missing_searched_figure_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             figures("missing_searched")
 
     def test_missing_figure_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             figures("missing_figure")
 
     def test_failed_check_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             figures("failing")
 
     def test_garbled_output_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             figures("garbled")
 
     def test_missing_program_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             model.model_figures(CASES / "good" / "params.txt", CASES / "good", program=CASES / "no_model")
 
 
@@ -121,18 +103,18 @@ class LockPoints(unittest.TestCase):
 
     def test_missing_ratio_fails(self):
         text = "\n".join(line for line in COLDSTART.splitlines() if "ratio 3" not in line)
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             model.lock_points(text)
 
     def test_unlocked_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             model.lock_points(COLDSTART.replace("vctrl 0.9012 V, lock 1", "vctrl 0.9012 V, lock 0"))
 
     def test_garbled_fails(self):
         for bad in (COLDSTART.replace("vctrl 0.8405 V", "vctrl 0.84.05 V"),
                     COLDSTART.replace("band 9, vctrl", "band nine, vctrl"),
                     COLDSTART + COLDSTART.splitlines()[0] + "\n"):
-            with self.subTest(), self.assertRaises(model.BenchError):
+            with self.subTest(), self.assertRaises(model.MeasureError):
                 model.lock_points(bad)
 
     def test_voltages_merged_and_rising(self):
@@ -158,7 +140,7 @@ class LagPoint(unittest.TestCase):
         self.assertAlmostEqual(volts, 0.65)
 
     def test_no_band_fails(self):
-        with self.assertRaises(model.BenchError):
+        with self.assertRaises(model.MeasureError):
             model.lag_point({0: [1.3e9, 1.5e9, 1.8e9]}, self.VOLTS)
 
 

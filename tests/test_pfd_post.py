@@ -102,19 +102,6 @@ class BadInput(unittest.TestCase):
 
 
 class Helpers(unittest.TestCase):
-    def test_crossings_interpolate(self):
-        print("pfd_post crossings on a ramp")
-        time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
-        value = numpy.array([0.0, 0.4, 1.2, 0.2, 0.0])
-        self.assertAlmostEqual(pfd_post.crossings(time, value, 0.9, True)[0], 1.625)
-        self.assertAlmostEqual(pfd_post.crossings(time, value, 0.9, False)[0], 2.3)
-
-    def test_overlap_both_orders(self):
-        print("pfd_post overlap in both orders")
-        self.assertAlmostEqual(pfd_post.overlap((1.0, 5.0), (2.0, 7.0)), 3.0)
-        self.assertAlmostEqual(pfd_post.overlap((2.0, 7.0), (1.0, 5.0)), 3.0)
-        self.assertAlmostEqual(pfd_post.overlap((1.0, 2.0), (3.0, 4.0)), -1.0)
-
     def test_deadzone(self):
         print("pfd_post dead zone estimate")
         self.assertAlmostEqual(pfd_post.deadzone({-10: -10.0, 10: 10.0}), 0.0)

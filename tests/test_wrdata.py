@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "wrdata")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 
-import wrdata  # noqa: E402
+from benchlib import wrdata  # noqa: E402
 
 VECTORS = ["v(a)", "i(vsup)"]
 

@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+from benchlib import MeasureError, params  # noqa: E402
 BANDS = 16
 WIDTH_PX, HEIGHT_PX, DPI = 800, 500, 100
 MAX_BYTES = 100_000
@@ -49,25 +52,10 @@ def _number(word, where):
 
 def read_params(path):
     """Loop parameter file as a dict of name to list of floats ('corner' stays a string)."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as err:
-        raise PlotError(f"cannot read {path}: {err}") from None
-    params = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) < 2:
-            raise PlotError(f"line {number} of {path} has a name and no value")
-        if words[0] in params:
-            raise PlotError(f"{words[0]} appears twice in {path}")
-        if words[0] == "corner":
-            params["corner"] = words[1]
-            continue
-        params[words[0]] = [_number(word, f"line {number} of {path}") for word in words[1:]]
-    return params
+        return params.read_params(path)
+    except MeasureError as err:
+        raise PlotError(str(err)) from None
 
 
 def ring_curves(params, where="the parameter file"):

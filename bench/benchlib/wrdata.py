@@ -4,8 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benchlib import MeasureError
 
-class WrdataError(ValueError):
+
+class WrdataError(MeasureError, ValueError):
     pass
 
 
@@ -124,3 +126,9 @@ def read(path, vectors, scale="time", min_rows=2):
     for name in vectors:
         table[name] = values[:, names.index(name.lower())]
     return table
+
+
+def columns(path, vectors, scale="time"):
+    """The scale and a list of the vectors' columns, in the order asked for."""
+    table = read(path, vectors, scale=scale)
+    return table[scale], [table[name] for name in vectors]

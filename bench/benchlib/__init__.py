@@ -1,0 +1,5 @@
+"""Shared bench functions"""
+
+
+class MeasureError(Exception):
+    pass

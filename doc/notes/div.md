@@ -162,4 +162,4 @@ The earlier form of the testbench was run once outside CI at ff, 1.71 V and 125 
 
 1. fb lagged the strobes. In the first div run (tt, 27 C, schematic) fb rose 25 ps more than one ck2 cycle after early, and late rose 32 ps less than one ck2 cycle after fb. The flip-flop's output NOR was 0.84 um, so the fb driver on q2 slowed q2 by about 11 ps, and the detector's fb input with 20 fF was more than twice the load on early and late. The NOR was made 1.68 um and the fb driver 1.68 and 3.36 um nfets in its two stages, and strobe_skew_ps fell to 6.6 to 14.2 ps over the six points.
 2. A single correcting gate was not enough. The first counter corrected only q2, with d2 = q1 (q2 + d1), which cleared every illegal state for M = 8 to 11 but left a four-cycle loop (110011) at M = 12 and at the unused codes. It was found by enumerating the states of the logic model before any transistor run, and was replaced by the two gates on d4 and d5 above, which also keep the early, fb and late flip-flops plain shifts.
-3. The post script refused a table. In the crossing run above (ff, 1.71 V, 125 C, schematic) the 3.5 GHz table held repeated time points, because the simulator steps less than a femtosecond apart at PWL corners and wrdata prints eight digits there. The script took them for time running backwards and failed. It now keeps the last of repeated points and still fails on time that decreases, and both cases have a test. The shared reader of wrdata tables, bench/wrdata.py, does the same for every post script.
+3. The post script refused a table. In the crossing run above (ff, 1.71 V, 125 C, schematic) the 3.5 GHz table held repeated time points, because the simulator steps less than a femtosecond apart at PWL corners and wrdata prints eight digits there. The script took them for time running backwards and failed. It now keeps the last of repeated points and still fails on time that decreases, and both cases have a test. The shared reader of wrdata tables (benchlib.wrdata in bench/benchlib/) does the same for every post script.

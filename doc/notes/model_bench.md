@@ -66,6 +66,25 @@ To rerun one of the bench's decks by hand, set SPICE_USERINIT_DIR to the spice f
 
 You run the tests of the measurements with `python3 -m unittest tests/test_blocks.py tests/test_model_bench.py`. Their tables are written by tests/cases/blocks/make_cases.py, and the stand-in model program that they call is tests/cases/blocks/fake_model.py.
 
+## Bench library
+
+The functions that every bench shares are kept in bench/benchlib, and no bench carries its own copy of them. bench/blocks.py keeps the decks and their figures.
+
+| Module | Contents |
+|---|---|
+| benchlib | MeasureError, which every module below raises |
+| benchlib.wrdata | `read` and `columns` of wrdata tables, with or without a header line |
+| benchlib.waves | `crossings`, `pulses`, `one_pulse`, `overlap`, `integral`, `first_after`, `last_before` |
+| benchlib.spice | `run` of one deck through ngspice with its failure check, and the unchecked `execute` |
+| benchlib.params | `format_params`, `write_params` and `read_params` of the loop parameter file |
+| benchlib.model_program | `call` of build/model/txpll_model, and `figures`, the one reader of its `name = value` lines |
+
+`spice.run` writes the deck, removes the files that its wrdata, write and redirected print lines name, runs ngspice in batch and fails on a non-zero exit, on an output file that is missing or empty, and on a log line that starts with "error" or "fatal" or holds "timestep too small", "singular matrix", "simulation(s) aborted", "simulation interrupted" or "iteration limit reached". ngspice can print these and still exit with 0. "Dynamic gmin stepping failed" is not a failure, because source stepping then finds the operating point (ring runs at ff_cold print it).
+
+A sample that lies exactly on the level belongs to neither side in `crossings`. A wave that passes through the level therefore crosses once, at that sample, and one that only touches the level does not cross. The earlier copies compared with > (a touch from above read as a falling and a rising edge at the same time) or with >= (a touch from below read as a pulse of zero width). On every voltage table of the CI run on commit 644fb96 (717 tables, 1604 columns at vdd/2) all three give the same edges.
+
+`model_program.call` logs the command line, the output and the errors of each call (model_COMMAND.log for the model bench, model_transfer.log for the jitter bench, model_RUN.log for the loop bench). The tests of the library are in tests/test_benchlib.py, with its logs and a stand-in ngspice in tests/cases/benchlib.
+
 ## CPU
 
 The budget is 8 minutes of CPU a point, model included. On commit 06dadcc the bench took 225 to 269 s a point, of which the ring lag took about 20 to 40 s and the detector gain runs 25 to 40 s each (two to four a point). The runs below are older. In the runs below the ring took 169 to 266 s, the detector 63 to 90 s, the dividers 53 to 67 s, the pump 4 to 10 s and the model about 10 s. The most was 413.9 s in all, at ff_cold and -40 C, where the ring runs fastest. All were measured on the shared machine with other simulations running.
