@@ -205,6 +205,12 @@ spur-crossing:
 power-bench:
 	$(PYTHON) bench/power.py
 
+.PHONY: startup-bench
+
+# start-up from a ramping supply, started by signoff
+startup-bench:
+	$(PYTHON) bench/startup.py
+
 .PHONY: jitter-bench flow-bench
 
 # random jitter estimate at one corner, started by signoff
