@@ -235,6 +235,15 @@ plots: model
 	$(PYTHON) doc/plots/lock.py $(RUNS)/loop_tt --trace $(RUNS)/coldstart_tt.csv --run "$(RUN)"
 	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/jitter_$(JITTER_CORNER) --run "$(RUN)"
 
+.PHONY: results-table
+
+# results table of README.md and doc/datasheet.md from a sign-off run, outside CI:
+# make results-table RUN_NAME="CI on commit abc1234" [REPORT=build/signoff/txpll]
+REPORT ?= build/signoff/txpll
+results-table:
+	@test -n "$(RUN_NAME)" || { echo "results-table: give RUN_NAME=\"CI on commit ...\"" >&2; exit 2; }
+	$(PYTHON) doc/results_table.py --report $(REPORT) --run "$(RUN_NAME)" --write README.md doc/datasheet.md
+
 .PHONY: enable-edge
 
 # first comparison after the pump is enabled, against a pump enabled for many
