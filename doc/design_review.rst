@@ -195,8 +195,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5-4
      - Some logic bench cases depend on where their events fall in time. With the lock decisions on the fall of fb, second_loss_after_return failed at power-up counts other than 32 and 160, and three other cases fail at counts of 96, 160 and 256 because they place their writes at fixed times.
      - bench gap
-     - None in the bench. The count of 128 passes every case.
-     - Listed in signoff/pending (logic_relock_phase).
+     - Every case now places its events from the controller's state as the bench observes it (R6-11).
+     - Recorded logic bench runs at power-up counts of 64, 128 and 256, and 32, 96 and 160, each with no unlisted failure (doc/controller.md).
    * - R6-1
      - The drawn pump's switches do not switch completely within a 265 ps request, so the detector's charge slope near lock is about twice Icp and the crossover at the band the search picks lies near 3.5 MHz at tt and up to 6 MHz at ff_cold, against a bandwidth near 2 MHz. The model took the slope at zero error, while the loop locks 18 to 43 ps away from it.
      - a row cannot be met
@@ -237,6 +237,46 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - figures wrong
      - The ring's lag from vctrl was measured at every corner (0.21 to 0.35 ns at the 1.2 GHz lock, doc/notes/vco.md) and is carried in the model and the fitted ring, but it costs under 1 degree and does not explain the difference. The cause was the ring's floor gate filter: every run starts from a stopped ring, whose first edges kick floorgate 1.7 to 2.4 mV up, after which the ring slows by 0.12 to 0.14% over about 0.5 us. The loop bench now runs the ring for 0.8 us first and starts the floor gate of every later run where it settles (doc/notes/loop.md, The floor gate started unsettled). With it the whole loop peaks at 261 ps at ss_hot and 272 ps at ff_cold, and follows the settling run and the model.
      - Recorded whole runs at ss_hot and ff_cold beside the settling run and the model (doc/notes/loop.md), model_agreement, and model_small_step on the settling run (also checked on the whole top at tt and ss_hot). The model bench's ring tables still start unsettled and are listed in signoff/pending.
+   * - R6-7
+     - The lock window is one ck2 cycle either side of the reference and 128 passing samples bounded the frequency error near 0.2% at N = 16, not 0.07%. With every band 0.10% slow at the high rail, lock rose briefly nine times and cal_fail came only at 316 us, because any entry to lock cleared the retry count.
+     - controller fault
+     - The lock count depends on the ratio (384 at N = 16 to 256 at N = 24), which bounds the frequency error at lock to 4 / (N (K - 1)), under 0.066% at every ratio. The lock timeout is 1024 fb cycles, and only a lock held for a whole timeout clears the retry count (doc/controller.md, Lock and Timeouts).
+     - Logic bench cases lock_bound (ring at a rail 1.2 and 0.8 times the bound off at each ratio, cal_fail within 250 us) and lock_window (ring running free 0.85 and 1.15 times the bound off, lock only under the bound), row logic_bench.
+   * - R6-8
+     - A loss of reference while the loop acquired went to holdover with vctrl already run toward a rail, so two 2 us dropouts during a cold start latched cal_fail with a sound calibration.
+     - controller fault
+     - A loss of reference before the first lock returns to waiting for the reference with preset high and searches again on its return, and no loss of reference counts as a retry.
+     - Logic bench cases start_dropouts_r2 (two 2 us dropouts 0.3 us after each of the first two closings, lock with no cal_fail) and loss_during_acquire.
+   * - R6-9
+     - An enable cleared for 1, 2 or 4 refclk cycles was never seen, because the register block sampled the level once a handshake round.
+     - controller fault
+     - Every write of enable = 0 leaves a restart request that stays until a snapshot carries it to the fb domain.
+     - Logic bench cases enable_low_1_refclk, 2, 4 and 16, each restarting at a new band.
+   * - R6-10
+     - STATUS read locked with the reference present through a whole outage, and lor was seen in 18 of 200 reads after the return.
+     - controller fault
+     - STATUS bits 12 (reference lost) and 13 (lock lost) are kept in the fb domain, carried by the handshake and cleared by a write of 1. The datasheet says what STATUS shows while refclk is absent.
+     - Logic bench case status_outage (both bits set in 200 of 200 reads after a 10 us outage, each cleared by its own write).
+   * - R6-11
+     - The logic bench placed its writes for a power-up count of 32 while the design counts 128, so the DR-9 cases wrote in other search steps than they named, and three cases failed at counts of 96, 160 and 256.
+     - bench gap
+     - The power-up count is the controller's parameter PowerUpCycles (128 in the product), and every case places its events from the state seen at the controller's outputs and in STATUS. At count 256 this found that the count restarted when it ended before the first register snapshot (doc/controller.md, design failure 6), now fixed.
+     - Recorded logic bench runs at counts of 64, 128 and 256 on the working tree after commit 1a79d0b, 66 cases each, no unlisted failure, one listed miss (override_band15_n16).
+   * - R6-12
+     - No bench started from a ramping supply, and a WARM start closed the loop about 0.2 us after en, before the filtered floor current settled.
+     - bench gap
+     - WARM runs the power-up count before it closes the loop. The start-up bench (bench/startup.py, doc/notes/startup.md) ramps the supply from 0 V on transistors, in 1 us with every block but the detector and the controller's outputs held at their reset values, and in 1 us and 20 us with the bias blocks, pump and filter alone. At the six points the bias settles within 0.8248 us of the end of the ramp, vctrl lies within 0.0134 mV of vmid 3 us after it, the outputs give no edge with oe low, and the power-up count of 128 fb cycles ends at least 1.87 us after the ring's filtered floor current has settled (startup bench runs on the working tree after commit 1a79d0b, schematic blocks with the extracted pump).
+     - Logic bench case warm_start (closed after the power-up count), and the rows startup_bias, startup_vmid and startup_quiet.
+   * - R6-13
+     - The bench code carried copies of its readers and runners, and the two ngspice runners checked failures differently.
+     - maintenance
+     - bench/benchlib/ holds what the benches share: wrdata tables, crossings and pulses, the ngspice runner with one failure check (exit status, missing or empty output files, error and fatal lines, timestep too small, singular matrix, aborted or interrupted runs, iteration limit), the parameter file and the model program with one reader of its output. blocks.py keeps the decks and their figures. The crossing rule of the old copies (> against >=) was settled as a sample on the level belonging to neither side, which gave the same edges on every table of the CI run on commit 644fb96. Every bench it touched was run again at tt with the same figures, apart from one model holdover figure that moved with the controller (doc/notes/model_bench.md).
+     - The library's unit tests and the benches that use it.
+   * - R6-14
+     - The README and the datasheet each carried the results table by hand, and both read partly as a log of runs.
+     - documents
+     - doc/results_table.py writes the table of both from a sign-off run's report.json and spec/values.csv, taking each row's verdict and worst figure from the report as the sign-off command wrote them (make results-table). The README keeps to the IP, its diagram, the table and the commands, the datasheet is the user guide, and the run history moved to doc/notes/runs.md.
+     - The generator's unit tests (a hand-written case, the CI run of commit 644fb96, and missing, garbled or mismatched input that must fail), and .ci/run, which prints the table of its own run.
    * - DR-18
      - The plan allowed the detector 1.56 times, Icp R about 1.3 times and Kvco/f at the lock 1.4 to 1.6 times, about 3.4 times in all, while the crossover window and 55 degrees hold about 2.1 times.
      - plan
@@ -247,6 +287,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - plan
      - C1 is 64.8 pF and the filter has its own preset gate on C1's node, so C1 settles with Rp C1 (about 0.55 us at ss and -40 C) and not through R. The gate copies the pump's preset gate, and the pump bench holds the filter on its held vctrl so that its leakage counts in the sweeps (0.0914 nA at worst against 2 nA). The limited pulse was not shortened. Its timer now starts after the reset buffers, and limit_margin rose (171.6 ps at worst over ten samples at tt).
      - startup_vmid, not built yet and listed in signoff/pending; pump_leakage, holdover, limit_margin and pulse_limit.
+   * - DR-20
+     - A start-up run of every block to 3 us after a 1 us ramp costs 8 to 17 CPU-minutes a point, and the plan's 300 summed CPU-minutes could not finish in 30 minutes on 8 cores.
+     - plan
+     - The every-block ramp stops 1 us after the ramp, the bias, pump and filter alone run on through both ramps (about 5 s of CPU each), and the start-up bench runs second in signoff/txpll.toml so that its points start early. The every-block run still takes 421 to 564 s a point against 5 minutes, which is listed in signoff/pending (startup_bench_cpu).
+     - The CPU seconds each bench prints and the CI time, listed in signoff/pending (ci_wall_time).
    * - DR-22
      - With detector slopes of 0.79 and 1.24 over the searched bands, the one furthest from 1 by difference is 1.24, which passes, while 0.79 lies under the row's 0.8.
      - figure wrong
