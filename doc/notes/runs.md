@@ -92,6 +92,8 @@ The loop, model, jitter, power and spur figures come from the `signoff sim` runs
 
 In the CI run on commit 3852dd0, .ci/run took 2121 s of wall time on 8 cores and 9522 s (159 minutes) of summed CPU. The summed CPU is within the plan's 240 CPU-minutes, but the wall time misses its aim of 30 minutes, and the miss is on the pending list (ci_wall_time). The specification stage of signoff/txpll.toml took 1359 s and its two faults 670 s, against 912 s and 386 s on commit 4088ab8. The pump's reference adds 36 transistors, 40 resistors and 9 pnps to every deck that holds cgmbias, the ring's converter and wider stages lengthen every ring run, and the circuit fault reruns the model bench at six points. This machine runs the whole transistor loop in about a quarter of the CPU that earlier machines took. On those, the tt loop bench (925 s of CPU in that CI run) would take about 4000 to 4800 s, over its 30 minutes, and WHOLE_CORNERS in bench/loop.py would have to return it to the two-run form.
 
+In the CI run on commit 35f1ad5, which added the start-up bench, .ci/run took 2450 s of wall time and 14089 s (235 minutes) of summed CPU. The specification stage took 1680 s and the faults 686 s. The start-up bench took 414 to 740 s a point (3257 s over six points), almost all of it in the run of every block, and the tt loop bench took 1146 s against 646 s when it ran alone at tt (bench library runs). The benches were checked for runs that they could share. The start-up bench's bias runs take about 5 s a point, the power bench's band search about 50 s, and the model bench's ring tables are taken at -40 and 125 C while the loop, power and jitter benches run at tt at its nominal temperature, so sharing would save little of the CPU.
+
 ## Commands outside CI
 
 The model runs on its own, with a parameter file that the model bench writes (model/params/tt.txt holds the typical corner's):
