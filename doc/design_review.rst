@@ -261,11 +261,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The logic bench placed its writes for a power-up count of 32 while the design counts 128, so the DR-9 cases wrote in other search steps than they named, and three cases failed at counts of 96, 160 and 256.
      - bench gap
      - The power-up count is the controller's parameter PowerUpCycles (128 in the product), and every case places its events from the state seen at the controller's outputs and in STATUS. At count 256 this found that the count restarted when it ended before the first register snapshot (doc/controller.md, design failure 6), now fixed.
-     - Recorded logic bench runs at counts of 64, 128 and 256 on the working tree after commit 1a79d0b, 66 cases each, no unlisted failure, one listed miss (override_band15_n16).
+     - Recorded logic bench runs at counts of 64, 128 and 256 on the RTL and bench committed as 0ab6476, 66 cases each, no unlisted failure, one listed miss (override_band15_n16).
    * - R6-12
      - No bench started from a ramping supply, and a WARM start closed the loop about 0.2 us after en, before the filtered floor current settled.
      - bench gap
-     - WARM runs the power-up count before it closes the loop. The start-up bench (bench/startup.py, doc/notes/startup.md) ramps the supply from 0 V on transistors, in 1 us with every block but the detector and the controller's outputs held at their reset values, and in 1 us and 20 us with the bias blocks, pump and filter alone. At the six points the bias settles within 0.8248 us of the end of the ramp, vctrl lies within 0.0134 mV of vmid 3 us after it, the outputs give no edge with oe low, and the power-up count of 128 fb cycles ends at least 1.87 us after the ring's filtered floor current has settled (startup bench runs on the working tree after commit 1a79d0b, schematic blocks with the extracted pump).
+     - WARM runs the power-up count before it closes the loop. The start-up bench (bench/startup.py, doc/notes/startup.md) ramps the supply from 0 V on transistors, in 1 us with every block but the detector and the controller's outputs held at their reset values, and in 1 us and 20 us with the bias blocks, pump and filter alone. At the six points the bias settles within 0.8248 us of the end of the ramp, vctrl lies within 0.0134 mV of vmid 3 us after it, the outputs give no edge with oe low, and the power-up count of 128 fb cycles ends at least 1.87 us after the ring's filtered floor current has settled (startup bench in the CI run on commit 35f1ad5, schematic blocks with the extracted pump).
      - Logic bench case warm_start (closed after the power-up count), and the rows startup_bias, startup_vmid and startup_quiet.
    * - R6-13
      - The bench code carried copies of its readers and runners, and the two ngspice runners checked failures differently.

@@ -211,7 +211,7 @@ The cold start and ratio cases look for a search by its band steps under preset,
 
 bench/logic/listed_misses.txt lists cases that fail and stay in the bench, each with its reason. The runner prints them, leaves them out of the failures figure, and stops with an error if a listed case passes or is no longer run. override_band15_n16 is listed, because band 15 no longer reaches 0.8 GHz at tt after the band bank was widened for ff_cold (it runs at 0.607 GHz at 1.4 V in model/params/tt.txt). It is the only listed miss.
 
-The controller of this release was run on model/params/tt.txt at three power-up counts, each a build of its own (logs in build/ctrlwork on the uncommitted tree that follows commit 1a79d0b). Every count gives 66 cases, 1 failed, which is the listed miss, failures 0 and reset_unknowns 0. The reset test always runs the product's count of 128.
+The controller of this release was run on model/params/tt.txt at three power-up counts, each a build of its own (logs in build/ctrlwork, run on the RTL and bench that were then committed unchanged as 0ab6476). Every count gives 66 cases, 1 failed, which is the listed miss, failures 0 and reset_unknowns 0. The reset test always runs the product's count of 128.
 
 | Power-up count | Command | Build folder | Cases | Failed | failures | bench_cpu_s with the build, without it |
 |---|---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The controller of this release was run on model/params/tt.txt at three power-up 
 
 Counts of 32, 96 and 160, where the earlier bench failed cases that it had placed at fixed times, give the same result. At a count of 64 the search runs before the ring's floor current has settled, and cold_start_r0 and r1 lock one band faster (bands 7 and 6, at 0.664 and 0.737 V), which is why the product counts 128. The same bench with the controller of commit 1a79d0b (a copy of the tree with the old rtl/) fails 15 cases besides the listed miss: warm_start and warm_band14_n24 (closed before the power-up count), loss_during_acquire and start_dropouts_r2 (holdover in place of a new search), lock_bound_r0, r2 and r4 at 1.2 times the bound and all five lock_window cases at 1.15 times it (lock declared), enable_low_1_refclk and enable_low_2_refclk (no restart) and status_outage (no loss bit in any of 200 reads).
 
-Results at the power-up count of 128 (model, model/params/tt.txt):
+Results at the power-up count of 128 (logic bench run in build/ctrlwork on the RTL and bench committed as 0ab6476, model, model/params/tt.txt):
 
 | Case group | Result |
 |---|---|
@@ -253,7 +253,7 @@ The reset test (bench/logic/reset_test.sv, Icarus with -g2012) starts two contro
 
 `make lint` runs `verilator --lint-only -Wall` and a Yosys read with `read_slang` and `synth`. Neither has a waiver. The bits of host_wdata outside CTRL's fields and STATUS's clear bits go to a signal named unused_wdata, which Verilator's default pattern accepts as unused on purpose. Synthesis is not part of `make test`.
 
-With the lock counts per ratio, the restart request and the loss bits, the flow bench (`signoff sim signoff/txpll.toml flow -j 1 --out build/ctrlwork/flow`, routed and extracted layout of the uncommitted tree after commit 1a79d0b, 210 s of CPU) gives 0 route, DRC and antenna violations, setup slack 0.1386 ns (slow view) and hold slack 0.1843 ns (fast view) in lock, 0.5866, 0.1903 and 0.1386 ns for the search rate's setup, hold and slow setup, 1307 cells on 11657 um2, and a power of 0.809 mW at the slow view and 1.18 mW at the fast view.
+With the lock counts per ratio, the restart request and the loss bits, the flow bench (`signoff sim signoff/txpll.toml flow -j 1 --out build/ctrlwork/flow`, routed and extracted layout of the RTL that was then committed unchanged as 0ab6476, 210 s of CPU) gives 0 route, DRC and antenna violations, setup slack 0.1386 ns (slow view) and hold slack 0.1843 ns (fast view) in lock, 0.5866, 0.1903 and 0.1386 ns for the search rate's setup, hold and slow setup, 1307 cells on 11657 um2, and a power of 0.809 mW at the slow view and 1.18 mW at the fast view. The flow bench of the CI run on commit 35f1ad5 gave the same slacks, cells and power.
 
 ## Fault
 

@@ -134,7 +134,7 @@ A typical start needs no register write. With CTRL at its reset values (enable s
 
 You must hold rst_n low until the supply is up, then release it synchronously to refclk and raise en. en turns on the bias, and the ring starts on its floor current with vctrl tied to vmid. The dividers then run, fb clocks the controller, and its fb domain leaves reset on the second rising edge of fb. The controller counts 128 fb cycles with preset high so that the bias, the ring's floor current and the loop filter settle, and it waits for its first register snapshot and for ref_present. Until the loop first closes, preset stays high and lor is high while no reference is seen, so a reference that starts late cannot drive the search to a rail.
 
-The IP starts from a supply that ramps from 0 V with en tied to it. With the supply ramped in 1 us, iref and ifloor come within 2% of their final values at most 0.83 us after the end of the ramp, vctrl lies within 0.02 mV of vmid 3 us after it, and outp and outn give no edge while oe is low (startup bench at the six points, schematic blocks with the extracted pump, doc/notes/startup.md). The power-up count of 128 fb cycles ends at least 1.87 us after the ring's filtered floor current has settled, also when WARM is set.
+The IP starts from a supply that ramps from 0 V with en tied to it. With the supply ramped in 1 us, iref and ifloor come within 2% of their final values at most 0.83 us after the end of the ramp, vctrl lies within 0.02 mV of vmid 3 us after it, and outp and outn give no edge while oe is low (startup bench at the six points in the CI run on commit 35f1ad5, schematic blocks with the extracted pump, doc/notes/startup.md). The power-up count of 128 fb cycles ends at least 1.87 us after the ring's filtered floor current has settled, also when WARM is set.
 
 ### Band search
 
@@ -149,7 +149,7 @@ upreq is sampled on early and dnreq on late, so a sample passes only when the ph
 | K | 384 | 342 | 308 | 280 | 256 |
 | Bound on the frequency error at lock | 0.0653% | 0.0652% | 0.0651% | 0.0652% | 0.0654% |
 
- limit follows lock. In the model the cold start reaches within 100 ppm of the target in 17.28 us at worst (row cold_start, ss_hot at -40 C).
+ limit follows lock. In the model the cold start reaches within 100 ppm of the target in 17.28 us at worst (row cold_start, ss_hot at -40 C, CI run on commit 35f1ad5).
 
 ### WARM start and band override
 
@@ -258,7 +258,7 @@ The whole transistor top, run for 80 cycles outside CI, settles to a larger stat
 
 The loop gain is the product of the detector's slope over Icp, Icp R and the ring's Kvco/f at the lock voltage, and the sampled crossover is close to 7.5 MHz times that product with this filter. Each factor is held by design: the pump's switches switch completely within the reset pulse, the pump's reference is a temperature-flat voltage across a resistor of the filter resistor's kind, and the ring's stage current is close to linear in vctrl. The detector compares the phases once a reference period, so the crossover and the margin are those of the sampled loop. At the band the search picks, over every ratio and the six points, the loop crosses over at 1.646 to 2.571 MHz with at least 59.69 degrees of margin (model bench runs on commit 216488e, extracted pump, model). doc/notes/loop.md (Loop filter) derives the filter.
 
-The first comparisons after the reference returns from an outage land on C2, which is why C2 is not made smaller for margin. The preset ties both vctrl and C1's node to vmid, so the filter settles in about 0.55 us at ss and -40 C instead of about 1 us through R.
+The first comparisons after the reference returns from an outage land on C2, which is why C2 is not made smaller for margin. The preset ties both vctrl and C1's node to vmid, so the filter settles in about 0.55 us at ss and -40 C instead of about 1 us through R (time constants Rp C1 and (Rp + R) C1 from the schematic's values).
 
 ## Jitter budget
 
@@ -285,7 +285,7 @@ The same bench gives these estimates at each corner (`signoff sim signoff/txpll.
 
 ## Controller implementation
 
-The controller goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts as installed, run by flow/run.py and described in doc/notes/flow.md) on sky130hd, routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate (`signoff sim signoff/txpll.toml flow -j 1 --out build/ctrlwork/flow` on the controller of this release, before its commit). fb and refclk are asynchronous clocks. fb is timed with the shortest half cycles that it has in lock (18.889 ns), and again at the fastest rate it reaches in the band search (band 8 at vmid, N = 16) plus 10% at the typical, fast and slow views. The lock samples are copied on the rising edge of fb before any logic uses them, which the check at the search rate required (doc/controller.md, design failure 4). The flow's own `make lvs` fails as installed and is not run, and neither is its KLayout DRC. You must release rst_n on a rising edge of refclk, because the register block takes it with no synchroniser.
+The controller goes through the PDK's stock OpenROAD flow (OpenROAD-flow-scripts as installed, run by flow/run.py and described in doc/notes/flow.md) on sky130hd, routed and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) library views with a 5% derate (flow bench of the CI run on commit 35f1ad5, routed and extracted layout of the controller). fb and refclk are asynchronous clocks. fb is timed with the shortest half cycles that it has in lock (18.889 ns), and again at the fastest rate it reaches in the band search (band 8 at vmid, N = 16) plus 10% at the typical, fast and slow views. The lock samples are copied on the rising edge of fb before any logic uses them, which the check at the search rate required (doc/controller.md, design failure 4). The flow's own `make lvs` fails as installed and is not run, and neither is its KLayout DRC. You must release rst_n on a rising edge of refclk, because the register block takes it with no synchroniser.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -346,7 +346,7 @@ The drawn pump, 72 by 139.4 um, with its devices in seven rows and the three MIM
 - The phase margin over every band that can lock at every ratio, a stretch row, is 53.5 degrees at ss_hot and -40 C, at fast bands that lock near 0.5 V. At the band the search picks the margin is at least 59.7 degrees (model bench runs on commit 216488e, model).
 - Only the charge pump is drawn. The ring's figures are from its schematic with estimated wire loads, and an extracted ring is expected to run at 0.45 to 0.8 of its schematic. The highest band edge at 1.4 V is 1.490 GHz at ss_hot and -40 C (osc bench on commit 216488e), so at 0.8 of its schematic the ring would fall just under the 1.2 GHz needed there. The ring's converter leaves saturation above about 1.1 V at ss and -40 C, which limits the top of the range.
 - The power figure holds the analog blocks only. The routed controller adds 0.809 mW at the slow view and 1.18 mW at the fast view at OpenSTA's default activity (flow bench), 0.51 to 0.61 mA against its budget of 0.5 mA, so the whole IP stays under about 8.5 mW.
-- cgmbias drew 132 to 187 uA against its budget of 40 uA with its reference's output at 6.5 units, and the 8.5 units of this release add about 3 uA more. The vmid divider alone draws 90 uA, and the pump's reference adds an amplifier and two resistor chains. The pump, at Icp near 79 uA, and the ring, at 1.6 to 2.9 mA, also draw more than their budgets of 250 uA and 2 mA. The power row is met.
+- cgmbias drew 132 to 187 uA against its budget of 40 uA with its reference's output at 6.5 units (pump, bias and osc bench runs on the tree committed as 4647ddb, schematic), and the 8.5 units of this release add about 3 uA more. The vmid divider alone draws 90 uA, and the pump's reference adds an amplifier and two resistor chains. The pump, at Icp near 79 uA, and the ring, at 1.6 to 2.9 mA, also draw more than their budgets of 250 uA and 2 mA. The power row is met.
 - The output is a single 0.8 to 1.2 GHz clock. Quadrature outputs of 0.4 to 0.6 GHz for quarter-rate lanes are planned and not built.
 - The controller has no presetb output, and the analog macro takes presetb as a pin. You must drive it from preset through an inverter.
 - Some cases of the controller's bench place their events at fixed times, and three of them fail when the power-up count is changed to 96, 160 or 256 cycles. The design's count of 128 passes every case.

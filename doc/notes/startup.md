@@ -75,7 +75,7 @@ The fb period uses the same edges on fb, and fb_cycles counts the rising ck edge
 
 ## Results
 
-The figures below come from `signoff sim signoff/txpll.toml startup --corner CORNER -j 1 --out build/startwork/CORNER` for tt, ss_hot and ff_cold, on the working tree of this change (extracted pump, every other block schematic). Every row holds at all six points.
+The figures below come from `signoff sim signoff/txpll.toml startup --corner CORNER -j 1 --out build/startwork/CORNER` for tt, ss_hot and ff_cold, on the bench that was then committed unchanged as 4997c1c, apart from its reading and running moving to bench/benchlib, with the circuits of commit 216488e (extracted pump, every other block schematic). Every row holds at all six points. The CI run on commit 35f1ad5 gave the same worst figures (0.8248 us, 0.0134 mV and 0 edges) and took 414 to 740 s of CPU a point on a fully loaded machine. After the move to bench/benchlib, the bench at tt gave the same figures as below (build/lead/startup_tt).
 
 | Corner | Temp | bias_settle_us (fast, slow) | vmid_error_mv | vctrl_offset_mv | output_edges | floor_copy_settle_us | fb_period_ns | powerup_wait_us | powerup_earliest_us | bench_cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
