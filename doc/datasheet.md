@@ -56,7 +56,7 @@ The ring runs at N x 50 MHz. div2 halves it, and divn counts M = N/2 = 8 to 12 t
 | Pin | Direction | Function |
 |---|---|---|
 | refclk | in | 50 MHz reference |
-| en | in | top-level enable, powers the bias and releases the dividers, low is power-down |
+| en | in | top-level enable, powers the bias and releases the dividers. Low stops them and the outputs, but not the ring. |
 | oe | in | serializer output enable, asynchronous to the clock |
 | b3, b2, b1, b0 | in | band code from the controller, code 0 is the fastest band |
 | r2, r1, r0 | in | ratio code from the controller, N = 2 (8 + code) |
@@ -172,6 +172,10 @@ oe is the serializer's own enable and can change at any time. The output buffer 
 ### Power-down
 
 Taking en low stops the bias and the dividers and resets the controller's fb domain at once. lock clears, pump_en falls and preset rises. The registers keep their values, and a later rise of en runs the whole power-up sequence again.
+
+The ring has no enable, so it keeps running on its fixed current while en is low, and the macro still draws supply current.
+
+Take oe low before en, because en low stops the output at once and can cut its last pulse short.
 
 ## Performance
 
