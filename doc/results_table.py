@@ -19,6 +19,7 @@ ITEM = re.compile(
     rf"^(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+))? \((?P<limits>[^)]+)\) at (?P<where>[^;]+?)"
     rf"(?:; (?P<count>\d+) values from (?P<least>{NUMBER}) to (?P<greatest>{NUMBER})(?:, (?P<outside>\d+) outside)?)?$")
 NO_BENCH = re.compile(r"^there is no \[\[bench\]\] named (?P<bench>\w+) yet$")
+NO_VALUE = re.compile(r"^(?P<runs>\d+) of (?P=runs) runs gave no value: .*?no line '(?P<figure>\w+) = number' was printed")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed|not measured)(?: on the schematic)?: (?P<text>.+)$")
 
 
@@ -134,6 +135,9 @@ def parse_item(name, text):
     match = NO_BENCH.match(text)
     if match:
         return {"bench": match["bench"], "count": 0}
+    match = NO_VALUE.match(text)
+    if match:
+        return {"figure": match["figure"], "count": 0}
     raise TableError(f"row {name}: cannot read the report's text {text!r}")
 
 
@@ -178,6 +182,9 @@ def collect(config_path, report_folder):
             raise TableError(f"row {name}: the report and {config_path} disagree on whether it is a stretch row")
         parsed = parse_item(name, result["text"])
 
+        if "figure" in parsed and row.get("figure", "").rpartition(".")[2] != parsed["figure"]:
+            raise TableError(f"row {name}: the report misses figure {parsed['figure']!r}, {config_path} names {row.get('figure')!r}")
+
         # Check that the points and units belong to this report
         own = points.get(name, [])
         if len(own) != parsed["count"]:
@@ -214,6 +221,8 @@ def render(verdict, table, run_name):
         label = entry["name"] + " (stretch)" * bool(row.get("stretch")) + " (project row)" * row["project"]
         if "bench" in parsed:
             worst, where = f"not built (no bench {parsed['bench']})", ""
+        elif "figure" in parsed:
+            worst, where = f"not built (no {row['figure']} printed)", ""
         else:
             spacer = "" if parsed["unit"] in ("", "%") else " "
             worst, where = parsed["value"] + spacer + parsed["unit"], parsed["where"]

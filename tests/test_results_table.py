@@ -127,6 +127,16 @@ class KnownTable(Scratch):
         parsed = results_table.parse_item("a", "13.626 % (at most 2) at ff_cold temp=-40; 6 values from 9.0504 to 13.626, 6 outside")
         self.assertEqual((parsed["value"], parsed["unit"], parsed["count"]), ("13.626", "%", 6))
 
+    def test_figure_not_printed(self):
+        print("results_table: a row whose bench printed its figure at no point reads not built")
+        self.edit("report.json", "there is no [[bench]] named startup yet",
+                  "6 of 6 runs gave no value: at tt temp=-40, no line 'bias_settle_us = number' was printed "
+                  "(only: filter_r_kohm, reset_ps and 22 more); see build/signoff/small/spec/startup/tt/command.log")
+        row = self.table().splitlines()[9]
+        self.assertEqual(row.split(" | ")[1:5], ["at most 2 us", "not built (no startup.bias_settle_us printed)", "", "0"])
+        parsed = results_table.parse_item("a", "1 of 1 runs gave no value: at tt, no line 'x_ps = number' was printed")
+        self.assertEqual(parsed, {"figure": "x_ps", "count": 0})
+
 
 class Failures(Scratch):
     def test_row_missing_from_the_report(self):
@@ -156,6 +166,19 @@ class Failures(Scratch):
         self.edit("report.json", "1.3 (at least 0.8, at most 1.25) at tt temp=125",
                   "1.3 at least 0.8, at most 1.25 at tt temp=125")
         self.assertFails("row gain", "cannot read")
+
+    def test_figure_missing_at_some_points(self):
+        print("results_table: a figure missing at some points only, or a garbled no-value text, must fail")
+        for text in ("2 of 6 runs gave no value: at tt temp=-40, no line 'bias_settle_us = number' was printed",
+                     "6 of 2 runs gave no value: at tt temp=-40, no line 'bias_settle_us = number' was printed",
+                     "6 of 6 runs gave no value: at tt temp=-40, the bench crashed"):
+            with self.subTest(text=text):
+                with self.assertRaises(results_table.TableError) as caught:
+                    results_table.parse_item("startup", text)
+                self.assertIn("cannot read", str(caught.exception))
+        self.edit("report.json", "there is no [[bench]] named startup yet",
+                  "6 of 6 runs gave no value: at tt, no line 'settle_us = number' was printed")
+        self.assertFails("row startup", "settle_us")
 
     def test_crash_text(self):
         print("results_table: a bench failure in place of a figure must fail")
