@@ -222,7 +222,7 @@ def render(verdict, table, run_name):
         if "bench" in parsed:
             worst, where = f"not built (no bench {parsed['bench']})", ""
         elif "figure" in parsed:
-            worst, where = f"not built (no {row['figure']} printed)", ""
+            worst, where = f"no value ({row['figure']} not printed)", ""
         else:
             spacer = "" if parsed["unit"] in ("", "%") else " "
             worst, where = parsed["value"] + spacer + parsed["unit"], parsed["where"]

@@ -128,12 +128,12 @@ class KnownTable(Scratch):
         self.assertEqual((parsed["value"], parsed["unit"], parsed["count"]), ("13.626", "%", 6))
 
     def test_figure_not_printed(self):
-        print("results_table: a row whose bench printed its figure at no point reads not built")
+        print("results_table: a row whose bench printed its figure at no point reads no value")
         self.edit("report.json", "there is no [[bench]] named startup yet",
                   "6 of 6 runs gave no value: at tt temp=-40, no line 'bias_settle_us = number' was printed "
                   "(only: filter_r_kohm, reset_ps and 22 more); see build/signoff/small/spec/startup/tt/command.log")
         row = self.table().splitlines()[9]
-        self.assertEqual(row.split(" | ")[1:5], ["at most 2 us", "not built (no startup.bias_settle_us printed)", "", "0"])
+        self.assertEqual(row.split(" | ")[1:5], ["at most 2 us", "no value (startup.bias_settle_us not printed)", "", "0"])
         parsed = results_table.parse_item("a", "1 of 1 runs gave no value: at tt, no line 'x_ps = number' was printed")
         self.assertEqual(parsed, {"figure": "x_ps", "count": 0})
 
